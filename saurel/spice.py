@@ -1,0 +1,60 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from . import corners
+
+INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
+ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|Timestep too small|Unable to open|no such command"
+                   r"|^Too (few|many) parameters", re.I | re.M)
+
+
+class SimulationFailed(RuntimeError):
+    pass
+
+
+def header(point=None, seed=None):
+    """The model and corner lines: signoff's header where signoff runs us, else a cut file from build/models."""
+    given = os.environ.get("SIGNOFF_HEADER")
+    if given:
+        return f'.include "{given}"\n'
+    return corners.header(point or corners.corner(os.environ.get("SAUREL_CORNER", "tt")), seed)
+
+
+def netlist(paths):
+    """The cells: signoff's netlist where signoff runs us, and the project's own files always."""
+    lines = [f'.include "{os.environ["SIGNOFF_NETLIST"]}"'] if os.environ.get("SIGNOFF_NETLIST") else []
+    return "\n".join(lines + [f'.include "{corners.ROOT / path}"' for path in paths]) + "\n"
+
+
+def run(body, folder, name, point=None, seed=None, minutes=20):
+    """Run one deck in its own folder and return the log. Any ngspice error raises."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("\n".join(INIT) + "\n")
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"* {name}\n{header(point, seed)}{body}\n.end\n")
+    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "OPENBLAS_NUM_THREADS": "1"}
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationFailed(f"{deck} ran past {minutes} minutes") from error
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or ERROR.search(log):
+        found = ERROR.search(log)
+        raise SimulationFailed(f"{deck}: {found[0] if found else f'exit code {done.returncode}'}; see {folder / name}.log")
+    return log
+
+
+def values(log):
+    """{name: value} of the lines 'name = number' that a deck printed."""
+    found = {}
+    for name, word in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*(\S+)", log):
+        try:
+            found[name.lower()] = float(word)
+        except ValueError:
+            continue
+    return found

@@ -1,0 +1,56 @@
+import math
+from dataclasses import dataclass
+
+CODES = 32
+
+
+class NoTrimCode(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Trim:
+    code: int
+    lowest_one: int
+    highest_zero: int
+    margin: float
+    window: float
+
+
+def _levels(values, what):
+    values = [float(value) for value in values]
+    if not values:
+        raise ValueError(f"no {what} levels given")
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError(f"a {what} level is not finite")
+    return values
+
+
+def trim_code(ones, zeros, taps):
+    """The programmed code for RBL levels sampled just before SAE rises. A latch reads a one when RBL < VREF."""
+    ones = _levels(ones, "one")
+    zeros = _levels(zeros, "zero")
+    taps = _levels(taps, "tap")
+    if len(taps) != CODES:
+        raise ValueError(f"{len(taps)} ladder taps given, {CODES} expected")
+    if any(upper <= lower for lower, upper in zip(taps, taps[1:])):
+        raise ValueError("ladder taps do not increase with the code")
+
+    one = max(ones)
+    zero = min(zeros)
+    if not one < taps[-1]:
+        raise NoTrimCode(f"no code reads every one: the highest one ({one:.4f} V) is not below "
+                         f"tap {CODES - 1} ({taps[-1]:.4f} V)")
+    if not zero > taps[0]:
+        raise NoTrimCode(f"no code reads every zero: the lowest zero ({zero:.4f} V) is not above tap 0 ({taps[0]:.4f} V)")
+
+    lowest_one = min(code for code, tap in enumerate(taps) if tap > one)
+    highest_zero = max(code for code, tap in enumerate(taps) if tap < zero)
+    if lowest_one > highest_zero:
+        raise NoTrimCode(f"the codes cross: every one reads from code {lowest_one} up and every zero "
+                         f"only up to code {highest_zero} (one {one:.4f} V, zero {zero:.4f} V)")
+
+    code = (lowest_one + highest_zero) // 2
+    margin = min(taps[code] - one, zero - taps[code])
+    window = min(zero, taps[-1]) - max(one, taps[0])
+    return Trim(code, lowest_one, highest_zero, margin, window)

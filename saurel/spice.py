@@ -14,12 +14,24 @@ class SimulationFailed(RuntimeError):
     pass
 
 
-def header(point=None, seed=None):
-    """The model and corner lines: signoff's header where signoff runs us, else a cut file from build/models."""
+def header(point=None, seed=None, vdd=None, temp=None):
+    """The model and corner lines: signoff's header where signoff runs us, else a cut file from build/models.
+    A supply or temperature given here replaces the corner's own."""
     given = os.environ.get("SIGNOFF_HEADER")
-    if given:
+    if not given:
+        return corners.header(point or corners.corner(os.environ.get("SAUREL_CORNER", "tt")), seed, vdd, temp)
+    if vdd is None and temp is None:
         return f'.include "{given}"\n'
-    return corners.header(point or corners.corner(os.environ.get("SAUREL_CORNER", "tt")), seed)
+    text = Path(given).read_text()
+    if temp is not None:
+        text, count = re.subn(r"(?mi)^\.temp\s.*$", f".temp {temp}", text)
+        if count != 1:
+            raise SimulationFailed(f"{given} does not set the temperature on one .temp line")
+    if vdd is not None:
+        text, count = re.subn(r"(?mi)^\.param\s+vdd\s*=.*$", f".param vdd={vdd}", text)
+        if count != 1:
+            raise SimulationFailed(f"{given} does not set the supply on one .param vdd line")
+    return text if text.endswith("\n") else text + "\n"
 
 
 def netlist(paths):
@@ -28,13 +40,13 @@ def netlist(paths):
     return "\n".join(lines + [f'.include "{corners.ROOT / path}"' for path in paths]) + "\n"
 
 
-def run(body, folder, name, point=None, seed=None, minutes=20):
+def run(body, folder, name, point=None, seed=None, minutes=20, vdd=None, temp=None):
     """Run one deck in its own folder and return the log. Any ngspice error raises."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("\n".join(INIT) + "\n")
     deck = folder / f"{name}.sp"
-    deck.write_text(f"* {name}\n{header(point, seed)}{body}\n.end\n")
+    deck.write_text(f"* {name}\n{header(point, seed, vdd, temp)}{body}\n.end\n")
     environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "OPENBLAS_NUM_THREADS": "1"}
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True, text=True,

@@ -1,0 +1,109 @@
+"""Command benches of the whole macro that first trim it from a hold-and-read run.
+
+Each runs in $SIGNOFF_DIR (or a folder given on the command line), at the corner and sample that signoff
+sets, and prints its figures as 'name = value'. A failed simulation exits non-zero."""
+
+import os
+import sys
+from pathlib import Path
+
+from . import corners, levels, pattern, raw, spice, trim
+from .pattern import COLUMNS
+
+
+def folder():
+    return Path(os.environ.get("SIGNOFF_DIR") or os.environ.get("SAUREL_DIR") or "build/run")
+
+
+def point():
+    return corners.corner(os.environ.get("SIGNOFF_CORNER") or os.environ.get("SAUREL_CORNER") or "tt")
+
+
+def seed():
+    given = os.environ.get("SIGNOFF_SEED")
+    return int(given) if given else None
+
+
+def show(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    sys.stdout.flush()
+
+
+def trimmed(where, **conditions):
+    """Level run at the nominal code, its figures, and the code the trim rule gives (None if it gives none)."""
+    found, _ = levels.run(where / "level", pattern.NOMINAL_CODE, point=point(), seed=seed(), **conditions)
+    show(levels.report(found))
+    try:
+        rule = found.trim()
+    except trim.NoTrimCode as reason:
+        print(f"no trim code: {reason}")
+        return found, None
+    show({"code": rule.code, "lowest_one_code": rule.lowest_one, "highest_zero_code": rule.highest_zero,
+          "rule_margin_mv": rule.margin * 1e3})
+    return found, rule.code
+
+
+def pattern_trim():
+    where = folder()
+    _, code = trimmed(where)
+    if code is None:
+        # no code reads both levels, so every bit of the pattern counts as wrong
+        show({"errors": pattern.ROWS * COLUMNS * 2, "row_errors": pattern.ROWS * COLUMNS})
+        return
+    cycles = pattern.sequence()
+    text = pattern.deck(cycles, code, include="MACRO")
+    spice.run(levels.body(text), where / "pattern", "pattern", point(), seed())
+    result = pattern.check(raw.read(where / "pattern" / "pattern.raw"), cycles, levels.supply(point=point()))
+    show({"errors": result.errors.get("pattern", 0), "row_errors": result.errors.get("rows", 0),
+          "bits_read": sum(result.reads.values())})
+
+
+def held(where, code, holds, **conditions):
+    found, _ = levels.run(where / "held", code, holds, point=point(), seed=seed(), **conditions)
+    return found
+
+
+def retention():
+    where = folder()
+    _, code = trimmed(where)
+    bits = len(levels.HELD_ROWS) * COLUMNS * 2
+    if code is None:
+        show({"errors": bits, "errors_20us": bits})
+        return
+    found = held(where, code, (levels.HOLD, levels.LONG_HOLD))
+    errors = found.errors
+    show({"errors": errors["one_5us"] + errors["zero_5us"], "errors_20us": errors["one_20us"] + errors["zero_20us"],
+          "margin_mv": found.margin(None) * 1e3})
+
+
+def margin():
+    where = folder()
+    first, code = trimmed(where)
+    if code is None:
+        # the best any code could do, which is below zero here
+        one, zero = first.one(), first.zero()
+        show({"margin_mv": min(first.taps[-1] - one, zero - first.taps[0], (zero - one) / 2) * 1e3})
+        return
+    found = held(where, code, (levels.HOLD,))
+    errors = sum(found.errors.values())
+    show({"margin_mv": found.margin() * 1e3, "errors": errors})
+
+
+BENCHES = {"pattern_trim": pattern_trim, "retention": retention, "margin": margin}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m saurel.benches {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[0]]()
+    except (spice.SimulationFailed, raw.RawFileError, ValueError) as error:
+        print(f"failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

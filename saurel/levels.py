@@ -1,0 +1,163 @@
+"""Hold-and-read runs of the whole macro: bitline levels for the trim rule, and reads after a hold."""
+
+import os
+from dataclasses import dataclass, field
+
+import numpy
+
+from . import measure, pattern, raw, spice, trim
+from .pattern import COLUMNS, HIGH, PERIOD, Cycle
+
+ONES, ZEROS = 0xFFFF, 0x0000
+HELD_ROWS = (0, 15)
+HOLD = 5e-6
+LONG_HOLD = 20e-6
+TMAX = 2e-9
+EDGE_MARGIN = 0.5e-9
+
+
+def hold_sequence(holds=(HOLD,)):
+    """Ones into the held rows, then reads of every held row after each hold, with D at the complement
+    throughout, then the same with zeros. A hold runs from the close of the last write window to the
+    rising edge of the first read, with the clock stopped low."""
+    cycles = [Cycle()]
+    for value, name in ((ONES, "one"), (ZEROS, "zero")):
+        complement = value ^ 0xFFFF
+        cycles += [Cycle(write=row, data=value) for row in HELD_ROWS]
+        cycles.append(Cycle(data=complement, pause=holds[0] - PERIOD))
+        for index, hold in enumerate(holds):
+            cycles += [Cycle(read=row, expect=value, data=complement, group=f"{name}_{hold * 1e6:g}us")
+                       for row in HELD_ROWS]
+            if index + 1 < len(holds):
+                cycles[-1].pause = holds[index + 1] - hold - len(HELD_ROWS) * PERIOD
+    cycles.append(Cycle())
+    return cycles
+
+
+def saved():
+    nodes = ["clk", "xmacro.sae", *(f"xmacro.rwl{row}" for row in HELD_ROWS)]
+    nodes += [f"xmacro.xladder.tap{code}" for code in range(trim.CODES)]
+    for column in range(COLUMNS):
+        nodes += [f"xmacro.xcol{column}.rbl", f"xmacro.xcol{column}.refl"]
+        nodes += [f"xmacro.xcol{column}.xc{row}.sn" for row in HELD_ROWS]
+    return [f"v({node})" for node in nodes]
+
+
+def body(text):
+    """A generated macro deck without its title, supply and models: signoff's cells where it runs us, then the macro top."""
+    lines = [line for line in text.split("\n")[1:] if line not in (".end", ".param vdd=1.8")]
+    return "\n".join(lines).replace(".include MACRO", spice.netlist(["cells/saurel_macro.spice"]).rstrip())
+
+
+def supply(vdd=None, point=None):
+    if vdd is not None:
+        return float(vdd)
+    if os.environ.get("SIGNOFF_VDD"):
+        return float(os.environ["SIGNOFF_VDD"])
+    return point.vdd
+
+
+@dataclass
+class Read:
+    group: str
+    row: int
+    value: int
+    storage: list            # storage node of each column at the rising edge
+    at_clock_fall: list      # rbl of each column
+    at_wordline_fall: list
+    before_strobe: list
+    reference: list          # refl of each column just before the strobe
+
+
+@dataclass
+class Levels:
+    reads: list = field(default_factory=list)
+    taps: list = field(default_factory=list)
+    errors: dict = field(default_factory=dict)
+
+    def of(self, value, group=None):
+        return [read for read in self.reads if read.value == value and (group is None or read.group == group)]
+
+    def one(self, group=None):
+        return max(max(read.before_strobe) for read in self.of(1, group))
+
+    def zero(self, group=None):
+        return min(min(read.before_strobe) for read in self.of(0, group))
+
+    def trim(self, group=None):
+        ones = [level for read in self.of(1, group) for level in read.before_strobe]
+        zeros = [level for read in self.of(0, group) for level in read.before_strobe]
+        return trim.trim_code(ones, zeros, self.taps)
+
+    def margin(self, group=None):
+        """Worst distance from the read bitline to its own reference line at the latch, in the right sense."""
+        ones = [refl - rbl for read in self.of(1, group) for rbl, refl in zip(read.before_strobe, read.reference)]
+        zeros = [rbl - refl for read in self.of(0, group) for rbl, refl in zip(read.before_strobe, read.reference)]
+        return min(ones + zeros)
+
+
+def measure_levels(data, cycles, vdd, high=HIGH):
+    time = data["time"]
+
+    def at(node, when):
+        return float(numpy.interp(when, time, data[f"v({node})"]))
+
+    levels = Levels()
+    strobe = None
+    for cycle, start in zip(cycles, pattern.rises(cycles)):
+        if cycle.read is None:
+            continue
+        clock_fall = measure.crossing(time, data["v(clk)"], vdd / 2, "fall", after=start)
+        wordline_fall = measure.crossing(time, data[f"v(xmacro.rwl{cycle.read})"], vdd / 2, "fall", after=start)
+        strobe = measure.crossing(time, data["v(xmacro.sae)"], 0.1 * vdd, "rise", after=start)
+        if not start < wordline_fall < strobe < start + PERIOD:
+            raise measure.MeasureError(f"read at {start:.4g} s: the wordline falls at {wordline_fall:.4g} s, "
+                                       f"not before the strobe at {strobe:.4g} s")
+        columns = range(COLUMNS)
+        levels.reads.append(Read(
+            cycle.group, cycle.read, cycle.expect & 1,
+            [at(f"xmacro.xcol{c}.xc{cycle.read}.sn", start - EDGE_MARGIN) for c in columns],
+            [at(f"xmacro.xcol{c}.rbl", clock_fall) for c in columns],
+            [at(f"xmacro.xcol{c}.rbl", wordline_fall) for c in columns],
+            [at(f"xmacro.xcol{c}.rbl", strobe) for c in columns],
+            [at(f"xmacro.xcol{c}.refl", strobe) for c in columns]))
+        if cycle.expect not in (ONES, ZEROS):
+            raise ValueError("a hold-and-read run stores all ones or all zeros in a row")
+    if strobe is None:
+        raise measure.MeasureError("the run holds no read")
+    levels.taps = [at(f"xmacro.xladder.tap{code}", strobe) for code in range(trim.CODES)]
+    levels.errors = pattern.check(data, cycles, vdd, high).errors
+    return levels
+
+
+
+def run(folder, code, holds=(HOLD,), high=HIGH, vdd=None, temp=None, point=None, seed=None):
+    cycles = hold_sequence(holds)
+    text = pattern.deck(cycles, code, include="MACRO", save=saved(), high=high, tmax=TMAX, raw="levels.raw")
+    log = spice.run(body(text), folder, "levels", point, seed, vdd=vdd, temp=temp)
+    data = raw.read(f"{folder}/levels.raw")
+    return measure_levels(data, cycles, supply(vdd, point), high), log
+
+
+def report(levels, group=None):
+    """The figures of a level run, as printed lines."""
+    ones = levels.of(1, group)
+    zeros = levels.of(0, group)
+    one, zero = levels.one(group), levels.zero(group)
+    bottom, top = levels.taps[0], levels.taps[-1]
+    figures = {
+        "sn_one_min_v": min(min(read.storage) for read in ones),
+        "sn_zero_max_v": max(max(read.storage) for read in zeros),
+        "one_at_clock_fall_v": max(max(read.at_clock_fall) for read in ones),
+        "one_at_wordline_fall_v": max(max(read.at_wordline_fall) for read in ones),
+        "one_v": one,
+        "zero_at_clock_fall_v": min(min(read.at_clock_fall) for read in zeros),
+        "zero_at_wordline_fall_v": min(min(read.at_wordline_fall) for read in zeros),
+        "zero_v": zero,
+        "vref0_v": bottom,
+        "vref31_v": top,
+        "one_below_top_mv": (top - one) * 1e3,
+        "zero_above_bottom_mv": (zero - bottom) * 1e3,
+        "window_mv": (min(zero, top) - max(one, bottom)) * 1e3,
+    }
+    return figures

@@ -61,10 +61,9 @@ Xcol wbl rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl
 + wwlb0 wwlb1 wwlb2 wwlb3 wwlb4 wwlb5 wwlb6 wwlb7 wwlb8 wwlb9 wwlb10 wwlb11 wwlb12 wwlb13 wwlb14 wwlb15
 + preb pre vref sae q vdd vss saurel_column
 
-* loads of the rest of the macro
-* Every line carries its wire from the macro top and the gates of the other 15 columns and write drivers.
-* One column draws the charge of 0.35 fF on a read wordline, 2.0 fF on a write wordline, 6.9 fF on sae,
-* 2.8 fF on preb and 0.6 fF on pre, and one write driver 0.74 fF on each of ck, ckb, wen and wenb (tt).
+* loads of the rest of the macro: the wire of the macro top and the gates of the other 15 columns and write drivers
+* gate charge per column at tt: 0.35 fF on a read wordline, 2.0 fF on a write wordline, 6.9 fF on sae, 2.8 fF on preb
+* and 0.6 fF on pre, and per write driver 0.74 fF on each of ck, ckb, wen and wenb
 Crwl0 rwl0 vss 15.3f
 Crwl1 rwl1 vss 15.3f
 Crwl2 rwl2 vss 15.3f

@@ -1,5 +1,6 @@
 saurel supply power, one full-row write and one read every cycle
 .include ../cells/saurel_macro.spice
+* gear integration, because the trapezoidal rule rings on the supply current through every write window
 .options klu method=gear
 .param vdd=1.8
 
@@ -10,7 +11,7 @@ vss vss 0 0
 vs_clk s_clk 0 pulse(0 {vdd} 9.9n 0.2n 0.2n 3.8n 20n)
 rs_clk s_clk clk 300
 
-* row 0 is written with ones in the first cycle and read in every cycle after it
+* row 0 takes ones in the first cycle and is read in every cycle
 vs_re s_re 0 {vdd}
 rs_re s_re re 300
 vs_we s_we 0 {vdd}

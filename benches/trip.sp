@@ -1,28 +1,26 @@
 saurel sense latch trip point in place, against the trim rule
-.options klu
+.options klu method=gear
 .param vdd=1.8
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* clock, rising at 5, 25 and 45 ns, 4.0 ns high
+* clock, rising at 5 and 25 ns, 4.0 ns high
 vclk clk_drive 0 pulse(0 {vdd} 4.9n 0.2n 0.2n 3.8n 20n)
 rclk clk_drive clk 300
 
-* row 0 written with a one in cycle 0, read in cycle 1 while row 1 is written with a zero, row 1 read in cycle 2
-vwe we_drive 0 pwl(0 0 5.9n 0 6.1n {vdd} 45.9n {vdd} 46.1n 0)
-vd d_drive 0 pwl(0 0 5.9n 0 6.1n {vdd} 25.9n {vdd} 26.1n 0)
-vwa0 wa0_drive 0 pwl(0 0 25.9n 0 26.1n {vdd})
+* row 0 written in cycle 0 and read in cycle 1. the data level is set by the search
+vwe we_drive 0 pwl(0 0 5.9n 0 6.1n {vdd} 25.9n {vdd} 26.1n 0)
+vd d_drive 0 pwl(0 0 5.9n 0 6.1n {vdd})
 vre re_drive 0 pwl(0 0 16.9n 0 17.1n {vdd})
-vra0 ra0_drive 0 pwl(0 0 36.9n 0 37.1n {vdd})
 rwe we_drive we 300
 rd d_drive d 300
-rwa0 wa0_drive wa0 300
 rre re_drive re 300
-rra0 ra0_drive ra0 300
+rwa0 vss wa0 300
 rwa1 vss wa1 300
 rwa2 vss wa2 300
 rwa3 vss wa3 300
+rra0 vss ra0 300
 rra1 vss ra1 300
 rra2 vss ra2 300
 rra3 vss ra3 300
@@ -113,7 +111,9 @@ cww13 wwlb13 vss 66f
 cww14 wwlb14 vss 66f
 cww15 wwlb15 vss 66f
 
-* precharge, sampling switch and latch of a column, with its two lines loaded as in saurel_column
+* precharge, sampling switch and latch of a column, with its two lines loaded as in saurel_column.
+* the sixteen off read devices on each line are lumped into 6 fF (6.1 to 6.2 fF from 0.9 to 1.8 V at tt),
+* because as devices they double the run time
 .subckt other_latch vref preb pre sae q vdd vss
 xpre rbl refl vref preb pre vdd vss saurel_precharge
 xsa rbl refl sae q vdd vss saurel_sa
@@ -121,52 +121,176 @@ xload q qn vdd vss saurel_inv
 cload q vss 5f
 xcrbl rbl vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcrefl refl vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-cwrbl rbl vss 6f
-cwrefl refl vss 6f
+cdrain_rbl rbl vss 6f
+cdrain_refl refl vss 6f
+cwrbl rbl vss 6.3f
+cwrefl refl vss 6.1f
 crbl_refl rbl refl 0.3f
-cwbl_rbl rbl vss 0.3f
-cwbl_refl refl vss 0.1f
-xr0 rbl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xr1 rbl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xr2 rbl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xr3 rbl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xr4 rbl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xr5 rbl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xr6 rbl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xr7 rbl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xr8 rbl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xr9 rbl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xr10 rbl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xr11 rbl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xr12 rbl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xr13 rbl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xr14 rbl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xr15 rbl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd0 refl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd1 refl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd2 refl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd3 refl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd4 refl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd5 refl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd6 refl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd7 refl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd8 refl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd9 refl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd10 refl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd11 refl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd12 refl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd13 refl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd14 refl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd15 refl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends other_latch
 
 .control
-save sae preb q vref xcol.rbl xcol.refl
-rusage totalcputime
+let supply = 0
+let taps = vector(32)
+let one_levels = vector(32)
+let zero_levels = vector(32)
+let one_refl = vector(32)
+let zero_refl = vector(32)
+let one_wrong = -1
+let one_right = 32
+let one_probes = 0
+let one_last = 0
+let zero_right = -1
+let zero_wrong = 32
+let zero_probes = 0
+let zero_last = 0
+let kick = 0
+let release = 0
+let dip = 0
+let failed = 0
+
+* ladder taps
 op
+let supply = v(vdd)
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  let taps[$k] = v(xladder.tap$k)
+end
+destroy all
+save sae preb q vref xcol.rbl xcol.refl
+
+* one write and read a probe, the one until its boundary is closed, then the zero.
+* each cell is probed first where the rule needs it to read (code 31 for the one, 0 for the zero),
+* then next to the code that the rule gives for its level, then by halving after three misses.
+* a probe always lies inside the open interval, so the boundary ends between two probed codes
+repeat 16
+  let cell = -1
+  if zero_wrong - zero_right gt 1
+    let cell = 0
+  end
+  if one_right - one_wrong gt 1
+    let cell = 1
+  end
+  if cell ge 0 and failed eq 0
+    if cell eq 1
+      let guess = 31
+      if one_probes gt 0
+        let guess = 32 * mean(taps le one_last)
+      end
+      if one_probes gt 3
+        let guess = floor((one_wrong + one_right) / 2)
+      end
+      let code = max(min(guess, one_right - 1), one_wrong + 1)
+      alter @vd[pwl] = [ 0 0 5.9n 0 6.1n $&supply ]
+    else
+      let guess = 0
+      if zero_probes gt 0
+        let guess = 32 * mean(taps lt zero_last) - 1
+      end
+      if zero_probes gt 3
+        let guess = floor((zero_right + zero_wrong) / 2)
+      end
+      let code = max(min(guess, zero_wrong - 1), zero_right + 1)
+      alter @vd[pwl] = [ 0 0 5.9n 0 6.1n 0 ]
+    end
+    let level0 = supply * (code - 2 * floor(code / 2))
+    let level1 = supply * (floor(code / 2) - 2 * floor(code / 4))
+    let level2 = supply * (floor(code / 4) - 2 * floor(code / 8))
+    let level3 = supply * (floor(code / 8) - 2 * floor(code / 16))
+    let level4 = supply * (floor(code / 16) - 2 * floor(code / 32))
+    alter vtrim0 dc = $&level0
+    alter vtrim1 dc = $&level1
+    alter vtrim2 dc = $&level2
+    alter vtrim3 dc = $&level3
+    alter vtrim4 dc = $&level4
+    tran 50p 34n 0 200p
+
+    let strobe = 0.1 * supply
+    meas tran probe_rbl find v(xcol.rbl) when v(sae)=$&strobe rise=2
+    meas tran probe_refl find v(xcol.refl) when v(sae)=$&strobe rise=2
+    meas tran probe_q find v(q) at=33n
+    meas tran probe_release find v(vref) at=25n
+    meas tran probe_strobe when v(sae)=$&strobe rise=2
+
+    * vref against its tap: the peak once the reference lines reconnect after each strobe,
+    * and the level at which they are released for the read
+    let settled = v(vref)[0]
+    let peak = vecmax(abs(v(vref) - settled) * (time gt 9n))
+    let kick = max(kick, peak)
+    let release = max(release, abs(probe_release - settled))
+
+    * preb must stay high from the read until the strobe
+    let reading = (time gt 26n) * (time lt probe_strobe)
+    let dip = max(dip, vecmax((supply - v(preb)) * reading))
+
+    if abs(probe_q - supply / 2) lt 0.3 * supply
+      echo "trip search: q is not at a rail at code $&code"
+      let failed = 1
+    end
+    let reads_one = probe_q gt supply / 2
+    echo "trip search: cell $&cell code $&code reads $&reads_one"
+    if cell eq 1
+      let one_levels[code] = probe_rbl
+      let one_refl[code] = probe_refl
+      let one_last = probe_rbl
+      let one_probes = one_probes + 1
+      if reads_one
+        let one_right = code
+      else
+        let one_wrong = code
+      end
+      if one_wrong eq 31
+        echo "trip search: the one reads wrong at code 31"
+        let failed = 1
+      end
+    else
+      let zero_levels[code] = probe_rbl
+      let zero_refl[code] = probe_refl
+      let zero_last = probe_rbl
+      let zero_probes = zero_probes + 1
+      if reads_one
+        let zero_wrong = code
+      else
+        let zero_right = code
+      end
+      if zero_wrong eq 0
+        echo "trip search: the zero reads wrong at code 0"
+        let failed = 1
+      end
+    end
+    destroy all
+  end
+end
+if one_right - one_wrong gt 1 or zero_wrong - zero_right gt 1
+  echo "trip search: a boundary is still open"
+  let failed = 1
+end
+
+* the one flips at the first code that reads it, the zero at the last code that reads it
+if failed eq 0
+  let trip_one_code = one_right
+  let trip_zero_code = zero_right
+  let trip_rbl_one_v = one_levels[one_right]
+  let trip_rbl_zero_v = zero_levels[zero_right]
+  let trip_refl_one_mv = 1e3 * (one_refl[one_right] - taps[one_right])
+  let trip_refl_zero_mv = 1e3 * (zero_refl[zero_right] - taps[zero_right])
+  let code_step_mv = 1e3 * (taps[31] - taps[0]) / 31
+  let vref_kick_mv = 1e3 * kick
+  let vref_release_mv = 1e3 * release
+  let preb_dip_v = dip
+  let trip_probes = one_probes + zero_probes
+  print trip_one_code trip_zero_code trip_rbl_one_v trip_rbl_zero_v trip_probes
+  print trip_refl_one_mv trip_refl_zero_mv code_step_mv vref_kick_mv vref_release_mv preb_dip_v
+
+  * levels for the trim rule, which benches/trip.py applies
+  let one_flips = one_wrong ge 0
+  let zero_flips = zero_wrong le 31
+  print trip_one_code trip_zero_code trip_rbl_one_v trip_rbl_zero_v one_flips zero_flips > trip_levels.txt
+  foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+    let tap$k = taps[$k]
+    print tap$k >> trip_levels.txt
+  end
+else
+  echo "trip search failed"
+end
 rusage totalcputime
-tran 50p 55n 0 1n
-rusage totalcputime
-write trip_probe.raw
 .endc
 .end

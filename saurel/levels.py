@@ -13,6 +13,7 @@ HELD_ROWS = (0, 15)
 HOLD = 5e-6
 LONG_HOLD = 20e-6
 TMAX = 2e-9
+PACE = 100e-12
 EDGE_MARGIN = 0.5e-9
 
 
@@ -133,7 +134,8 @@ def measure_levels(data, cycles, vdd, high=HIGH):
 
 def run(folder, code, holds=(HOLD,), high=HIGH, vdd=None, temp=None, point=None, seed=None):
     cycles = hold_sequence(holds)
-    text = pattern.deck(cycles, code, include="MACRO", save=saved(), high=high, tmax=TMAX, raw="levels.raw")
+    text = pattern.deck(cycles, code, include="MACRO", save=saved(), high=high, tmax=TMAX, raw="levels.raw",
+                        pace=PACE)
     log = spice.run(body(text), folder, "levels", point, seed, vdd=vdd, temp=temp)
     data = raw.read(f"{folder}/levels.raw")
     return measure_levels(data, cycles, supply(vdd, point), high), log
@@ -159,5 +161,7 @@ def report(levels, group=None):
         "one_below_top_mv": (top - one) * 1e3,
         "zero_above_bottom_mv": (zero - bottom) * 1e3,
         "window_mv": (min(zero, top) - max(one, bottom)) * 1e3,
+        "strobe_drift_mv": max(abs(late - early) for read in ones + zeros
+                               for early, late in zip(read.at_wordline_fall, read.before_strobe)) * 1e3,
     }
     return figures

@@ -1,5 +1,7 @@
 saurel sense latch trip point in place, against the trim rule
-.options klu method=gear
+* gear integration, because trapezoidal steps of 200 ps resolved the latch the wrong way with RBL 40 mV below REFL.
+* trtol=1 holds RBL less REFL at the strobe within 0.5 mV of trapezoidal steps of 20 ps (2 mV at the default)
+.options klu method=gear trtol=1
 .param vdd=1.8
 
 vdd vdd 0 {vdd}
@@ -75,7 +77,7 @@ cwpreb preb vss 20f
 cwpre pre vss 20f
 cwvref vref vss 20f
 cwck ck vss 43f
-cwckb ckb vss 23f
+cwckb ckb vss 43f
 cwwen wen vss 43f
 cwwenb wenb vss 23f
 cwr0 rwl0 vss 21f
@@ -123,9 +125,12 @@ xcrbl rbl vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcrefl refl vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 cdrain_rbl rbl vss 6f
 cdrain_refl refl vss 6f
-cwrbl rbl vss 6.3f
-cwrefl refl vss 6.1f
+cwrbl rbl vss 6f
+cwrefl refl vss 6f
 crbl_refl rbl refl 0.3f
+* the write bitline coupling goes to ground, since this column is never written
+cwbl_rbl rbl vss 0.3f
+cwbl_refl refl vss 0.1f
 .ends other_latch
 
 .control
@@ -146,6 +151,7 @@ let zero_last = 0
 let kick = 0
 let release = 0
 let dip = 0
+let race = 1
 let failed = 0
 
 * ladder taps
@@ -155,13 +161,14 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   let taps[$k] = v(xladder.tap$k)
 end
 destroy all
-save sae preb q vref xcol.rbl xcol.refl
+save ck xtiming.late3 sae preb q vref xcol.rbl xcol.refl
 
-* one write and read a probe, the one until its boundary is closed, then the zero.
-* each cell is probed first where the rule needs it to read (code 31 for the one, 0 for the zero),
-* then next to the code that the rule gives for its level, then by halving after three misses.
-* a probe always lies inside the open interval, so the boundary ends between two probed codes
-repeat 16
+* one write and read a probe, the one until its boundary is closed, then the zero. each probe starts
+* from the operating point at its code, so vref has settled, and alter keeps the mismatch sample.
+* a cell is probed first where the rule needs it to read (code 31 for the one, 0 for the zero), then next
+* to the code that the rule gives for its latest level, and from its fifth probe on by halving. a probe
+* always lies inside the open interval, so each boundary ends between two probed codes
+repeat 20
   let cell = -1
   if zero_wrong - zero_right gt 1
     let cell = 0
@@ -217,9 +224,14 @@ repeat 16
     let kick = max(kick, peak)
     let release = max(release, abs(probe_release - settled))
 
-    * preb must stay high from the read until the strobe
-    let reading = (time gt 26n) * (time lt probe_strobe)
+    * preb must stay high from the read until the strobe, so the window gate must see late3 high
+    * before ck falls
+    let reading = (time gt 27n) * (time lt probe_strobe)
     let dip = max(dip, vecmax((supply - v(preb)) * reading))
+    let half = supply / 2
+    meas tran probe_ck_fall when v(ck)=$&half fall=2
+    meas tran probe_late3_rise when v(xtiming.late3)=$&half rise=2
+    let race = min(race, probe_ck_fall - probe_late3_rise)
 
     if abs(probe_q - supply / 2) lt 0.3 * supply
       echo "trip search: q is not at a rail at code $&code"
@@ -276,9 +288,13 @@ if failed eq 0
   let vref_kick_mv = 1e3 * kick
   let vref_release_mv = 1e3 * release
   let preb_dip_v = dip
+  let late3_lead_ns = 1e9 * race
+  let vref_kick_steps = vref_kick_mv / code_step_mv
+  let vref_release_steps = vref_release_mv / code_step_mv
   let trip_probes = one_probes + zero_probes
   print trip_one_code trip_zero_code trip_rbl_one_v trip_rbl_zero_v trip_probes
-  print trip_refl_one_mv trip_refl_zero_mv code_step_mv vref_kick_mv vref_release_mv preb_dip_v
+  print trip_refl_one_mv trip_refl_zero_mv code_step_mv preb_dip_v late3_lead_ns
+  print vref_kick_mv vref_release_mv vref_kick_steps vref_release_steps
 
   * levels for the trim rule, which benches/trip.py applies
   let one_flips = one_wrong ge 0

@@ -30,9 +30,9 @@ def show(figures):
     sys.stdout.flush()
 
 
-def trimmed(where, **conditions):
+def trimmed(where, **given):
     """Level run at the nominal code, its figures, and the code the trim rule gives (None if it gives none)."""
-    found, _ = levels.run(where / "level", pattern.NOMINAL_CODE, point=point(), seed=seed(), **conditions)
+    found, _ = levels.run(where / "level", pattern.NOMINAL_CODE, point=point(), seed=seed(), **given)
     show(levels.report(found))
     try:
         rule = found.trim()
@@ -59,8 +59,8 @@ def pattern_trim():
           "bits_read": sum(result.reads.values())})
 
 
-def held(where, code, holds, **conditions):
-    found, _ = levels.run(where / "held", code, holds, point=point(), seed=seed(), **conditions)
+def held(where, code, holds, **given):
+    found, _ = levels.run(where / "held", code, holds, point=point(), seed=seed(), **given)
     return found
 
 
@@ -85,12 +85,42 @@ def margin():
         one, zero = first.one(), first.zero()
         show({"margin_mv": min(first.taps[-1] - one, zero - first.taps[0], (zero - one) / 2) * 1e3})
         return
-    found = held(where, code, (levels.HOLD,))
+    # the level run already read at the trimmed code when the rule returns the nominal one
+    found = first if code == pattern.NOMINAL_CODE else held(where, code, (levels.HOLD,))
     errors = sum(found.errors.values())
     show({"margin_mv": found.margin() * 1e3, "errors": errors})
 
 
-BENCHES = {"pattern_trim": pattern_trim, "retention": retention, "margin": margin}
+# production trim condition, and the extremes that a part trimmed there must read at
+TRIM_VDD = 1.8
+TRIM_TEMP = 27
+EXTREMES = [(1.62, 0), (1.62, 70), (1.98, 0), (1.98, 70)]
+# a one discharges least with the shortest high time, and a zero droops most with the longest
+HIGH_TIMES = (3.75e-9, 4.25e-9)
+
+
+def conditions():
+    """One code, trimmed at the production condition with the 4.0 ns clock, held and read at the supply and
+    temperature extremes with the shortest and longest clock high times that the port allows."""
+    where = folder()
+    _, code = trimmed(where, vdd=TRIM_VDD, temp=TRIM_TEMP)
+    bits = len(levels.HELD_ROWS) * COLUMNS * 2 * len(EXTREMES)
+    if code is None:
+        show({"errors": bits})
+        return
+    errors, margins = 0, []
+    for vdd, temp in EXTREMES:
+        name = f"{vdd:g}v_{temp:g}c"
+        found = held(where / name, code, (levels.HOLD,), vdd=vdd, temp=temp, highs=HIGH_TIMES)
+        wrong = sum(found.errors.values())
+        margin = found.margin() * 1e3
+        show({f"errors_{name.replace('.', 'p')}": wrong, f"margin_{name.replace('.', 'p')}_mv": margin})
+        errors += wrong
+        margins.append(margin)
+    show({"errors": errors, "margin_mv": min(margins)})
+
+
+BENCHES = {"pattern_trim": pattern_trim, "retention": retention, "margin": margin, "conditions": conditions}
 
 
 def main(argv):

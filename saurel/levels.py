@@ -17,17 +17,18 @@ PACE = 100e-12
 EDGE_MARGIN = 0.5e-9
 
 
-def hold_sequence(holds=(HOLD,)):
+def hold_sequence(holds=(HOLD,), highs=(None, None)):
     """Ones into the held rows, then reads of every held row after each hold, with D at the complement
     throughout, then the same with zeros. A hold runs from the close of the last write window to the
-    rising edge of the first read, with the clock stopped low."""
+    rising edge of the first read, with the clock stopped low. The reads of ones and of zeros use the
+    clock high times in `highs` (None is the bench's own)."""
     cycles = [Cycle()]
-    for value, name in ((ONES, "one"), (ZEROS, "zero")):
+    for value, name, high in ((ONES, "one", highs[0]), (ZEROS, "zero", highs[1])):
         complement = value ^ 0xFFFF
         cycles += [Cycle(write=row, data=value) for row in HELD_ROWS]
         cycles.append(Cycle(data=complement, pause=holds[0] - PERIOD))
         for index, hold in enumerate(holds):
-            cycles += [Cycle(read=row, expect=value, data=complement, group=f"{name}_{hold * 1e6:g}us")
+            cycles += [Cycle(read=row, expect=value, data=complement, group=f"{name}_{hold * 1e6:g}us", high=high)
                        for row in HELD_ROWS]
             if index + 1 < len(holds):
                 cycles[-1].pause = holds[index + 1] - hold - len(HELD_ROWS) * PERIOD
@@ -132,8 +133,8 @@ def measure_levels(data, cycles, vdd, high=HIGH):
 
 
 
-def run(folder, code, holds=(HOLD,), high=HIGH, vdd=None, temp=None, point=None, seed=None):
-    cycles = hold_sequence(holds)
+def run(folder, code, holds=(HOLD,), high=HIGH, vdd=None, temp=None, point=None, seed=None, highs=(None, None)):
+    cycles = hold_sequence(holds, highs)
     text = pattern.deck(cycles, code, include="MACRO", save=saved(), high=high, tmax=TMAX, raw="levels.raw",
                         pace=PACE)
     log = spice.run(body(text), folder, "levels", point, seed, vdd=vdd, temp=temp)
@@ -161,7 +162,9 @@ def report(levels, group=None):
         "one_below_top_mv": (top - one) * 1e3,
         "zero_above_bottom_mv": (zero - bottom) * 1e3,
         "window_mv": (min(zero, top) - max(one, bottom)) * 1e3,
-        "strobe_drift_mv": max(abs(late - early) for read in ones + zeros
-                               for early, late in zip(read.at_wordline_fall, read.before_strobe)) * 1e3,
+        "one_drift_mv": max(abs(late - early) for read in ones
+                            for early, late in zip(read.at_wordline_fall, read.before_strobe)) * 1e3,
+        "zero_drift_mv": max(abs(late - early) for read in zeros
+                             for early, late in zip(read.at_wordline_fall, read.before_strobe)) * 1e3,
     }
     return figures

@@ -24,6 +24,7 @@ class Cycle:
     expect: int = None      # word the read must return
     group: str = ""
     pause: float = 0.0      # clock held low after the cycle, for holds
+    high: float = None      # clock high time, when not the bench's own
 
 
 def checkerboard(row):
@@ -73,7 +74,7 @@ def stimulus(cycles, high=HIGH):
 
     for cycle, start in zip(cycles, rises(cycles)):
         level("clk", start - EDGE / 2, 1)
-        level("clk", start + high - EDGE / 2, 0)
+        level("clk", start + (cycle.high or high) - EDGE / 2, 0)
         read_at = start - 8e-9
         level("re", read_at, int(cycle.read is not None))
         for bit in range(4):
@@ -153,7 +154,7 @@ def check(raw, cycles, vdd, high=HIGH):
     for index, (cycle, start) in enumerate(zip(cycles, rises(cycles))):
         if cycle.read is None:
             continue
-        when = start + high + 3e-9
+        when = start + (cycle.high or high) + 3e-9
         if when > time[-1]:
             raise ValueError(f"the run ends at {time[-1]:.4g} s, before the read of cycle {index} is latched")
         result.reads[cycle.group] = result.reads.get(cycle.group, 0) + COLUMNS

@@ -1,0 +1,143 @@
+Design review
+=============
+
+This table follows each finding of the architecture's design review and of the second review of the plan
+through the circuit. A run named here is one of the signoff benches of ``signoff/saurel.toml``, and its
+figures are in the README's results table. A finding whose test needs a part that is not built yet is on
+``signoff/pending``.
+
+Architecture review
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 32 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - S1
+     - The latch's kickback pulls a floating RBL by 0.2 to 0.35 V while VREF barely moves, so a zero with
+       125 mV of margin reads as a one.
+     - serious
+     - Each column compares RBL with its own REFL, sampled from VREF through a transmission gate during
+       precharge. REFL carries 16 read devices held off and the same 20 fF MIM capacitor and wire estimate
+       as RBL, and the precharge block puts dummy switches on each line so the release kick is also common
+       mode.
+     - ``trip`` (latch in place against a held cell, with the ladder and 15 more latches on VREF, every
+       corner) and ``pattern_trim`` (every corner).
+   * - S2
+     - WBL swings rail to rail while RBL floats and couples 70 to 190 mV onto it.
+     - serious
+     - The write-bitline driver has a launch latch opened by WEN, which rises only after SAE has fallen, so
+       WBL moves with the precharge. The column netlist carries 0.3 fF of WBL-to-RBL and 0.1 fF of
+       WBL-to-REFL coupling, the estimate with a VSS track between them.
+     - ``pattern`` and ``pattern_trim`` toggle every WBL in the cycles that read. The extracted column
+       with every WBL toggling against WBL held still is not built (pending, column layout).
+   * - S3
+     - The code-31 tap clamps the zero search and leaves 33 mV of margin.
+     - serious
+     - The window is taken as min(V0, VREF31) less max(V1, VREF0), and a held one must fall at least
+       160 mV below VREF31.
+     - ``tests/test_trim.py`` (the 33 mV known answer in both orders), and the level run of
+       ``pattern_trim`` with the project's rows ``level_one``, ``level_zero`` and ``level_window`` at every
+       corner.
+   * - S4
+     - A zero written through the pfet sits at 0.8 to 1.1 V and its storage device pulls RBL below the
+       code-0 tap.
+     - serious
+     - The storage device is 0.42/8 at the bottom of the stack, and RBL and REFL carry 20 fF MIM
+       capacitors. A zero's storage node reaches 1.04 to 1.20 V over the corners and its RBL stays 487 mV
+       or more above the code-0 tap.
+     - Level run of ``pattern_trim`` (storage-node levels and RBL against both end taps, five corners).
+       The crossings outside CI are not run yet (pending).
+   * - S5
+     - The skewed corners were swapped, so no corner held the worst zero.
+     - serious
+     - The limits put sf at 1.98 V and 70 C and fs at 1.62 V and 70 C.
+     - Level run of ``pattern_trim``: the written zero is highest at sf_hot (1.200 V, against 1.117 V at
+       ff_hot and 1.041 V at fs_hot), and its RBL is the lowest of the 1.98 V corners.
+   * - S6
+     - A binary search cannot report a row with no valid code and programs code 31 on a failed part.
+     - serious
+     - The Python rule fails when the weakest one is not below VREF31, the strongest zero not above VREF0,
+       or the codes cross. The controller is not built.
+     - ``tests/test_trim.py``. The controller bench with stuck cells and one-code windows is pending.
+   * - S7
+     - A trim made at one clock high time or with WBL at the written data does not hold for another.
+     - serious
+     - CLK is high for 4.0 ns in every bench. Every hold drives D, and so every WBL, to the complement of
+       the stored data, and D is captured at every falling edge, also with WE low.
+     - ``conditions`` reads after a 5 us hold at 3.75 and 4.25 ns with the code trimmed at 4.0 ns. It
+       stands in for the pattern at those high times, which is not run.
+   * - M1
+     - RBL was sampled at the CLK edge while RWL was still high, and a zero kept falling 25 to 70 mV.
+     - moderate
+     - RWL falls first, SAE rises about 0.2 ns later at ff_hot, and the rule samples RBL when SAE crosses
+       10% of the supply.
+     - Level run of ``pattern_trim`` prints RBL at CLK fall, at RWL fall and before SAE. The project's row
+       ``level_zero_drift`` holds a zero's change between the last two under 5 mV. A one moves up to 7 mV
+       further down, away from the reference (see ``doc/notes/wordline-feedthrough.md``).
+   * - M2
+     - The CPU budget did not follow from its own rates, and a hold without TMAX takes half a million
+       points.
+     - moderate
+     - Holds run with the clock stopped and a 20 ns TMAX. A gated sine on a spare node keeps the step near
+       100 ps through the active cycles, because a coarse step let the latch resolve a 49 mV input the
+       wrong way.
+     - CPU seconds of each bench in the README, read from the logs of one whole signoff run.
+   * - M3
+     - No VREF capacitor both held the kicks of 16 latches and settled in 500 ns.
+     - moderate
+     - The kick stays on REFL (S1). The ladder has 2 pF of MIM decoupling, and its Thevenin resistance is
+       17.6 to 31.6 kOhm.
+     - ``ladder`` (settling to a quarter step) and ``trip`` (VREF when the 16 REFL lines reconnect).
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 32 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R1
+     - Each corner was trimmed at its own supply and temperature, but a shipped part has one static code.
+     - serious
+     - Production trim is done at 1.80 V and 27 C with a 4.0 ns clock high time, as the datasheet states.
+     - ``conditions``: trimmed there at each process, then held 5 us and read with the same code at
+       1.62 V and 1.98 V, 0 C and 70 C.
+   * - R2
+     - The trim controller searched and verified one row, but the code serves all 16.
+     - serious
+     - The controller is not built. Its description on ``signoff/pending`` requires the search over all 16
+       rows (the highest of the lowest one-codes and the lowest of the highest zero-codes) and a final
+       check of every row with held ones and zeros. The transistor rule already takes the worst level of
+       every cell it simulates.
+     - Pending with the controller.
+   * - R3
+     - A checkerboard has two row words, so a stuck read or write address bit still gives zero errors.
+     - serious
+     - The pattern writes a word of its own into every row before any of them is read, and reads them
+       after every other row has been written since. The row errors are a project row.
+     - ``pattern`` (row ``pattern_rows``), and ``tests/test_pattern.py``, which plants every stuck
+       address bit in a behavioural macro.
+   * - R4
+     - REFL runs beside RBL and falls with a one, which eats the window, while margin was taken against
+       ladder taps.
+     - serious
+     - The column netlist has a VSS track between RBL and REFL and keeps their remaining coupling (0.3 fF).
+       The ``margin`` and ``retention`` benches measure margin as REFL less RBL at the latch just before
+       SAE rises, so any coupling shows. The column layout is not built and must keep the VSS track.
+     - ``margin`` and ``conditions``, and pending with the column layout.
+   * - R5
+     - The allowed 3.75 to 4.25 ns clock high time can use up the margin of a code trimmed at 4.0 ns.
+     - serious
+     - Trimmed at 4.0 ns, the held reads are repeated at 3.75 and 4.25 ns.
+     - ``conditions``.

@@ -1,5 +1,4 @@
-"""The trim rule against the latch in place: reads the levels that benches/trip.sp wrote and prints the
-codes that saurel.trim gives for them, and how far the measured flips lie from those codes."""
+"""The trim rule's codes for the levels that benches/trip.sp wrote, against the flips that it measured."""
 
 import os
 import re

@@ -161,7 +161,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   let taps[$k] = v(xladder.tap$k)
 end
 destroy all
-save ck xtiming.late3 sae preb q vref xcol.rbl xcol.refl
+save ck xtiming.late2 xtiming.late3 sae preb q vref xcol.rbl xcol.refl
 
 * one write and read a probe, the one until its boundary is closed, then the zero. each probe starts
 * from the operating point at its code, so vref has settled, and alter keeps the mismatch sample.
@@ -224,14 +224,14 @@ repeat 20
     let kick = max(kick, peak)
     let release = max(release, abs(probe_release - settled))
 
-    * preb must stay high from the read until the strobe, so the window gate must see late3 high
-    * before ck falls
+    * preb must stay high from the read until the strobe. the window gate opens only with ck, late2
+    * and late3 all low, so late3 must have risen before late2 falls, twelve stages after ck
     let reading = (time gt 27n) * (time lt probe_strobe)
     let dip = max(dip, vecmax((supply - v(preb)) * reading))
     let half = supply / 2
-    meas tran probe_ck_fall when v(ck)=$&half fall=2
+    meas tran probe_late2_fall when v(xtiming.late2)=$&half fall=2
     meas tran probe_late3_rise when v(xtiming.late3)=$&half rise=2
-    let race = min(race, probe_ck_fall - probe_late3_rise)
+    let race = min(race, probe_late2_fall - probe_late3_rise)
 
     if abs(probe_q - supply / 2) lt 0.3 * supply
       echo "trip search: q is not at a rail at code $&code"

@@ -20,19 +20,29 @@ Xd8 n7 n8 vdd vss saurel_delayinv
 Xd9 n8 n9 vdd vss saurel_delayinv
 Xd10 n9 n10 vdd vss saurel_delayinv
 Xd11 n10 n11 vdd vss saurel_delayinv
-Xd12 n11 n12 vdd vss saurel_delayinv
-Xd13 n12 late2b vdd vss saurel_delayinv
+Xd12 n11 late2 vdd vss saurel_delayinv
+Xd13 late2 late2b vdd vss saurel_delayinv
 Xd14 late2b n14 vdd vss saurel_delayinv
 Xd15 n14 n15 vdd vss saurel_delayinv
-Xd16 n15 late3 vdd vss saurel_delayinv
+Xd16 n15 n16 vdd vss saurel_delayinv
+* six stages more, so that the reference lines reconnect after the latch reset has given back the charge
+* that the strobe drew from them (about 1.5 ns after SAE falls at ss_cold)
+Xd17 n16 n17 vdd vss saurel_delayinv
+Xd18 n17 n18 vdd vss saurel_delayinv
+Xd19 n18 n19 vdd vss saurel_delayinv
+Xd20 n19 n20 vdd vss saurel_delayinv
+Xd21 n20 n21 vdd vss saurel_delayinv
+Xd22 n21 late3 vdd vss saurel_delayinv
 
 * strobe from late1 falling until late2 falls: 0.6 ns after the clock edge, once the read wordline is down, and 1.3 ns wide at tt
 Xsae late1 late2b saen vdd vss saurel_nor2
 Xsae1 saen saeb vdd vss saurel_inv
 Xsae2 saeb sae vdd vss saurel_inv4
 
-* precharge, reference sampling and write window once the strobe is over, until the clock rises
-Xwin ck late3 window vdd vss saurel_nor2
+* precharge, reference sampling and write window once the strobe and the latch reset are over, until the
+* clock rises. late3 lags ck by 22 stages, longer than a 3.75 ns high time at ss_cold, so late2 (12 stages)
+* keeps the window shut after the falling edge until late3 has risen
+Xwin ck late2 late3 window vdd vss saurel_nor3
 Xpreb window preb vdd vss saurel_inv4
 Xpre preb pre vdd vss saurel_inv4
 Xwenb window wenb vdd vss saurel_inv

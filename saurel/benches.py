@@ -92,18 +92,20 @@ def margin():
 
 
 # production trim condition, and the extremes that a part trimmed there must read at
-TRIM_VDD = 1.8
-TRIM_TEMP = 27
+# production trim: 70 C and 1.62 V, where a held one sits highest against the ratiometric ladder, with the
+# ones read at the shortest clock high time and the zeros at the longest
+TRIM_VDD = 1.62
+TRIM_TEMP = 70
 EXTREMES = [(1.62, 0), (1.62, 70), (1.98, 0), (1.98, 70)]
 # a one discharges least with the shortest high time, and a zero droops most with the longest
 HIGH_TIMES = (3.75e-9, 4.25e-9)
 
 
 def conditions():
-    """One code, trimmed at the production condition with the 4.0 ns clock, held and read at the supply and
-    temperature extremes with the shortest and longest clock high times that the port allows."""
+    """One code, trimmed at the production condition, held and read at the supply and temperature extremes
+    with the shortest and longest clock high times that the port allows."""
     where = folder()
-    _, code = trimmed(where, vdd=TRIM_VDD, temp=TRIM_TEMP)
+    _, code = trimmed(where, vdd=TRIM_VDD, temp=TRIM_TEMP, highs=HIGH_TIMES)
     bits = len(levels.HELD_ROWS) * COLUMNS * 2 * len(EXTREMES)
     if code is None:
         show({"errors": bits})

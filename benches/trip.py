@@ -15,10 +15,16 @@ NAMES = ["trip_one_code", "trip_zero_code", "trip_rbl_one_v", "trip_rbl_zero_v",
 
 def read_levels(path):
     found = {}
-    for line in Path(path).read_text().splitlines():
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip():
+            continue
         match = LINE.match(line)
-        if match:
+        if not match:
+            raise ValueError(f"{path}:{number}: not a 'name = value' line: {line.strip()[:60]}")
+        try:
             found[match[1].lower()] = float(match[2])
+        except ValueError:
+            raise ValueError(f"{path}:{number}: {match[2]} is not a number") from None
     wanted = NAMES + [f"tap{code}" for code in range(CODES)]
     missing = [name for name in wanted if name not in found]
     if missing:

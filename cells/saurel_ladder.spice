@@ -232,7 +232,8 @@ Xswitch5_0c level4_0 vref trim4_b trim4 vdd tap0 saurel_ladder_switch
 Xswitch5_0d level4_0 vref trim4_b trim4 vdd tap0 saurel_ladder_switch
 Xswitch5_1 level4_1 vref trim4 trim4_b vdd vss saurel_ladder_switch
 
-* vref decoupling, 2 pF: settles within 500 ns through the tree and holds the refl sampling step
+* vref decoupling, 2 pF: settles within 500 ns of a code change through the tree (4 pF took 700 ns at
+* ss_cold) and holds most of the step of the sixteen reference lines reconnecting
 Xdecap1 vref vss sky130_fd_pr__cap_mim_m3_1 w=25 l=20
 Xdecap2 vref vss sky130_fd_pr__cap_mim_m3_1 w=25 l=20
 .ends saurel_ladder

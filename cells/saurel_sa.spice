@@ -28,6 +28,9 @@ xrdr dr sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.
 xrdf df sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xror outr sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrof outf sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* the tail as well, so that the input pairs turn fully off after each strobe and give back to RBL and REFL
+* the channel charge that the strobe drew, before the reference lines reconnect to VREF
+xrt tail sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * set and reset inverters
 * the output latch must not load outr and outf directly, because its state would then move the trip point

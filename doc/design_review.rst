@@ -70,8 +70,9 @@ Architecture review
      - serious
      - CLK is high for 4.0 ns in every bench. Every hold drives D, and so every WBL, to the complement of
        the stored data, and D is captured at every falling edge, also with WE low.
-     - ``conditions`` reads after a 5 us hold at 3.75 and 4.25 ns with the code trimmed at 4.0 ns. It
-       stands in for the pattern at those high times, which is not run.
+     - ``conditions`` trims with ones read at 3.75 ns and zeros at 4.25 ns and reads with that code after
+       a 5 us hold at the same high times. It stands in for the pattern at those high times, which is not
+       run.
    * - M1
      - RBL was sampled at the CLK edge while RWL was still high, and a zero kept falling 25 to 70 mV.
      - moderate
@@ -110,9 +111,13 @@ Second review of the plan
    * - R1
      - Each corner was trimmed at its own supply and temperature, but a shipped part has one static code.
      - serious
-     - Production trim is done at 1.80 V and 27 C with a 4.0 ns clock high time, as the datasheet states.
+     - Production trim is done at 1.62 V and 70 C, with the ones read at a 3.75 ns and the zeros at a
+       4.25 ns clock high time, as the README states. A trim at 1.80 V and 27 C with a 4.0 ns high time
+       was tried first: at the fs process it programmed code 12, and the held one at 1.62 V and 70 C read
+       with only 17.9 mV of margin, no bit wrong (``signoff sim signoff/saurel.toml conditions --corner
+       fs_hot`` with that trim condition).
      - ``conditions``: trimmed there at each process, then held 5 us and read with the same code at
-       1.62 V and 1.98 V, 0 C and 70 C.
+       1.62 V and 1.98 V, 0 C and 70 C, rows ``static_trim_errors`` and ``static_trim_margin``.
    * - R2
      - The trim controller searched and verified one row, but the code serves all 16.
      - serious
@@ -139,5 +144,9 @@ Second review of the plan
    * - R5
      - The allowed 3.75 to 4.25 ns clock high time can use up the margin of a code trimmed at 4.0 ns.
      - serious
-     - Trimmed at 4.0 ns, the held reads are repeated at 3.75 and 4.25 ns.
-     - ``conditions``.
+     - The trim reads its ones at 3.75 ns and its zeros at 4.25 ns, the slow end for each, and the held
+       reads of ``conditions`` use the same high times. The precharge window could open while RWL was
+       still high at ss_cold with a 3.75 ns high time; it is now gated by a tap that is still high at
+       the falling edge (``doc/notes/window-race.md``).
+     - ``conditions``, and ``trip`` with the project's row ``window_lead``. The pattern is not run at
+       3.75 or 4.25 ns.

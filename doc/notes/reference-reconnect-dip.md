@@ -6,6 +6,8 @@ The trip bench prints the largest VREF excursion after the strobe (`vref_kick_st
 
 Attempt 1, window sixteen stages after the falling edge: the dip was 0.84 to 1.17 steps over the corners (a trip run a corner of `signoff sim signoff/saurel.toml trip`, with the earlier timing), 0.76 steps at ss_cold after the window race fix. VREF was within 0.05 step of its tap at the release, so no read was wrong.
 
-Attempt 2, window 22 stages after the falling edge, so that the latch reset has given the charge back first (about 1.5 ns after SAE at ss_cold): 0.146 steps at ss_cold and 0.223 steps at ff_hot (`signoff sim signoff/saurel.toml trip --corner ss_cold` and `--corner ff_hot`), release 0.058 and 0.035 steps. A probe of the ff_hot trip deck at code 31, which saved the latch's inner nodes, shows what is left: REFL is back at VREF when PREB falls, and the dip of about 9 mV comes from the channel charge that the sampling gate and the 1/0.15 dummy pfet on REFL draw as they turn on. VREF then recovers with the ladder's time constant of some 40 ns.
+Attempt 2, window 22 stages after the falling edge, so that the reset has lifted the drains first (about 1.5 ns after SAE at ss_cold): 0.146 steps at ss_cold and 0.223 steps at ff_hot (`signoff sim signoff/saurel.toml trip --corner ss_cold` and `--corner ff_hot`), release 0.058 and 0.035 steps. A copy of the ff_hot trip deck that saved the latches' inner nodes showed why the rest stayed. After the reset the tail floats at about 1.2 V, so the input pairs are still on and hold part of the channel charge that the strobe drew, and REFL reconnects some 60 mV below its level before the strobe. Shrinking the precharge pfet and its dummy on REFL to 0.42/0.15 in the same copy left the dip at 0.223 steps, so the switches are not its main source.
 
-The row is still missed. What remains is switch charge, so the next step is a smaller turn-on charge on REFL (the dummy's size is set by the common-mode release kick of S1) or more decoupling, which the 500 ns settling of a code change limits to about 3 pF.
+Attempt 3, a 0.42/0.5 pfet resets the latch tail with the drains, so the input pairs turn fully off and return their charge before the lines reconnect. The SA offset is unchanged (3-sigma 19.50 mV, `signoff sim signoff/saurel.toml offset --corner tt`), and the dip is 0.069 steps at ss_cold, 0.098 at tt (`trip --corner ss_cold` and `--corner tt`) and 0.139 at ff_hot (the copy of the ff_hot deck above with the tail pfet added). Doubling the decoupling to 4 pF as well brought ff_hot to 0.074 steps in the same copy, but VREF then took 699 ns to settle to a quarter step at ss_cold (`signoff sim signoff/saurel.toml ladder --corner ss_cold`), beyond the 500 ns that the trim procedure waits, so the capacitor stays at 2 pF. The project's row `ladder_settle` now holds that wait.
+
+The row is still missed at the fast corner and stays on `signoff/pending` with its figure. What is left is mostly the channel charge of the sampling gates. Lowering the ladder's Thevenin resistance would allow more decoupling within the same settling time, at the cost of ladder current.

@@ -24,8 +24,9 @@ Architecture review
      - serious
      - Each column compares RBL with its own REFL, sampled from VREF through a transmission gate during
        precharge. REFL carries 16 read devices held off and the same 20 fF MIM capacitor and wire estimate
-       as RBL, and the precharge block puts dummy switches on each line so the release kick is also common
-       mode.
+       as RBL. RBL carries a dummy of the REFL sampling gate, so it takes the same kick from it when the
+       lines are released. REFL carries no dummy of the precharge pfet, because the trim rule reads RBL
+       against the taps and REFL must stay at its tap (``doc/notes/refl-release-offset.md``).
      - ``trip`` (latch in place against a held cell, with the ladder and 15 more latches on VREF, every
        corner) and ``pattern_trim`` (every corner).
    * - S2
@@ -93,8 +94,12 @@ Architecture review
      - No VREF capacitor both held the kicks of 16 latches and settled in 500 ns.
      - moderate
      - The kick stays on REFL (S1). The ladder has 2 pF of MIM decoupling, and its Thevenin resistance is
-       17.6 to 31.6 kOhm.
-     - ``ladder`` (settling to a quarter step) and ``trip`` (VREF when the 16 REFL lines reconnect).
+       17.6 to 31.6 kOhm. The lines reconnect 22 delay stages after the falling edge, once the latch reset
+       (drains and tail) has returned the charge that the strobe drew. The dip when they reconnect is still
+       above a tenth of a step at the fast corner (``doc/notes/reference-reconnect-dip.md``), and is on
+       ``signoff/pending``. VREF is back within a tenth of a step when the lines are released for the read.
+     - ``ladder`` with the project's row ``ladder_settle`` (a quarter step within 500 ns), and ``trip``
+       with the rows ``vref_reconnect`` and ``vref_release``.
 
 Second review of the plan
 -------------------------

@@ -92,20 +92,40 @@ def margin():
 
 
 # production trim condition, and the extremes that a part trimmed there must read at
-# production trim: 70 C and 1.62 V, where a held one sits highest against the ratiometric ladder, with the
-# ones read at the shortest clock high time and the zeros at the longest
+# production trim at 1.62 V: the ones are searched at 70 C, where a held one sits highest against the
+# ratiometric ladder, and the zeros at 0 C, where a held zero sits lowest
 TRIM_VDD = 1.62
-TRIM_TEMP = 70
+ONES_TEMP = 70
+ZEROS_TEMP = 0
 EXTREMES = [(1.62, 0), (1.62, 70), (1.98, 0), (1.98, 70)]
 # a one discharges least with the shortest high time, and a zero droops most with the longest
 HIGH_TIMES = (3.75e-9, 4.25e-9)
 
 
+def production_trim(where):
+    """The code of the production procedure, from a hot run for the ones and a cold run for the zeros."""
+    hot, _ = levels.run(where / "trim_ones", pattern.NOMINAL_CODE, vdd=TRIM_VDD, temp=ONES_TEMP, highs=HIGH_TIMES,
+                        point=point(), seed=seed())
+    cold, _ = levels.run(where / "trim_zeros", pattern.NOMINAL_CODE, vdd=TRIM_VDD, temp=ZEROS_TEMP,
+                         highs=HIGH_TIMES, point=point(), seed=seed())
+    show({"trim_one_v": hot.one(), "trim_zero_v": cold.zero()})
+    ones = [level for read in hot.of(1) for level in read.before_strobe]
+    zeros = [level for read in cold.of(0) for level in read.before_strobe]
+    try:
+        rule = trim.trim_code(ones, zeros, hot.taps, cold.taps)
+    except trim.NoTrimCode as reason:
+        print(f"no trim code: {reason}")
+        return None
+    show({"code": rule.code, "lowest_one_code": rule.lowest_one, "highest_zero_code": rule.highest_zero,
+          "rule_margin_mv": rule.margin * 1e3})
+    return rule.code
+
+
 def conditions():
-    """One code, trimmed at the production condition, held and read at the supply and temperature extremes
-    with the shortest and longest clock high times that the port allows."""
+    """One code from the production trim, held and read at the supply and temperature extremes with the
+    shortest and longest clock high times that the port allows."""
     where = folder()
-    _, code = trimmed(where, vdd=TRIM_VDD, temp=TRIM_TEMP, highs=HIGH_TIMES)
+    code = production_trim(where)
     bits = len(levels.HELD_ROWS) * COLUMNS * 2 * len(EXTREMES)
     if code is None:
         show({"errors": bits})

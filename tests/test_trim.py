@@ -89,3 +89,25 @@ def test_result_is_frozen():
     assert isinstance(result, Trim)
     with pytest.raises(dataclasses.FrozenInstanceError):
         result.code = 3
+
+
+def test_zeros_from_a_run_of_their_own():
+    # ones searched against the taps of one run, zeros against slightly lower taps of another
+    ones_taps = taps(1.62)
+    zero_taps = [tap - 0.004 for tap in ones_taps]
+    result = trim_code([between(1.62, 5)], [between(1.62, 20)], ones_taps, zero_taps)
+    assert (result.lowest_one, result.highest_zero, result.code) == (6, 20, 13)
+    step = ones_taps[1] - ones_taps[0]
+    assert result.margin == pytest.approx(7.5 * step)
+    assert result.window == pytest.approx(15 * step)
+    # the zero taps decide the zero's code: 5 mV of shift moves a zero that sits 4.5 mV above tap 20
+    shifted = [tap + 0.005 for tap in ones_taps]
+    zero = ones_taps[20] + 0.0045
+    assert trim_code([between(1.62, 5)], [zero], ones_taps, shifted).highest_zero == 19
+    assert trim_code([between(1.62, 5)], [zero], ones_taps).highest_zero == 20
+
+
+def test_zero_below_bottom_of_its_own_taps():
+    ones_taps = taps(1.62)
+    with pytest.raises(NoTrimCode, match="no code reads every zero"):
+        trim_code([0.5], [ones_taps[0] + 0.001], ones_taps, [tap + 0.002 for tap in ones_taps])

@@ -116,13 +116,13 @@ Second review of the plan
    * - R1
      - Each corner was trimmed at its own supply and temperature, but a shipped part has one static code.
      - serious
-     - Production trim is done at 1.62 V and 70 C, with the ones read at a 3.75 ns and the zeros at a
-       4.25 ns clock high time, as the README states. A trim at 1.80 V and 27 C with a 4.0 ns high time
-       was tried first: at the fs process it programmed code 12, and the held one at 1.62 V and 70 C read
-       with only 17.9 mV of margin, no bit wrong (``signoff sim signoff/saurel.toml conditions --corner
-       fs_hot`` with that trim condition).
-     - ``conditions``: trimmed there at each process, then held 5 us and read with the same code at
-       1.62 V and 1.98 V, 0 C and 70 C, rows ``static_trim_errors`` and ``static_trim_margin``.
+     - Production trim searches the ones at 1.62 V and 70 C with a 3.75 ns clock high time and the zeros
+       at 1.62 V and 0 C with 4.25 ns, as the README states, because the held one sits highest against
+       the ladder when hot and the held zero lowest when cold. A trim at 1.80 V and 27 C left 17.9 mV of
+       margin at fs, and one at 1.62 V and 70 C alone read 32 zeros wrong at ss
+       (``doc/notes/production-trim.md``).
+     - ``conditions``: trimmed so at the ss, sf and fs processes, then held 5 us and read with the same
+       code at 1.62 V and 1.98 V, 0 C and 70 C, rows ``static_trim_errors`` and ``static_trim_margin``.
    * - R2
      - The trim controller searched and verified one row, but the code serves all 16.
      - serious
@@ -149,7 +149,7 @@ Second review of the plan
    * - R5
      - The allowed 3.75 to 4.25 ns clock high time can use up the margin of a code trimmed at 4.0 ns.
      - serious
-     - The trim reads its ones at 3.75 ns and its zeros at 4.25 ns, the slow end for each, and the held
+     - The trim reads its ones at 3.75 ns and its zeros at 4.25 ns, the hard end for each, and the held
        reads of ``conditions`` use the same high times. The precharge window could open while RWL was
        still high at ss_cold with a 3.75 ns high time; it is now gated by a tap that is still high at
        the falling edge (``doc/notes/window-race.md``).

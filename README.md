@@ -84,7 +84,7 @@ The project needs `signoff`, its sign-off tool, on the path, with ngspice 45 and
 
 At the rising edge of CLK the read bitlines (RBL) and the reference lines (REFL) are released and the selected read wordline rises. A stored one discharges RBL well below REFL, and a stored zero, which the pfet write device leaves near 1.1 V, droops it only a little. RWL falls after the falling edge of CLK, and SAE then fires each column's StrongARM latch against its own REFL. When SAE falls, RBL is precharged, REFL is reconnected to VREF and the write bitlines take the new data, and the selected write wordline stays open until the next rising edge.
 
-Production trim is done at 1.62 V and 70 C, where a held one sits highest against the ladder, whose taps are fixed fractions of VDD. Ones and zeros are held 5 us with D at the complement, the ones are read with a 3.75 ns clock high time and the zeros with 4.25 ns. The code is the floor of the mean of the lowest code that reads every one and the highest code that reads every zero. The same code then serves the whole supply and temperature range and the 3.75 to 4.25 ns high times (`conditions`).
+Production trim is done at 1.62 V. The ones are written, held 5 us with D at the complement and searched at 70 C with a 3.75 ns clock high time, where a held one sits highest against the ladder, whose taps are fixed fractions of VDD. The zeros are searched the same way at 0 C with a 4.25 ns high time, where a held zero sits lowest. The code is the floor of the mean of the lowest code that reads every one and the highest code that reads every zero, and it then serves the whole supply and temperature range and the 3.75 to 4.25 ns high times (`conditions`).
 
 ## Layout of the repository
 

@@ -89,7 +89,8 @@ Architecture review
      - Holds run with the clock stopped and a 20 ns TMAX. A gated sine on a spare node keeps the step near
        100 ps through the active cycles, because a coarse step let the latch resolve a 49 mV input the
        wrong way.
-     - CPU seconds of each bench in the README, read from the logs of one whole signoff run.
+     - CPU seconds of each bench in the README, read from the logs of one whole signoff run. That run
+       took 43 minutes on 8 cores, over the 30 minute aim, and the overrun is on ``signoff/pending``.
    * - M3
      - No VREF capacitor both held the kicks of 16 latches and settled in 500 ns.
      - moderate

@@ -28,34 +28,57 @@ The supply range is 1.62 to 1.98 V and the temperature range 0 to 70 C.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet) and names the signoff run that printed it. `signoff sim signoff/saurel.toml BENCH --corner CORNER` repeats one. CPU seconds are ngspice's analysis time from each run's log, one thread a run.
+Every figure below is from the schematic, because no layout is drawn yet. All of them come from one whole `signoff run signoff/saurel.toml` in a clean clone through `.ci/run`, with the design of this commit, and `signoff sim signoff/saurel.toml BENCH --corner CORNER` repeats a bench at one corner. CPU seconds are ngspice's own total time in each run's log, one thread a run, summed over the bench's runs.
 
-| Row | Limit | Figure | Corners | Run | CPU s |
+| Row | Limit | Figure | Corners | Bench | CPU s |
 |---|---|---|---|---|---|
-| pattern_typical | 0 bits | 0 errors, 768 bits read | tt | `pattern` | 679 |
-| pattern_trimmed | 0 bits | 0 errors at every corner | all five | `pattern_trim` | see below |
-| retention_5us | 0 bits | RETENTION_5 | ff_hot | `retention` | RETENTION_CPU |
-| retention_20us (stretch) | 0 bits | RETENTION_20 | ff_hot | `retention` | |
-| read_access | 6 ns | 5.55 ns (0 C), 5.55 ns (70 C) | ss_cold | `access` | 21, 22 |
+| pattern_typical | 0 bits | 0 errors, 768 bits read | tt | `pattern` | 699 |
+| pattern_trimmed | 0 bits | 0 errors, 768 bits read at each corner | all five | `pattern_trim` | 4246 |
+| retention_5us | 0 bits | 0 errors, margin 273 mV | ff_hot | `retention` | 432 |
+| retention_20us (stretch) | 0 bits | 0 errors | ff_hot | `retention` | with the above |
+| read_access | 6 ns | 5.605 ns (0 C and 70 C) | ss_cold | `access` | 48 |
 | read_access_fast (stretch) | 4 ns | missed, as above | ss_cold | `access` | |
-| sa_offset | 30 mV, 3 sigma | 19.3 mV (sigma 6.21 mV, 30 samples) | tt | `offset` | about 2.4 a sample |
-| read_margin | 50 mV, 20 samples | MARGIN | ff_hot | `margin` | MARGIN_CPU |
-| ladder_current | 40 uA | 29.2 uA | ff_hot worst | `ladder` | about 15 |
+| sa_offset | 30 mV, 3 sigma | 19.5 mV over 30 samples | tt | `offset` | 35 |
+| read_margin | 50 mV, 20 samples | 274.7 mV (worst sample) | ff_hot | `margin` | 7043 |
+| ladder_current | 40 uA | 29.2 uA | ff_hot worst | `ladder` | 43 |
 | ladder_bottom | 50% | 49.63% | all five | `ladder` | |
 | ladder_top | 95% | 95.56% | all five | `ladder` | |
-| power | 0.6 mW | 0.361 mW | tt | `power` | 54 |
+| power | 0.6 mW | 0.373 mW | tt | `power` | 53 |
 | model_agreement | 10% | not built | | | |
 | controller rows | | not built | | | |
 
-The trim rule's level runs, 5 us of hold with D at the complement, RBL just before SAE (`pattern_trim`):
+The power splits into 0.042 mW for the ladder, 0.052 mW for the read bitlines, 0.037 mW for the write bitlines, 0.138 mW for the sense amplifiers and 0.105 mW for the rest of the periphery.
+
+The project's own rows, at every corner unless named:
+
+| Row | Limit | Worst figure | Bench | CPU s |
+|---|---|---|---|---|
+| pattern_rows, a word of its own in every row | 0 bits | 0 errors (tt) | `pattern` | with the pattern |
+| level_window | 160 mV | 249 mV (ss_cold) | `pattern_trim` | with the pattern |
+| level_one, code-31 tap less the highest one | 160 mV | 497 mV (fs_hot) | `pattern_trim` | |
+| level_zero, lowest zero less the code-0 tap | 160 mV | 474 mV (ss_cold) | `pattern_trim` | |
+| level_zero_drift, RWL fall to SAE | 5 mV | 2.75 mV (ff_hot) | `pattern_trim` | |
+| static_trim_errors, one code over supply and temperature | 0 bits | 0 errors (ss, sf, fs) | `conditions` | 2890 |
+| static_trim_margin | 50 mV | 52.0 mV (ss_cold) | `conditions` | |
+| ladder_settle, a quarter step | 500 ns | 422 ns (ss_cold) | `ladder` | |
+| trip_error, the rule against the latch in place | 1 code | 1 code (tt, ss_cold) | `trip` | 524 |
+| vref_release | 0.1 step | 0.009 step (fs_hot) | `trip` | |
+| vref_reconnect | 0.1 step | 0.087 step (ff_hot) | `trip` | |
+| window_lead | 0.45 ns | 1.21 ns (ss_cold) | `trip` | |
+
+The whole run took 16011 s of CPU and 43 minutes on 8 cores, over the 30 minute aim. The 40 hold-and-read runs of the margin bench take 44% of it, because every mismatch sample at ff_hot trims to code 8 and so needs a second run at that code. The overrun is on `signoff/pending`.
+
+The trim rule's level runs, 5 us of hold with D at the complement, RBL just before SAE, in the same run (`pattern_trim`):
 
 | Corner | Held one (V) | Held zero (V) | VREF0 (V) | VREF31 (V) | Window (mV) | Code | Rule margin (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.814 | 1.388 | 0.893 | 1.720 | 495 | 9 | 256 |
-| ss_cold | 1.035 | 1.291 | 0.804 | 1.548 | 256 | 15 | 127 |
-| ff_hot | 0.653 | 1.525 | 0.982 | 1.892 | 543 | 9 | 279 |
-| sf_hot | 0.787 | 1.489 | 0.982 | 1.892 | 506 | 8 | 272 |
-| fs_hot | 1.057 | 1.388 | 0.804 | 1.548 | 331 | 17 | 155 |
+| tt | 0.810 | 1.378 | 0.893 | 1.720 | 485 | 9 | 245 |
+| ss_cold | 1.029 | 1.278 | 0.804 | 1.548 | 249 | 14 | 111 |
+| ff_hot | 0.655 | 1.518 | 0.983 | 1.892 | 536 | 9 | 272 |
+| sf_hot | 0.786 | 1.479 | 0.983 | 1.892 | 496 | 8 | 262 |
+| fs_hot | 1.051 | 1.378 | 0.804 | 1.548 | 327 | 17 | 161 |
+
+The production trim (`conditions`) programs code 17 at ss, 6 at sf and 16 at fs. The worst reads with that code are 52.0 mV at ss (1.62 V, 0 C), 54.1 mV at sf (1.62 V, 70 C) and 103.1 mV at fs (1.62 V, 70 C).
 
 ## Use
 
@@ -82,7 +105,7 @@ The project needs `signoff`, its sign-off tool, on the path, with ngspice 45 and
 | TRIM[4:0] | input | Static reference code, 0 lowest. Nominal code 9 (the code that the trim rule gives at typical) |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
-At the rising edge of CLK the read bitlines (RBL) and the reference lines (REFL) are released and the selected read wordline rises. A stored one discharges RBL well below REFL, and a stored zero, which the pfet write device leaves near 1.1 V, droops it only a little. RWL falls after the falling edge of CLK, and SAE then fires each column's StrongARM latch against its own REFL. When SAE falls, RBL is precharged, REFL is reconnected to VREF and the write bitlines take the new data, and the selected write wordline stays open until the next rising edge.
+At the rising edge of CLK the read bitlines (RBL) and the reference lines (REFL) are released and the selected read wordline rises. A stored one discharges RBL well below REFL, and a stored zero, which the pfet write device leaves near 1.1 V, droops it only a little. RWL falls after the falling edge of CLK, and SAE then fires each column's StrongARM latch against its own REFL. Nine delay stages after SAE falls, once the latch has reset, RBL is precharged, REFL is reconnected to VREF and the write bitlines take the new data, and the selected write wordline stays open until the next rising edge.
 
 Production trim is done at 1.62 V. The ones are written, held 5 us with D at the complement and searched at 70 C with a 3.75 ns clock high time, where a held one sits highest against the ladder, whose taps are fixed fractions of VDD. The zeros are searched the same way at 0 C with a 4.25 ns high time, where a held zero sits lowest. The code is the floor of the mean of the lowest code that reads every one and the highest code that reads every zero, and it then serves the whole supply and temperature range and the 3.75 to 4.25 ns high times (`conditions`).
 

@@ -10,4 +10,4 @@ Attempt 2, window 22 stages after the falling edge, so that the reset has lifted
 
 Attempt 3, a 0.42/0.5 pfet resets the latch tail with the drains, so the input pairs turn fully off and return their charge before the lines reconnect. The SA offset is unchanged (3-sigma 19.50 mV, `signoff sim signoff/saurel.toml offset --corner tt`), and the dip is 0.069 steps at ss_cold, 0.098 at tt (`trip --corner ss_cold` and `--corner tt`) and 0.139 at ff_hot (the copy of the ff_hot deck above with the tail pfet added). Doubling the decoupling to 4 pF as well brought ff_hot to 0.074 steps in the same copy, but VREF then took 699 ns to settle to a quarter step at ss_cold (`signoff sim signoff/saurel.toml ladder --corner ss_cold`), beyond the 500 ns that the trim procedure waits, so the capacitor stays at 2 pF. The project's row `ladder_settle` now holds that wait.
 
-Attempt 4 removed the REFL dummy of the precharge pfet (see `refl-release-offset.md`). REFL then no longer sits 25 to 38 mV above its tap when it reconnects, and the dip is 0.081 steps at fs_hot and 0.087 at ff_hot (`signoff sim signoff/saurel.toml trip --corner fs_hot` and `--corner ff_hot`), which meets the row. The whole signoff run's figures at every corner are in the README.
+Attempt 4 removed the REFL dummy of the precharge pfet (see `refl-release-offset.md`). REFL then no longer sits 25 to 38 mV above its tap when it reconnects, and the dip is 0.081 steps at fs_hot and 0.087 at ff_hot (`signoff sim signoff/saurel.toml trip --corner fs_hot` and `--corner ff_hot`), which meets the row. In the whole signoff run the dip is 0.057 to 0.087 steps over the five corners.

@@ -50,16 +50,16 @@ Architecture review
        code-0 tap.
      - serious
      - The storage device is 0.42/8 at the bottom of the stack, and RBL and REFL carry 20 fF MIM
-       capacitors. A zero's storage node reaches 1.04 to 1.20 V over the corners and its RBL stays 487 mV
-       or more above the code-0 tap.
+       capacitors. A zero's storage node reaches 1.06 to 1.21 V over the corners and its RBL stays 474 mV
+       or more above the code-0 tap (README, whole signoff run).
      - Level run of ``pattern_trim`` (storage-node levels and RBL against both end taps, five corners).
        The crossings outside CI are not run yet (pending).
    * - S5
      - The skewed corners were swapped, so no corner held the worst zero.
      - serious
      - The limits put sf at 1.98 V and 70 C and fs at 1.62 V and 70 C.
-     - Level run of ``pattern_trim``: the written zero is highest at sf_hot (1.200 V, against 1.117 V at
-       ff_hot and 1.041 V at fs_hot), and its RBL is the lowest of the 1.98 V corners.
+     - Level run of ``pattern_trim``: the written zero is highest at sf_hot (1.211 V, against 1.125 V at
+       ff_hot and 1.056 V at fs_hot), and its RBL is the lower of the two 1.98 V corners.
    * - S6
      - A binary search cannot report a row with no valid code and programs code 31 on a failed part.
      - serious
@@ -77,10 +77,10 @@ Architecture review
    * - M1
      - RBL was sampled at the CLK edge while RWL was still high, and a zero kept falling 25 to 70 mV.
      - moderate
-     - RWL falls first, SAE rises about 0.2 ns later at ff_hot, and the rule samples RBL when SAE crosses
-       10% of the supply.
+     - RWL falls first, SAE rises 0.71 to 0.76 ns later at ss_cold (``access``, half-supply crossings),
+       and the rule samples RBL when SAE crosses 10% of the supply.
      - Level run of ``pattern_trim`` prints RBL at CLK fall, at RWL fall and before SAE. The project's row
-       ``level_zero_drift`` holds a zero's change between the last two under 5 mV. A one moves up to 7 mV
+       ``level_zero_drift`` holds a zero's change between the last two under 5 mV. A one moves up to 6.5 mV
        further down, away from the reference (see ``doc/notes/wordline-feedthrough.md``).
    * - M2
      - The CPU budget did not follow from its own rates, and a hold without TMAX takes half a million
@@ -143,7 +143,8 @@ Second review of the plan
      - REFL runs beside RBL and falls with a one, which eats the window, while margin was taken against
        ladder taps.
      - serious
-     - The column netlist has a VSS track between RBL and REFL and keeps their remaining coupling (0.3 fF).
+     - The column netlist carries the RBL-to-REFL coupling that remains with a VSS track between them
+       (0.3 fF).
        The ``margin`` and ``retention`` benches measure margin as REFL less RBL at the latch just before
        SAE rises, so any coupling shows. The column layout is not built and must keep the VSS track.
      - ``margin`` and ``conditions``, and pending with the column layout.

@@ -5,7 +5,6 @@ sets, and prints its figures as 'name = value'. A failed simulation exits non-ze
 
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import corners, levels, pattern, raw, spice, trim
@@ -105,12 +104,10 @@ HIGH_TIMES = (3.75e-9, 4.25e-9)
 
 def production_trim(where):
     """The code of the production procedure, from a hot run for the ones and a cold run for the zeros."""
-    # the two searches and, below, the four reads are independent runs, so each group runs side by side
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = [pool.submit(levels.run, where / folder_name, pattern.NOMINAL_CODE, vdd=TRIM_VDD, temp=temp,
-                            highs=HIGH_TIMES, point=point(), seed=seed())
-                for folder_name, temp in (("trim_ones", ONES_TEMP), ("trim_zeros", ZEROS_TEMP))]
-        (hot, _), (cold, _) = [run.result() for run in runs]
+    hot, _ = levels.run(where / "trim_ones", pattern.NOMINAL_CODE, vdd=TRIM_VDD, temp=ONES_TEMP, highs=HIGH_TIMES,
+                        point=point(), seed=seed())
+    cold, _ = levels.run(where / "trim_zeros", pattern.NOMINAL_CODE, vdd=TRIM_VDD, temp=ZEROS_TEMP,
+                         highs=HIGH_TIMES, point=point(), seed=seed())
     show({"trim_one_v": hot.one(), "trim_zero_v": cold.zero()})
     ones = [level for read in hot.of(1) for level in read.before_strobe]
     zeros = [level for read in cold.of(0) for level in read.before_strobe]
@@ -133,13 +130,10 @@ def conditions():
     if code is None:
         show({"errors": bits})
         return
-    names = [f"{vdd:g}v_{temp:g}c" for vdd, temp in EXTREMES]
-    with ThreadPoolExecutor(max_workers=len(EXTREMES)) as pool:
-        runs = [pool.submit(held, where / name, code, (levels.HOLD,), vdd=vdd, temp=temp, highs=HIGH_TIMES)
-                for name, (vdd, temp) in zip(names, EXTREMES)]
-        reads = [run.result() for run in runs]
     errors, margins = 0, []
-    for name, found in zip(names, reads):
+    for vdd, temp in EXTREMES:
+        name = f"{vdd:g}v_{temp:g}c"
+        found = held(where / name, code, (levels.HOLD,), vdd=vdd, temp=temp, highs=HIGH_TIMES)
         wrong = sum(found.errors.values())
         margin = found.margin() * 1e3
         show({f"errors_{name.replace('.', 'p')}": wrong, f"margin_{name.replace('.', 'p')}_mv": margin})

@@ -104,6 +104,7 @@ HIGH_TIMES = (3.75e-9, 4.25e-9)
 
 def production_trim(where):
     """The code of the production procedure, from a hot run for the ones and a cold run for the zeros."""
+    # one run at a time: a whole-macro run holds about 2.1 GB, and signoff already runs eight benches at once
     hot, _ = levels.run(where / "trim_ones", pattern.NOMINAL_CODE, vdd=TRIM_VDD, temp=ONES_TEMP, highs=HIGH_TIMES,
                         point=point(), seed=seed())
     cold, _ = levels.run(where / "trim_zeros", pattern.NOMINAL_CODE, vdd=TRIM_VDD, temp=ZEROS_TEMP,

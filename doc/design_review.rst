@@ -90,7 +90,7 @@ Architecture review
        100 ps through the active cycles, because a coarse step let the latch resolve a 49 mV input the
        wrong way.
      - CPU seconds of each bench in the README, read from the logs of one whole signoff run. That run
-       took 43 minutes on 8 cores, over the 30 minute aim, and the overrun is on ``signoff/pending``.
+       took 44 minutes on 8 cores, over the 30 minute aim, and the overrun is on ``signoff/pending``.
    * - M3
      - No VREF capacitor both held the kicks of 16 latches and settled in 500 ns.
      - moderate

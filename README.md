@@ -32,18 +32,18 @@ Every figure below is from the schematic, because no layout is drawn yet. All of
 
 | Row | Limit | Figure | Corners | Bench | CPU s |
 |---|---|---|---|---|---|
-| pattern_typical | 0 bits | 0 errors, 768 bits read | tt | `pattern` | 699 |
-| pattern_trimmed | 0 bits | 0 errors, 768 bits read at each corner | all five | `pattern_trim` | 4246 |
-| retention_5us | 0 bits | 0 errors, margin 273 mV | ff_hot | `retention` | 432 |
+| pattern_typical | 0 bits | 0 errors, 768 bits read | tt | `pattern` | 675 |
+| pattern_trimmed | 0 bits | 0 errors, 768 bits read at each corner | all five | `pattern_trim` | 4262 |
+| retention_5us | 0 bits | 0 errors, margin 273 mV | ff_hot | `retention` | 415 |
 | retention_20us (stretch) | 0 bits | 0 errors | ff_hot | `retention` | with the above |
-| read_access | 6 ns | 5.605 ns (0 C and 70 C) | ss_cold | `access` | 48 |
+| read_access | 6 ns | 5.605 ns (0 C and 70 C) | ss_cold | `access` | 40 |
 | read_access_fast (stretch) | 4 ns | missed, as above | ss_cold | `access` | |
-| sa_offset | 30 mV, 3 sigma | 19.5 mV over 30 samples | tt | `offset` | 35 |
-| read_margin | 50 mV, 20 samples | 274.7 mV (worst sample) | ff_hot | `margin` | 7043 |
-| ladder_current | 40 uA | 29.2 uA | ff_hot worst | `ladder` | 43 |
+| sa_offset | 30 mV, 3 sigma | 19.5 mV over 30 samples | tt | `offset` | 32 |
+| read_margin | 50 mV, 20 samples | 274.7 mV (worst sample) | ff_hot | `margin` | 6947 |
+| ladder_current | 40 uA | 29.2 uA | ff_hot worst | `ladder` | 44 |
 | ladder_bottom | 50% | 49.63% | all five | `ladder` | |
 | ladder_top | 95% | 95.56% | all five | `ladder` | |
-| power | 0.6 mW | 0.373 mW | tt | `power` | 53 |
+| power | 0.6 mW | 0.373 mW | tt | `power` | 55 |
 | model_agreement | 10% | not built | | | |
 | controller rows | | not built | | | |
 
@@ -58,15 +58,15 @@ The project's own rows, at every corner unless named:
 | level_one, code-31 tap less the highest one | 160 mV | 497 mV (fs_hot) | `pattern_trim` | |
 | level_zero, lowest zero less the code-0 tap | 160 mV | 474 mV (ss_cold) | `pattern_trim` | |
 | level_zero_drift, RWL fall to SAE | 5 mV | 2.75 mV (ff_hot) | `pattern_trim` | |
-| static_trim_errors, one code over supply and temperature | 0 bits | 0 errors (ss, sf, fs) | `conditions` | 2890 |
+| static_trim_errors, one code over supply and temperature | 0 bits | 0 errors (ss, sf, fs) | `conditions` | 3051 |
 | static_trim_margin | 50 mV | 52.0 mV (ss_cold) | `conditions` | |
 | ladder_settle, a quarter step | 500 ns | 422 ns (ss_cold) | `ladder` | |
-| trip_error, the rule against the latch in place | 1 code | 1 code (tt, ss_cold) | `trip` | 524 |
+| trip_error, the rule against the latch in place | 1 code | 1 code (tt, ss_cold) | `trip` | 555 |
 | vref_release | 0.1 step | 0.009 step (fs_hot) | `trip` | |
 | vref_reconnect | 0.1 step | 0.087 step (ff_hot) | `trip` | |
 | window_lead | 0.45 ns | 1.21 ns (ss_cold) | `trip` | |
 
-The whole run took 16011 s of CPU and 43 minutes on 8 cores, over the 30 minute aim. The 40 hold-and-read runs of the margin bench take 44% of it, because every mismatch sample at ff_hot trims to code 8 and so needs a second run at that code. The overrun is on `signoff/pending`.
+The whole run took 16077 s of CPU and 44 minutes on 8 cores, over the 30 minute aim. The 40 hold-and-read runs of the margin bench take 43% of it, because every mismatch sample at ff_hot trims to code 8 and so needs a second run at that code. The overrun is on `signoff/pending`. A whole-macro run holds about 2.1 GB, so each bench runs its hold-and-read runs one after another. With the conditions runs side by side, up to twelve runs at once outgrew the machine's 23 GB and two were killed.
 
 The trim rule's level runs, 5 us of hold with D at the complement, RBL just before SAE, in the same run (`pattern_trim`):
 

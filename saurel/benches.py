@@ -34,14 +34,19 @@ def trimmed(where, **given):
     """Level run at the nominal code, its figures, and the code the trim rule gives (None if it gives none)."""
     found, _ = levels.run(where / "level", pattern.NOMINAL_CODE, point=point(), seed=seed(), **given)
     show(levels.report(found))
+    return found, ruled(found.trim)
+
+
+def ruled(rule):
+    """The code that the trim rule gives, with its figures printed, or None where it gives none."""
     try:
-        rule = found.trim()
+        found = rule()
     except trim.NoTrimCode as reason:
         print(f"no trim code: {reason}")
-        return found, None
-    show({"code": rule.code, "lowest_one_code": rule.lowest_one, "highest_zero_code": rule.highest_zero,
-          "rule_margin_mv": rule.margin * 1e3})
-    return found, rule.code
+        return None
+    show({"code": found.code, "lowest_one_code": found.lowest_one, "highest_zero_code": found.highest_zero,
+          "rule_margin_mv": found.margin * 1e3})
+    return found.code
 
 
 def pattern_trim():
@@ -91,7 +96,6 @@ def margin():
     show({"margin_mv": found.margin() * 1e3, "errors": errors})
 
 
-# production trim condition, and the extremes that a part trimmed there must read at
 # production trim at 1.62 V: the ones are searched at 70 C, where a held one sits highest against the
 # ratiometric ladder, and the zeros at 0 C, where a held zero sits lowest
 TRIM_VDD = 1.62
@@ -112,14 +116,7 @@ def production_trim(where):
     show({"trim_one_v": hot.one(), "trim_zero_v": cold.zero()})
     ones = [level for read in hot.of(1) for level in read.before_strobe]
     zeros = [level for read in cold.of(0) for level in read.before_strobe]
-    try:
-        rule = trim.trim_code(ones, zeros, hot.taps, cold.taps)
-    except trim.NoTrimCode as reason:
-        print(f"no trim code: {reason}")
-        return None
-    show({"code": rule.code, "lowest_one_code": rule.lowest_one, "highest_zero_code": rule.highest_zero,
-          "rule_margin_mv": rule.margin * 1e3})
-    return rule.code
+    return ruled(lambda: trim.trim_code(ones, zeros, hot.taps, cold.taps))
 
 
 def conditions():

@@ -104,7 +104,7 @@ Cload15 q15 vss 5f
 .tran 20p 88n 0 100p
 
 .control
-save vdd i(vdd) clk xmacro.sae xmacro.rwl0 xmacro.wwlb1 xmacro.wbl0 xmacro.xcol0.xc1.sn
+save vdd i(vdd) clk xmacro.sae xmacro.rwl0 xmacro.wwlb1 xmacro.wbl0 xmacro.xcol0.sn1
 save xmacro.xcol0.rbl xmacro.xcol0.refl xmacro.vref q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 save @r.xmacro.xladder.xtop3.rbody[i] @m.xmacro.xcol0.xpre.xpre.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xwrite0.xdrive.xp.msky130_fd_pr__pfet_01v8[id]
 save @m.xmacro.xcol0.xsa.xlpr.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xcol0.xsa.xlpf.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xcol0.xsa.xrdr.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xcol0.xsa.xrdf.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xcol0.xsa.xror.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xcol0.xsa.xrof.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xcol0.xsa.xisp.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xcol0.xsa.xirp.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xcol0.xsa.xqpa.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xcol0.xsa.xqbpa.msky130_fd_pr__pfet_01v8[id]

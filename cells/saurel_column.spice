@@ -1,4 +1,5 @@
 * one column: sixteen cells on rbl and wbl, precharge, reference line and latch
+* the storage nodes are column nets (sn0 to sn15), so that a probe reads the same name in the extracted column
 
 .include saurel_bitcell.spice
 .include saurel_precharge.spice
@@ -7,22 +8,22 @@
 .subckt saurel_column wbl rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwlb0 wwlb1 wwlb2 wwlb3 wwlb4 wwlb5 wwlb6 wwlb7 wwlb8 wwlb9 wwlb10 wwlb11 wwlb12 wwlb13 wwlb14 wwlb15
 + preb pre vref sae q vdd vss
-Xc0 wbl wwlb0 rbl rwl0 vdd vss saurel_bitcell
-Xc1 wbl wwlb1 rbl rwl1 vdd vss saurel_bitcell
-Xc2 wbl wwlb2 rbl rwl2 vdd vss saurel_bitcell
-Xc3 wbl wwlb3 rbl rwl3 vdd vss saurel_bitcell
-Xc4 wbl wwlb4 rbl rwl4 vdd vss saurel_bitcell
-Xc5 wbl wwlb5 rbl rwl5 vdd vss saurel_bitcell
-Xc6 wbl wwlb6 rbl rwl6 vdd vss saurel_bitcell
-Xc7 wbl wwlb7 rbl rwl7 vdd vss saurel_bitcell
-Xc8 wbl wwlb8 rbl rwl8 vdd vss saurel_bitcell
-Xc9 wbl wwlb9 rbl rwl9 vdd vss saurel_bitcell
-Xc10 wbl wwlb10 rbl rwl10 vdd vss saurel_bitcell
-Xc11 wbl wwlb11 rbl rwl11 vdd vss saurel_bitcell
-Xc12 wbl wwlb12 rbl rwl12 vdd vss saurel_bitcell
-Xc13 wbl wwlb13 rbl rwl13 vdd vss saurel_bitcell
-Xc14 wbl wwlb14 rbl rwl14 vdd vss saurel_bitcell
-Xc15 wbl wwlb15 rbl rwl15 vdd vss saurel_bitcell
+Xc0 wbl wwlb0 rbl rwl0 sn0 vdd vss saurel_bitcell
+Xc1 wbl wwlb1 rbl rwl1 sn1 vdd vss saurel_bitcell
+Xc2 wbl wwlb2 rbl rwl2 sn2 vdd vss saurel_bitcell
+Xc3 wbl wwlb3 rbl rwl3 sn3 vdd vss saurel_bitcell
+Xc4 wbl wwlb4 rbl rwl4 sn4 vdd vss saurel_bitcell
+Xc5 wbl wwlb5 rbl rwl5 sn5 vdd vss saurel_bitcell
+Xc6 wbl wwlb6 rbl rwl6 sn6 vdd vss saurel_bitcell
+Xc7 wbl wwlb7 rbl rwl7 sn7 vdd vss saurel_bitcell
+Xc8 wbl wwlb8 rbl rwl8 sn8 vdd vss saurel_bitcell
+Xc9 wbl wwlb9 rbl rwl9 sn9 vdd vss saurel_bitcell
+Xc10 wbl wwlb10 rbl rwl10 sn10 vdd vss saurel_bitcell
+Xc11 wbl wwlb11 rbl rwl11 sn11 vdd vss saurel_bitcell
+Xc12 wbl wwlb12 rbl rwl12 sn12 vdd vss saurel_bitcell
+Xc13 wbl wwlb13 rbl rwl13 sn13 vdd vss saurel_bitcell
+Xc14 wbl wwlb14 rbl rwl14 sn14 vdd vss saurel_bitcell
+Xc15 wbl wwlb15 rbl rwl15 sn15 vdd vss saurel_bitcell
 
 * reference line load: sixteen read devices held off, as on rbl
 Xd0 refl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -57,5 +58,5 @@ Cwrefl refl vss 6f
 Cwwbl wbl vss 6f
 Cwbl_rbl wbl rbl 0.3f
 Cwbl_refl wbl refl 0.1f
-Crbl_refl rbl refl 0.3f
+Crbl_refl rbl refl 0.2f
 .ends saurel_column

@@ -41,7 +41,7 @@ def saved():
     nodes += [f"xmacro.xladder.tap{code}" for code in range(trim.CODES)]
     for column in range(COLUMNS):
         nodes += [f"xmacro.xcol{column}.rbl", f"xmacro.xcol{column}.refl"]
-        nodes += [f"xmacro.xcol{column}.xc{row}.sn" for row in HELD_ROWS]
+        nodes += [f"xmacro.xcol{column}.sn{row}" for row in HELD_ROWS]
     return [f"v({node})" for node in nodes]
 
 
@@ -118,7 +118,7 @@ def measure_levels(data, cycles, vdd, high=HIGH):
         columns = range(COLUMNS)
         levels.reads.append(Read(
             cycle.group, cycle.read, cycle.expect & 1,
-            [at(f"xmacro.xcol{c}.xc{cycle.read}.sn", start - EDGE_MARGIN) for c in columns],
+            [at(f"xmacro.xcol{c}.sn{cycle.read}", start - EDGE_MARGIN) for c in columns],
             [at(f"xmacro.xcol{c}.rbl", clock_fall) for c in columns],
             [at(f"xmacro.xcol{c}.rbl", wordline_fall) for c in columns],
             [at(f"xmacro.xcol{c}.rbl", strobe) for c in columns],

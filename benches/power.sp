@@ -104,12 +104,8 @@ Cload15 q15 vss 5f
 .tran 20p 88n 0 100p
 
 .control
-save vdd i(vdd) clk xmacro.sae xmacro.rwl0 xmacro.wwlb1 xmacro.wbl0 xmacro.xcol0.sn1
-save xmacro.xcol0.rbl xmacro.xcol0.refl xmacro.vref q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-save @r.xmacro.xladder.xtop3.rbody[i] @m.xmacro.xcol0.xpre.xpre.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xwrite0.xdrive.xp.msky130_fd_pr__pfet_01v8[id]
-save @m.xmacro.xcol0.xsa.xlpr.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xcol0.xsa.xlpf.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xcol0.xsa.xrdr.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xcol0.xsa.xrdf.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xcol0.xsa.xror.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xcol0.xsa.xrof.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xcol0.xsa.xisp.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xcol0.xsa.xirp.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xcol0.xsa.xqpa.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xcol0.xsa.xqbpa.msky130_fd_pr__pfet_01v8[id]
+save vdd i(vdd) q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 run
-write power.raw
 
 * every read must return ones
 let lowest = v(q0)
@@ -121,35 +117,13 @@ meas tran second find lowest at=87.9n
 let ones = (first gt 0.9*v(vdd)[0]) & (second gt 0.9*v(vdd)[0])
 
 * two whole cycles after two of settling, one writing ones and one writing zeros
+* the supply current alone, so the figure is the same on the extracted column
 meas tran supply avg i(vdd) from=48n to=88n
 
-* shares of column 0 and its write driver, taken 16 times because every column does the same
-let supply_volts = v(vdd)[0]
-let ladder = -@r.xmacro.xladder.xtop3.rbody[i]
-let sense = @m.xmacro.xcol0.xsa.xlpr.msky130_fd_pr__pfet_01v8[id]
-let sense = sense + @m.xmacro.xcol0.xsa.xlpf.msky130_fd_pr__pfet_01v8[id]
-let sense = sense + @m.xmacro.xcol0.xsa.xrdr.msky130_fd_pr__pfet_01v8[id]
-let sense = sense + @m.xmacro.xcol0.xsa.xrdf.msky130_fd_pr__pfet_01v8[id]
-let sense = sense + @m.xmacro.xcol0.xsa.xror.msky130_fd_pr__pfet_01v8[id]
-let sense = sense + @m.xmacro.xcol0.xsa.xrof.msky130_fd_pr__pfet_01v8[id]
-let sense = sense + @m.xmacro.xcol0.xsa.xisp.msky130_fd_pr__pfet_01v8[id]
-let sense = sense + @m.xmacro.xcol0.xsa.xirp.msky130_fd_pr__pfet_01v8[id]
-let sense = sense + @m.xmacro.xcol0.xsa.xqpa.msky130_fd_pr__pfet_01v8[id]
-let sense = sense + @m.xmacro.xcol0.xsa.xqbpa.msky130_fd_pr__pfet_01v8[id]
-meas tran ladder_current avg ladder from=48n to=88n
-meas tran precharge_current avg @m.xmacro.xcol0.xpre.xpre.msky130_fd_pr__pfet_01v8[id] from=48n to=88n
-meas tran driver_current avg @m.xmacro.xwrite0.xdrive.xp.msky130_fd_pr__pfet_01v8[id] from=48n to=88n
-meas tran sense_current avg sense from=48n to=88n
-
 if ones
+  let supply_volts = v(vdd)[0]
   let power_mw = -1e3*supply_volts*supply
-  let ladder_mw = 1e3*supply_volts*ladder_current
-  let ladder_pct = 100*ladder_mw/power_mw
-  let rbl_mw = 16e3*supply_volts*precharge_current
-  let wbl_mw = 16e3*supply_volts*driver_current
-  let sense_mw = 16e3*supply_volts*sense_current
-  let periphery_mw = power_mw - ladder_mw - rbl_mw - wbl_mw - sense_mw
-  print power_mw ladder_mw ladder_pct rbl_mw wbl_mw sense_mw periphery_mw
+  print power_mw
 else
   echo "power: a read of the row of ones returned a zero"
 end

@@ -83,17 +83,17 @@ def retention():
 
 
 def margin():
-    where = folder()
-    first, code = trimmed(where)
+    found, rule, trimmed_reads = levels.run_switched(folder() / "margin", pattern.NOMINAL_CODE, point(), seed())
+    show(levels.report(found))
+    code = ruled(found.trim)
     if code is None:
         # the best any code could do, which is below zero here
-        one, zero = first.one(), first.zero()
-        show({"margin_mv": min(first.taps[-1] - one, zero - first.taps[0], (zero - one) / 2) * 1e3})
+        one, zero = found.one(), found.zero()
+        show({"margin_mv": min(found.taps[-1] - one, zero - found.taps[0], (zero - one) / 2) * 1e3})
         return
-    # the level run already read at the trimmed code when the rule returns the nominal one
-    found = first if code == pattern.NOMINAL_CODE else held(where, code, (levels.HOLD,))
-    errors = sum(found.errors.values())
-    show({"margin_mv": found.margin() * 1e3, "errors": errors})
+    groups = ("zero_trimmed", "one_trimmed")
+    show({"margin_mv": min(trimmed_reads.margin(group) for group in groups) * 1e3,
+          "errors": sum(trimmed_reads.errors.get(group, 0) for group in groups)})
 
 
 # production trim at 1.62 V: the ones are searched at 70 C, where a held one sits highest against the

@@ -10,11 +10,12 @@ from .pattern import COLUMNS, HIGH, PERIOD, Cycle
 
 ONES, ZEROS = 0xFFFF, 0x0000
 HELD_ROWS = (0, 15)
+MARGIN_ROWS = (1, 14)
 HOLD = 5e-6
 LONG_HOLD = 20e-6
-TMAX = 20e-9
-PACE = 100e-12
 EDGE_MARGIN = 0.5e-9
+# the clock stays low this long after a code change, so VREF and every REFL settle (ladder_settle)
+SETTLE = 600e-9
 
 
 def hold_sequence(holds=(HOLD,), highs=(None, None)):
@@ -36,12 +37,32 @@ def hold_sequence(holds=(HOLD,), highs=(None, None)):
     return cycles
 
 
-def saved():
-    nodes = ["clk", "xmacro.sae", *(f"xmacro.rwl{row}" for row in HELD_ROWS)]
+def margin_sequence(hold=HOLD):
+    """The level reads of hold_sequence at the first code, with the zeros also written into the margin rows.
+    The code then changes while the clock is low, the margin rows' zeros are read and overwritten with ones,
+    and the ones are held and read. Every margin read comes after at least the full hold with D at the
+    complement. Returns the cycles and the number of them read at the first code."""
+    cycles = [Cycle()]
+    for value, name, rows in ((ONES, "one", HELD_ROWS), (ZEROS, "zero", HELD_ROWS + MARGIN_ROWS)):
+        complement = value ^ 0xFFFF
+        cycles += [Cycle(write=row, data=value) for row in rows]
+        cycles.append(Cycle(data=complement, pause=hold - PERIOD))
+        cycles += [Cycle(read=row, expect=value, data=complement, group=f"{name}_level") for row in HELD_ROWS]
+    cycles[-1].pause = SETTLE
+    first = len(cycles)
+    cycles += [Cycle(read=row, expect=ZEROS, write=row, data=ONES, group="zero_trimmed") for row in MARGIN_ROWS]
+    cycles.append(Cycle(data=ZEROS, pause=hold - PERIOD))
+    cycles += [Cycle(read=row, expect=ONES, data=ZEROS, group="one_trimmed") for row in MARGIN_ROWS]
+    cycles.append(Cycle())
+    return cycles, first
+
+
+def saved(rows=HELD_ROWS):
+    nodes = ["clk", "xmacro.sae", *(f"xmacro.rwl{row}" for row in rows)]
     nodes += [f"xmacro.xladder.tap{code}" for code in range(trim.CODES)]
     for column in range(COLUMNS):
         nodes += [f"xmacro.xcol{column}.rbl", f"xmacro.xcol{column}.refl"]
-        nodes += [f"xmacro.xcol{column}.sn{row}" for row in HELD_ROWS]
+        nodes += [f"xmacro.xcol{column}.sn{row}" for row in rows]
     return [f"v({node})" for node in nodes]
 
 
@@ -135,11 +156,41 @@ def measure_levels(data, cycles, vdd, high=HIGH):
 
 def run(folder, code, holds=(HOLD,), high=HIGH, vdd=None, temp=None, point=None, seed=None, highs=(None, None)):
     cycles = hold_sequence(holds, highs)
-    text = pattern.deck(cycles, code, include="MACRO", save=saved(), high=high, tmax=TMAX, raw="levels.raw",
-                        pace=PACE)
+    text = pattern.deck(cycles, code, include="MACRO", save=saved(), high=high, raw="levels.raw")
     log = spice.run(body(text), folder, "levels", point, seed, vdd=vdd, temp=temp)
     data = raw.read(f"{folder}/levels.raw")
     return measure_levels(data, cycles, supply(vdd, point), high), log
+
+
+def run_switched(folder, code, point=None, seed=None):
+    """One transient of margin_sequence: level reads at `code`, the trim rule on them while the run is stopped,
+    then the margin rows at the code that the rule gives. Returns the level reads, the rule's result (None
+    where it gives no code, and the run then ends) and the margin reads."""
+    cycles, first = margin_sequence()
+    stop = pattern.last_strobe(cycles[:first])
+    text = pattern.deck(cycles, code, include="MACRO", save=saved(HELD_ROWS + MARGIN_ROWS), raw=None)
+    session = spice.Session(folder, "levels")
+    session.load(body(text), point, seed)
+    vdd = supply(point=point)
+    try:
+        session.command(f"stop when time > {stop:.6g}")
+        session.command("run")
+        session.command("write part.raw")
+        found = measure_levels(raw.read(session.folder / "part.raw"), cycles[:first], vdd)
+        try:
+            rule = found.trim()
+        except trim.NoTrimCode as reason:
+            return found, reason, None
+        # the pins step through their source resistance while the clock is low, then VREF settles
+        for bit in range(5):
+            session.command(f"alter vs_trim{bit} dc = {(rule.code >> bit & 1) * vdd:.6g}")
+        session.command("delete all")
+        session.command("resume")
+        session.command("rusage time")
+        session.command("write levels.raw")
+        return found, rule, measure_levels(raw.read(session.folder / "levels.raw"), cycles, vdd)
+    finally:
+        session.save_log()
 
 
 def report(levels, group=None):

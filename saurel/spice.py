@@ -70,3 +70,61 @@ def values(log):
         except ValueError:
             continue
     return found
+
+
+class Session:
+    """One circuit in ngspice's shared library, for a transient that stops, has a source altered and resumes.
+    Its output goes to the log given, as a batch run's would."""
+
+    def __init__(self, folder, name):
+        import ctypes
+        self.folder = Path(folder).resolve()
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.name = name
+        self.text = []
+        self.exited = False
+        self.library = ctypes.CDLL("libngspice.so.0")
+        printer = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+        status = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+        leaving = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int,
+                                   ctypes.c_void_p)
+        running = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+        # the callbacks must outlive every call into the library
+        self._callbacks = (printer(self._print), status(lambda *_: 0), leaving(self._exit),
+                           running(lambda *_: 0))
+        self.library.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        self.library.ngSpice_Init(self._callbacks[0], self._callbacks[1], self._callbacks[2], None, None,
+                                  self._callbacks[3], None)
+
+    def _print(self, text, ident, data):
+        line = text.decode("latin-1")
+        self.text.append(line.split(" ", 1)[1] if line.startswith(("stdout ", "stderr ")) else line)
+        return 0
+
+    def _exit(self, status, unload, quit, ident, data):
+        self.exited = True
+        return 0
+
+    def command(self, text):
+        if self.library.ngSpice_Command(text.encode()) != 0 or self.exited:
+            self.save_log()
+            raise SimulationFailed(f"{self.folder / self.name}: ngspice refused '{text}'; see {self.folder / self.name}.log")
+        self.check()
+
+    def check(self):
+        found = ERROR.search("\n".join(self.text))
+        if found:
+            self.save_log()
+            raise SimulationFailed(f"{self.folder / self.name}.sp: {found[0]}; see {self.folder / self.name}.log")
+
+    def save_log(self):
+        (self.folder / f"{self.name}.log").write_text("\n".join(self.text) + "\n")
+        return "\n".join(self.text)
+
+    def load(self, body, point=None, seed=None, vdd=None, temp=None):
+        deck = self.folder / f"{self.name}.sp"
+        deck.write_text(f"* {self.name}\n{header(point, seed, vdd, temp)}{body}\n.end\n")
+        os.chdir(self.folder)
+        for line in INIT:
+            self.command(line)
+        self.command(f"source {deck.name}")

@@ -51,12 +51,4 @@ Xcrefl refl vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 Xpre rbl refl vref preb pre vdd vss saurel_precharge
 Xsa rbl refl sae q vdd vss saurel_sa
 
-* wire load estimates for a 60 um column, dropped once the column is extracted
-* rbl and refl run side by side with a vss track between them and another towards wbl
-Cwrbl rbl vss 6f
-Cwrefl refl vss 6f
-Cwwbl wbl vss 6f
-Cwbl_rbl wbl rbl 0.3f
-Cwbl_refl wbl refl 0.1f
-Crbl_refl rbl refl 0.2f
 .ends saurel_column

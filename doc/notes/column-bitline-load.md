@@ -1,0 +1,5 @@
+# Bit-line wiring of the drawn column
+
+The extracted column carries 22.0 fF of wiring on RBL and 21.6 fF on REFL, beyond the devices and the two MIM capacitors, where the schematic estimated 6 fF each. Every cell pair adds about 1.6 fF, 1.05 fF of it to VSS, because the metal2 line runs between the two VSS tracks that shield it and crosses the metal1 rails. The word lines, the read nodes and the n-well take the rest. The array with its capacitor straps gives 16.9 fF, and the precharge rows and the latch's tracks and risers about 5 fF. The two lines stay within 0.5 fF of each other, so the kick of the latch remains common mode.
+
+The extra load slows a held one most at ss_cold. The access testbench, run on the extracted column, gave RBL of the one 1.23 V at the word line's fall and of the zero 1.39 V, with REFL at 1.19 V for code 16 (0.92 V, 1.23 V and 1.19 V on the schematic), so the one read as a zero at that code. At tt and ff_hot both reads turned q over, with an access time of 5.84 ns and 5.33 ns. The window at ss_cold shrinks from about 306 mV on the schematic to about 161 mV, near the 160 mV that the level rows require. This is not yet fixed.

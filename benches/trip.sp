@@ -70,50 +70,52 @@ xother13 vref preb pre sae q13 vdd vss other_latch
 xother14 vref preb pre sae q14 vdd vss other_latch
 xother15 vref preb pre sae q15 vdd vss other_latch
 
-* wire loads as in the macro, plus the gates of the fifteen columns and write drivers left out:
-* 0.7 fF of read gate and 3.7 fF of write gate a cell, 1.5 fF of latch clock gate a driver
-cwsae sae vss 20f
-cwpreb preb vss 20f
-cwpre pre vss 20f
-cwvref vref vss 20f
+* the wire of the fifteen drawn columns left out (3.2 fF on each wordline, 10.4 fF on sae, 2.1 fF on preb,
+* 3.2 fF on pre, 2.2 fF on vref, from the column's extraction), the top's 20 fF on ck, ckb and wen, and the gates
+* of the cells and write drivers left out: 0.7 fF of read gate and 3.7 fF of write gate a cell, 1.5 fF of latch
+* clock gate a driver
+cwsae sae vss 156f
+cwpreb preb vss 32f
+cwpre pre vss 48f
+cwvref vref vss 33f
 cwck ck vss 43f
 cwckb ckb vss 43f
 cwwen wen vss 43f
 cwwenb wenb vss 23f
-cwr0 rwl0 vss 21f
-cwr1 rwl1 vss 21f
-cwr2 rwl2 vss 21f
-cwr3 rwl3 vss 21f
-cwr4 rwl4 vss 21f
-cwr5 rwl5 vss 21f
-cwr6 rwl6 vss 21f
-cwr7 rwl7 vss 21f
-cwr8 rwl8 vss 21f
-cwr9 rwl9 vss 21f
-cwr10 rwl10 vss 21f
-cwr11 rwl11 vss 21f
-cwr12 rwl12 vss 21f
-cwr13 rwl13 vss 21f
-cwr14 rwl14 vss 21f
-cwr15 rwl15 vss 21f
-cww0 wwlb0 vss 66f
-cww1 wwlb1 vss 66f
-cww2 wwlb2 vss 66f
-cww3 wwlb3 vss 66f
-cww4 wwlb4 vss 66f
-cww5 wwlb5 vss 66f
-cww6 wwlb6 vss 66f
-cww7 wwlb7 vss 66f
-cww8 wwlb8 vss 66f
-cww9 wwlb9 vss 66f
-cww10 wwlb10 vss 66f
-cww11 wwlb11 vss 66f
-cww12 wwlb12 vss 66f
-cww13 wwlb13 vss 66f
-cww14 wwlb14 vss 66f
-cww15 wwlb15 vss 66f
+cwr0 rwl0 vss 58f
+cwr1 rwl1 vss 58f
+cwr2 rwl2 vss 58f
+cwr3 rwl3 vss 58f
+cwr4 rwl4 vss 58f
+cwr5 rwl5 vss 58f
+cwr6 rwl6 vss 58f
+cwr7 rwl7 vss 58f
+cwr8 rwl8 vss 58f
+cwr9 rwl9 vss 58f
+cwr10 rwl10 vss 58f
+cwr11 rwl11 vss 58f
+cwr12 rwl12 vss 58f
+cwr13 rwl13 vss 58f
+cwr14 rwl14 vss 58f
+cwr15 rwl15 vss 58f
+cww0 wwlb0 vss 103f
+cww1 wwlb1 vss 103f
+cww2 wwlb2 vss 103f
+cww3 wwlb3 vss 103f
+cww4 wwlb4 vss 103f
+cww5 wwlb5 vss 103f
+cww6 wwlb6 vss 103f
+cww7 wwlb7 vss 103f
+cww8 wwlb8 vss 103f
+cww9 wwlb9 vss 103f
+cww10 wwlb10 vss 103f
+cww11 wwlb11 vss 103f
+cww12 wwlb12 vss 103f
+cww13 wwlb13 vss 103f
+cww14 wwlb14 vss 103f
+cww15 wwlb15 vss 103f
 
-* precharge, sampling switch and latch of a column, with its two lines loaded as in saurel_column.
+* precharge, sampling switch and latch of a column, with its two lines loaded as in the drawn column.
 * the sixteen off read devices on each line are lumped into 6 fF (6.1 to 6.2 fF from 0.9 to 1.8 V at tt),
 * because as devices they double the run time
 .subckt other_latch vref preb pre sae q vdd vss
@@ -121,16 +123,14 @@ xpre rbl refl vref preb pre vdd vss saurel_precharge
 xsa rbl refl sae q vdd vss saurel_sa
 xload q qn vdd vss saurel_inv
 cload q vss 5f
-xcrbl rbl vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcrefl refl vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcrbl rbl vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcrefl refl vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 cdrain_rbl rbl vss 6f
 cdrain_refl refl vss 6f
-cwrbl rbl vss 6f
-cwrefl refl vss 6f
-crbl_refl rbl refl 0.3f
-* the write bitline coupling goes to ground, since this column is never written
-cwbl_rbl rbl vss 0.3f
-cwbl_refl refl vss 0.1f
+* wiring of the drawn lines, from the column's extraction
+cwrbl rbl vss 22f
+cwrefl refl vss 21.6f
+crbl_refl rbl refl 0.15f
 .ends other_latch
 
 .control

@@ -29,11 +29,11 @@ def netlist():
     for column in range(COLUMNS):
         lines.append(f"Xwrite{column} d{column} ck ckb wen wenb wbl{column} vdd vss saurel_wbldrv")
         lines.append(f"Xcol{column} wbl{column} {bus('rwl')} {bus('wwlb')} preb pre vref sae q{column} vdd vss saurel_column")
-    lines += ["", "* wire load estimates: wordlines across 16 columns of 6 um, control lines and vref along the periphery"]
-    lines += [f"Cwr{row} rwl{row} vss 10f" for row in range(ROWS)]
-    lines += [f"Cww{row} wwlb{row} vss 10f" for row in range(ROWS)]
-    lines += ["Cwsae sae vss 20f", "Cwpreb preb vss 20f", "Cwpre pre vss 20f", "Cwwen wen vss 20f",
-              "Cwck ck vss 20f", "Cwckb ckb vss 20f", "Cwvref vref vss 20f"]
+    # the wordlines, sae, preb, pre and vref cross the 16 columns at their 13.5 um pitch (216 um), and each
+    # column's extraction carries its own piece of them (3.2 fF of a wordline), so the top adds only the
+    # clock and write-enable lines that run to the write drivers
+    lines += ["", "* wire load estimates: clock and write enable along the write drivers"]
+    lines += ["Cwwen wen vss 20f", "Cwck ck vss 20f", "Cwckb ckb vss 20f"]
     lines += [".ends saurel_macro", ""]
     return "\n".join(lines)
 

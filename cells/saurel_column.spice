@@ -43,10 +43,11 @@ Xd13 refl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd
 Xd14 refl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xd15 refl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* bitline capacitors, 20 fF each: a zero still conducts, and without them it droops 0.8 V before the strobe.
-* refl gets the same, so the latch kick stays common mode
-Xcrbl rbl vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-Xcrefl refl vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* bitline capacitors at the generator's minimum (2 x 2, about 9.5 fF), because the drawn wiring of about
+* 22 fF a line now carries most of the load. equal on rbl and refl, they keep the latch kick common mode
+* and bring each line near its design load
+Xcrbl rbl vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+Xcrefl refl vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 Xpre rbl refl vref preb pre vdd vss saurel_precharge
 Xsa rbl refl sae q vdd vss saurel_sa

@@ -16,7 +16,8 @@ The 16 gain cells are stacked from the bottom, in pairs mirrored about a shared 
 write pfets of a pair share one well and neighbouring pairs share a substrate tap. In each cell the storage
 nfet (8 um channel) runs along the cell with the read nfet at its end, the write pfet sits above the storage
 gate, and the cell's held-off REFL read device sits beside the read device on the far side of the VSS track.
-The two MIM capacitors lie over cell pairs 1 (REFL) and 6 (RBL), with their bottom plates on VSS.
+The two MIM capacitors (2 by 2 um, about 9.5 fF each) lie over cell pairs 1 (REFL) and 6 (RBL), with their
+bottom plates on VSS.
 
 Below the array are the precharge pfet, the REFL sampling gate and RBL's dummy sampling gate, and then the
 StrongARM latch in rows with metal3 channels between them. The input pair is common-centroid in two rows,
@@ -114,8 +115,8 @@ Figures
    * - RBL-to-REFL coupling, extracted
      - 0.15 fF
    * - Wiring on RBL and REFL, extracted
-     - 22.0 fF and 21.6 fF
+     - 21.4 fF and 20.9 fF
 
 The figures are those of ``signoff run signoff/saurel_column.toml`` and of its extraction. The wiring on
-the bit lines is well above the schematic's estimate, which narrows the read window at ss_cold
-(see the note "Bit-line wiring of the drawn column").
+the bit lines is well above the schematic's estimate, so the capacitors are drawn at the generator's
+minimum to bring each line near its design load (see the note "Bit-line wiring of the drawn column").

@@ -166,7 +166,7 @@ foreach x [list $x_vss1 $x_vss2 $x_vss3] { via1 $x $top }
 proc mim {name xc yc xline shield} {
     global x_vss1
     box 0um -200um 0um -200um
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 scratch w 3 l 3
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 scratch w 2 l 2
     select cell scratch
     set def [instance list celldef]
     delete
@@ -174,17 +174,17 @@ proc mim {name xc yc xline shield} {
     select cell [getcell $def child 0 0 parent [format %.3fum $xc] [format %.3fum $yc]]
     identify $name
     select clear
-    rect metal4 [expr {$xc-0.5}] [expr {$yc+1.0}] [expr {$xc+0.2}] [expr {$yc+2.33}]
-    rect metal4 [expr {$xc-0.5}] [expr {$yc+1.99}] [expr {$xline+0.165}] [expr {$yc+2.33}]
-    rect metal3 [expr {$xline-0.25}] [expr {$yc+1.91}] [expr {$xline+0.25}] [expr {$yc+2.41}]
-    via2 $xline [expr {$yc+2.16}]
-    via3 $xline [expr {$yc+2.16}]
-    rect metal3 [expr {$xc+2.43}] [expr {$yc-0.3}] [expr {$x_vss1+0.17}] [expr {$yc+0.3}]
+    rect metal4 [expr {$xc-1.0}] [expr {$yc+0.5}] [expr {$xc-0.3}] [expr {$yc+1.83}]
+    rect metal4 [expr {$xc-1.0}] [expr {$yc+1.49}] [expr {$xline+0.165}] [expr {$yc+1.83}]
+    rect metal3 [expr {$xline-0.25}] [expr {$yc+1.41}] [expr {$xline+0.25}] [expr {$yc+1.91}]
+    via2 $xline [expr {$yc+1.66}]
+    via3 $xline [expr {$yc+1.66}]
+    rect metal3 [expr {$xc+1.93}] [expr {$yc-0.3}] [expr {$x_vss1+0.17}] [expr {$yc+0.3}]
     via2 $x_vss1 $yc
     # a refl strap crosses rbl, so vss m3 is laid under the crossing
     if {$shield} {
-        rect metal3 [expr {$x_vss1-0.17}] [expr {$yc+1.89}] 10.3 [expr {$yc+2.43}]
-        via2 $x_vss1 [expr {$yc+2.16}]
+        rect metal3 [expr {$x_vss1-0.17}] [expr {$yc+1.39}] 10.3 [expr {$yc+1.93}]
+        via2 $x_vss1 [expr {$yc+1.66}]
     }
 }
 mim xcrbl 4.8 [expr {6*$pair+3.575}] $x_rbl 0

@@ -18,7 +18,7 @@ NOMINAL_CODE = 9
 # and long through a hold
 PACE = 100e-12
 CYCLE_PACE = 400e-12
-TMAX = 50e-9
+TMAX = 100e-9
 
 
 @dataclass

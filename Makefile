@@ -2,8 +2,10 @@ PYTHON ?= python3
 CORNER ?= tt
 BENCH ?= pattern
 CONFIG := signoff/saurel.toml
+CROSSINGS := signoff/crossings/saurel_crossings.toml
+CROSSING_CORNERS := ss_cold ff_hot_1v62 ss_cold_low_rc ff_hot_high_rc
 
-.PHONY: all models bench pattern test signoff macro levels clean
+.PHONY: all models bench pattern test signoff macro levels crossings layout power-split clean
 
 all: pattern
 
@@ -30,15 +32,50 @@ pattern: models macro
 	signoff sim $(CONFIG) pattern --corner tt --out build/sim-pattern-tt
 
 # pytest, then sign-off of every configuration
-test: models macro
+test: models macro layout
 	$(PYTHON) -m pytest -q
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \
 	done
 
+# each block's shortest bench once at the crossings of the specification's ranges, outside CI
+# access runs at the corner's own temperature in place of its row's 0 and 70 C, and the whole-macro
+# level runs go one at a time because each holds about 2 GB
+# the last runs take access at the codes that the slow crossings trim to and the nominal code 9, and the
+# latch's resolution against its input common mode
+crossings: models macro
+	@mkdir -p build/crossings; status=0; \
+	for corner in $(CROSSING_CORNERS); do \
+	  case $$corner in ss_*) temp=0 ;; *) temp=70 ;; esac; \
+	  for bench in ladder offset access trip levels; do \
+	    case $$bench in offset) extra="--samples 0" ;; access) extra="--at temp=$$temp" ;; *) extra="" ;; esac; \
+	    echo "signoff sim $(CROSSINGS) $$bench --corner $$corner $$extra -j 2 --out build/crossings/$$bench-$$corner"; \
+	    signoff sim $(CROSSINGS) $$bench --corner $$corner $$extra -j 2 --out build/crossings/$$bench-$$corner \
+	      > build/crossings/$$bench-$$corner.log 2>&1 || status=1; \
+	    tail -n 12 build/crossings/$$bench-$$corner.log; \
+	  done; \
+	done; \
+	for run in "access --corner ss_cold_low_rc --at temp=0 --at code=9,10" "access --corner ss_cold --at temp=0 --at code=14,17" \
+	    "offset --corner ss_cold_low_rc --samples 0 --at rescm=0.95,1.05,1.3"; do \
+	  set -- $$run; name=$$1_$$(case $$1 in access) echo code ;; *) echo cm ;; esac)-$$3; \
+	  echo "signoff sim $(CROSSINGS) $$run -j 2 --out build/crossings/$$name"; \
+	  signoff sim $(CROSSINGS) $$run -j 2 --out build/crossings/$$name > build/crossings/$$name.log 2>&1 || status=1; \
+	  grep '^row\|^access\|^offset' build/crossings/$$name.log; \
+	done; \
+	exit $$status
+
 signoff: models macro
 	signoff run $(CONFIG)
+
+# the power row's split by block, which reads devices inside the column and so runs on the schematic
+power-split: models macro
+	signoff sim signoff/schematic/saurel_schematic.toml power_split --corner tt --schematic --out build/power-split
+
+# the drawn column, written to build/layout
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/saurel_column.tcl > build/layout.log 2>&1
 
 clean:
 	rm -rf build

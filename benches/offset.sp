@@ -2,8 +2,10 @@
 
 .param vdd=1.8
 .param rescm=1.3
+* common mode of the trip search, share of vdd
+.param cmshare=0.8
 .param resolving=0
-.param cm={(1-resolving)*0.8*vdd+resolving*rescm}
+.param cm={(1-resolving)*cmshare*vdd+resolving*rescm}
 .param first=0
 .param second=0
 

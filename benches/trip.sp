@@ -1,4 +1,6 @@
 saurel sense latch trip point in place, against the trim rule
+* the other latches use the precharge cell, which the extracted column no longer brings
+.include ../cells/saurel_precharge.spice
 * gear integration, because trapezoidal steps of 200 ps resolved the latch the wrong way with RBL 40 mV below REFL.
 * trtol=1 holds RBL less REFL at the strobe within 0.5 mV of trapezoidal steps of 20 ps (2 mV at the default)
 .options klu method=gear trtol=1

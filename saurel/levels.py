@@ -18,6 +18,18 @@ EDGE_MARGIN = 0.5e-9
 SETTLE = 600e-9
 
 
+def written(cycles, rows, value):
+    """Writes of `value` into `rows`. Each row is written in the low phase of the cycle that last read it, where
+    that cycle drives D to `value` already, and the other rows in cycles of their own."""
+    reads = {cycle.read: cycle for cycle in cycles[-len(rows):] if cycle.read is not None and cycle.data == value}
+    for row in rows:
+        if row in reads and reads[row].write is None:
+            reads[row].write = row
+        else:
+            cycles.append(Cycle(write=row, data=value))
+    return cycles
+
+
 def hold_sequence(holds=(HOLD,), highs=(None, None)):
     """Ones into the held rows, then reads of every held row after each hold, with D at the complement
     throughout, then the same with zeros. A hold runs from the close of the last write window to the
@@ -26,7 +38,7 @@ def hold_sequence(holds=(HOLD,), highs=(None, None)):
     cycles = [Cycle()]
     for value, name, high in ((ONES, "one", highs[0]), (ZEROS, "zero", highs[1])):
         complement = value ^ 0xFFFF
-        cycles += [Cycle(write=row, data=value) for row in HELD_ROWS]
+        written(cycles, HELD_ROWS, value)
         cycles.append(Cycle(data=complement, pause=holds[0] - PERIOD))
         for index, hold in enumerate(holds):
             cycles += [Cycle(read=row, expect=value, data=complement, group=f"{name}_{hold * 1e6:g}us", high=high)
@@ -45,7 +57,7 @@ def margin_sequence(hold=HOLD):
     cycles = [Cycle()]
     for value, name, rows in ((ONES, "one", HELD_ROWS), (ZEROS, "zero", HELD_ROWS + MARGIN_ROWS)):
         complement = value ^ 0xFFFF
-        cycles += [Cycle(write=row, data=value) for row in rows]
+        written(cycles, rows, value)
         cycles.append(Cycle(data=complement, pause=hold - PERIOD))
         cycles += [Cycle(read=row, expect=value, data=complement, group=f"{name}_level") for row in HELD_ROWS]
     cycles[-1].pause = SETTLE

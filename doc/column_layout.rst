@@ -16,16 +16,33 @@ The 16 gain cells are stacked from the bottom, in pairs mirrored about a shared 
 write pfets of a pair share one well and neighbouring pairs share a substrate tap. In each cell the storage
 nfet (8 um channel) runs along the cell with the read nfet at its end, the write pfet sits above the storage
 gate, and the cell's held-off REFL read device sits beside the read device on the far side of the VSS track.
+The three nfets of a cell are 0.55 um wide. They keep the diffusion edge that faces the n-well and widen
+toward the substrate tap, and the REFL device has its gate contact on the n-well side, because below the
+diffusion its metal1 pad would come too close to the read word line.
 The two MIM capacitors (2 by 2 um, about 9.5 fF each) lie over cell pairs 1 (REFL) and 6 (RBL), with their
 bottom plates on VSS.
 
 Below the array are the precharge pfet, the REFL sampling gate and RBL's dummy sampling gate, and then the
-StrongARM latch in rows with metal3 channels between them. The input pair is common-centroid in two rows,
-ABBA over BAAB, one diffusion a unit, with a dummy unit tied to VSS at each end of both rows. RBL reaches
-the A gates from channels above and below the pair, and REFL the B gates from the channel between the rows,
-so the two gate nets never cross. The cross-coupled nfets and pfets are each a diffusion of three fingers,
-the middle one the device and the outer ones its dummies, drawn mirror-symmetric about the tail (nfets) or
-about their common centre (pfets).
+StrongARM latch, drawn mirror-symmetric about the vertical axis of its input pair (x = 5.975 um). The input
+pair is common-centroid in two rows, ABBA over BAAB, one diffusion a unit, with a dummy unit tied to VSS at
+each end of both rows. Neighbouring diffusions of one net are joined in metal1, and the drains and the tail
+reach metal3 tracks in the channels on either side of the REFL channel between the rows. RBL reaches the A
+gates from channels above and below the pair, and REFL the B gates from the channel between the rows, so the
+two gate nets never cross. The VSS track at x = 10.55 um and a VSS track on each side of REFL's channel
+shield REFL from RBL and from the pair's drains.
+
+Under the pair follow the five reset pfets, whose gates share one metal1 bar (sae), then the cross-coupled
+nfets with the tail switch and the inverter nfets, and then the cross-coupled pfets with the inverter pfets.
+Full-width tap rails in metal1 run between these rows: VDD above the reset pfets, VSS above the nfets and VDD
+below the pfets. dr, df and tail come down from the pair on metal4 risers at the axis and 1.54 um either side
+of it. The cross-coupled nfets and pfets are each a diffusion of three fingers, the middle one the device and
+the outer ones its dummies. The nfets are drawn upside down, so that each nfet's gate faces the gate of the
+pfet below it and one metal1 strap joins the two. Each side's drain is a metal1 line from the nfet to the pfet,
+and the two sides cross to the opposite straps in metal2. The dummies are held off (nfet gates on the VSS
+rail, pfet gates on the VDD rail) with both diffusions on the node beside them, so that they add no gate
+capacitance to outr, outf, dr or df. The output latch lies below, its pfets over its nfets with the channel of
+their drains between them, and set and reset come down to it in metal2 from the inverters. The wiring of the
+latch's nets is given in the note "Wiring of the latch's inner nets".
 
 Vertical tracks in metal2, from left to right:
 
@@ -78,11 +95,11 @@ The extracted netlist keeps the schematic's port order.
      - metal1
      - lines across the precharge rows
    * - sae
-     - metal4
-     - riser at the left edge of the latch
+     - metal1
+     - bar across the reset pfets' gates
    * - q
-     - metal2
-     - riser at the left edge of the latch
+     - metal3
+     - track between the output latch's pfets and nfets
    * - rbl, refl
      - metal2
      - inner nets, labelled for probes
@@ -105,18 +122,19 @@ Figures
    * - Column width (pitch)
      - 13.5 um
    * - Column height
-     - 111.58 um
+     - 89.35 um
    * - Cell height (array pitch)
      - 3.575 um
    * - Area of a cell
      - 48.3 um\ :sup:`2`
    * - Area of the column per bit
-     - 94.2 um\ :sup:`2`
+     - 75.4 um\ :sup:`2`
    * - RBL-to-REFL coupling, extracted
      - 0.15 fF
    * - Wiring on RBL and REFL, extracted
-     - 21.4 fF and 20.9 fF
+     - 21.9 fF and 21.8 fF
 
 The figures are those of ``signoff run signoff/saurel_column.toml`` and of its extraction. The wiring on
 the bit lines is well above the schematic's estimate, so the capacitors are drawn at the generator's
-minimum to bring each line near its design load (see the note "Bit-line wiring of the drawn column").
+minimum to bring each line near its design load, and the cell's nfets are widened to keep the level window
+at ss_cold (see the note "Bit-line wiring of the drawn column").

@@ -23,9 +23,10 @@ Architecture review
        125 mV of margin reads as a one.
      - serious
      - Each column compares RBL with its own REFL, sampled from VREF through a transmission gate during
-       precharge. REFL carries 16 read devices held off and the same 20 fF MIM capacitor and wire estimate
-       as RBL. RBL carries a dummy of the REFL sampling gate, so it takes the same kick from it when the
-       lines are released. REFL carries no dummy of the precharge pfet, because the trim rule reads RBL
+       precharge. REFL carries 16 read devices held off and the same MIM capacitor (2 by 2 um) as RBL,
+       and the drawn lines run side by side with the same wiring (21.9 and 21.8 fF, extracted). RBL
+       carries a dummy of the REFL sampling gate, so it takes the same kick from it when the lines are
+       released. REFL carries no dummy of the precharge pfet, because the trim rule reads RBL
        against the taps and REFL must stay at its tap (``doc/notes/refl-release-offset.md``).
      - ``trip`` (latch in place against a held cell, with the ladder and 15 more latches on VREF, every
        corner) and ``pattern_trim`` (every corner).
@@ -33,8 +34,8 @@ Architecture review
      - WBL swings rail to rail while RBL floats and couples 70 to 190 mV onto it.
      - serious
      - The write-bitline driver has a launch latch opened by WEN, which rises only after SAE has fallen, so
-       WBL moves with the precharge. The column netlist carries 0.3 fF of WBL-to-RBL and 0.1 fF of
-       WBL-to-REFL coupling, the estimate with a VSS track between them.
+       WBL moves with the precharge. In the drawn column a VSS track shields WBL from RBL and REFL, and
+       the extraction gives 0.04 fF of WBL-to-RBL and 0.04 fF of WBL-to-REFL coupling.
      - ``pattern`` and ``pattern_trim`` toggle every WBL in the cycles that read. The extracted column
        with every WBL toggling against WBL held still is not built (pending, column layout).
    * - S3

@@ -91,6 +91,7 @@ set x_refl 11.28
 set x_ref 11.5
 set x_vss3 12.6
 set x_vdd 13.1
+set nfet_width 0.55
 set pair 7.15
 set top [expr {8*$pair}]
 
@@ -101,13 +102,14 @@ for {set k 0} {$k < 8} {incr k} {
     tapstrip n 0.3 [expr {$width-0.3}] [expr {$y0+3.575}]
     rect nwell 0 [expr {$y0+1.89}] $width [expr {$y0+5.26}]
     foreach {cell sign base} [list [expr {2*$k}] 1 $y0 [expr {2*$k+1}] -1 [expr {$y0+$pair}]] {
-        set yn [expr {$base+$sign*1.34}]
+        # the cell's nfets keep their edge toward the n-well and widen toward the substrate tap
+        set yn [expr {$base+$sign*(1.55-$nfet_width/2)}]
         set yp [expr {$base+$sign*2.59}]
         set up [expr {$sign > 0 ? "0" : "v"}]
         set down [expr {$sign > 0 ? "v" : "0"}]
-        dev xs$cell nfet 0.42 8 1 4.6 $yn $up
-        dev xr$cell nfet 0.42 0.15 1 9.6 $yn $down
-        dev xd$cell nfet 0.42 0.15 1 $x_ref $yn $down
+        dev xs$cell nfet $nfet_width 8 1 4.6 $yn $up
+        dev xr$cell nfet $nfet_width 0.15 1 9.6 $yn $down
+        dev xd$cell nfet $nfet_width 0.15 1 $x_ref $yn $up
         dev xw$cell pfet 0.42 1 1 7.0 $yp $up
 
         # read word line and its gate strap
@@ -115,7 +117,7 @@ for {set k 0} {$k < 8} {incr k} {
         set rb [expr {$base+$sign*0.60}]
         rect metal1 0 [expr {min($ra,$rb)}] $width [expr {max($ra,$rb)}]
         set ga [expr {$base+$sign*0.34}]
-        set gb [expr {$base+$sign*0.97}]
+        set gb [expr {$yn-$sign*($nfet_width/2+0.16)}]
         rect metal1 9.455 [expr {min($ga,$gb)}] 9.745 [expr {max($ga,$gb)}]
         label_at rwl$cell metal1 0.3 [expr {($ra+$rb)/2}]
 
@@ -128,12 +130,12 @@ for {set k 0} {$k < 8} {incr k} {
         # storage source and the reference device to the vss tap in li
         set lt [expr {$base+$sign*0.17}]
         rect locali 0.37 [expr {min($lt,$yn)}] 0.54 [expr {max($lt,$yn)}]
-        set gt [expr {$yn-$sign*0.40}]
-        rect locali [expr {$x_ref-0.165}] [expr {min($lt,$gt)}] [expr {$x_ref+0.305}] [expr {max($lt,$gt)}]
-        rect locali [expr {$x_ref+0.135}] [expr {min($lt,$yn)}] [expr {$x_ref+0.305}] [expr {max($lt,$yn)}]
+        set gt [expr {$yn+$sign*($nfet_width/2+0.36)}]
+        rect locali [expr {$x_ref+0.135}] [expr {min($lt,$gt)}] [expr {$x_ref+0.305}] [expr {max($lt,$gt)}]
 
-        set pa [expr {$yn-$sign*0.37}]
-        set pb [expr {$yn-$sign*0.60}]
+        # the reference gate contact faces the n-well, because below the diffusion its pad would meet rwl
+        set pa [expr {$yn+$sign*($nfet_width/2+0.16)}]
+        set pb [expr {$yn+$sign*($nfet_width/2+0.39)}]
         rect metal1 [expr {$x_ref-0.25}] [expr {min($pa,$pb)}] [expr {$x_ref+0.25}] [expr {max($pa,$pb)}]
 
         # vss between the read drain and the reference drain, in li and m1
@@ -151,7 +153,7 @@ for {set k 0} {$k < 8} {incr k} {
         via1v $x_wbl $yp
 
         # storage node from the write device to the storage gate
-        set sa [expr {$yn+$sign*0.37}]
+        set sa [expr {$yn+$sign*($nfet_width/2+0.16)}]
         set sb [expr {$yp-$sign*0.21}]
         rect metal1 6.24 [expr {min($sa,$sb)}] 6.47 [expr {max($sa,$sb)}]
         label_at sn$cell metal1 6.355 [expr {($sa+$sb)/2}]
@@ -227,16 +229,15 @@ rect metal1 9.265 -4.68 9.495 -3.8
 tapstrip n 0.3 [expr {$width-0.3}] -4.88
 via1 $x_vdd -4.88
 
-# sense amplifier in rows, with channels of m3 tracks between them. A stub
-# from the row above a channel ends on one of its upper tracks and a stub from
-# the row below on a lower one, so that no two stubs meet. A net in more than
-# one channel climbs on a riser at the left edge, in m2 or m4
+# sense amplifier below the array, mirror-symmetric about the axis of the input
+# pair. The input pair and the output latch reach their nets through channels of
+# m3 tracks, where a stub from the row above a channel ends on one of its upper
+# tracks and a stub from the row below on a lower one, so that no two stubs meet
+set axis 5.975
 set pitch 0.64
 set reach [dict create]
-set risers {
-    rbl m2 0.35  q m2 0.35  qb m4 0.35  dr m2 1.0  df m4 1.0  tail m2 1.65  sae m4 1.65
-    outr m2 2.3  outf m4 2.3  reset m2 2.95  set m4 2.95  vss m2 12.6  vdd m2 13.1
-}
+set risers [list rbl m2 0.35 q m4 [expr {$axis+0.35}] qb m4 [expr {$axis-0.35}] \
+    reset m2 [expr {$axis-3.67}] set m2 [expr {$axis+3.67}] vss m2 12.6 vdd m2 13.1]
 
 proc channel {name first nets} {
     global pitch
@@ -258,15 +259,21 @@ proc stub {chan net x y} {
     via2 $x $yt
     reach $chan $net $x
 }
+proc stack {x y} {
+    via1v $x $y
+    via2 $x $y
+    via3 $x $y
+    rect metal3 [expr {$x-0.36}] [expr {$y-0.17}] [expr {$x+0.36}] [expr {$y+0.17}]
+}
 
 # pad offsets of the kit's devices, relative to the diffusion centre
 proc fingerpitch {l} { expr {$l > 0.19 ? $l+0.29 : 0.48} }
 proc gatey {type w} { expr {$w/2.0 + ($type eq "nfet" ? 0.275 : 0.32)} }
 
 # one device: sd lists the nets of its diffusions from left to right and gates
-# those of its fingers. tie: an end finger tied to its outer diffusion; vsstie:
-# the gate tied to the left diffusion; m1:NET: a gate strapped in m1 past the
-# row's own tracks, so that its stub cannot meet theirs
+# those of its fingers. In sd, m1:NET is a diffusion that the caller joins in
+# m1. In gates, vsstie ties the gate to the left diffusion, and m1:NET straps it
+# in m1 past the row's own tracks, so that its stub cannot meet theirs
 proc row_dev {name type w l x y orient sdchan sd gatechan gates} {
     set nf [llength $gates]
     dev $name $type $w $l $nf $x $y $orient
@@ -276,24 +283,18 @@ proc row_dev {name type w l x y orient sdchan sd gatechan gates} {
     set i 0
     foreach net $sd {
         set xp [expr {$x0+$i*$step}]
-        via1v $xp $y
-        stub $sdchan $net $xp $y
+        if {![string match "m1:*" $net]} {
+            via1v $xp $y
+            stub $sdchan $net $xp $y
+        }
         incr i
     }
     set gy [gatey $type $w]
     set i 0
     foreach net $gates {
         set xg [expr {$x0+($i+0.5)*$step}]
-        set outer [expr {$nf > 1 && $i != 1}]
-        set yg [expr {$y+$s*($outer ? -$gy : $gy)}]
-        if {$net eq "tie"} {
-            set side [expr {$i == 0 ? -1 : 1}]
-            set xa [expr {$x+$side*(1.5*$step+0.115)}]
-            set xb [expr {$x+$side*(0.5*$step+0.265)}]
-            set ya [expr {$y-$s*($w/2.0-0.15)}]
-            set yb [expr {$yg-$s*0.115}]
-            rect metal1 [expr {min($xa,$xb)}] [expr {min($ya,$yb)}] [expr {max($xa,$xb)}] [expr {max($ya,$yb)}]
-        } elseif {$net eq "vsstie"} {
+        set yg [expr {$y+$s*$gy}]
+        if {$net eq "vsstie"} {
             set ya [expr {$y+$s*($w/2.0-0.15)}]
             set yb [expr {$yg+$s*0.115}]
             rect metal1 [expr {$x0-0.115}] [expr {min($ya,$yb)}] $x [expr {max($ya,$yb)}]
@@ -315,18 +316,18 @@ proc row_dev {name type w l x y orient sdchan sd gatechan gates} {
 # input pair, ABBA over BAAB with a dummy at each end of both rows
 set y_i1 -6.2
 channel c0 [expr {$y_i1+1.4}] {rbl}
-set last [channel c1u [expr {$y_i1-0.8}] {vss dr tail df}]
+set last [channel c1u [expr {$y_i1-0.8}] {tail dr df vss}]
 set last [channel c1m [expr {$last-$pitch}] {refl}]
-set last [channel c1l [expr {$last-$pitch}] {df tail dr vss}]
+set last [channel c1l [expr {$last-$pitch}] {vss dr df tail}]
 set y_i2 [expr {$last-0.8}]
 set last [channel c2 [expr {$y_i2-1.4}] {rbl}]
 set slots {2.6 3.95 5.3 6.65 8.0 9.35}
 foreach {name orient sd gate chan} {
     xdi1a 0 {vss vss} vsstie c0
     xinr1 0 {dr tail} rbl c0
-    xinf1 v {tail df} m1:refl c1m
+    xinf1 v {m1:tail m1:df} m1:refl c1m
     xinf2 v {df tail} m1:refl c1m
-    xinr2 0 {tail dr} rbl c0
+    xinr2 0 {m1:tail dr} rbl c0
     xdi1b 0 {vss vss} vsstie c0
 } x $slots {
     row_dev $name nfet 1 0.5 $x $y_i1 $orient c1u $sd $chan [list $gate]
@@ -334,66 +335,165 @@ foreach {name orient sd gate chan} {
 foreach {name orient sd gate chan} {
     xdi2a v {vss vss} vsstie c2
     xinf3 0 {df tail} m1:refl c1m
-    xinr3 v {tail dr} rbl c2
-    xinr4 v {dr tail} rbl c2
-    xinf4 0 {tail df} m1:refl c1m
+    xinr3 v {m1:tail dr} rbl c2
+    xinr4 v {m1:dr tail} rbl c2
+    xinf4 0 {m1:tail df} m1:refl c1m
     xdi2b v {vss vss} vsstie c2
 } x $slots {
     row_dev $name nfet 1 0.5 $x $y_i2 $orient c1l $sd $chan [list $gate]
 }
 
-# rows and the channels between them, from the top down
-set last [channel c2l [expr {$ty(c2,rbl)-$pitch}] {outf sae outr}]
-set y_n1 [expr {$last-0.45-1.89}]
-set last [channel c3u [expr {$y_n1-1.8}] {outr dr tail vss df outf}]
-set last [channel c3l [expr {$last-$pitch}] {outr reset qb q set outf}]
-set y_n2 [expr {$last-0.45-0.89}]
-set last [channel c4u [expr {$y_n2-0.8}] {reset vss q qb set}]
-set last [channel c4l [expr {$last-$pitch}] {outf outr}]
-set y_p1 [expr {$last-0.45-1.275}]
-set last [channel c5u [expr {$y_p1-1.14}] {outr vdd set outf reset}]
-set last [channel c5l [expr {$last-$pitch}] {sae}]
-set y_p2 [expr {$last-0.45-0.645}]
-set last [channel c6u [expr {$y_p2-0.51}] {dr outr tail outf df vdd}]
-set last [channel c6l [expr {$last-$pitch}] {reset qb q set}]
-set y_p3 [expr {$last-0.45-1.935}]
-set last [channel c7u [expr {$y_p3-1.8}] {vdd qx q qb qbx}]
-set bottom [expr {$last-0.6}]
-
-# latch nfets and tail, mirror-symmetric about the tail
-row_dev xlnr nfet 3 0.25 4.4 $y_n1 0 c3u {outr outr dr dr} c2l {tie outf tie}
-row_dev xtail nfet 1.68 0.15 6.1 $y_n1 0 c3u {tail vss} c2l {sae}
-row_dev xlnf nfet 3 0.25 7.8 $y_n1 0 c3u {df df outf outf} c2l {tie outr tie}
-
-# set and reset inverter nfets and the output latch nfets
-row_dev xirn nfet 1 0.15 3.7 $y_n2 0 c4u {reset vss} c3l {outr}
-row_dev xqna nfet 0.84 0.15 4.7 $y_n2 0 c4u {q vss} c3l {reset}
-row_dev xqnb nfet 0.84 0.15 5.7 $y_n2 0 c4u {vss q} c3l {qb}
-row_dev xqbnb nfet 0.84 0.15 6.7 $y_n2 0 c4u {qb vss} c3l {q}
-row_dev xqbna nfet 0.84 0.15 7.7 $y_n2 0 c4u {vss qb} c3l {set}
-row_dev xisn nfet 1 0.15 8.7 $y_n2 0 c4u {vss set} c3l {outf}
-
-# latch pfets and inverter pfets
-row_dev xlpr pfet 1 0.15 4.3 $y_p1 0 c5u {outr outr vdd vdd} c4l {tie outf tie}
-row_dev xlpf pfet 1 0.15 6.3 $y_p1 0 c5u {vdd vdd outf outf} c4l {tie outr tie}
-row_dev xisp pfet 1.68 0.15 7.9 $y_p1 0 c5u {set vdd} c4l {outf}
-row_dev xirp pfet 1.68 0.15 8.9 $y_p1 0 c5u {vdd reset} c4l {outr}
-
-# reset pfets
-foreach {name drain} {xrdr dr xror outr xrt tail xrof outf xrdf df} x {3.95 5.3 6.65 8.0 9.35} {
-    row_dev $name pfet 0.42 0.5 $x $y_p2 0 c6u [list $drain vdd] c5l {sae}
+# neighbouring diffusions of one net are joined in m1, so that each pair has one stub
+foreach y [list $y_i1 $y_i2] {
+    foreach slot {1 2 3} {
+        set x [expr {[lindex $slots $slot]+0.395}]
+        rect metal1 [expr {$x-0.115}] [expr {$y-0.15}] [expr {$x+0.675}] [expr {$y+0.15}]
+    }
 }
 
-# output latch pfets
-row_dev xqpa pfet 3 0.15 3.7 $y_p3 0 c7u {vdd qx} c6l {reset}
-row_dev xqpb pfet 3 0.15 4.7 $y_p3 0 c7u {qx q} c6l {qb}
-row_dev xqbpb pfet 3 0.15 5.7 $y_p3 0 c7u {qb qbx} c6l {q}
-row_dev xqbpa pfet 3 0.15 6.7 $y_p3 0 c7u {qbx vdd} c6l {set}
+# rows of the latch, from the top down
+set y_vdd1 [expr {$y_i2-1.38}]
+set y_p2 [expr {$y_i2-2.08}]
+set y_sae [expr {$y_p2-[gatey pfet 0.42]}]
+set y_vss1 [expr {$y_p2-1.2}]
+set y_n1 [expr {$y_p2-3.6}]
+set y_p1 [expr {$y_n1-3.97}]
+set y_vdd2 [expr {$y_p1-1.33}]
+set y_p3 [expr {$y_vdd2-3.45}]
+set y_n2 [expr {$y_p3-2.7}]
+tapstrip n 0.3 [expr {$width-0.3}] $y_vdd1
+tapstrip p 0.3 [expr {$width-0.3}] $y_vss1
+tapstrip n 0.3 [expr {$width-0.3}] $y_vdd2
+via1 $x_vdd $y_vdd1
+via1 $x_vss3 $y_vss1
+via1 $x_vdd $y_vdd2
+
+# reset pfets, their gates on one sae bar
+foreach {name sd dx} {xror {vdd outr} -3.285 xrdr {vdd dr} -1.935 xrt {tail vdd} 0 xrdf {df vdd} 1.935 xrof {outf vdd} 3.285} {
+    dev $name pfet 0.42 0.5 1 [expr {$axis+$dx}] $y_p2 v
+    set vdd [expr {$axis+$dx+([lindex $sd 0] eq "vdd" ? -0.395 : 0.395)}]
+    rect metal1 [expr {$vdd-0.115}] [expr {$y_p2+0.2}] [expr {$vdd+0.115}] [expr {$y_vdd1-0.15}]
+}
+rect metal1 [expr {$axis-3.43}] [expr {$y_sae-0.115}] [expr {$axis+3.43}] [expr {$y_sae+0.115}]
+
+# latch nfets, the tail and the inverter nfets. The cross-coupled nfets are
+# flipped so that their gates face the pfets below, and the end dummies' gates
+# face the vss rail above
+set x_lnr [expr {$axis-1.81}]
+set x_lnf [expr {$axis+1.81}]
+dev xirn nfet 1 0.15 1 [expr {$axis-3.45}] $y_n1 v
+dev xlnr nfet 3 0.25 3 $x_lnr $y_n1 v
+dev xtail nfet 1.68 0.15 1 [expr {$axis+0.22}] $y_n1 v
+dev xlnf nfet 3 0.25 3 $x_lnf $y_n1 v
+dev xisn nfet 1 0.15 1 [expr {$axis+3.45}] $y_n1 v
+foreach x [list [expr {$axis-3.23}] [expr {$axis+0.44}] [expr {$axis+3.23}]] {
+    rect metal1 [expr {$x-0.115}] [expr {$y_n1+0.4}] [expr {$x+0.115}] [expr {$y_vss1-0.15}]
+}
+foreach x [list $x_lnr $x_lnf] {
+    foreach dx {-0.54 0.54} {
+        rect metal1 [expr {$x+$dx-0.145}] [expr {$y_n1+1.7}] [expr {$x+$dx+0.145}] [expr {$y_vss1-0.15}]
+    }
+    foreach dx {-0.54 0.54} {
+        rect metal1 [expr {$x+$dx-0.385}] [expr {$y_n1-0.15}] [expr {$x+$dx+0.385}] [expr {$y_n1+0.15}]
+    }
+}
+
+# latch pfets and the inverter pfets, gates facing the nfets above
+set x_lpr $x_lnr
+set x_lpf $x_lnf
+dev xirp pfet 1.68 0.15 1 [expr {$axis-3.45}] $y_p1
+dev xlpr pfet 1 0.15 3 $x_lpr $y_p1
+dev xlpf pfet 1 0.15 3 $x_lpf $y_p1
+dev xisp pfet 1.68 0.15 1 [expr {$axis+3.45}] $y_p1
+foreach x [list [expr {$axis-3.23}] [expr {$axis+3.23}]] {
+    rect metal1 [expr {$x-0.115}] [expr {$y_vdd2+0.15}] [expr {$x+0.115}] [expr {$y_p1-0.4}]
+}
+# the vdd-side dummy is shorted on its pads, the other dummy gets its own strap
+foreach {x side} [list $x_lpr 1 $x_lpf -1] {
+    set inner [expr {$x+$side*0.24}]
+    set outer [expr {$x+$side*0.72}]
+    rect metal1 [expr {min($inner,$outer)-0.115}] [expr {$y_vdd2+0.15}] [expr {max($inner,$outer)+0.115}] [expr {$y_p1-0.4}]
+    set pad [expr {$x-$side*0.48}]
+    rect metal1 [expr {$pad-0.145}] [expr {$y_vdd2+0.15}] [expr {$pad+0.145}] [expr {$y_p1-0.8}]
+    set a [expr {$x-$side*0.835}]
+    set b [expr {$x-$side*0.125}]
+    rect metal1 [expr {min($a,$b)}] [expr {$y_p1-0.15}] [expr {max($a,$b)}] [expr {$y_p1+0.15}]
+}
+
+# drain, gate straps and crossing of each side
+set gn [gatey nfet 3]
+set gp [gatey pfet 1]
+foreach side {-1 1} {
+    set x_out [expr {$axis+$side*2.62}]
+    set x_gate [expr {$axis+$side*1.81}]
+    set x_up [expr {$axis+$side*2.89}]
+    set y_inv [expr {$y_n1-[gatey nfet 1]}]
+    via1v $x_up $y_p2
+    via1 $x_up $y_inv
+    rect metal2 [expr {$x_up-0.14}] [expr {$y_inv-0.14}] [expr {$x_up+0.14}] [expr {$y_p2+0.16}]
+    rect metal1 [expr {$axis+$side*2.575-0.16}] [expr {$y_p1+0.3}] [expr {$axis+$side*2.575+0.16}] [expr {$y_n1-1.3}]
+    rect metal1 [expr {$x_gate-0.145}] [expr {$y_p1+$gp}] [expr {$x_gate+0.145}] [expr {$y_n1-$gn}]
+    set x_inv [expr {$axis+$side*3.45}]
+    foreach {y g} [list $y_n1 [expr {-[gatey nfet 1]}] $y_p1 [gatey pfet 1.68]] {
+        set yg [expr {$y+$g}]
+        set a [expr {$x_inv+$side*0.145}]
+        set b [expr {$x_out-$side*0.115}]
+        rect metal1 [expr {min($a,$b)}] [expr {$yg-0.115}] [expr {max($a,$b)}] [expr {$yg+0.115}]
+    }
+    set y_cross [expr {$side < 0 ? $y_n1-2.25 : $y_n1-2.75}]
+    set x_far [expr {$axis-$side*1.81}]
+    via1 [expr {$axis+$side*2.575}] $y_cross
+    via1 $x_far $y_cross
+    rect metal2 [expr {min($x_far,$x_out)-0.14}] [expr {$y_cross-0.14}] [expr {max($x_far,$x_out)+0.14}] [expr {$y_cross+0.14}]
+}
+
+# dr, df and tail from the input pair, in m4 down to the reset pfets and the latch
+foreach {net x} [list dr [expr {$axis-1.54}] tail $axis df [expr {$axis+1.54}]] {
+    reach c1u $net $x
+    reach c1l $net $x
+    via3 $x $ty(c1u,$net)
+    via3 $x $ty(c1l,$net)
+    stack $x $y_p2
+    stack $x $y_n1
+    rect metal4 [expr {$x-0.165}] [expr {$y_n1-0.165}] [expr {$x+0.165}] [expr {$ty(c1u,$net)+0.165}]
+}
+rect metal1 [expr {$axis-0.51}] [expr {$y_p2-0.16}] [expr {$axis+0.13}] [expr {$y_p2+0.16}]
+
+# sae from its bar down to the tail gate
+via1 [expr {$axis+0.44}] $y_sae
+via1 [expr {$axis+0.44}] [expr {$y_n1-[gatey nfet 1.68]}]
+rect metal2 [expr {$axis+0.3}] [expr {$y_n1-[gatey nfet 1.68]}] [expr {$axis+0.58}] $y_sae
+
+# output latch, pfets over nfets with the channel of their drains between
+set y_g [expr {$y_vdd2-0.85}]
+foreach net {reset qb q set} { set ty(c6,$net) $y_g }
+reach c6 qb [expr {$axis-0.75}]
+reach c6 q [expr {$axis+0.75}]
+channel c7u [expr {$y_p3-0.4}] {vdd q qb vss}
+set y_h [expr {$y_n2-1.3}]
+foreach net {reset qb q set} { set ty(c8,$net) $y_h }
+set bottom [expr {$y_h-0.6}]
+foreach {name sd gate dx} {xqpa {vdd m1:qx} reset -1.5 xqpb {m1:qx q} qb -0.5 xqbpb {qb m1:qbx} q 0.5 xqbpa {m1:qbx vdd} set 1.5} {
+    row_dev $name pfet 3 0.15 [expr {$axis+$dx}] $y_p3 0 c7u $sd c6 [list $gate]
+}
+rect metal1 [expr {$axis-1.395}] [expr {$y_p3-0.3}] [expr {$axis-0.605}] [expr {$y_p3+0.3}]
+rect metal1 [expr {$axis+0.605}] [expr {$y_p3-0.3}] [expr {$axis+1.395}] [expr {$y_p3+0.3}]
+foreach {name sd gate dx} {xqna {vss q} reset -1.75 xqnb {q vss} qb -0.75 xqbnb {vss qb} q 0.75 xqbna {qb vss} set 1.75} {
+    row_dev $name nfet 0.84 0.15 [expr {$axis+$dx}] $y_n2 v c7u $sd c8 [list $gate]
+}
+
+# reset and set from the inverters down to the output latch
+foreach {net side} {reset -1 set 1} {
+    set x [expr {$axis+$side*3.67}]
+    via1v $x $y_n1
+    via1v $x $y_p1
+    rect metal2 [expr {$x-0.14}] $ty(c6,$net) [expr {$x+0.14}] [expr {$y_n1+0.16}]
+}
 
 # wells and taps of the amplifier
-rect nwell 0 $bottom $width [expr {$y_p1+1.5}]
-foreach y [list $y_i1 $y_i2 $y_n1 $y_n2] { tapblock p $x_vss3 $y }
-foreach y [list $y_p1 $y_p2 $y_p3] { tapblock n $x_vdd $y }
+rect nwell 0 [expr {$y_p2-0.75}] $width [expr {$y_vdd1+0.4}]
+rect nwell 0 [expr {$y_p3-1.85}] $width [expr {$y_n1-2.15}]
+foreach y [list $y_i1 $y_i2 $ty(c7u,vss)] { tapblock p $x_vss3 $y }
 
 # tracks, each from its first to its last stub or riser
 foreach {net layer x} $risers { set riser($net) [list $layer $x] }
@@ -443,8 +543,8 @@ label_at rbl metal2 $x_rbl [expr {$top-0.5}]
 label_at refl metal2 $x_refl [expr {$top-0.5}]
 label_at vss metal2 $x_vss3 [expr {$top-0.5}]
 label_at vdd metal2 $x_vdd [expr {$top-0.5}]
-label_at sae metal4 1.65 $ty(c5l,sae)
-label_at q metal2 0.35 $ty(c7u,q)
+label_at sae metal1 $axis $y_sae
+label_at q metal3 [expr {$axis-1.0}] $ty(c7u,q)
 select top cell
 expand
 gds write $out/saurel_column.gds

@@ -1,7 +1,7 @@
 saurel read access, one column with its drivers
 .options klu
 .param vdd=1.8
-* code 16 lies between a fresh one and a fresh zero at ss_cold from 0 to 70 C, and at tt
+* code 16 lies between a fresh one and a fresh zero at ss_cold from 0 to 70 C, the only corner of its rows
 .param code=16
 .func bit(value, k) {floor(value/2**k) - 2*floor(value/2**(k+1))}
 

@@ -72,11 +72,11 @@ xother13 vref preb pre sae q13 vdd vss other_latch
 xother14 vref preb pre sae q14 vdd vss other_latch
 xother15 vref preb pre sae q15 vdd vss other_latch
 
-* the wire of the fifteen drawn columns left out (3.2 fF on each wordline, 10.4 fF on sae, 2.1 fF on preb,
+* the wire of the fifteen drawn columns left out (3.2 fF on each wordline, 3.6 fF on sae, 2.1 fF on preb,
 * 3.2 fF on pre, 2.2 fF on vref, from the column's extraction), the top's 20 fF on ck, ckb and wen, and the gates
 * of the cells and write drivers left out: 0.7 fF of read gate and 3.7 fF of write gate a cell, 1.5 fF of latch
 * clock gate a driver
-cwsae sae vss 156f
+cwsae sae vss 54f
 cwpreb preb vss 32f
 cwpre pre vss 48f
 cwvref vref vss 33f

@@ -50,8 +50,8 @@ Architecture review
      - A zero written through the pfet sits at 0.8 to 1.1 V and its storage device pulls RBL below the
        code-0 tap.
      - serious
-     - The storage device is 0.42/8 at the bottom of the stack, and RBL and REFL carry 20 fF MIM
-       capacitors. A zero's storage node reaches 1.06 to 1.21 V over the corners and its RBL stays 474 mV
+     - The storage device is 0.55/8 at the bottom of the stack, and RBL and REFL carry MIM capacitors
+       (2 by 2 um) besides their drawn wiring (``doc/notes/column-bitline-load.md``). A zero's storage node reaches 1.06 to 1.21 V over the corners and its RBL stays 474 mV
        or more above the code-0 tap (README, whole signoff run).
      - Level run of ``pattern_trim`` (storage-node levels and RBL against both end taps, five corners).
        The crossings outside CI are not run yet (pending).
@@ -87,11 +87,12 @@ Architecture review
      - The CPU budget did not follow from its own rates, and a hold without TMAX takes half a million
        points.
      - moderate
-     - Holds run with the clock stopped and a 20 ns TMAX. A gated sine on a spare node keeps the step near
-       100 ps through the active cycles, because a coarse step let the latch resolve a 49 mV input the
-       wrong way.
-     - CPU seconds of each bench in the README, read from the logs of one whole signoff run. That run
-       took 44 minutes on 8 cores, over the 30 minute aim, and the overrun is on ``signoff/pending``.
+     - Holds run with the clock stopped and a 100 ns TMAX. A gated sine on a spare node keeps the step near
+       100 ps from each read's rising edge to its latched output, because a coarse step let the latch
+       resolve a 49 mV input the wrong way, and a second one near 400 ps through the rest of every cycle,
+       which holds the written levels within 1 mV of the fine step (README, "CI time").
+     - CPU seconds of each bench in the README, read from the logs of the whole run pinned to two cores,
+       and the review of the CI time below (C1).
    * - M3
      - No VREF capacitor both held the kicks of 16 latches and settled in 500 ns.
      - moderate
@@ -144,11 +145,12 @@ Second review of the plan
      - REFL runs beside RBL and falls with a one, which eats the window, while margin was taken against
        ladder taps.
      - serious
-     - The column netlist carries the RBL-to-REFL coupling that remains with a VSS track between them
-       (0.3 fF).
-       The ``margin`` and ``retention`` benches measure margin as REFL less RBL at the latch just before
-       SAE rises, so any coupling shows. The column layout is not built and must keep the VSS track.
-     - ``margin`` and ``conditions``, and pending with the column layout.
+     - The drawn column keeps a VSS track between RBL and REFL over the array and the precharge rows, and
+       VSS strips between the read and reference drains of every cell, which leave 0.156 fF of coupling
+       (extracted). The ``margin`` and ``retention`` benches measure margin as REFL less RBL at the latch
+       just before SAE rises, so any coupling shows.
+     - ``margin`` and ``conditions`` on the extracted column, and the column's own row ``refl_coupling``
+       with the layout fault ``column_shield_half`` (L4).
    * - R5
      - The allowed 3.75 to 4.25 ns clock high time can use up the margin of a code trimmed at 4.0 ns.
      - serious
@@ -158,3 +160,71 @@ Second review of the plan
        the falling edge (``doc/notes/window-race.md``).
      - ``conditions``, and ``trip`` with the project's row ``window_lead``. The pattern is not run at
        3.75 or 4.25 ns.
+
+Review of the layout, model and controller plan
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 32 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - C1
+     - The first whole run took 16,077 CPU seconds, about 134 minutes on the standard two cores, past
+       the 120 minute cut-off of CI.
+     - serious
+     - Fine steps only from each read's rising edge to its latched output, 400 ps steps through the rest
+       of a cycle and 100 ns in holds, runs that end after the last strobe, the zeros written in the
+       cycles that read the held ones, and each margin sample read at its trimmed code inside the
+       transient that found the code. No row, corner, sample or read was dropped.
+     - The wall time of ``.ci/run`` pinned to two cores and each bench's CPU seconds (README, "CI time").
+   * - C2
+     - The offset bench holds the latch at 0.8 of the supply, while a trimmed REFL sits at 0.585 to 0.748
+       of it (codes 6 to 17).
+     - moderate
+     - Two project rows repeat the 30-sample offset at the lowest and highest trimmed reference.
+     - ``sa_offset_refl_low`` and ``sa_offset_refl_high``.
+   * - C3
+     - The level runs hold rows 0 and 15 only, so the trim rule sees 32 of the 256 cells of a sample.
+     - moderate
+     - None in CI. The margin bench reads rows 1 and 14 at the trimmed code, so the read_margin row sees
+       another 32 cells, and the other 192 cells of a sample are neither trimmed on nor read after a
+       hold. Each further pair of rows costs a whole-macro hold per sample.
+     - Not covered. The model's trim of a thousand parts with every cell drawn is pending with the model.
+   * - L1
+     - Extraction renames the nets that the benches probe, and renumbers the devices that the power
+       deck read.
+     - serious
+     - The storage nodes are column nets (sn0 to sn15), and every probe inside the column reads a net
+       of the column itself, labelled on metal (rbl, refl, sn0 to sn15). The power row reads the supply
+       current alone, and its split by block is a schematic run (``make power-split``).
+     - ``tests/test_probes.py`` (both spellings of every probe), and the whole run with the column's
+       layout key.
+   * - L2
+     - The model's RBL capacitance misses the junctions and gates on the node.
+     - serious
+     - Not built. The model is pending.
+     - Pending with the model.
+   * - L3
+     - The listed savings could not bring the CPU budget within the planned 8,000 seconds.
+     - serious
+     - As C1, with the bar taken as the pinned two-core run.
+     - As C1.
+   * - L4
+     - 0.3 fF of RBL-to-REFL coupling moves REFL by over a third of a code step at ff_hot.
+     - serious
+     - The drawn column has 0.156 fF, of which about 0.05 fF is in the latch, where RBL and REFL reach
+       the input pair from different channels (``doc/notes/column-coupling.md``).
+     - The column's row ``refl_coupling`` at tt, ss_cold and ff_hot, and the layout fault
+       ``column_shield_half``, which stops the VSS track halfway and is caught.
+   * - L5
+     - The cross-coupled nfets cannot be split into equal units at characterized sizes.
+     - moderate
+     - The input pair alone is common-centroid. The cross-coupled nfets and pfets are drawn
+       mirror-symmetric, each on a diffusion of its own with end dummies whose gates are tied off, and
+       those dummies are in the schematic.
+     - LVS of the column (``signoff run signoff/saurel_column.toml``) and the offset rows.

@@ -89,9 +89,9 @@ make pattern
 make test
 ```
 
-`make test` runs pytest, then `signoff run` on each configuration in `signoff/`. `make bench BENCH=ladder CORNER=ss_cold` runs one bench at one corner, and `make models` cuts one model file a corner from the installed kit into `build/models/`.
+`make test` draws the column, runs pytest, then `signoff run` on each configuration in `signoff/`. `make bench BENCH=ladder CORNER=ss_cold` runs one bench at one corner, and `make models` cuts one model file a corner from the installed kit into `build/models/`. `make layout` draws the column into `build/layout/`, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (`doc/crossings.rst`), and `make power-split` splits the power row by block on the schematic.
 
-The project needs `signoff`, its sign-off tool, on the path, with ngspice 45 and the SKY130 kit under `PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is on `signoff/pending`, a row each with its reason.
+The project needs `signoff`, its sign-off tool, on the path, with ngspice 45 and its shared library `libngspice.so.0`, Magic, KLayout and Netgen, and the SKY130 kit under `PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is on `signoff/pending`, a row each with its reason.
 
 ## Operation
 

@@ -57,7 +57,7 @@ def pattern_trim():
         show({"errors": pattern.ROWS * COLUMNS * 2, "row_errors": pattern.ROWS * COLUMNS})
         return
     cycles = pattern.sequence()
-    text = pattern.deck(cycles, code, include="MACRO")
+    text = pattern.deck(cycles, code, include="MACRO", **pattern.PATTERN_STEPS)
     spice.run(levels.body(text), where / "pattern", "pattern", point(), seed())
     result = pattern.check(raw.read(where / "pattern" / "pattern.raw"), cycles, levels.supply(point=point()))
     show({"errors": result.errors.get("pattern", 0), "row_errors": result.errors.get("rows", 0),

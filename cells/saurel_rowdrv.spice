@@ -32,22 +32,22 @@ Xrb2 r3 r2b pb2b vdd vss saurel_nand2
 Xrb3 r3 r2 pb3b vdd vss saurel_nand2
 
 * read wordline drivers
-Xrwl0 pa0b pb0b rwl0 vdd vss saurel_nor2
-Xrwl1 pa1b pb0b rwl1 vdd vss saurel_nor2
-Xrwl2 pa2b pb0b rwl2 vdd vss saurel_nor2
-Xrwl3 pa3b pb0b rwl3 vdd vss saurel_nor2
-Xrwl4 pa0b pb1b rwl4 vdd vss saurel_nor2
-Xrwl5 pa1b pb1b rwl5 vdd vss saurel_nor2
-Xrwl6 pa2b pb1b rwl6 vdd vss saurel_nor2
-Xrwl7 pa3b pb1b rwl7 vdd vss saurel_nor2
-Xrwl8 pa0b pb2b rwl8 vdd vss saurel_nor2
-Xrwl9 pa1b pb2b rwl9 vdd vss saurel_nor2
-Xrwl10 pa2b pb2b rwl10 vdd vss saurel_nor2
-Xrwl11 pa3b pb2b rwl11 vdd vss saurel_nor2
-Xrwl12 pa0b pb3b rwl12 vdd vss saurel_nor2
-Xrwl13 pa1b pb3b rwl13 vdd vss saurel_nor2
-Xrwl14 pa2b pb3b rwl14 vdd vss saurel_nor2
-Xrwl15 pa3b pb3b rwl15 vdd vss saurel_nor2
+Xrwl0 pa0b pb0b rwl0 vdd vss saurel_rwlnor2
+Xrwl1 pa1b pb0b rwl1 vdd vss saurel_rwlnor2
+Xrwl2 pa2b pb0b rwl2 vdd vss saurel_rwlnor2
+Xrwl3 pa3b pb0b rwl3 vdd vss saurel_rwlnor2
+Xrwl4 pa0b pb1b rwl4 vdd vss saurel_rwlnor2
+Xrwl5 pa1b pb1b rwl5 vdd vss saurel_rwlnor2
+Xrwl6 pa2b pb1b rwl6 vdd vss saurel_rwlnor2
+Xrwl7 pa3b pb1b rwl7 vdd vss saurel_rwlnor2
+Xrwl8 pa0b pb2b rwl8 vdd vss saurel_rwlnor2
+Xrwl9 pa1b pb2b rwl9 vdd vss saurel_rwlnor2
+Xrwl10 pa2b pb2b rwl10 vdd vss saurel_rwlnor2
+Xrwl11 pa3b pb2b rwl11 vdd vss saurel_rwlnor2
+Xrwl12 pa0b pb3b rwl12 vdd vss saurel_rwlnor2
+Xrwl13 pa1b pb3b rwl13 vdd vss saurel_rwlnor2
+Xrwl14 pa2b pb3b rwl14 vdd vss saurel_rwlnor2
+Xrwl15 pa3b pb3b rwl15 vdd vss saurel_rwlnor2
 
 * write predecode, gated by the write window
 Xwg wenb welb wgate vdd vss saurel_nor2

@@ -36,8 +36,8 @@ Xd22 n21 late3 vdd vss saurel_delayinv
 
 * strobe from late1 falling until late2 falls: 0.6 ns after the clock edge, once the read wordline is down, and 1.3 ns wide at tt
 Xsae late1 late2b saen vdd vss saurel_nor2
-* sae drives 16 latch tails and 170 fF of drawn line, so two drivers share it, behind a strong predriver
-Xsae1 saen saeb vdd vss saurel_inv4
+* sae drives 16 latch tails and their drawn line, so two drivers share it
+Xsae1 saen saeb vdd vss saurel_inv
 Xsae2 saeb sae vdd vss saurel_inv4
 Xsae3 saeb sae vdd vss saurel_inv4
 

@@ -56,7 +56,7 @@ crossings: models macro
 	    tail -n 12 build/crossings/$$bench-$$corner.log; \
 	  done; \
 	done; \
-	for run in "access --corner ss_cold_low_rc --at temp=0 --at code=9,10" "access --corner ss_cold --at temp=0 --at code=14,17" \
+	for run in "access --corner ss_cold_low_rc --at temp=0 --at code=9,12" "access --corner ss_cold --at temp=0 --at code=14,17" \
 	    "offset --corner ss_cold_low_rc --samples 0 --at rescm=0.95,1.05,1.3"; do \
 	  set -- $$run; name=$$1_$$(case $$1 in access) echo code ;; *) echo cm ;; esac)-$$3; \
 	  echo "signoff sim $(CROSSINGS) $$run -j 2 --out build/crossings/$$name"; \

@@ -130,9 +130,9 @@ Figures
    * - Area of the column per bit
      - 75.4 um\ :sup:`2`
    * - RBL-to-REFL coupling, extracted
-     - 0.15 fF
+     - 0.156 fF
    * - Wiring on RBL and REFL, extracted
-     - 21.9 fF and 21.8 fF
+     - 21.8 fF and 22.1 fF
 
 The figures are those of ``signoff run signoff/saurel_column.toml`` and of its extraction. The wiring on
 the bit lines is well above the schematic's estimate, so the capacitors are drawn at the generator's

@@ -24,7 +24,7 @@ Architecture review
      - serious
      - Each column compares RBL with its own REFL, sampled from VREF through a transmission gate during
        precharge. REFL carries 16 read devices held off and the same MIM capacitor (2 by 2 um) as RBL,
-       and the drawn lines run side by side with the same wiring (21.9 and 21.8 fF, extracted). RBL
+       and the drawn lines run side by side with the same wiring (21.8 and 22.1 fF, extracted). RBL
        carries a dummy of the REFL sampling gate, so it takes the same kick from it when the lines are
        released. REFL carries no dummy of the precharge pfet, because the trim rule reads RBL
        against the taps and REFL must stay at its tap (``doc/notes/refl-release-offset.md``).

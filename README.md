@@ -109,13 +109,30 @@ At the rising edge of CLK the read bitlines (RBL) and the reference lines (REFL)
 
 Production trim is done at 1.62 V. The ones are written, held 5 us with D at the complement and searched at 70 C with a 3.75 ns clock high time, where a held one sits highest against the ladder, whose taps are fixed fractions of VDD. The zeros are searched the same way at 0 C with a 4.25 ns high time, where a held zero sits lowest. The code is the floor of the mean of the lowest code that reads every one and the highest code that reads every zero, and it then serves the whole supply and temperature range and the 3.75 to 4.25 ns high times (`conditions`).
 
+## Column layout
+
+The column, 16 gain cells with their precharge, REFL and latch, is drawn by `layout/saurel_column.tcl` from the kit's device generators (`doc/column_layout.rst`). Every bench that includes the column simulates its Magic extraction, capacitance only, through the layout key of `signoff/saurel.toml`, and `signoff/saurel_column.toml` holds the column alone to DRC, LVS and its coupling row.
+
+| Figure | Value |
+|---|---|
+| Width, the column pitch | 13.5 um |
+| Height | 89.35 um |
+| Area per bit | 75.4 um2 |
+| Wiring on RBL and REFL | 21.8 and 22.1 fF |
+| RBL-to-REFL coupling | 0.156 fF |
+
+The figures come from `make layout` and from the extraction of the whole run below (sums of the extracted capacitors on each net).
+
+![column layout](doc/column_layout.png)
+
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `cells/` | One SPICE subcircuit a block. `saurel_macro.spice` is typed out by `cells/make_macro.py` |
-| `benches/` | ngspice decks. `pattern.sp` is typed out by `saurel/pattern.py` |
+| `layout/` | The column's Magic script and the script that plots it |
+| `benches/` | ngspice decks. `pattern.sp` is typed out by `saurel/pattern.py`. `schematic/` holds the power split, which reads devices inside the column |
 | `saurel/` | Measurement code, the trim rule, corner models and the command benches |
 | `tests/` | pytest, with the project's inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `signoff/` | The locked limits, the configuration and the pending list |
-| `doc/` | The design review table and the design notes |
+| `signoff/` | The locked limits, the configurations of the macro and of the drawn column, and the pending list. `crossings/` and `schematic/` hold configurations for runs outside CI |
+| `doc/` | The design review table, the column layout, the crossings and the design notes |

@@ -74,7 +74,7 @@ def values(log):
 
 class Session:
     """One circuit in ngspice's shared library, for a transient that stops, has a source altered and resumes.
-    Its output goes to the log given, as a batch run's would."""
+    Its output goes to NAME.log in its folder, as a batch run's would."""
 
     def __init__(self, folder, name):
         import ctypes

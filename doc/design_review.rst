@@ -37,7 +37,7 @@ Architecture review
        WBL moves with the precharge. In the drawn column a VSS track shields WBL from RBL and REFL, and
        the extraction gives 0.04 fF of WBL-to-RBL and 0.04 fF of WBL-to-REFL coupling.
      - ``pattern`` and ``pattern_trim`` toggle every WBL in the cycles that read. The extracted column
-       with every WBL toggling against WBL held still is not built (pending, column layout).
+       with every WBL toggling against WBL held still is not built (pending, wbl_toggle).
    * - S3
      - The code-31 tap clamps the zero search and leaves 33 mV of margin.
      - serious
@@ -51,16 +51,17 @@ Architecture review
        code-0 tap.
      - serious
      - The storage device is 0.55/8 at the bottom of the stack, and RBL and REFL carry MIM capacitors
-       (2 by 2 um) besides their drawn wiring (``doc/notes/column-bitline-load.md``). A zero's storage node reaches 1.06 to 1.21 V over the corners and its RBL stays 474 mV
-       or more above the code-0 tap (README, whole signoff run).
-     - Level run of ``pattern_trim`` (storage-node levels and RBL against both end taps, five corners).
-       The crossings outside CI are not run yet (pending).
+       (2 by 2 um) besides their drawn wiring (``doc/notes/column-bitline-load.md``). A zero's storage
+       node reaches 1.12 to 1.28 V over the corners and its RBL stays 424 mV or more above the code-0 tap
+       on the extracted column (README, the whole run pinned to two cores).
+     - Level run of ``pattern_trim`` (storage-node levels and RBL against both end taps, five corners),
+       and the level runs of ``doc/crossings.rst`` at the four crossings.
    * - S5
      - The skewed corners were swapped, so no corner held the worst zero.
      - serious
      - The limits put sf at 1.98 V and 70 C and fs at 1.62 V and 70 C.
-     - Level run of ``pattern_trim``: the written zero is highest at sf_hot (1.211 V, against 1.125 V at
-       ff_hot and 1.056 V at fs_hot), and its RBL is the lower of the two 1.98 V corners.
+     - Level run of ``pattern_trim``: the written zero is highest at sf_hot (1.282 V, against 1.194 V at
+       ff_hot and 1.121 V at fs_hot, extracted column), and its RBL is the lower of the two 1.98 V corners.
    * - S6
      - A binary search cannot report a row with no valid code and programs code 31 on a failed part.
      - serious
@@ -98,9 +99,9 @@ Architecture review
      - moderate
      - The kick stays on REFL (S1). The ladder has 2 pF of MIM decoupling, and its Thevenin resistance is
        17.6 to 31.6 kOhm. The lines reconnect 22 delay stages after the falling edge, once the latch reset
-       (drains and tail) has returned the charge that the strobe drew. The dip when they reconnect is still
-       above a tenth of a step at the fast corner (``doc/notes/reference-reconnect-dip.md``), and is on
-       ``signoff/pending``. VREF is back within a tenth of a step when the lines are released for the read.
+       (drains and tail) has returned the charge that the strobe drew. The dip when they reconnect is 0.099
+       of a step at ff_hot on the extracted column, just within a tenth
+       (``doc/notes/reference-reconnect-dip.md``). VREF is back within a tenth of a step when the lines are released for the read.
      - ``ladder`` with the project's row ``ladder_settle`` (a quarter step within 500 ns), and ``trip``
        with the rows ``vref_reconnect`` and ``vref_release``.
 
@@ -126,6 +127,7 @@ Second review of the plan
        (``doc/notes/production-trim.md``).
      - ``conditions``: trimmed so at the ss, sf and fs processes, then held 5 us and read with the same
        code at 1.62 V and 1.98 V, 0 C and 70 C, rows ``static_trim_errors`` and ``static_trim_margin``.
+       Both rows miss on the extracted column and are on ``signoff/pending`` (README).
    * - R2
      - The trim controller searched and verified one row, but the code serves all 16.
      - serious

@@ -28,57 +28,94 @@ The supply range is 1.62 to 1.98 V and the temperature range 0 to 70 C.
 
 ## Results
 
-Every figure below is from the schematic, because no layout is drawn yet. All of them come from one whole `signoff run signoff/saurel.toml` in a clean clone through `.ci/run`, with the design of this commit, and `signoff sim signoff/saurel.toml BENCH --corner CORNER` repeats a bench at one corner. CPU seconds are ngspice's own total time in each run's log, one thread a run, summed over the bench's runs.
+Every figure below comes from one whole `.ci/run` in a clean clone of commit 70b63be, pinned to two cores (`taskset -c 0,1`) with an empty HOME, unless a line names another run. The column is drawn, so every bench that includes it simulates its Magic extraction (capacitance only), while the ladder, the row and write-bitline drivers, the timing and the latch alone of the offset rows are schematics. The Netlist column says which. `signoff sim signoff/saurel.toml BENCH --corner CORNER` repeats a bench at one corner. That run ended SIGNOFF FAIL, because the rows pattern_trimmed, static_trim_errors and static_trim_margin missed on the extracted column and were not yet on `signoff/pending`. They are now, so the same run ends SIGNOFF OPEN, and the column's own configuration was then run alone on the same clone and ended SIGNOFF PASS.
 
-| Row | Limit | Figure | Corners | Bench | CPU s |
+| Row | Limit | Figure | Corners | Netlist | Bench |
 |---|---|---|---|---|---|
-| pattern_typical | 0 bits | 0 errors, 768 bits read | tt | `pattern` | 675 |
-| pattern_trimmed | 0 bits | 0 errors, 768 bits read at each corner | all five | `pattern_trim` | 4262 |
-| retention_5us | 0 bits | 0 errors, margin 273 mV | ff_hot | `retention` | 415 |
-| retention_20us (stretch) | 0 bits | 0 errors | ff_hot | `retention` | with the above |
-| read_access | 6 ns | 5.605 ns (0 C and 70 C) | ss_cold | `access` | 40 |
-| read_access_fast (stretch) | 4 ns | missed, as above | ss_cold | `access` | |
-| sa_offset | 30 mV, 3 sigma | 19.5 mV over 30 samples | tt | `offset` | 32 |
-| read_margin | 50 mV, 20 samples | 274.7 mV (worst sample) | ff_hot | `margin` | 6947 |
-| ladder_current | 40 uA | 29.2 uA | ff_hot worst | `ladder` | 44 |
-| ladder_bottom | 50% | 49.63% | all five | `ladder` | |
-| ladder_top | 95% | 95.56% | all five | `ladder` | |
-| power | 0.6 mW | 0.373 mW | tt | `power` | 55 |
+| pattern_typical | 0 bits | 0 errors, 768 bits read | tt | extracted column | `pattern` |
+| pattern_trimmed | 0 bits | missed: 248 errors at ss_cold, 0 at the other four | all five | extracted column | `pattern_trim` |
+| retention_5us | 0 bits | 0 errors, margin 248.6 mV | ff_hot | extracted column | `retention` |
+| retention_20us (stretch) | 0 bits | 0 errors | ff_hot | extracted column | `retention` |
+| read_access | 6 ns | 5.518 ns (0 C), 5.611 ns (70 C) | ss_cold | extracted column | `access` |
+| read_access_fast (stretch) | 4 ns | missed, as above | ss_cold | extracted column | `access` |
+| sa_offset | 30 mV, 3 sigma | 19.6 mV over 30 samples | tt | schematic latch | `offset` |
+| read_margin | 50 mV, 20 samples | 230.7 mV (worst sample) | ff_hot | extracted column | `margin` |
+| ladder_current | 40 uA | 29.2 uA | ff_hot worst | schematic | `ladder` |
+| ladder_bottom | 50% | 49.63% | all five | schematic | `ladder` |
+| ladder_top | 95% | 95.56% | all five | schematic | `ladder` |
+| power | 0.6 mW | 0.514 mW | tt | extracted column | `power` |
 | model_agreement | 10% | not built | | | |
 | controller rows | | not built | | | |
 
-The power splits into 0.042 mW for the ladder, 0.052 mW for the read bitlines, 0.037 mW for the write bitlines, 0.138 mW for the sense amplifiers and 0.105 mW for the rest of the periphery.
+The ones that pattern_trimmed misses at ss_cold were all read correctly but latched more than 3 ns after the falling clock edge, where the pattern checks Q (`doc/notes/late-output-ss.md`). The power row reads the supply current alone. Its split by block comes from `make power-split` on the schematic, where the wiring of the drawn column is missing, so it adds up to 0.366 mW: 0.042 mW for the ladder, 0.051 mW for the read bitlines, 0.033 mW for the write bitlines, 0.146 mW for the sense amplifiers and 0.095 mW for the rest of the periphery.
 
 The project's own rows, at every corner unless named:
 
-| Row | Limit | Worst figure | Bench | CPU s |
+| Row | Limit | Worst figure | Netlist | Bench |
 |---|---|---|---|---|
-| pattern_rows, a word of its own in every row | 0 bits | 0 errors (tt) | `pattern` | with the pattern |
-| level_window | 160 mV | 249 mV (ss_cold) | `pattern_trim` | with the pattern |
-| level_one, code-31 tap less the highest one | 160 mV | 497 mV (fs_hot) | `pattern_trim` | |
-| level_zero, lowest zero less the code-0 tap | 160 mV | 474 mV (ss_cold) | `pattern_trim` | |
-| level_zero_drift, RWL fall to SAE | 5 mV | 2.75 mV (ff_hot) | `pattern_trim` | |
-| static_trim_errors, one code over supply and temperature | 0 bits | 0 errors (ss, sf, fs) | `conditions` | 3051 |
-| static_trim_margin | 50 mV | 52.0 mV (ss_cold) | `conditions` | |
-| ladder_settle, a quarter step | 500 ns | 422 ns (ss_cold) | `ladder` | |
-| trip_error, the rule against the latch in place | 1 code | 1 code (tt, ss_cold) | `trip` | 555 |
-| vref_release | 0.1 step | 0.009 step (fs_hot) | `trip` | |
-| vref_reconnect | 0.1 step | 0.087 step (ff_hot) | `trip` | |
-| window_lead | 0.45 ns | 1.21 ns (ss_cold) | `trip` | |
-
-The whole run took 16077 s of CPU and 44 minutes on 8 cores, over the 30 minute aim. The 40 hold-and-read runs of the margin bench take 43% of it, because every mismatch sample at ff_hot trims to code 8 and so needs a second run at that code. The overrun is on `signoff/pending`. A whole-macro run holds about 2.1 GB, so each bench runs its hold-and-read runs one after another. With the conditions runs side by side, up to twelve runs at once outgrew the machine's 23 GB and two were killed.
+| pattern_rows, a word of its own in every row | 0 bits | 0 errors (tt) | extracted column | `pattern` |
+| level_window | 160 mV | 196.9 mV (ss_cold) | extracted column | `pattern_trim` |
+| level_one, code-31 tap less the highest one | 160 mV | 466.9 mV (fs_hot) | extracted column | `pattern_trim` |
+| level_zero, lowest zero less the code-0 tap | 160 mV | 423.9 mV (sf_hot) | extracted column | `pattern_trim` |
+| level_zero_drift, RWL fall to SAE | 5 mV | 4.64 mV (ff_hot) | extracted column | `pattern_trim` |
+| static_trim_errors, one code over supply and temperature | 0 bits | missed: 32 errors (ss and sf), 0 at fs | extracted column | `conditions` |
+| static_trim_margin | 50 mV | missed: -17.4 mV (sf, 1.98 V, 0 C) | extracted column | `conditions` |
+| ladder_settle, a quarter step | 500 ns | 422 ns (ss_cold) | schematic | `ladder` |
+| trip_error, the rule against the latch in place | 1 code | 1 code | extracted column | `trip` |
+| vref_release | 0.1 step | 0.010 step (fs_hot) | extracted column | `trip` |
+| vref_reconnect | 0.1 step | 0.099 step (ff_hot) | extracted column | `trip` |
+| window_lead | 0.45 ns | 1.21 ns (ss_cold) | extracted column | `trip` |
+| sa_offset_refl_low, inputs at 0.585 of the supply | 30 mV, 3 sigma | 18.0 mV over 30 samples (tt) | schematic latch | `offset` |
+| sa_offset_refl_high, inputs at 0.748 of the supply | 30 mV, 3 sigma | 18.9 mV over 30 samples (tt) | schematic latch | `offset` |
+| refl_coupling, REFL's change while RBL discharges with a one | 0.333 step | 0.071 step | extracted column alone | `coupling` of `signoff/saurel_column.toml` |
 
 The trim rule's level runs, 5 us of hold with D at the complement, RBL just before SAE, in the same run (`pattern_trim`):
 
 | Corner | Held one (V) | Held zero (V) | VREF0 (V) | VREF31 (V) | Window (mV) | Code | Rule margin (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.810 | 1.378 | 0.893 | 1.720 | 485 | 9 | 245 |
-| ss_cold | 1.029 | 1.278 | 0.804 | 1.548 | 249 | 14 | 111 |
-| ff_hot | 0.655 | 1.518 | 0.983 | 1.892 | 536 | 9 | 272 |
-| sf_hot | 0.786 | 1.479 | 0.983 | 1.892 | 496 | 8 | 262 |
-| fs_hot | 1.051 | 1.378 | 0.804 | 1.548 | 327 | 17 | 161 |
+| tt | 0.861 | 1.324 | 0.893 | 1.720 | 431 | 8 | 218 |
+| ss_cold | 1.043 | 1.240 | 0.804 | 1.548 | 197 | 14 | 97 |
+| ff_hot | 0.745 | 1.466 | 0.983 | 1.892 | 483 | 8 | 249 |
+| sf_hot | 0.829 | 1.406 | 0.983 | 1.892 | 424 | 7 | 219 |
+| fs_hot | 1.081 | 1.342 | 0.804 | 1.548 | 261 | 17 | 130 |
 
-The production trim (`conditions`) programs code 17 at ss, 6 at sf and 16 at fs. The worst reads with that code are 52.0 mV at ss (1.62 V, 0 C), 54.1 mV at sf (1.62 V, 70 C) and 103.1 mV at fs (1.62 V, 70 C).
+The level runs hold and read rows 0 and 15 only, so in each corner and sample the trim rule sees 32 of the 256 cells. The margin bench reads rows 1 and 14 at the trimmed code, so read_margin sees 32 more. The other 192 cells of a sample are neither trimmed on nor read after a hold.
+
+The production trim (`conditions`) programs code 16 at ss, 8 at sf and 15 at fs. With that code the reads at 1.62 V count 16 late ones at each temperature at ss and sf, although REFL less RBL was 30 to 35 mV in the right sense, and at 1.98 V and 0 C the margin is -7.5 mV at ss and -17.4 mV at sf. The drawn bitline's wiring narrowed the window enough that one code trimmed at 1.62 V no longer serves 1.98 V at 0 C, and this is not redesigned yet.
+
+## CI time
+
+The standard machine has two cores and CI is cut off at 120 minutes. `.ci/run` in a clean clone of 70b63be, pinned with `taskset -c 0,1` and with an empty HOME, took 5,511 s (91.9 minutes) and ended SIGNOFF FAIL on the rows above, before they were listed as pending. Its benches used the CPU seconds below, ngspice's own total time in each run's log, summed over the bench's runs (one thread a run).
+
+| Bench | Runs | CPU s |
+|---|---|---|
+| `pattern_trim` | 5 level runs, 5 patterns | 3,803 |
+| `margin` | 20 samples | 3,528 |
+| `conditions` | 18 hold-and-read runs | 1,620 |
+| `pattern` | 1 | 661 |
+| `trip` | 5 | 440 |
+| `retention` | 2 | 237 |
+| `offset` | 90 samples | 144 |
+| `power` | 1 | 62 |
+| `ladder` | 5 | 51 |
+| `access` | 2 | 28 |
+| all | | 10,573 |
+
+The macro runs give their analysis time and the decks their elapsed time, one thread a run. Pytest, the layout, the lock check and the planted ladder fault take the rest of the wall time. The run stopped after the macro's configuration, which failed as above, so the column's configuration (DRC, LVS, extraction, its row and the layout fault) was run alone afterwards on the same clone and cores 2 to 7, in 17 s of wall time, 42 s of CPU.
+
+The first cut's whole run took 16,077 CPU seconds on the schematic, about 134 minutes on two cores. The changes below drop no row, corner, sample or read. Each was measured once on this eight-core machine with other runs beside it, so the seconds compare within a line and not across lines.
+
+| Change | Measured on | Before | After |
+|---|---|---|---|
+| Runs end 4 ns after the last falling edge that reads, not 2 ns after the last cycle | level run, tt, schematic | 3,683 points | 3,270 points |
+| The 100 ps step only from each read's rising edge to its latched output, and a 400 ps step through the rest of every cycle | level run, tt, schematic | 3,270 points, 140 s | 2,112 points, 85 s |
+| 50 ns in place of 20 ns steps in holds | level run, tt, schematic | 2,112 points, 85 s | 1,817 points, 80 s |
+| 100 ns steps in holds | level run, tt, extracted | 1,772 points, 114 s | 1,674 points, 112 s |
+| Each margin sample read at its trimmed code inside the transient that found the code | margin sample, tt, schematic | a level run and a held run at the new code, about 174 s each in the first cut | 136 s |
+| Pattern runs keep the fine step only from 1 ns before the falling edge to the latched output | pattern, tt, extracted | 750 s | 583 s |
+| The zeros written in the cycles that read the held ones | level and margin sequences | 12 and 19 cycles | 10 and 17 cycles, not timed alone |
+
+The level figures moved by at most 0.9 mV with the new steps (held zero 1.3762 V against 1.3771 V, held one the same to 0.01 mV, tt, schematic), and the 100 ns hold step moved none of them by more than 1 uV. The pattern at tt read 0 errors both ways. Fewer saved nodes were not tried: the level runs save RBL, REFL and the two held storage nodes of each column, the taps, the clock, SAE and the held wordlines, which the measures need.
 
 ## Use
 
@@ -102,7 +139,7 @@ The project needs `signoff`, its sign-off tool, on the path, with ngspice 45 and
 | D[15:0] | input | Write data, captured with WA at every falling edge, also with WE low, and driven onto WBL after the strobe |
 | RA[3:0], RE | input | Read row and enable, captured while CLK is low and held from its rising edge |
 | Q[15:0] | output | Read data, valid after the strobe and held until the next strobe |
-| TRIM[4:0] | input | Static reference code, 0 lowest. Nominal code 9 (the code that the trim rule gives at typical) |
+| TRIM[4:0] | input | Static reference code, 0 lowest. The benches read at code 9 before trim, and the trim rule gives 8 at typical on the extracted column |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
 At the rising edge of CLK the read bitlines (RBL) and the reference lines (REFL) are released and the selected read wordline rises. A stored one discharges RBL well below REFL, and a stored zero, which the pfet write device leaves near 1.1 V, droops it only a little. RWL falls after the falling edge of CLK, and SAE then fires each column's StrongARM latch against its own REFL. Nine delay stages after SAE falls, once the latch has reset, RBL is precharged, REFL is reconnected to VREF and the write bitlines take the new data, and the selected write wordline stays open until the next rising edge.

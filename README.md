@@ -28,7 +28,7 @@ The supply range is 1.62 to 1.98 V and the temperature range 0 to 70 C.
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` in a clean clone of commit 70b63be, pinned to two cores (`taskset -c 0,1`) with an empty HOME, unless a line names another run. The column is drawn, so every bench that includes it simulates its Magic extraction (capacitance only), while the ladder, the row and write-bitline drivers, the timing and the latch alone of the offset rows are schematics. The Netlist column says which. `signoff sim signoff/saurel.toml BENCH --corner CORNER` repeats a bench at one corner. That run ended SIGNOFF FAIL, because the rows pattern_trimmed, static_trim_errors and static_trim_margin missed on the extracted column and were not yet on `signoff/pending`. They are now, and `.ci/run` in a clean clone of dc5b3b0 on six cores (`taskset -c 2-7`, 2,147 s) ended with exit 0, SIGNOFF OPEN for the macro with the same figures and SIGNOFF PASS for the column's own configuration.
+Every figure below comes from one whole `.ci/run` in a clean clone of commit 70b63be, pinned to two cores (`taskset -c 0,1`) with an empty HOME, unless a line names another run. The column is drawn, so every bench that includes it simulates its Magic extraction (capacitance only), while the ladder, the row and write-bitline drivers, the timing and the latch alone of the offset rows are schematics. The Netlist column says which. `signoff sim signoff/saurel.toml BENCH --corner CORNER` repeats a bench at one corner. That run ended SIGNOFF FAIL, because the rows pattern_trimmed, static_trim_errors and static_trim_margin missed on the extracted column and were not yet on `signoff/pending`. They are now, and `.ci/run` in a clean clone of d2f82ad on six cores (`taskset -c 2-7`, 2,147 s) ended with exit 0, SIGNOFF OPEN for the macro with the same figures and SIGNOFF PASS for the column's own configuration.
 
 | Row | Limit | Figure | Corners | Netlist | Bench |
 |---|---|---|---|---|---|

@@ -63,7 +63,7 @@ Xcol wbl rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl
 
 * loads of the rest of the macro: the other 15 columns and write drivers, and the wire of the macro top
 * per drawn column, wire from its extraction and gate charge at tt: 3.2 and 0.35 fF on a read wordline, 3.2 and
-* 2.0 fF on a write wordline, 3.6 and 6.9 fF on sae, 2.1 and 2.8 fF on preb, 3.2 and 0.6 fF on pre, 2.2 fF of wire
+* 2.0 fF on a write wordline, 3.6 and 9.1 fF on sae, 2.1 and 2.8 fF on preb, 3.2 and 0.6 fF on pre, 2.2 fF of wire
 * on vref; per write driver 0.74 fF on each of ck, ckb, wen and wenb, and 20 fF of top wire on ck, ckb and wen
 Crwl0 rwl0 vss 53f
 Crwl1 rwl1 vss 53f
@@ -97,7 +97,7 @@ Cwwlb12 wwlb12 vss 78f
 Cwwlb13 wwlb13 vss 78f
 Cwwlb14 wwlb14 vss 78f
 Cwwlb15 wwlb15 vss 78f
-Csae sae vss 158f
+Csae sae vss 191f
 Cpreb preb vss 74f
 Cpre pre vss 57f
 Cck ck vss 31f

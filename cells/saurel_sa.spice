@@ -1,8 +1,8 @@
 .subckt saurel_sa rbl refl sae q vdd vss
 
 * tail switch
-* kept small so that the input pair runs at low overdrive and gains more before the latch takes over
-xtail tail sae vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+* 3 um so that a one trimmed close to REFL still latches in time at ss_cold, 0 C
+xtail tail sae vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * input pair, four units a side for 5 mV sigma
 xinr1 dr rbl tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -49,15 +49,19 @@ xisp set outf vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd
 xirn reset outr vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xirp reset outr vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
-* output latch, two nor2 gates
-* 3 um series pfets so that q rises into its load about as fast as it falls
+* output latch
+* outf and outr pull q and qb up directly, so a one reaches q one stage after the decision. Their pfets are
+* off while the losing output dips, and add the same gate load to both sides
+xqpd q outf vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xqbpd qb outr vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xqna q reset vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xqnb q qb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xqpa qx reset vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.63 as=0.87 pd=6.42 ps=6.58
-xqpb q qb qx vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.63 pd=6.58 ps=6.42
 xqbna qb set vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xqbnb qb q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xqbpa qbx set vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.63 as=0.87 pd=6.42 ps=6.58
-xqbpb qb q qbx vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.63 pd=6.58 ps=6.42
+* two nor2 keepers, minimum width so that the drivers above overpower them
+xqnb q qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xqpa qx reset vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xqpb q qb qx vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xqbnb qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xqbpa qbx set vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xqbpb qb q qbx vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .ends

@@ -36,10 +36,12 @@ Xd22 n21 late3 vdd vss saurel_delayinv
 
 * strobe from late1 falling until late2 falls: 0.6 ns after the clock edge, once the read wordline is down, and 1.3 ns wide at tt
 Xsae late1 late2b saen vdd vss saurel_nor2
-* sae drives 16 latch tails and their drawn line, so two drivers share it
-Xsae1 saen saeb vdd vss saurel_inv
+* sae drives 16 latch tails and their drawn line. Three drivers give it an edge of about 0.4 ns at ss_cold,
+* so the tails turn on together soon after the read wordline is down
+Xsae1 saen saeb vdd vss saurel_inv4
 Xsae2 saeb sae vdd vss saurel_inv4
 Xsae3 saeb sae vdd vss saurel_inv4
+Xsae4 saeb sae vdd vss saurel_inv4
 
 * precharge, reference sampling and write window once the strobe and the latch reset are over, until the
 * clock rises. late3 lags ck by 22 stages, longer than a 3.75 ns high time at ss_cold, so late2 (12 stages)

@@ -40,8 +40,10 @@ the outer ones its dummies. The nfets are drawn upside down, so that each nfet's
 pfet below it and one metal1 strap joins the two. Each side's drain is a metal1 line from the nfet to the pfet,
 and the two sides cross to the opposite straps in metal2. The dummies are held off (nfet gates on the VSS
 rail, pfet gates on the VDD rail) with both diffusions on the node beside them, so that they add no gate
-capacitance to outr, outf, dr or df. The output latch lies below, its pfets over its nfets with the channel of
-their drains between them, and set and reset come down to it in metal2 from the inverters. The wiring of the
+capacitance to outr, outf, dr or df. The pull-up pfets of q and qb sit outside the inverter pfets, on the
+same gate straps, and their drains come down in metal2 to the output latch. The output latch lies below, its
+pfets over its nfets with the channel of their drains between them, and set and reset come down to it in
+metal2 from the inverters. The wiring of the
 latch's nets is given in the note "Wiring of the latch's inner nets".
 
 Vertical tracks in metal2, from left to right:

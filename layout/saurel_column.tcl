@@ -383,7 +383,7 @@ set x_lnr [expr {$axis-1.81}]
 set x_lnf [expr {$axis+1.81}]
 dev xirn nfet 1 0.15 1 [expr {$axis-3.45}] $y_n1 v
 dev xlnr nfet 3 0.25 3 $x_lnr $y_n1 v
-dev xtail nfet 1.68 0.15 1 [expr {$axis+0.22}] $y_n1 v
+dev xtail nfet 3 0.15 1 [expr {$axis+0.22}] $y_n1 v
 dev xlnf nfet 3 0.25 3 $x_lnf $y_n1 v
 dev xisn nfet 1 0.15 1 [expr {$axis+3.45}] $y_n1 v
 foreach x [list [expr {$axis-3.23}] [expr {$axis+0.44}] [expr {$axis+3.23}]] {
@@ -461,8 +461,8 @@ rect metal1 [expr {$axis-0.51}] [expr {$y_p2-0.16}] [expr {$axis+0.13}] [expr {$
 
 # sae from its bar down to the tail gate
 via1 [expr {$axis+0.44}] $y_sae
-via1 [expr {$axis+0.44}] [expr {$y_n1-[gatey nfet 1.68]}]
-rect metal2 [expr {$axis+0.3}] [expr {$y_n1-[gatey nfet 1.68]}] [expr {$axis+0.58}] $y_sae
+via1 [expr {$axis+0.44}] [expr {$y_n1-[gatey nfet 3]}]
+rect metal2 [expr {$axis+0.3}] [expr {$y_n1-[gatey nfet 3]}] [expr {$axis+0.58}] $y_sae
 
 # output latch, pfets over nfets with the channel of their drains between
 set y_g [expr {$y_vdd2-0.85}]
@@ -474,12 +474,26 @@ set y_h [expr {$y_n2-1.3}]
 foreach net {reset qb q set} { set ty(c8,$net) $y_h }
 set bottom [expr {$y_h-0.6}]
 foreach {name sd gate dx} {xqpa {vdd m1:qx} reset -1.5 xqpb {m1:qx q} qb -0.5 xqbpb {qb m1:qbx} q 0.5 xqbpa {m1:qbx vdd} set 1.5} {
-    row_dev $name pfet 3 0.15 [expr {$axis+$dx}] $y_p3 0 c7u $sd c6 [list $gate]
+    row_dev $name pfet 0.42 0.15 [expr {$axis+$dx}] $y_p3 0 c7u $sd c6 [list $gate]
 }
-rect metal1 [expr {$axis-1.395}] [expr {$y_p3-0.3}] [expr {$axis-0.605}] [expr {$y_p3+0.3}]
-rect metal1 [expr {$axis+0.605}] [expr {$y_p3-0.3}] [expr {$axis+1.395}] [expr {$y_p3+0.3}]
-foreach {name sd gate dx} {xqna {vss q} reset -1.75 xqnb {q vss} qb -0.75 xqbnb {vss qb} q 0.75 xqbna {qb vss} set 1.75} {
-    row_dev $name nfet 0.84 0.15 [expr {$axis+$dx}] $y_n2 v c7u $sd c8 [list $gate]
+rect metal1 [expr {$axis-1.395}] [expr {$y_p3-0.2}] [expr {$axis-0.605}] [expr {$y_p3+0.2}]
+rect metal1 [expr {$axis+0.605}] [expr {$y_p3-0.2}] [expr {$axis+1.395}] [expr {$y_p3+0.2}]
+foreach {name w sd gate dx} {xqna 0.84 {vss q} reset -1.75 xqnb 0.42 {q vss} qb -0.75 xqbnb 0.42 {vss qb} q 0.75 xqbna 0.84 {qb vss} set 1.75} {
+    row_dev $name nfet $w 0.15 [expr {$axis+$dx}] $y_n2 v c7u $sd c8 [list $gate]
+}
+
+# pull-ups of q and qb beside the inverter pfets, on their gates, with vdd inside and the drain outside
+foreach {name net side} {xqbpd qb -1 xqpd q 1} {
+    set x [expr {$axis+$side*4.55}]
+    dev $name pfet 1.68 0.15 1 $x $y_p1
+    set yg [expr {$y_p1+[gatey pfet 1.68]}]
+    set a [expr {$axis+$side*3.45}]
+    rect metal1 [expr {min($a,$x)-0.145}] [expr {$yg-0.115}] [expr {max($a,$x)+0.145}] [expr {$yg+0.115}]
+    set inner [expr {$x-$side*0.22}]
+    rect metal1 [expr {$inner-0.115}] [expr {$y_vdd2+0.15}] [expr {$inner+0.115}] [expr {$y_p1-0.4}]
+    set outer [expr {$x+$side*0.22}]
+    via1v $outer $y_p1
+    stub c7u $net $outer $y_p1
 }
 
 # reset and set from the inverters down to the output latch

@@ -36,8 +36,11 @@ Architecture review
      - The write-bitline driver has a launch latch opened by WEN, which rises only after SAE has fallen, so
        WBL moves with the precharge. In the drawn column a VSS track shields WBL from RBL and REFL, and
        the extraction gives 0.04 fF of WBL-to-RBL and 0.04 fF of WBL-to-REFL coupling.
-     - ``pattern`` and ``pattern_trim`` toggle every WBL in the cycles that read. The extracted column
-       with every WBL toggling against WBL held still is not built (pending, wbl_toggle).
+     - ``wbl_toggle`` (extracted column at ss_cold and sf_hot, a held one and a held zero read at the
+       production code with WBL rising, falling and held at each level, rows ``wbl_toggle_shift`` and
+       ``wbl_toggle_errors``). WBL stays within 0.3 mV of its rail until SAE has fallen. ``pattern`` and
+       ``pattern_trim`` also toggle every WBL in the cycles that read. The bench has one column, so the
+       neighbouring columns' WBLs and the supply bounce of sixteen drivers are not simulated.
    * - S3
      - The code-31 tap clamps the zero search and leaves 33 mV of margin.
      - serious

@@ -8,4 +8,14 @@ Attempts, each with the access bench at ss_cold and 0 C and the level run at eve
 2. The last stage alone as a plain inverter. Every level run passed, with a held zero moving at most 3.0 mV between RWL's fall and SAE, and Q at code 14 came 2.99 ns after the edge (access 5.487 ns), too close to the check to rely on, with the wordline-to-strobe gap at the fast corners not measured under mismatch. Not kept.
 3. The latch's tail nfet at 3 um in place of 1.68 um, on the extracted netlist edited by hand: Q 0.13 ns sooner. Not drawn.
 
-The miss stands on `signoff/pending`. A faster decision needs the tail and the latch's output stage resized in the drawn column together with a later check of the wordline-to-strobe gap under mismatch.
+## Fix
+
+Attempt 3 showed that the decision itself had to speed up, and the waveforms showed where the rest of the time went. After outf fell, q still waited for set to rise and qb to fall, and then rose through two 3 um pfets in series, while SAE took 0.6 ns to rise into the sixteen tails. Three changes were made together, in the schematic and in the drawn column:
+
+- The latch's tail nfet is 3 um wide in place of 1.68 um.
+- outf and outr now drive a 1.68 um pfet each that pulls q and qb up straight, so a one reaches q one stage after the decision. The two nor2 gates are kept only as keepers, at the minimum width of 0.42 um. The pull-ups sit beside the inverter pfets on the same gate straps, so both sides carry the same gate load, and they stay off while the losing output dips (by about 0.2 V at ss_cold).
+- SAE is driven by three inv4 in place of two, with an inv4 ahead of them in place of an inverter.
+
+With the column extracted on commit 9a46f0d, the access bench at ss_cold, 0 C and code 14 gives 5.297 ns (5.648 ns before), which puts Q 2.80 ns after the falling edge. At code 16 access is 5.168 ns at 0 C and 5.253 ns at 70 C (`signoff sim signoff/saurel.toml access --corner ss_cold --at code=14,16`). The pattern after trim at ss_cold (`signoff sim signoff/saurel.toml pattern_trim --corner ss_cold`) reads all 768 bits right at code 14, with the latest Q edge 2.85 ns after the falling clock edge. The wordline-to-strobe gap shrank where it was long and barely at the fast corner. At ff_hot and code 8 RWL crosses half the supply 0.148 ns (0 C) and 0.168 ns (70 C) before SAE reaches 10% of it, against 0.177 ns at 70 C before. The offset rows on the schematic are 20.2, 18.3 and 20.0 mV at the three common modes (3 sigma of 30 samples at tt, at most 30), and the trip bench's rows stay met at every corner (trip_error at most 1 code, vref_reconnect 0.098 steps at ff_hot, window_lead 1.21 ns at ss_cold), `signoff sim signoff/saurel.toml offset` and `trip` on the same tree.
+
+The sae load of the other fifteen columns in the access and coupling testbenches rose from 158 to 191 fF, because the charge that the extracted column draws on sae rose from 12.4 to 14.6 fF at tt.

@@ -15,19 +15,20 @@ xinf3 df refl tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 xinf4 df refl tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * cross-coupled pair
-* the nfets refer about half their threshold mismatch to the input, hence 3/0.25 (5 mV sigma)
+* the nfets refer about half their threshold mismatch to the input. 3/0.15 regenerates fast enough at sf,
+* 1.62 V and 0 C, where REFL sits at 0.61 of the supply, and keeps the offset rows within 30 mV
 * the pfets switch late and refer little, so they stay at minimum length
-xlnr outr outf dr vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xlnf outf outr df vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlnr outr outf dr vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlnf outf outr df vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xlpr outr outf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlpf outf outr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * end dummies of the latch diffusions, held off, with both diffusions on the node beside them
 * a dummy gate tied to its node would add its whole gate capacitance to that node
 * the pfets' dummies on the vdd side are fully shorted and have no line here
-xdlnr1 outr vss outr vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.435 pd=6.58 ps=3.29
-xdlnr2 dr vss dr vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xdlnf1 df vss df vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.435 pd=6.58 ps=3.29
-xdlnf2 outf vss outf vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xdlnr1 outr vss outr vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xdlnr2 dr vss dr vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xdlnf1 df vss df vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xdlnf2 outf vss outf vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.435 as=0.87 pd=3.29 ps=6.58
 xdlpr outr vdd outr vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.145 pd=2.58 ps=1.29
 xdlpf outf vdd outf vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
 

@@ -382,18 +382,18 @@ rect metal1 [expr {$axis-3.43}] [expr {$y_sae-0.115}] [expr {$axis+3.43}] [expr 
 set x_lnr [expr {$axis-1.81}]
 set x_lnf [expr {$axis+1.81}]
 dev xirn nfet 1 0.15 1 [expr {$axis-3.45}] $y_n1 v
-dev xlnr nfet 3 0.25 3 $x_lnr $y_n1 v
+dev xlnr nfet 3 0.15 3 $x_lnr $y_n1 v
 dev xtail nfet 3 0.15 1 [expr {$axis+0.22}] $y_n1 v
-dev xlnf nfet 3 0.25 3 $x_lnf $y_n1 v
+dev xlnf nfet 3 0.15 3 $x_lnf $y_n1 v
 dev xisn nfet 1 0.15 1 [expr {$axis+3.45}] $y_n1 v
 foreach x [list [expr {$axis-3.23}] [expr {$axis+0.44}] [expr {$axis+3.23}]] {
     rect metal1 [expr {$x-0.115}] [expr {$y_n1+0.4}] [expr {$x+0.115}] [expr {$y_vss1-0.15}]
 }
 foreach x [list $x_lnr $x_lnf] {
-    foreach dx {-0.54 0.54} {
+    foreach dx {-0.48 0.48} {
         rect metal1 [expr {$x+$dx-0.145}] [expr {$y_n1+1.7}] [expr {$x+$dx+0.145}] [expr {$y_vss1-0.15}]
     }
-    foreach dx {-0.54 0.54} {
+    foreach dx {-0.48 0.48} {
         rect metal1 [expr {$x+$dx-0.385}] [expr {$y_n1-0.15}] [expr {$x+$dx+0.385}] [expr {$y_n1+0.15}]
     }
 }
@@ -430,6 +430,8 @@ foreach side {-1 1} {
     set y_inv [expr {$y_n1-[gatey nfet 1]}]
     via1v $x_up $y_p2
     via1 $x_up $y_inv
+    set x_end [expr {$axis+$side*(1.81+0.72)}]
+    rect metal1 [expr {min($x_end,$x_up)}] [expr {$y_inv-0.13}] [expr {max($x_end,$x_up)}] [expr {$y_inv+0.13}]
     rect metal2 [expr {$x_up-0.14}] [expr {$y_inv-0.14}] [expr {$x_up+0.14}] [expr {$y_p2+0.16}]
     rect metal1 [expr {$axis+$side*2.575-0.16}] [expr {$y_p1+0.3}] [expr {$axis+$side*2.575+0.16}] [expr {$y_n1-1.3}]
     rect metal1 [expr {$x_gate-0.145}] [expr {$y_p1+$gp}] [expr {$x_gate+0.145}] [expr {$y_n1-$gn}]

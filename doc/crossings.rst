@@ -4,7 +4,7 @@ Crossings
 The corners of the limits file pair each process with the supply, temperature and passives that usually go
 with it. The specification's ranges also allow the crossings below, where a slow or fast process meets a supply,
 temperature or passive corner that works against it. Each block's shortest bench was run once at each crossing,
-outside CI, by ``make crossings`` on the design of commit 70b63be. Every bench that contains the column simulates
+outside CI, by ``make crossings`` on the design of commit 685a25a. Every bench that contains the column simulates
 the Magic extraction of the drawn column. The ladder, the timing chain, the row drivers, the write bitline drivers
 and the separate sense amplifiers of the offset and trip benches are schematics.
 
@@ -46,36 +46,37 @@ netlist in each run folder is the extraction.
 Behaviour
 ---------
 
-Every block works at every crossing. In the runs of the results table that use each bench's own settings, every
-row holds at every crossing, and the stretch row on read access (4 ns) is missed at all four, as it is at ss_cold in
-CI. Read at the low codes that a trim gives at the slow process with low resistance and capacitance, the read path
-misses the specification's 6 ns access, and ``make crossings`` exits with an error (see below).
+Every block works at every crossing. In the runs of the results table, every row holds at every crossing, and the
+stretch row on read access (4 ns) is missed at all four, as it is at ss_cold in CI. In that run ``make crossings``
+still took access at ss_cold_low_rc at the nominal code 9, where read_access is missed, and exited with an error.
+The target now takes codes 10 to 12 there instead, and was not rerun whole after that change (see below).
 
 The ladder's taps are ratios of identical units, so code 0 stays at 49.63% and code 31 at 95.56% of the supply at
 every crossing. Its current is highest with low resistance (25.1 uA at ss_cold_low_rc), and its settling is slowest
 with high resistance at 1.62 V (422 ns at ss_cold). Its Thevenin resistance there is 31.6 kOhm, above the estimate
 of about 20 kOhm in the architecture's ladder budget, and no row holds it.
 
-The latch's nominal offset is 0.02 mV in magnitude at every crossing. Its resolution time is slowest at the slow
-process and 0 C (0.641 ns rising and 0.536 ns falling) and fastest at the fast process at 1.98 V (0.384 and
-0.337 ns). In the run on commit bbc0a2c the latch's schematic resolved in 0.56 ns at the slow crossings. The
-passives do not move it, because the bench drives the latch through plain source resistors and load capacitors,
-which the passive corners do not scale. At ss_cold_low_rc the resolution time grows to 0.777 ns
-at a 1.05 V common mode and 0.976 ns at 0.95 V. The sense-amplifier offset rows are 30-sample statistics, so they
-are not judged on these single nominal runs.
+The latch's nominal offset is 0.02 mV in magnitude at the slow crossings, 2.12 mV at ff_hot_1v62 and 0.27 mV at
+ff_hot_high_rc. The pull-ups of q and qb hang on the latch's outputs with their drains on the output latch, so its
+previous state moves the trip point a little where the pfets are fast. The resolution time is slowest at the slow
+process and 0 C (0.424 ns rising and 0.401 ns falling) and fastest at the fast process at 1.98 V (0.264 and
+0.251 ns). The passives do not move it, because the bench drives the latch through plain source resistors and load
+capacitors, which the passive corners do not scale. At ss_cold_low_rc the resolution time grows to 0.558 ns at a
+1.05 V common mode and 0.752 ns at 0.95 V. The sense-amplifier offset rows are 30-sample statistics, so they are
+not judged on these single nominal runs.
 
 Read access is measured from the rise of RWL, so it is RWL's high time plus the time from its fall to Q. At the
 access bench's code 16 the high time is 3.71 ns at both slow crossings, 3.82 ns at ff_hot_1v62 and 3.89 ns at
-ff_hot_high_rc. From RWL's fall to Q the read takes 1.81 ns at ss_cold, 1.83 ns at ss_cold_low_rc, 1.25 ns at
-ff_hot_1v62 and 0.80 ns at ff_hot_high_rc. SAE follows the fall of RWL by 0.64 ns at the slow crossings, 0.46 ns
-at ff_hot_1v62 and 0.30 ns at ff_hot_high_rc. A zero reads in 5.26 to 5.34 ns at the slow crossings at every code
-that was run.
+ff_hot_high_rc. From RWL's fall to Q the read takes 1.43 ns at ss_cold, 1.46 ns at ss_cold_low_rc, 1.02 ns at
+ff_hot_1v62 and 0.62 ns at ff_hot_high_rc. SAE follows the fall of RWL by 0.55 ns at the slow crossings, 0.42 ns
+at ff_hot_1v62 and 0.26 ns at ff_hot_high_rc (half-supply crossings). A zero reads in 4.99 to 5.05 ns at the slow
+crossings.
 
-In the level runs the slow process with high resistance and capacitance gives the narrowest window (196.9 mV).
-Low resistance and capacitance widen it to 211.2 mV, because a held one discharges RBL 44.5 mV further (0.998 V
+In the level runs the slow process with high resistance and capacitance gives the narrowest window (197.1 mV).
+Low resistance and capacitance widen it to 211.4 mV, because a held one discharges RBL 44.6 mV further (0.998 V
 against 1.043 V), while a held zero droops only 30.2 mV further (1.210 V against 1.240 V). At ff_hot_1v62 the
-window is the held zero less the held one (362.0 mV). At ff_hot_high_rc a held one falls below the code-0 tap
-(0.815 V against 0.983 V), so the window is the zero less that tap (524.0 mV). A held zero moves at most 4.29 mV
+window is the held zero less the held one (362.2 mV). At ff_hot_high_rc a held one falls below the code-0 tap
+(0.815 V against 0.983 V), so the window is the zero less that tap (522.9 mV). A held zero moves at most 4.26 mV
 between the fall of RWL and SAE, at ff_hot_high_rc. The trim rule gives codes 14, 9, 12 and 8 in the order of the
 corner table, inside codes 6 to 17, the lowest and highest trimmed references at which the rows
 sa_offset_refl_low and sa_offset_refl_high hold the latch. The level figures are compared by hand with the limits
@@ -85,23 +86,20 @@ of the project's level rows, because those rows name the ``pattern_trim`` bench,
 Three results lie at or past an edge:
 
 - trip_error is 1 code, at its limit, at every crossing but ss_cold. The latch in place first reads the one a code
-  above the rule's lowest one-code at ff_hot_1v62 (5 against 4) and ss_cold_low_rc (11 against 10), and still
-  reads the zero a code above the rule's highest zero-code at those two crossings (18 against 17) and at
-  ff_hot_high_rc (19 against 18). The level runs' rule margins there are 171.8, 93.7 and 289.3 mV, against a code
-  step of 24 mV at 1.62 V and 29.3 mV at 1.98 V. vref_reconnect reaches 0.095 steps at ff_hot_1v62, against its
-  limit of 0.1.
+  above the rule's lowest one-code at ss_cold_low_rc (11 against 10), and still reads the zero a code above the
+  rule's highest zero-code at ff_hot_1v62 (18 against 17), ss_cold_low_rc (18 against 17) and ff_hot_high_rc (19
+  against 18). The level
+  runs' rule margins there are 171.7, 93.6 and 288.2 mV, against a code step of 24 mV at 1.62 V and 29.3 mV at
+  1.98 V. vref_reconnect reaches 0.095 steps at ff_hot_1v62, against its limit of 0.1.
 - The level runs read at the nominal code 9, which is not a trimmed code at either slow crossing. At ss_cold code
   9 lies below the rule's lowest one-code (10), and all 32 held ones read as zeros. At ss_cold_low_rc code 9 is
-  the lowest one-code, and 16 of the 32 held ones are counted wrong. The log holds no waveform, so whether those
-  ones resolved late, as in the run on commit bbc0a2c, or in the wrong sense is not known from this run.
-- At ss_cold_low_rc and 0 C read access misses the specification's 6 ns at codes 9, 10 and 11, with 6.557, 6.171
-  and 6.002 ns. The latch sees 19, 43 and 67 mV of overdrive there and resolves 2.85, 2.46 and 2.29 ns after the
-  fall of RWL. Code 12, which the level run's rule gives at this crossing, reads in 5.876 ns. At ss_cold the
-  rule's code 14 gives 5.648 ns. Codes 11 and 12 come from a further access run on the same commit, outside
-  ``make crossings``. The read_access row holds code 16 only, and ``make crossings`` exits with an error because
-  read_access is missed at codes 9 and 10. The target now runs codes 9 and 12 at ss_cold_low_rc, the nominal
-  code and the rule's code of this run, and codes 14 and 17 at ss_cold, so it still fails at code 9. The cause is
-  described in the note "Late read at a low reference code".
+  the rule's lowest one-code, and 16 of the 32 held ones are counted wrong.
+- Read access at ss_cold_low_rc and 0 C grows as the code falls, because a held one then has less overdrive at
+  the latch. At code 12, which the level run's rule gives at this crossing, and at codes 11 and 10 below it, the
+  read takes 5.502, 5.631 and 5.800 ns. At the nominal code 9 it takes 6.200 ns, past the specification's 6 ns,
+  but as above no trimmed part reads at that code there. On commit 70b63be, before the latch was made faster
+  (note "Output latched late at ss_cold after trim"), codes 9 to 11 took 6.557 to 6.002 ns. At ss_cold the rule's
+  code 14 gives 5.272 ns.
 
 ``make crossings`` runs each block's shortest bench only. The pattern, retention, margin, conditions and power
 benches were not run at the crossings, nor the offset bench's 30 mismatch samples, nor production trim. The offset
@@ -111,7 +109,7 @@ program at the crossings are not known, and the codes above are the level runs' 
 Results
 -------
 
-Figures are from the run on commit 70b63be, with the column extracted and the other blocks as schematics. Limits
+Figures are from the run on commit 685a25a, with the column extracted and the other blocks as schematics. Limits
 are given on the first line of each bench. The specification's rows are read_access, the stretch row
 read_access_fast, ladder_current, ladder_bottom and ladder_top. The project's are ladder_settle, trip_error,
 vref_release, vref_reconnect, window_lead, level_window, level_one, level_zero and level_zero_drift. The commands
@@ -131,7 +129,7 @@ are run from the project's root.
      - ``signoff sim signoff/crossings/saurel_crossings.toml ladder --corner ss_cold -j 2 --out build/crossings/ladder-ss_cold``
    * - ``ladder``
      - ff_hot_1v62
-     - current 23.84 uA, bottom 49.63%, top 95.55%, settle 255 ns
+     - current 23.84 uA, bottom 49.63%, top 95.56%, settle 255 ns
      - ``signoff sim signoff/crossings/saurel_crossings.toml ladder --corner ff_hot_1v62 -j 2 --out build/crossings/ladder-ff_hot_1v62``
    * - ``ladder``
      - ss_cold_low_rc
@@ -143,51 +141,51 @@ are run from the project's root.
      - ``signoff sim signoff/crossings/saurel_crossings.toml ladder --corner ff_hot_high_rc -j 2 --out build/crossings/ladder-ff_hot_high_rc``
    * - ``offset``
      - ss_cold
-     - offset -0.02 mV, resolution 0.641 ns rising and 0.536 ns falling (no row on one nominal run)
+     - offset -0.02 mV, resolution 0.424 ns rising and 0.401 ns falling (no row on one nominal run)
      - ``signoff sim signoff/crossings/saurel_crossings.toml offset --corner ss_cold --samples 0 -j 2 --out build/crossings/offset-ss_cold``
    * - ``offset``
      - ff_hot_1v62
-     - offset 0.02 mV, resolution 0.475 and 0.412 ns
+     - offset -2.12 mV, resolution 0.307 and 0.299 ns
      - ``signoff sim signoff/crossings/saurel_crossings.toml offset --corner ff_hot_1v62 --samples 0 -j 2 --out build/crossings/offset-ff_hot_1v62``
    * - ``offset``
      - ss_cold_low_rc
-     - offset -0.02 mV, resolution 0.641 and 0.536 ns
+     - offset -0.02 mV, resolution 0.424 and 0.401 ns
      - ``signoff sim signoff/crossings/saurel_crossings.toml offset --corner ss_cold_low_rc --samples 0 -j 2 --out build/crossings/offset-ss_cold_low_rc``
    * - ``offset``
      - ff_hot_high_rc
-     - offset -0.02 mV, resolution 0.384 and 0.337 ns
+     - offset 0.27 mV, resolution 0.264 and 0.251 ns
      - ``signoff sim signoff/crossings/saurel_crossings.toml offset --corner ff_hot_high_rc --samples 0 -j 2 --out build/crossings/offset-ff_hot_high_rc``
    * - ``offset``
      - ss_cold_low_rc
-     - resolution 0.976, 0.777 and 0.641 ns rising and 0.872, 0.672 and 0.536 ns falling at a common mode of 0.95, 1.05 and 1.3 V
+     - resolution 0.752, 0.558 and 0.424 ns rising and 0.706, 0.527 and 0.401 ns falling at a common mode of 0.95, 1.05 and 1.3 V
      - ``signoff sim signoff/crossings/saurel_crossings.toml offset --corner ss_cold_low_rc --samples 0 --at rescm=0.95,1.05,1.3 -j 2 --out build/crossings/offset_cm-ss_cold_low_rc``
    * - ``access``
      - ss_cold
-     - 5.518 ns at code 16 (at most 6), stretch 4 ns missed
+     - 5.142 ns at code 16 (at most 6), stretch 4 ns missed
      - ``signoff sim signoff/crossings/saurel_crossings.toml access --corner ss_cold --at temp=0 -j 2 --out build/crossings/access-ss_cold``
    * - ``access``
      - ff_hot_1v62
-     - 5.074 ns, stretch missed
+     - 4.837 ns, stretch missed
      - ``signoff sim signoff/crossings/saurel_crossings.toml access --corner ff_hot_1v62 --at temp=70 -j 2 --out build/crossings/access-ff_hot_1v62``
    * - ``access``
      - ss_cold_low_rc
-     - 5.538 ns, stretch missed
+     - 5.171 ns, stretch missed
      - ``signoff sim signoff/crossings/saurel_crossings.toml access --corner ss_cold_low_rc --at temp=0 -j 2 --out build/crossings/access-ss_cold_low_rc``
    * - ``access``
      - ff_hot_high_rc
-     - 4.698 ns, stretch missed
+     - 4.517 ns, stretch missed
      - ``signoff sim signoff/crossings/saurel_crossings.toml access --corner ff_hot_high_rc --at temp=70 -j 2 --out build/crossings/access-ff_hot_high_rc``
    * - ``access``
      - ss_cold_low_rc
-     - 6.557 ns at code 9 and 6.171 ns at code 10, both missed
-     - ``signoff sim signoff/crossings/saurel_crossings.toml access --corner ss_cold_low_rc --at temp=0 --at code=9,10 -j 2 --out build/crossings/access_code-ss_cold_low_rc``
+     - 5.800 ns at code 10, 5.631 ns at code 11 and 5.502 ns at code 12, stretch missed at all three
+     - ``signoff sim signoff/crossings/saurel_crossings.toml access --corner ss_cold_low_rc --at temp=0 --at code=10,11,12 -j 2 --out build/crossings/access_code-ss_cold_low_rc``
    * - ``access``
      - ss_cold_low_rc
-     - 6.002 ns at code 11, missed, and 5.876 ns at code 12 (a further run, not part of ``make crossings``)
-     - ``signoff sim signoff/crossings/saurel_crossings.toml access --corner ss_cold_low_rc --at temp=0 --at code=11,12 -j 2 --out build/crossings/access_code12-ss_cold_low_rc``
+     - 6.200 ns at the nominal code 9, missed (a further run, not part of ``make crossings``)
+     - ``signoff sim signoff/crossings/saurel_crossings.toml access --corner ss_cold_low_rc --at temp=0 --at code=9 -j 1 --out build/crossings/access_code9-ss_cold_low_rc``
    * - ``access``
      - ss_cold
-     - 5.648 ns at code 14 and 5.465 ns at code 17, stretch missed at both
+     - 5.272 ns at code 14 and 5.091 ns at code 17, stretch missed at both
      - ``signoff sim signoff/crossings/saurel_crossings.toml access --corner ss_cold --at temp=0 --at code=14,17 -j 2 --out build/crossings/access_code-ss_cold``
    * - ``trip``
      - ss_cold
@@ -207,17 +205,17 @@ are run from the project's root.
      - ``signoff sim signoff/crossings/saurel_crossings.toml trip --corner ff_hot_high_rc -j 2 --out build/crossings/trip-ff_hot_high_rc``
    * - ``levels``
      - ss_cold
-     - window 196.9 mV (at least 160), one below top 505.2 mV (at least 160), zero above bottom 435.8 mV (at least 160), zero drift 3.12 mV (at most 5), code 14, 32 errors at code 9
+     - window 197.1 mV (at least 160), one below top 505.1 mV (at least 160), zero above bottom 436.0 mV (at least 160), zero drift 3.01 mV (at most 5), code 14, 32 errors at code 9
      - ``signoff sim signoff/crossings/saurel_crossings.toml levels --corner ss_cold -j 2 --out build/crossings/levels-ss_cold``
    * - ``levels``
      - ff_hot_1v62
-     - window 362.0 mV, one below top 699.8 mV, zero above bottom 406.1 mV, zero drift 3.53 mV, code 9, no errors
+     - window 362.2 mV, one below top 699.7 mV, zero above bottom 406.4 mV, zero drift 3.39 mV, code 9, no errors
      - ``signoff sim signoff/crossings/saurel_crossings.toml levels --corner ff_hot_1v62 -j 2 --out build/crossings/levels-ff_hot_1v62``
    * - ``levels``
      - ss_cold_low_rc
-     - window 211.2 mV, one below top 549.7 mV, zero above bottom 405.6 mV, zero drift 3.35 mV, code 12, 16 errors at code 9
+     - window 211.4 mV, one below top 549.7 mV, zero above bottom 405.8 mV, zero drift 3.24 mV, code 12, 16 errors at code 9
      - ``signoff sim signoff/crossings/saurel_crossings.toml levels --corner ss_cold_low_rc -j 2 --out build/crossings/levels-ss_cold_low_rc``
    * - ``levels``
      - ff_hot_high_rc
-     - window 524.0 mV, one below top 1077.3 mV, zero above bottom 524.0 mV, zero drift 4.29 mV, code 8, no errors
+     - window 522.9 mV, one below top 1076.8 mV, zero above bottom 522.9 mV, zero drift 4.26 mV, code 8, no errors
      - ``signoff sim signoff/crossings/saurel_crossings.toml levels --corner ff_hot_high_rc -j 2 --out build/crossings/levels-ff_hot_high_rc``

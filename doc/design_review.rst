@@ -82,8 +82,9 @@ Architecture review
    * - M1
      - RBL was sampled at the CLK edge while RWL was still high, and a zero kept falling 25 to 70 mV.
      - moderate
-     - RWL falls first, SAE rises 0.71 to 0.76 ns later at ss_cold (``access``, half-supply crossings),
-       and the rule samples RBL when SAE crosses 10% of the supply.
+     - RWL falls first, SAE rises 0.53 to 0.55 ns later at ss_cold (``access`` at code 16 on the
+       extracted column of commit 9a46f0d, half-supply crossings), and the rule samples RBL when SAE
+       crosses 10% of the supply.
      - Level run of ``pattern_trim`` prints RBL at CLK fall, at RWL fall and before SAE. The project's row
        ``level_zero_drift`` holds a zero's change between the last two under 5 mV. A one moves up to 6.5 mV
        further down, away from the reference (see ``doc/notes/wordline-feedthrough.md``).
@@ -130,7 +131,8 @@ Second review of the plan
        (``doc/notes/production-trim.md``).
      - ``conditions``: trimmed so at the ss, sf and fs processes, then held 5 us and read with the same
        code at 1.62 V and 1.98 V, 0 C and 70 C, rows ``static_trim_errors`` and ``static_trim_margin``.
-       Both rows miss on the extracted column and are on ``signoff/pending`` (README).
+       On the extracted column the reads are right, and the margin misses at 1.98 V and 0 C at sf and ss
+       and is on ``signoff/pending`` (``doc/notes/static-trim-window.md``).
    * - R2
      - The trim controller searched and verified one row, but the code serves all 16.
      - serious

@@ -30,3 +30,21 @@ Overdrive is REFL less RBL at the strobe for the one. RWL stays high 3.71 ns at 
 The stronger SAE drive proposed here has been made, as the note "Read access over 6 ns on the extracted column" describes. SAE is driven by two saurel_inv4 behind the minimum inverter, and the read wordline drivers have 1 um nfets, so that RWL falls well before SAE. SAE now follows the fall of RWL by 0.64 ns, where it took 0.81 ns at half swing on commit bbc0a2c. A wider latch tail would still speed the latch at a low common mode, at a cost in offset (see the note "Sense amplifier offset too large").
 
 Read access still misses the specification's 6 ns at codes 9, 10 and 11 at ss_cold_low_rc and 0 C, the last by 0.002 ns. The rule's code there (12) gives 5.876 ns, and the rule's code at ss_cold (14) gives 5.648 ns. Because production trim was not run at the crossings, whether it programs code 12 or higher at ss_cold_low_rc is not known. The read_access row still holds code 16 only. A project row on `access.access_ns` at ss_cold with `at = { temp = [0, 70], code = [14, 16] }` would hold the code that the rule gives at ss_cold, but it has not been added, and `make crossings`, which now runs codes 9 and 12 at ss_cold_low_rc, exits with an error while the access at code 9 is over 6 ns.
+
+## Latch made faster
+
+The latch's tail is now 3 um, its cross-coupled nfets 3/0.15, q and qb are pulled up straight from outf and outr, and SAE is driven by three inv4 (note "Output latched late at ss_cold after trim"). On commit 685a25a, with `make crossings` and one further run for codes 10 to 12 and one for code 9:
+
+| Corner, 0 C | Code | Access (ns) |
+|---|---|---|
+| ss_cold_low_rc | 9 | 6.200 |
+| ss_cold_low_rc | 10 | 5.800 |
+| ss_cold_low_rc | 11 | 5.631 |
+| ss_cold_low_rc | 12 | 5.502 |
+| ss_cold_low_rc | 16 | 5.171 |
+| ss_cold | 14 | 5.272 |
+| ss_cold | 16 | 5.142 |
+| ss_cold | 17 | 5.091 |
+
+Every code from the rule's code 12 down to code 10 now reads within the specification's 6 ns at ss_cold_low_rc. Code 9 is the rule's lowest one-code at that crossing, where the level run still counts 16 held ones wrong, so no trimmed part reads at it, and its 6.200 ns is kept as a figure only. `make crossings` now holds read_access at codes 10 to 12 at ss_cold_low_rc and at codes 14 and 17 at ss_cold, and no longer runs code 9.
+

@@ -19,3 +19,19 @@ Attempt 3 showed that the decision itself had to speed up, and the waveforms sho
 With the column extracted on commit 9a46f0d, the access bench at ss_cold, 0 C and code 14 gives 5.297 ns (5.648 ns before), which puts Q 2.80 ns after the falling edge. At code 16 access is 5.168 ns at 0 C and 5.253 ns at 70 C (`signoff sim signoff/saurel.toml access --corner ss_cold --at code=14,16`). The pattern after trim at ss_cold (`signoff sim signoff/saurel.toml pattern_trim --corner ss_cold`) reads all 768 bits right at code 14, with the latest Q edge 2.85 ns after the falling clock edge. The wordline-to-strobe gap shrank where it was long and barely at the fast corner. At ff_hot and code 8 RWL crosses half the supply 0.148 ns (0 C) and 0.168 ns (70 C) before SAE reaches 10% of it, against 0.177 ns at 70 C before. The offset rows on the schematic are 20.2, 18.3 and 20.0 mV at the three common modes (3 sigma of 30 samples at tt, at most 30), and the trip bench's rows stay met at every corner (trip_error at most 1 code, vref_reconnect 0.098 steps at ff_hot, window_lead 1.21 ns at ss_cold), `signoff sim signoff/saurel.toml offset` and `trip` on the same tree.
 
 The sae load of the other fifteen columns in the access and coupling testbenches rose from 158 to 191 fF, because the charge that the extracted column draws on sae rose from 12.4 to 14.6 fF at tt.
+
+## The slow-pfet corner
+
+The conditions bench on commit 9a46f0d then read every held one right at ss, but at sf, 1.62 V and 0 C the first one after the hold still reached 1.241 V at the check, under the 80% of the supply that counts as a one, and Q crossed half the supply 2.92 ns after the falling edge. There REFL sits at code 8 (0.992 V, 0.61 of the supply), the strobe's kick takes it to 0.83 V, and the input pair conducts weakly, so outf falls slowly and the slow pfet that pulls q up barely turns on before qb falls. On the extracted netlist edited by hand at sf, 1.62 V, 0 C and code 8, the access bench gave:
+
+| Change | Access |
+|---|---|
+| commit 9a46f0d | 5.479 ns |
+| keeper nfets 0.42/1 in place of 0.42/0.15 | 5.476 ns |
+| the nor2 keepers' series pfets back at 1.68 or 3 um | 5.436 and 5.457 ns with the change below |
+| q's pull-up pfet at 3 um | 5.424 ns |
+| latch tail at 5 um, with the 3 um pull-up | 5.383 ns |
+| cross-coupled nfets at 3/0.15 in place of 3/0.25 | 5.430 ns |
+
+A second 1.68 um pull-up a side was drawn in the output latch's pfet row (LVS and DRC clean), but its gate wiring loaded outf and the access grew to 5.507 ns, so it was taken out. A wider tail does not fit between the cross-coupled nfets without moving them. The cross-coupled nfets were drawn at 3/0.15 (commit 685a25a), which gives 5.434 ns at sf and 5.272 ns at ss_cold and code 14 on the extraction. The offset rows become 22.8, 18.4 and 21.8 mV (3 sigma of 30 samples at tt, at most 30), because the cross-coupled pair now refers more of its mismatch to the input.
+

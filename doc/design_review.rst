@@ -187,7 +187,9 @@ Review of the layout, model and controller plan
      - Fine steps only from each read's rising edge to its latched output, 400 ps steps through the rest
        of a cycle and 100 ns in holds, runs that end after the last strobe, the zeros written in the
        cycles that read the held ones, and each margin sample read at its trimmed code inside the
-       transient that found the code. No row, corner, sample or read was dropped.
+       transient that found the code. No row, corner, sample or read was dropped. The run of 70b63be took
+       91.9 minutes, but the faster latch and the ``wbl_toggle`` bench added 1,479 CPU s, and the run of
+       633fcad took 105.6 minutes, over the 100 minute bar (ci_time on ``signoff/pending``).
      - The wall time of ``.ci/run`` pinned to two cores and each bench's CPU seconds (README, "CI time").
    * - C2
      - The offset bench holds the latch at 0.8 of the supply, while a trimmed REFL sits at 0.585 to 0.748

@@ -28,46 +28,48 @@ The supply range is 1.62 to 1.98 V and the temperature range 0 to 70 C.
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` in a clean clone of commit 70b63be, pinned to two cores (`taskset -c 0,1`) with an empty HOME, unless a line names another run. The column is drawn, so every bench that includes it simulates its Magic extraction (capacitance only), while the ladder, the row and write-bitline drivers, the timing and the latch alone of the offset rows are schematics. The Netlist column says which. `signoff sim signoff/saurel.toml BENCH --corner CORNER` repeats a bench at one corner. That run ended SIGNOFF FAIL, because the rows pattern_trimmed, static_trim_errors and static_trim_margin missed on the extracted column and were not yet on `signoff/pending`. They are now, and `.ci/run` in a clean clone of d2f82ad on six cores (`taskset -c 2-7`, 2,147 s) ended with exit 0, SIGNOFF OPEN for the macro with the same figures and SIGNOFF PASS for the column's own configuration.
+Every figure below comes from one whole `.ci/run` in a clean clone of commit 633fcad, pinned to two cores (`taskset -c 0,1`) with an empty HOME, unless a line names another run. The column is drawn, so every bench that includes it simulates its Magic extraction (capacitance only), while the ladder, the row and write-bitline drivers, the timing and the latch alone of the offset rows are schematics. The Netlist column says which. `signoff sim signoff/saurel.toml BENCH --corner CORNER` repeats a bench at one corner. That run ended with exit 0, SIGNOFF OPEN for the macro, with every open row on `signoff/pending`, and SIGNOFF PASS for the column's own configuration. It took 6,337 s, over the 100 minutes that CI may take on two cores (see "CI time").
 
 | Row | Limit | Figure | Corners | Netlist | Bench |
 |---|---|---|---|---|---|
 | pattern_typical | 0 bits | 0 errors, 768 bits read | tt | extracted column | `pattern` |
-| pattern_trimmed | 0 bits | missed: 248 errors at ss_cold, 0 at the other four | all five | extracted column | `pattern_trim` |
-| retention_5us | 0 bits | 0 errors, margin 248.6 mV | ff_hot | extracted column | `retention` |
+| pattern_trimmed | 0 bits | 0 errors at every corner | all five | extracted column | `pattern_trim` |
+| retention_5us | 0 bits | 0 errors, margin 248.9 mV | ff_hot | extracted column | `retention` |
 | retention_20us (stretch) | 0 bits | 0 errors | ff_hot | extracted column | `retention` |
-| read_access | 6 ns | 5.518 ns (0 C), 5.611 ns (70 C) | ss_cold | extracted column | `access` |
+| read_access | 6 ns | 5.142 ns (0 C), 5.223 ns (70 C) | ss_cold | extracted column | `access` |
 | read_access_fast (stretch) | 4 ns | missed, as above | ss_cold | extracted column | `access` |
-| sa_offset | 30 mV, 3 sigma | 19.6 mV over 30 samples | tt | schematic latch | `offset` |
-| read_margin | 50 mV, 20 samples | 230.7 mV (worst sample) | ff_hot | extracted column | `margin` |
+| sa_offset | 30 mV, 3 sigma | 22.8 mV over 30 samples | tt | schematic latch | `offset` |
+| read_margin | 50 mV, 20 samples | 224.5 mV (worst sample) | ff_hot | extracted column | `margin` |
 | ladder_current | 40 uA | 29.2 uA | ff_hot worst | schematic | `ladder` |
 | ladder_bottom | 50% | 49.63% | all five | schematic | `ladder` |
 | ladder_top | 95% | 95.56% | all five | schematic | `ladder` |
-| power | 0.6 mW | 0.514 mW | tt | extracted column | `power` |
+| power | 0.6 mW | 0.526 mW | tt | extracted column | `power` |
 | model_agreement | 10% | not built | | | |
 | controller rows | | not built | | | |
 
-The ones that pattern_trimmed misses at ss_cold were all read correctly but latched more than 3 ns after the falling clock edge, where the pattern checks Q (`doc/notes/late-output-ss.md`). The power row reads the supply current alone. Its split by block comes from `make power-split` on the schematic, where the wiring of the drawn column is missing, so it adds up to 0.366 mW: 0.042 mW for the ladder, 0.051 mW for the read bitlines, 0.033 mW for the write bitlines, 0.146 mW for the sense amplifiers and 0.095 mW for the rest of the periphery.
+The pattern checks Q 3 ns after the falling clock edge. At ss_cold after trim the latest Q edge comes 2.82 ns after it, since the latch's tail was widened, its cross-coupled nfets shortened, q and qb pulled up straight from the latch and SAE given a third driver (`doc/notes/late-output-ss.md`, pattern_trim at ss_cold on 685a25a). The power row reads the supply current alone. Its split by block comes from `make power-split` on the schematic, where the wiring of the drawn column is missing, so it adds up to 0.366 mW: 0.042 mW for the ladder, 0.051 mW for the read bitlines, 0.033 mW for the write bitlines, 0.146 mW for the sense amplifiers and 0.095 mW for the rest of the periphery.
 
-The project's own rows, at every corner unless named:
+The project's own rows, at every corner unless named (the wbl_toggle rows run at ss_cold and sf_hot):
 
 | Row | Limit | Worst figure | Netlist | Bench |
 |---|---|---|---|---|
 | pattern_rows, a word of its own in every row | 0 bits | 0 errors (tt) | extracted column | `pattern` |
-| level_window | 160 mV | 196.9 mV (ss_cold) | extracted column | `pattern_trim` |
-| level_one, code-31 tap less the highest one | 160 mV | 466.9 mV (fs_hot) | extracted column | `pattern_trim` |
-| level_zero, lowest zero less the code-0 tap | 160 mV | 423.9 mV (sf_hot) | extracted column | `pattern_trim` |
-| level_zero_drift, RWL fall to SAE | 5 mV | 4.64 mV (ff_hot) | extracted column | `pattern_trim` |
-| static_trim_errors, one code over supply and temperature | 0 bits | missed: 32 errors (ss and sf), 0 at fs | extracted column | `conditions` |
-| static_trim_margin | 50 mV | missed: -17.4 mV (sf, 1.98 V, 0 C) | extracted column | `conditions` |
+| level_window | 160 mV | 197.1 mV (ss_cold) | extracted column | `pattern_trim` |
+| level_one, code-31 tap less the highest one | 160 mV | 466.6 mV (fs_hot) | extracted column | `pattern_trim` |
+| level_zero, lowest zero less the code-0 tap | 160 mV | 424.3 mV (sf_hot) | extracted column | `pattern_trim` |
+| level_zero_drift, RWL fall to SAE | 5 mV | 4.86 mV (ff_hot) | extracted column | `pattern_trim` |
+| static_trim_errors, one code over supply and temperature | 0 bits | 0 errors | extracted column | `conditions` |
+| static_trim_margin | 50 mV | missed, out of reach: -17.4 mV (sf, 1.98 V, 0 C) | extracted column | `conditions` |
 | ladder_settle, a quarter step | 500 ns | 422 ns (ss_cold) | schematic | `ladder` |
-| trip_error, the rule against the latch in place | 1 code | 1 code | extracted column | `trip` |
+| trip_error, the rule against the latch in place | 1 code | 1 code (tt) | extracted column | `trip` |
 | vref_release | 0.1 step | 0.010 step (fs_hot) | extracted column | `trip` |
-| vref_reconnect | 0.1 step | 0.099 step (ff_hot) | extracted column | `trip` |
+| vref_reconnect | 0.1 step | 0.098 step (ff_hot) | extracted column | `trip` |
 | window_lead | 0.45 ns | 1.21 ns (ss_cold) | extracted column | `trip` |
-| sa_offset_refl_low, inputs at 0.585 of the supply | 30 mV, 3 sigma | 18.0 mV over 30 samples (tt) | schematic latch | `offset` |
-| sa_offset_refl_high, inputs at 0.748 of the supply | 30 mV, 3 sigma | 18.9 mV over 30 samples (tt) | schematic latch | `offset` |
-| refl_coupling, REFL's change while RBL discharges with a one | 0.333 step | 0.071 step | extracted column alone | `coupling` of `signoff/saurel_column.toml` |
+| sa_offset_refl_low, inputs at 0.585 of the supply | 30 mV, 3 sigma | 18.4 mV over 30 samples (tt) | schematic latch | `offset` |
+| sa_offset_refl_high, inputs at 0.748 of the supply | 30 mV, 3 sigma | 21.8 mV over 30 samples (tt) | schematic latch | `offset` |
+| wbl_toggle_shift, REFL less RBL with WBL toggling against WBL still | 0.333 step | 0.081 step (sf_hot) | extracted column | `wbl_toggle` |
+| wbl_toggle_errors, reads with WBL toggling | 0 bits | 0 errors | extracted column | `wbl_toggle` |
+| refl_coupling, REFL's change while RBL discharges with a one | 0.333 step | 0.095 step (ff_hot) | extracted column alone | `coupling` of `signoff/saurel_column.toml` |
 
 The trim rule's level runs, 5 us of hold with D at the complement, RBL just before SAE, in the same run (`pattern_trim`):
 
@@ -75,33 +77,34 @@ The trim rule's level runs, 5 us of hold with D at the complement, RBL just befo
 |---|---|---|---|---|---|---|---|
 | tt | 0.861 | 1.324 | 0.893 | 1.720 | 431 | 8 | 218 |
 | ss_cold | 1.043 | 1.240 | 0.804 | 1.548 | 197 | 14 | 97 |
-| ff_hot | 0.745 | 1.466 | 0.983 | 1.892 | 483 | 8 | 249 |
+| ff_hot | 0.745 | 1.465 | 0.983 | 1.892 | 482 | 8 | 247 |
 | sf_hot | 0.829 | 1.406 | 0.983 | 1.892 | 424 | 7 | 219 |
-| fs_hot | 1.081 | 1.342 | 0.804 | 1.548 | 261 | 17 | 130 |
+| fs_hot | 1.081 | 1.342 | 0.804 | 1.548 | 260 | 17 | 130 |
 
 The level runs hold and read rows 0 and 15 only, so in each corner and sample the trim rule sees 32 of the 256 cells. The margin bench reads rows 1 and 14 at the trimmed code, so read_margin sees 32 more. The other 192 cells of a sample are neither trimmed on nor read after a hold.
 
-The production trim (`conditions`) programs code 16 at ss, 8 at sf and 15 at fs. With that code the reads at 1.62 V count 16 late ones at each temperature at ss and sf, although REFL less RBL was 30 to 35 mV in the right sense, and at 1.98 V and 0 C the margin is -7.5 mV at ss and -17.4 mV at sf. The drawn bitline's wiring narrowed the window enough that one code trimmed at 1.62 V no longer serves 1.98 V at 0 C, and this is not redesigned yet.
+The production trim (`conditions`) programs code 16 at ss, 8 at sf and 15 at fs, and every held one and zero then reads right at 1.62 and 1.98 V, 0 and 70 C. The margin at the latch falls to -7.3 mV at ss and -17.4 mV at sf at 1.98 V and 0 C, and to 48.6 mV at fs at 1.62 V and 70 C, so static_trim_margin is missed. A zero written through the pfet sits at a fixed 1.2 to 1.33 V, while the ladder's taps are fractions of the supply, and at ss and sf the held zero at 1.98 V and 0 C and the held one at 1.62 V and 70 C lie within 0.015 of the supply of each other, where one code would need 0.056. Four changes to the procedure and the cell were tried (`doc/notes/static-trim-window.md`, records in `doc/attempts/`). Only a low-threshold write pfet meets the row, and the specification names a pfet_01v8, so the row stands on `signoff/pending` as out of reach.
 
 ## CI time
 
-The standard machine has two cores and CI is cut off at 120 minutes. `.ci/run` in a clean clone of 70b63be, pinned with `taskset -c 0,1` and with an empty HOME, took 5,511 s (91.9 minutes) and ended SIGNOFF FAIL on the rows above, before they were listed as pending. Its benches used the CPU seconds below, ngspice's own total time in each run's log, summed over the bench's runs (one thread a run).
+The standard machine has two cores and CI is cut off at 120 minutes, and the bar for `.ci/run` on a clean clone pinned to two cores is 100 minutes. `.ci/run` in a clean clone of 633fcad, pinned with `taskset -c 0,1` and with an empty HOME, took 6,337 s (105.6 minutes), over that bar, and ended with exit 0. The run before the latch was made faster (70b63be) took 5,511 s (91.9 minutes) and 10,573 CPU s of ngspice. The benches used the CPU seconds below, ngspice's own total time in each run's log, summed over the bench's runs (one thread a run).
 
-| Bench | Runs | CPU s |
-|---|---|---|
-| `pattern_trim` | 5 level runs, 5 patterns | 3,803 |
-| `margin` | 20 samples | 3,528 |
-| `conditions` | 18 hold-and-read runs | 1,620 |
-| `pattern` | 1 | 661 |
-| `trip` | 5 | 440 |
-| `retention` | 2 | 237 |
-| `offset` | 90 samples | 144 |
-| `power` | 1 | 62 |
-| `ladder` | 5 | 51 |
-| `access` | 2 | 28 |
-| all | | 10,573 |
+| Bench | Runs | CPU s, 633fcad | CPU s, 70b63be |
+|---|---|---|---|
+| `pattern_trim` | 5 level runs, 5 patterns | 3,929 | 3,803 |
+| `margin` | 20 samples | 3,965 | 3,528 |
+| `conditions` | 18 hold-and-read runs | 1,948 | 1,620 |
+| `trip` | 5 | 834 | 440 |
+| `pattern` | 1 | 698 | 661 |
+| `retention` | 2 | 236 | 237 |
+| `offset` | 90 samples | 175 | 144 |
+| `wbl_toggle` | 2 | 105 | not built |
+| `power` | 1 | 73 | 62 |
+| `ladder` | 5 | 54 | 51 |
+| `access` | 2 | 34 | 28 |
+| all | | 12,052 | 10,573 |
 
-The macro runs give their analysis time and the decks their elapsed time, one thread a run. Pytest, the layout, the lock check and the planted ladder fault take the rest of the wall time. The run stopped after the macro's configuration, which failed as above, so the column's configuration (DRC, LVS, extraction, its row and the layout fault) was run alone afterwards on the same clone and cores 2 to 7, in 17 s of wall time, 42 s of CPU.
+Between the two runs the latch was made faster (a wider tail, pull-ups of q and qb straight from the latch, shorter cross-coupled nfets and a third SAE driver) and the `wbl_toggle` bench was added. The whole run grew by 1,479 CPU s: 437 in the margin bench, 394 in the trip bench, 328 in the conditions bench, 105 in the new bench and the rest spread over the others. No cut has yet been made to win them back, so the 100 minute bar is missed, and it is listed as ci_time on `signoff/pending`. The macro runs give their analysis time and the decks their elapsed time, one thread a run. Pytest, the layout, the lock check and the planted ladder fault take the rest of the wall time. The column's configuration (DRC, LVS, extraction, its row and the layout fault) took about 1 minute of the wall time.
 
 The first cut's whole run took 16,077 CPU seconds on the schematic, about 134 minutes on two cores. The changes below drop no row, corner, sample or read. Each was measured once on this eight-core machine with other runs beside it, so the seconds compare within a line and not across lines.
 
@@ -142,7 +145,7 @@ The project needs `signoff`, its sign-off tool, on the path, with ngspice 45 and
 | TRIM[4:0] | input | Static reference code, 0 lowest. The benches read at code 9 before trim, and the trim rule gives 8 at typical on the extracted column |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
-At the rising edge of CLK the read bitlines (RBL) and the reference lines (REFL) are released and the selected read wordline rises. A stored one discharges RBL well below REFL, and a stored zero, which the pfet write device leaves near 1.1 V, droops it only a little. RWL falls after the falling edge of CLK, and SAE then fires each column's StrongARM latch against its own REFL. Nine delay stages after SAE falls, once the latch has reset, RBL is precharged, REFL is reconnected to VREF and the write bitlines take the new data, and the selected write wordline stays open until the next rising edge.
+At the rising edge of CLK the read bitlines (RBL) and the reference lines (REFL) are released and the selected read wordline rises. A stored one discharges RBL well below REFL, and a stored zero, which the pfet write device leaves at 1.1 to 1.35 V, droops it less. RWL falls after the falling edge of CLK, and SAE then fires each column's StrongARM latch against its own REFL. Nine delay stages after SAE falls, once the latch has reset, RBL is precharged, REFL is reconnected to VREF and the write bitlines take the new data, and the selected write wordline stays open until the next rising edge.
 
 Production trim is done at 1.62 V. The ones are written, held 5 us with D at the complement and searched at 70 C with a 3.75 ns clock high time, where a held one sits highest against the ladder, whose taps are fixed fractions of VDD. The zeros are searched the same way at 0 C with a 4.25 ns high time, where a held zero sits lowest. The code is the floor of the mean of the lowest code that reads every one and the highest code that reads every zero, and it then serves the whole supply and temperature range and the 3.75 to 4.25 ns high times (`conditions`).
 
@@ -172,4 +175,4 @@ The figures come from `make layout` and from the extraction of the whole run bel
 | `saurel/` | Measurement code, the trim rule, corner models and the command benches |
 | `tests/` | pytest, with the project's inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `signoff/` | The locked limits, the configurations of the macro and of the drawn column, and the pending list. `crossings/` and `schematic/` hold configurations for runs outside CI |
-| `doc/` | The design review table, the column layout, the crossings and the design notes |
+| `doc/` | The design review table, the column layout, the crossings, the design notes and, in `attempts/`, the records of the attempts on a row out of reach |

@@ -104,7 +104,7 @@ The standard machine has two cores and CI is cut off at 120 minutes, and the bar
 | `access` | 2 | 34 | 28 |
 | all | | 12,052 | 10,573 |
 
-Between the two runs the latch was made faster (a wider tail, pull-ups of q and qb straight from the latch, shorter cross-coupled nfets and a third SAE driver) and the `wbl_toggle` bench was added. The whole run grew by 1,479 CPU s: 437 in the margin bench, 394 in the trip bench, 328 in the conditions bench, 105 in the new bench and the rest spread over the others. The trip figure is the deck's elapsed time, and it does not follow the design alone. Run at ss_cold with two other runs beside it, the trip bench took 129.8 s on 9f54e38, before the latch change, and 140.3 s on 685a25a, against 77.6 s and 131.6 s in the two CI runs. During the first 20 minutes of the run of 633fcad, three other whole-macro runs used the machine's other six cores, pinned away from cores 0 and 1, and they shared its memory bandwidth. No cut has yet been made, and the run has not been repeated on an idle machine, so the 100 minute bar is missed, and it is listed as ci_time on `signoff/pending`. The macro runs give their analysis time and the decks their elapsed time, one thread a run. Pytest, the layout, the lock check and the planted ladder fault take the rest of the wall time. The column's configuration (DRC, LVS, extraction, its row and the layout fault) took about 1 minute of the wall time.
+Between the two runs the latch was made faster (a wider tail, pull-ups of q and qb straight from the latch, shorter cross-coupled nfets and a third SAE driver) and the `wbl_toggle` bench was added. The whole run grew by 1,479 CPU s: 437 in the margin bench, 394 in the trip bench, 328 in the conditions bench, 105 in the new bench and the rest spread over the others. The trip figure is the deck's elapsed time, and it does not follow the design alone. Run at ss_cold with two other runs beside it, the trip bench took 129.8 s on 9f54e38, before the latch change, and 140.3 s on 685a25a, against 77.6 s and 131.6 s in the two CI runs. For about 20 minutes early in the run of 633fcad (from its eighth minute), three other whole-macro runs used the machine's other six cores, pinned away from cores 0 and 1, and they shared its memory bandwidth. No cut has yet been made, and the run has not been repeated on an idle machine, so the 100 minute bar is missed, and it is listed as ci_time on `signoff/pending`. The macro runs give their analysis time and the decks their elapsed time, one thread a run. Pytest, the layout, the lock check and the planted ladder fault take the rest of the wall time. The column's configuration (DRC, LVS, extraction, its row and the layout fault) took about 1 minute of the wall time.
 
 The first cut's whole run took 16,077 CPU seconds on the schematic, about 134 minutes on two cores. The changes below drop no row, corner, sample or read. Each was measured once on this eight-core machine with other runs beside it, so the seconds compare within a line and not across lines.
 

@@ -28,7 +28,7 @@ The supply range is 1.62 to 1.98 V and the temperature range 0 to 70 C.
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` in a clean clone of commit 633fcad, pinned to two cores (`taskset -c 0,1`) with an empty HOME, unless a line names another run. The column is drawn, so every bench that includes it simulates its Magic extraction (capacitance only), while the ladder, the row and write-bitline drivers, the timing and the latch alone of the offset rows are schematics. The Netlist column says which. `signoff sim signoff/saurel.toml BENCH --corner CORNER` repeats a bench at one corner. That run ended with exit 0, SIGNOFF OPEN for the macro, with every open row on `signoff/pending`, and SIGNOFF PASS for the column's own configuration. It took 6,337 s, over the 100 minutes that CI may take on two cores (see "CI time").
+Every figure below comes from one whole `.ci/run` in a clean clone of commit 633fcad, pinned to two cores (`taskset -c 0,1`) with an empty HOME, unless a line names another run. The column is drawn, so every bench that includes it simulates its Magic extraction (capacitance only), while the ladder, the row and write-bitline drivers, the timing and the latch alone of the offset rows are schematics. The Netlist column says which. `signoff sim signoff/saurel.toml BENCH --corner CORNER` repeats a bench at one corner. That run ended with exit 0, SIGNOFF OPEN for the macro, with every open row on `signoff/pending`, and SIGNOFF PASS for the column's own configuration. In it the out-of-reach records of static_trim_margin were written as sentences, which the check rejected as files that do not exist. They are files in `doc/attempts/` now. It took 6,337 s, over the 100 minutes that CI may take on two cores (see "CI time").
 
 | Row | Limit | Figure | Corners | Netlist | Bench |
 |---|---|---|---|---|---|
@@ -47,7 +47,7 @@ Every figure below comes from one whole `.ci/run` in a clean clone of commit 633
 | model_agreement | 10% | not built | | | |
 | controller rows | | not built | | | |
 
-The pattern checks Q 3 ns after the falling clock edge. At ss_cold after trim the latest Q edge comes 2.82 ns after it, since the latch's tail was widened, its cross-coupled nfets shortened, q and qb pulled up straight from the latch and SAE given a third driver (`doc/notes/late-output-ss.md`, pattern_trim at ss_cold on 685a25a). The power row reads the supply current alone. Its split by block comes from `make power-split` on the schematic, where the wiring of the drawn column is missing, so it adds up to 0.366 mW: 0.042 mW for the ladder, 0.051 mW for the read bitlines, 0.033 mW for the write bitlines, 0.146 mW for the sense amplifiers and 0.095 mW for the rest of the periphery.
+The pattern checks Q 3 ns after the falling clock edge. At ss_cold after trim the latest Q edge comes 2.82 ns after it, since the latch's tail was widened, its cross-coupled nfets shortened, q and qb pulled up straight from the latch and SAE given a third driver (`doc/notes/late-output-ss.md`, pattern_trim at ss_cold on 685a25a). The power row reads the supply current alone. Its split by block comes from `make power-split` on the schematic of 0f61b14, where the wiring of the drawn column is missing, so it adds up to 0.370 mW: 0.042 mW for the ladder, 0.051 mW for the read bitlines, 0.032 mW for the write bitlines, 0.130 mW for the sense amplifiers and 0.115 mW for the rest of the periphery, which now holds the third SAE driver.
 
 The project's own rows, at every corner unless named (the wbl_toggle rows run at ss_cold and sf_hot):
 

@@ -28,7 +28,7 @@ The supply range is 1.62 to 1.98 V and the temperature range 0 to 70 C.
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` in a clean clone of commit 633fcad, pinned to two cores (`taskset -c 0,1`) with an empty HOME, unless a line names another run. The column is drawn, so every bench that includes it simulates its Magic extraction (capacitance only), while the ladder, the row and write-bitline drivers, the timing and the latch alone of the offset rows are schematics. The Netlist column says which. `signoff sim signoff/saurel.toml BENCH --corner CORNER` repeats a bench at one corner. That run ended with exit 0, SIGNOFF OPEN for the macro, with every open row on `signoff/pending`, and SIGNOFF PASS for the column's own configuration. In it the out-of-reach records of static_trim_margin were written as sentences, which the check rejected as files that do not exist. They are files in `doc/attempts/` now. It took 6,337 s, over the 100 minutes that CI may take on two cores (see "CI time").
+Every figure below comes from one whole `.ci/run` in a clean clone of commit 633fcad, pinned to two cores (`taskset -c 0,1`) with an empty HOME, unless a line names another run. The column is drawn, so every bench that includes it simulates its Magic extraction (capacitance only), while the ladder, the row and write-bitline drivers, the timing and the latch alone of the offset rows are schematics. The Netlist column says which. `signoff sim signoff/saurel.toml BENCH --corner CORNER` repeats a bench at one corner. That run ended with exit 0, SIGNOFF OPEN for the macro, with every open row on `signoff/pending`, and SIGNOFF PASS for the column's own configuration. In it the out-of-reach records of static_trim_margin were written as sentences, which the check rejected as files that do not exist. They are files in `doc/attempts/` now, and `.ci/run` in a clean clone of 0f61b14 on six cores (`taskset -c 2-7`, 2,531 s) ended the same way with the same figures, static_trim_margin being reported as unmet and recorded as out of reach. It took 6,337 s, over the 100 minutes that CI may take on two cores (see "CI time").
 
 | Row | Limit | Figure | Corners | Netlist | Bench |
 |---|---|---|---|---|---|

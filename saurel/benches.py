@@ -54,14 +54,14 @@ def pattern_trim():
     _, code = trimmed(where)
     if code is None:
         # no code reads both levels, so every bit of the pattern counts as wrong
-        show({"errors": pattern.ROWS * COLUMNS * 2, "row_errors": pattern.ROWS * COLUMNS})
+        show({"errors": pattern.ROWS * COLUMNS * 2})
         return
-    cycles = pattern.sequence()
+    # the row words find a stuck address bit, which the decoders' logic shows at typical alone (pattern_rows)
+    cycles = pattern.sequence(rows=False)
     text = pattern.deck(cycles, code, include="MACRO", **pattern.PATTERN_STEPS)
     spice.run(levels.body(text), where / "pattern", "pattern", point(), seed())
     result = pattern.check(raw.read(where / "pattern" / "pattern.raw"), cycles, levels.supply(point=point()))
-    show({"errors": result.errors.get("pattern", 0), "row_errors": result.errors.get("rows", 0),
-          "bits_read": sum(result.reads.values())})
+    show({"errors": result.errors.get("pattern", 0), "bits_read": sum(result.reads.values())})
 
 
 def held(where, code, holds, **given):
@@ -109,8 +109,9 @@ HIGH_TIMES = (3.75e-9, 4.25e-9)
 def production_trim(where):
     """The code of the production procedure, from a hot run for the ones and a cold run for the zeros."""
     # one run at a time: a whole-macro run holds about 2.1 GB, and signoff already runs eight benches at once
+    # the hot run holds and reads the ones alone, since the rule takes no zero from it
     hot, _ = levels.run(where / "trim_ones", pattern.NOMINAL_CODE, vdd=TRIM_VDD, temp=ONES_TEMP, highs=HIGH_TIMES,
-                        point=point(), seed=seed())
+                        point=point(), seed=seed(), zeros=False)
     cold, _ = levels.run(where / "trim_zeros", pattern.NOMINAL_CODE, vdd=TRIM_VDD, temp=ZEROS_TEMP,
                          highs=HIGH_TIMES, point=point(), seed=seed())
     show({"trim_one_v": hot.one(), "trim_zero_v": cold.zero()})

@@ -30,13 +30,15 @@ def written(cycles, rows, value):
     return cycles
 
 
-def hold_sequence(holds=(HOLD,), highs=(None, None)):
+def hold_sequence(holds=(HOLD,), highs=(None, None), zeros=True):
     """Ones into the held rows, then reads of every held row after each hold, with D at the complement
     throughout, then the same with zeros. A hold runs from the close of the last write window to the
     rising edge of the first read, with the clock stopped low. The reads of ones and of zeros use the
-    clock high times in `highs` (None is the bench's own)."""
+    clock high times in `highs` (None is the bench's own). Without `zeros` the run ends after the ones.
+    The zeros are written in the cycles that read the ones: a zero written in a cycle of its own, straight
+    over a fresh one, stores 5 mV higher and reads 15 mV lower (sf_hot, 1.62 V, 0 C)."""
     cycles = [Cycle()]
-    for value, name, high in ((ONES, "one", highs[0]), (ZEROS, "zero", highs[1])):
+    for value, name, high in ((ONES, "one", highs[0]), (ZEROS, "zero", highs[1]))[:2 if zeros else 1]:
         complement = value ^ 0xFFFF
         written(cycles, HELD_ROWS, value)
         cycles.append(Cycle(data=complement, pause=holds[0] - PERIOD))
@@ -166,8 +168,9 @@ def measure_levels(data, cycles, vdd, high=HIGH):
 
 
 
-def run(folder, code, holds=(HOLD,), high=HIGH, vdd=None, temp=None, point=None, seed=None, highs=(None, None)):
-    cycles = hold_sequence(holds, highs)
+def run(folder, code, holds=(HOLD,), high=HIGH, vdd=None, temp=None, point=None, seed=None, highs=(None, None),
+        zeros=True):
+    cycles = hold_sequence(holds, highs, zeros)
     text = pattern.deck(cycles, code, include="MACRO", save=saved(), high=high, raw="levels.raw")
     log = spice.run(body(text), folder, "levels", point, seed, vdd=vdd, temp=temp)
     data = raw.read(f"{folder}/levels.raw")
@@ -180,7 +183,7 @@ def run_switched(folder, code, point=None, seed=None):
     where it gives no code, and the run then ends) and the margin reads."""
     cycles, first = margin_sequence()
     stop = pattern.last_strobe(cycles[:first])
-    text = pattern.deck(cycles, code, include="MACRO", save=saved(HELD_ROWS + MARGIN_ROWS), raw=None)
+    text = pattern.deck(cycles, code, include="MACRO", save=saved(HELD_ROWS + MARGIN_ROWS), raw=None, bypass=True)
     session = spice.Session(folder, "levels")
     session.load(body(text), point, seed)
     vdd = supply(point=point)

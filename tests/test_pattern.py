@@ -49,3 +49,16 @@ def test_checkerboard_and_inverse_cover_every_bit_both_ways():
     for row in range(pattern.ROWS):
         words = {cycle.expect for cycle in cycles if cycle.read == row}
         assert len(words) == 2 and (words.pop() ^ words.pop()) == 0xFFFF
+
+
+def test_pattern_without_row_words_reads_the_same_checkerboard_and_inverse():
+    full, short = pattern.sequence(), pattern.sequence(rows=False)
+    assert run(short) == {"pattern": 0}
+    assert short[:-1] == full[:len(short) - 1]
+    assert sum(cycle.read is not None for cycle in short) == 2 * pattern.ROWS
+
+
+def test_only_the_pattern_decks_bypass_quiet_devices():
+    cycles = pattern.sequence(rows=False)
+    assert ".options klu bypass=1" in pattern.deck(cycles, **pattern.PATTERN_STEPS).split("\n")
+    assert ".options klu" in pattern.deck(cycles).split("\n")

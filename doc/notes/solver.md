@@ -3,3 +3,21 @@
 The first whole-macro deck ran six clock cycles in 759 s of CPU. Nearly all of it went into factoring the matrix with ngspice's default Sparse solver, because the macro couples about 1800 devices through shared wordlines and control lines.
 
 Every whole-macro deck now carries `.options klu`. The same six cycles take 75 s.
+
+## Bypass
+
+A pinned two-core CI run took 105.6 minutes against a bar of 100, with 12,052 CPU s of ngspice, and 95% of it went into whole-macro transients. A level run at tt spends 72% of its time loading the devices (15,695 equations, 5.2 Newton iterations an accepted point, `rusage all`). Tighter or looser Newton limits (`itl4=30`, `abstol=1e-10`) left the iteration count as it was, and gear integration took 40% more points, so the remaining lever was ngspice's bypass, which is off by default. With `bypass=1` a device whose terminals moved less than the Newton tolerance since its last evaluation keeps its linearised currents.
+
+Measured on the extracted column of 633fcad. The times come from pairs started together on two cores of the same machine, and the retention and conditions figures are compared with the clean-clone run of 633fcad:
+
+| Run | Without bypass | With bypass |
+|---|---|---|
+| margin, ff_hot, sample 1 | 203.3 s, margin 256.121 mV | 167.5 s, margin 255.729 mV |
+| pattern at tt, first 26 cycles | 249.3 s | 186.8 s, Q edges within 2.3 ps, Q at the check within 0.1 mV |
+| pattern_trim at ss_cold, whole pattern | latest Q 2.816 ns after the falling edge | 2.811 ns, 0 errors |
+| retention, ff_hot | zero drift 4.858 mV, margin 248.9 mV | 4.190 mV, 245.3 mV |
+| conditions, sf, 1.62 V, 0 C | margin 33.2 mV | 30.5 mV |
+
+Bypass moves a held level by up to 3 mV and the zero's drift between RWL's fall and SAE by 14%, probably because a slow drift through a nearly idle device is what it skips. So the level runs, whose rows are held to a few millivolts, keep the full evaluation. Only the pattern runs (rows that count wrong bits, with Q checked 0.18 ns after its latest edge) and the margin samples (read_margin 224.5 mV against 50 mV) use bypass.
+
+Two more cuts were tried on the level run at tt and not kept. Without the 400 ps pace through the cycles the run took 24% less time, but the held one moved by 3.6 mV. Without the fine step during the bitline's development it took 3.4% fewer points, because the truncation error then keeps the step small anyway.

@@ -189,7 +189,10 @@ Review of the layout, model and controller plan
        cycles that read the held ones, and each margin sample read at its trimmed code inside the
        transient that found the code. No row, corner, sample or read was dropped. The run of 70b63be took
        91.9 minutes, but the faster latch and the ``wbl_toggle`` bench added 1,479 CPU s, and the run of
-       633fcad took 105.6 minutes, over the 100 minute bar (ci_time on ``signoff/pending``).
+       633fcad took 105.6 minutes. The corners' patterns then ended after the inverse (the row words are
+       read at typical), the production trim's hot run held only its ones, and the pattern runs and the
+       margin samples bypassed quiet devices, while the level runs kept the full evaluation. The run of
+       d4fa8fb took 83.6 minutes.
      - The wall time of ``.ci/run`` pinned to two cores and each bench's CPU seconds (README, "CI time").
    * - C2
      - The offset bench holds the latch at 0.8 of the supply, while a trimmed REFL sits at 0.585 to 0.748

@@ -69,8 +69,11 @@ Architecture review
      - A binary search cannot report a row with no valid code and programs code 31 on a failed part.
      - serious
      - The Python rule fails when the weakest one is not below VREF31, the strongest zero not above VREF0,
-       or the codes cross. The controller is not built.
-     - ``tests/test_trim.py``. The controller bench with stuck cells and one-code windows is pending.
+       or the codes cross. The controller probes code 31 for the ones and code 0 for the zeros first and
+       reports a failed part there, and reports crossed codes instead of programming one.
+     - ``tests/test_trim.py``, and ``controller_bench``: the controller around the model with a stuck cell
+       low and a stuck cell high, a window one code wide at each end and crossed codes, each reported as
+       a failed part or programmed as expected.
    * - S7
      - A trim made at one clock high time or with WBL at the written data does not hold for another.
      - serious
@@ -219,8 +222,10 @@ Review of the layout, model and controller plan
    * - L2
      - The model's RBL capacitance misses the junctions and gates on the node.
      - serious
-     - Not built. The model is pending.
-     - Pending with the model.
+     - The model takes RBL's and REFL's effective capacitance from a 3 uA current step into the extracted
+       column at the same corner (47.4 and 42.6 fF at tt, against the 20 fF MIM capacitor and 21.8 fF of
+       wiring), so the junctions and gates on the lines are in it.
+     - ``model`` (model_agreement at every corner, worst 2.90% at ss_cold, ``doc/notes/model-agreement.md``).
    * - L3
      - The listed savings could not bring the CPU budget within the planned 8,000 seconds.
      - serious

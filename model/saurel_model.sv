@@ -1,0 +1,435 @@
+module saurel_model #(
+  parameter string PARAMS = "model/params_tt.txt"
+) (
+  input logic clk,
+  input logic [3:0] wa,
+  input logic we,
+  input logic [15:0] d,
+  input logic [3:0] ra,
+  input logic re,
+  input logic [4:0] trim,
+  output logic [15:0] q
+);
+
+  timeunit 1ns;
+  timeprecision 1fs;
+
+  localparam int ROWS = 16;
+  localparam int COLUMNS = 16;
+  localparam int CODES = 32;
+  localparam real MAX_STEP = 20e-12;
+  localparam string REQUIRED = "vdd c_rbl c_refl v_precharge refl_offset rwl_rise rwl_fall sae_rise q_delay write_one write_zero hold_one hold_zero read_sn read_rbl read_current tap_ratio vref_tau latch_offset";
+
+  // file parameters, SI units
+  real vdd, c_rbl, c_refl, v_precharge, refl_offset;
+  real rwl_rise, rwl_fall, sae_rise, q_delay;
+  real write_one, write_zero, vref_tau;
+  real hold_one_time[], hold_one_level[], hold_zero_time[], hold_zero_level[];
+  real read_sn[], read_rbl[], read_current[], leak_current[];
+  real drive[];
+  real tap_ratio[], latch_offset[];
+  real cell_gain[], cell_shift[];
+
+  // analog state, volts. sn is brought up to date at every release and write, and rbl and refl keep their
+  // strobe values until the next release, where benches read them
+  real sn [0:ROWS-1][0:COLUMNS-1];
+  real rbl [0:COLUMNS-1];
+  real refl [0:COLUMNS-1];
+  real vref;
+  real sensed [0:COLUMNS-1];
+
+  // cell contents and write windows
+  bit stored [0:ROWS-1][0:COLUMNS-1];
+  real closed_at [0:ROWS-1];
+  int open_row = -1;
+
+  // latched inputs
+  logic [3:0] write_row, read_row;
+  logic write_enable, read_enable;
+  logic [15:0] write_data;
+
+  // read and strobe timing
+  logic [ROWS-1:0] rwl = '0;
+  real wordline_end;
+  bit wordline_end_known;
+  real vref_released;
+  logic [15:0] decision;
+  event strobe, latched;
+
+  // vref settling
+  real vref_from, vref_to, vref_since;
+  bit vref_started;
+
+  bit loaded, trace;
+
+  initial q = 'x;
+
+  function automatic real now();
+    return $realtime * 1e-9;
+  endfunction
+
+  // interpolation
+
+  // fractional index of x on an ascending grid, clamped to the grid's ends
+  function automatic real position(input real x, input real grid[]);
+    int i;
+    int last;
+    last = grid.size() - 1;
+    if (x <= grid[0]) return 0.0;
+    if (x >= grid[last]) return last;
+    i = 0;
+    while (x >= grid[i + 1]) i++;
+    return i + (x - grid[i]) / (grid[i + 1] - grid[i]);
+  endfunction
+
+  function automatic real lookup(input real x, input real grid[], input real values[]);
+    real p;
+    int i;
+    p = position(x, grid);
+    i = $rtoi(p);
+    if (i == grid.size() - 1) return values[i];
+    return values[i] + (p - i) * (values[i + 1] - values[i]);
+  endfunction
+
+  // bilinear in storage node and bitline voltage
+  function automatic real cell_current(input real storage, input real bitline);
+    real p, r;
+    int i, j, i1, j1, m;
+    m = read_rbl.size();
+    p = position(storage, read_sn);
+    r = position(bitline, read_rbl);
+    i = $rtoi(p);
+    j = $rtoi(r);
+    i1 = i < read_sn.size() - 1 ? i + 1 : i;
+    j1 = j < m - 1 ? j + 1 : j;
+    return (1.0 - (p - i)) * ((1.0 - (r - j)) * read_current[i * m + j] + (r - j) * read_current[i * m + j1])
+         + (p - i) * ((1.0 - (r - j)) * read_current[i1 * m + j] + (r - j) * read_current[i1 * m + j1]);
+  endfunction
+
+  function automatic real held_level(input bit one, input real since);
+    if (one) return lookup(since, hold_one_time, hold_one_level);
+    return lookup(since, hold_zero_time, hold_zero_level);
+  endfunction
+
+  function automatic real vref_at(input real t);
+    return vref_to + (vref_from - vref_to) * $exp(-(t - vref_since) / vref_tau);
+  endfunction
+
+  // storage nodes
+
+  task automatic update_storage();
+    for (int row = 0; row < ROWS; row++)
+      for (int column = 0; column < COLUMNS; column++)
+        if (row == open_row)
+          sn[row][column] = stored[row][column] ? write_one : write_zero;
+        else
+          sn[row][column] = held_level(stored[row][column], now() - closed_at[row]);
+  endtask
+
+  // read integration
+
+  // the bitline current of every column on the read_rbl grid, the selected cell's and the leakage of the
+  // others, set up once a read. the leak table is that of the 15 cells beside a selected one
+  task automatic tabulate_drive();
+    int m, index;
+    real cells, gain, shift;
+    m = read_rbl.size();
+    cells = rwl != '0 ? ROWS - 1.0 : ROWS;
+    for (int column = 0; column < COLUMNS; column++)
+      for (int j = 0; j < m; j++) begin
+        // a cell's own spread: its read current scaled, and its storage node shifted as its read device sees it
+        index = read_row * COLUMNS + column;
+        gain = cell_gain.size() > 0 ? cell_gain[index] : 1.0;
+        shift = cell_shift.size() > 0 ? cell_shift[index] : 0.0;
+        drive[column * m + j] = rwl != '0 ? gain * cell_current(sensed[column] - shift, read_rbl[j]) : 0.0;
+        if (leak_current.size() > 0) drive[column * m + j] += leak_current[j] * cells / (ROWS - 1.0);
+      end
+  endtask
+
+  // reads the module's arrays in place, as icarus copies an array passed to a function
+  function automatic real bitline_current(input int column, input real bitline);
+    int m, j;
+    m = read_rbl.size();
+    if (bitline <= read_rbl[0]) return drive[column * m];
+    if (bitline >= read_rbl[m - 1]) return drive[column * m + m - 1];
+    j = 0;
+    while (bitline >= read_rbl[j + 1]) j++;
+    return drive[column * m + j] + (bitline - read_rbl[j]) / (read_rbl[j + 1] - read_rbl[j])
+           * (drive[column * m + j + 1] - drive[column * m + j]);
+  endfunction
+
+  // forward euler on c_rbl until the wordline falls, the last step cut to land on the edge. the edge is
+  // known from the clock's fall, rwl_fall ahead, so the steps never pass it
+  task automatic develop();
+    real step, started, dt;
+    tabulate_drive();
+    forever begin
+      step = MAX_STEP * 1e9;
+      if (wordline_end_known && wordline_end - $realtime < step) step = wordline_end - $realtime;
+      if (step < 1e-6) break;
+      started = $realtime;
+      #(step);
+      dt = ($realtime - started) * 1e-9;
+      for (int column = 0; column < COLUMNS; column++)
+        rbl[column] -= bitline_current(column, rbl[column]) * dt / c_rbl;
+    end
+    rwl = '0;
+  endtask
+
+  // write port
+
+  always @(negedge clk) if (loaded) begin
+    write_row = wa;
+    write_enable = we;
+    write_data = d;
+    if (write_enable === 1'b1) begin
+      open_row = write_row;
+      for (int column = 0; column < COLUMNS; column++) begin
+        stored[open_row][column] = write_data[column] === 1'b1;
+        sn[open_row][column] = stored[open_row][column] ? write_one : write_zero;
+      end
+    end
+  end
+
+  // read port
+
+  always @(posedge clk) if (loaded) begin
+    if (open_row >= 0) closed_at[open_row] = now();
+    open_row = -1;
+    read_row = ra;
+    read_enable = re;
+    wordline_end_known = 0;
+
+    #(rwl_rise * 1e9);
+    update_storage();
+    vref = vref_at(now());
+    vref_released = vref;
+    for (int column = 0; column < COLUMNS; column++) begin
+      rbl[column] = v_precharge;
+      refl[column] = vref;
+      sensed[column] = read_enable === 1'b1 ? sn[read_row][column] : 0.0;
+    end
+    rwl = read_enable === 1'b1 ? 16'b1 << read_row : '0;
+
+    // without a read the bitlines only leak, and nothing samples them before the next release
+    if (read_enable === 1'b1) develop();
+  end
+
+  // strobe and output latch
+
+  always @(negedge clk) if (loaded) begin
+    wordline_end = $realtime + rwl_fall * 1e9;
+    wordline_end_known = 1;
+
+    #(sae_rise * 1e9);
+    vref = vref_at(now());
+    for (int column = 0; column < COLUMNS; column++) begin
+      refl[column] = vref_released + refl_offset;
+      decision[column] = rbl[column] < refl[column] + latch_offset[column];
+    end
+    -> strobe;
+    if (trace)
+      $display("saurel_model %0.3f ns: row %0d read %b, rbl0 %.4f refl0 %.4f vref %.4f, q %h",
+               $realtime, read_row, read_enable, rbl[0], refl[0], vref, decision);
+
+    #(q_delay * 1e9);
+    q = decision;
+    -> latched;
+  end
+
+  // reference
+
+  // the first known code is taken as settled, as at the operating point
+  always @(trim or posedge loaded) if (loaded && !$isunknown(trim)) begin
+    vref_from = vref_started ? vref_at(now()) : tap_ratio[trim] * vdd;
+    vref_to = tap_ratio[trim] * vdd;
+    vref_since = now();
+    vref_started = 1;
+    vref = vref_at(now());
+  end
+
+  // parameter file
+
+  string words[$];
+  string seen[$];
+  real numbers[$];
+
+  function automatic bit is_number(input string text);
+    real value;
+    string rest;
+    for (int i = 0; i < text.len(); i++)
+      if (!(text[i] >= "0" && text[i] <= "9" || text[i] == "+" || text[i] == "-" || text[i] == "."
+            || text[i] == "e" || text[i] == "E")) return 0;
+    return $sscanf(text, "%f%s", value, rest) == 1;
+  endfunction
+
+  function automatic bit is_curve(input string key);
+    return key == "hold_one" || key == "hold_zero";
+  endfunction
+
+  function automatic bit has(input string key);
+    foreach (seen[i]) if (seen[i] == key) return 1;
+    return 0;
+  endfunction
+
+  task automatic split(input string text);
+    int start;
+    words.delete();
+    start = -1;
+    for (int i = 0; i <= text.len(); i++) begin
+      if (i < text.len() && text[i] == "#") begin
+        if (start >= 0) words.push_back(text.substr(start, i - 1));
+        return;
+      end
+      if (i == text.len() || text[i] == " " || text[i] == "\t" || text[i] == "\n" || text[i] == "\015") begin
+        if (start >= 0) words.push_back(text.substr(start, i - 1));
+        start = -1;
+      end
+      else if (start < 0) start = i;
+    end
+  endtask
+
+  task automatic fail(input string path, input int line, input string message);
+    $fatal(1, "saurel_model: %s:%0d: %s", path, line, message);
+  endtask
+
+  task automatic load(input string path);
+    int fd, line, count, given, table_line, leak_line;
+    string text, key;
+    real values[];
+    real value;
+
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "saurel_model: cannot open %s", path);
+    line = 0;
+    while ($fgets(text, fd)) begin
+      line++;
+      split(text);
+      if (words.size() == 0) continue;
+      key = words.pop_front();
+      if (has(key)) fail(path, line, {key, " is given twice"});
+      seen.push_back(key);
+
+      numbers.delete();
+      foreach (words[i]) begin
+        if (!is_number(words[i])) fail(path, line, {"'", words[i], "' is not a number"});
+        void'($sscanf(words[i], "%f", value));
+        numbers.push_back(value);
+      end
+      if (numbers.size() == 0) fail(path, line, {key, " has no value"});
+
+      // counted lists lose their count here
+      count = -1;
+      if (is_curve(key) || key == "read_sn" || key == "read_rbl" || key == "leak_current" || key == "tap_ratio"
+          || key == "latch_offset" || key == "cell_gain" || key == "cell_shift") begin
+        count = $rtoi(numbers[0]);
+        if (count < 1 || count != numbers[0]) fail(path, line, {key, " must start with its count"});
+        void'(numbers.pop_front());
+        given = numbers.size();
+        if (given != (is_curve(key) ? 2 * count : count))
+          fail(path, line, $sformatf("%s gives %0d values for a count of %0d", key, given, count));
+      end
+      else if (key != "read_current" && numbers.size() != 1)
+        fail(path, line, {key, " takes one value"});
+
+      values = new[numbers.size()];
+      foreach (numbers[i]) values[i] = numbers[i];
+
+      // icarus compares strings in a case statement as empty vectors, so the keys are tested in turn
+      if (key == "vdd") vdd = values[0];
+      else if (key == "c_rbl") c_rbl = values[0];
+      else if (key == "c_refl") c_refl = values[0];
+      else if (key == "v_precharge") v_precharge = values[0];
+      else if (key == "refl_offset") refl_offset = values[0];
+      else if (key == "rwl_rise") rwl_rise = values[0];
+      else if (key == "rwl_fall") rwl_fall = values[0];
+      else if (key == "sae_rise") sae_rise = values[0];
+      else if (key == "q_delay") q_delay = values[0];
+      else if (key == "write_one") write_one = values[0];
+      else if (key == "write_zero") write_zero = values[0];
+      else if (key == "vref_tau") vref_tau = values[0];
+      else if (is_curve(key)) begin
+        real times[], levels[];
+        times = new[count];
+        levels = new[count];
+        for (int i = 0; i < count; i++) begin
+          times[i] = values[2 * i];
+          levels[i] = values[2 * i + 1];
+          if (i > 0 && times[i] <= times[i - 1]) fail(path, line, {key, " times must rise"});
+        end
+        if (key == "hold_one") begin
+          hold_one_time = times;
+          hold_one_level = levels;
+        end
+        else begin
+          hold_zero_time = times;
+          hold_zero_level = levels;
+        end
+      end
+      else if (key == "read_sn" || key == "read_rbl") begin
+        for (int i = 1; i < count; i++)
+          if (values[i] <= values[i - 1]) fail(path, line, {key, " must rise"});
+        if (key == "read_sn") read_sn = values;
+        else read_rbl = values;
+      end
+      else if (key == "read_current") begin
+        read_current = values;
+        table_line = line;
+      end
+      else if (key == "leak_current") begin
+        leak_current = values;
+        leak_line = line;
+      end
+      else if (key == "tap_ratio") begin
+        if (count != CODES) fail(path, line, $sformatf("tap_ratio needs %0d codes", CODES));
+        tap_ratio = values;
+      end
+      else if (key == "latch_offset") begin
+        if (count != COLUMNS) fail(path, line, $sformatf("latch_offset needs %0d columns", COLUMNS));
+        latch_offset = values;
+      end
+      else if (key == "cell_gain" || key == "cell_shift") begin
+        if (count != ROWS * COLUMNS)
+          fail(path, line, $sformatf("%s needs %0d cells, row by row", key, ROWS * COLUMNS));
+        if (key == "cell_gain") cell_gain = values;
+        else cell_shift = values;
+      end
+      else fail(path, line, {"unknown parameter ", key});
+    end
+    $fclose(fd);
+
+    split(REQUIRED);
+    foreach (words[i])
+      if (!has(words[i])) fail(path, line, {"the file ends without ", words[i]});
+    given = read_current.size();
+    if (given != read_sn.size() * read_rbl.size())
+      fail(path, table_line, $sformatf("read_current has %0d values, not %0d by %0d", given, read_sn.size(),
+                                       read_rbl.size()));
+    if (has("leak_current") && leak_current.size() != read_rbl.size())
+      fail(path, leak_line, "leak_current must follow the read_rbl grid");
+    if (rwl_fall < MAX_STEP) fail(path, line, "rwl_fall must exceed the 20 ps integration step");
+  endtask
+
+  initial begin
+    string path;
+    path = PARAMS;
+    void'($value$plusargs("params=%s", path));
+    trace = $test$plusargs("saurel_model_trace");
+    load(path);
+
+    drive = new[COLUMNS * read_rbl.size()];
+
+    // unwritten cells hold a zero from time zero
+    foreach (closed_at[row]) closed_at[row] = 0.0;
+    update_storage();
+    vref = 0.0;
+    vref_released = 0.0;
+    foreach (rbl[column]) begin
+      rbl[column] = v_precharge;
+      refl[column] = 0.0;
+      sensed[column] = 0.0;
+    end
+    loaded = 1;
+  end
+
+endmodule

@@ -1,0 +1,60 @@
+"""The model command bench: the block runs at signoff's corner, the parameter file, and the held one and zero on
+the transistor column against the model."""
+
+import math
+import sys
+
+from . import blocks, levels, measure, modelparams, modelsim, spice
+
+
+def model_levels(reads):
+    """RBL of column 0 at the strobe in the model's read of the held one and of the held zero."""
+    found = {}
+    for read in reads:
+        if read.group in ("one", "zero"):
+            found[read.group] = read.rbl[0]
+    for group in ("one", "zero"):
+        if group not in found:
+            raise modelsim.ModelError(f"the model run holds no read of a held {group}")
+    return {"model_one_v": found["one"], "model_zero_v": found["zero"]}
+
+
+def agreement(column, model):
+    """The model's larger RBL error at the strobe, over the transistor column's window between its held one and
+    zero, in percent."""
+    values = [column["column_one_v"], column["column_zero_v"], model["model_one_v"], model["model_zero_v"]]
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise measure.MeasureError(f"a level is not a finite number: {values}")
+    window = column["column_zero_v"] - column["column_one_v"]
+    if window <= 0:
+        raise measure.MeasureError(f"the column's held zero ({column['column_zero_v']:.4g} V) is not above its "
+                                   f"held one ({column['column_one_v']:.4g} V)")
+    one = model["model_one_v"] - column["column_one_v"]
+    zero = model["model_zero_v"] - column["column_zero_v"]
+    return {"window_mv": window * 1e3, "one_error_mv": one * 1e3, "zero_error_mv": zero * 1e3,
+            "rbl_error_pct": max(abs(one), abs(zero)) / window * 100}
+
+
+def main(argv):
+    if argv:
+        print("usage: python3 -m saurel.modelbench", file=sys.stderr)
+        return 2
+    here = blocks.corner()
+    where = blocks.folder()
+    label = f"{here.name} ({here.process}, {levels.supply(point=here):g} V, {here.temp:g} C)"
+    try:
+        found, column, seconds = blocks.characterise(where, here)
+        params = where / "params.txt"
+        blocks.write_parameters(params, found, "python3 -m saurel.modelbench", label)
+        model = model_levels(modelsim.run(blocks.reference_cycles(), where / "model", params))
+        figures = column | model | agreement(column, model)
+    except (spice.SimulationFailed, measure.MeasureError, modelsim.ModelError, modelparams.ParamsError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+    blocks.show(figures | {f"cpu_{name}_s": value for name, value in seconds.items()}
+                | {"cpu_s": sum(seconds.values())})
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

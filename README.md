@@ -44,8 +44,14 @@ Every figure below comes from one whole `.ci/run` in a clean clone of commit d4f
 | ladder_bottom | 50% | 49.63% | all five | schematic | `ladder` |
 | ladder_top | 95% | 95.56% | all five | schematic | `ladder` |
 | power | 0.6 mW | 0.526 mW | tt | extracted column | `power` |
-| model_agreement | 10% | not built | | | |
-| controller rows | | not built | | | |
+| model_agreement | 10% | 2.90% (ss_cold), 0.68 to 2.33% elsewhere | all five | extracted column against the model | `model` |
+| controller_bench | 0 failures | 0 failures in six cases | tt | controller around the model's typical file | `controller_bench` |
+| controller_reset | 0 unknown outputs | 0 | tt | controller | `controller_reset` |
+| controller_setup_slack | 0 ns | 0.190 ns (slow library) | tt | routed controller | `controller_flow` |
+| controller_hold_slack | 0 ns | 0.202 ns (fast library) | tt | routed controller | `controller_flow` |
+| controller_route_violations | 0 | 0 | tt | routed controller | `controller_flow` |
+
+The model and controller rows come from `signoff sim signoff/saurel.toml BENCH` of each bench, on every corner that its row names, on the tree of the commit that added the model and the controller, not yet from a whole run. The model agreement figures are listed in `doc/notes/model-agreement.md`.
 
 The pattern checks Q 3 ns after the falling clock edge. At ss_cold after trim the latest Q edge comes 2.81 ns after it (2.82 ns on 685a25a, before the pattern runs bypassed quiet devices), since the latch's tail was widened, its cross-coupled nfets shortened, q and qb pulled up straight from the latch and SAE given a third driver (`doc/notes/late-output-ss.md`, pattern_trim at ss_cold in the run of d4fa8fb). The power row reads the supply current alone. Its split by block comes from `make power-split` on the schematic of 0f61b14, where the wiring of the drawn column is missing, so it adds up to 0.370 mW: 0.042 mW for the ladder, 0.051 mW for the read bitlines, 0.032 mW for the write bitlines, 0.130 mW for the sense amplifiers and 0.115 mW for the rest of the periphery, which now holds the third SAE driver.
 
@@ -179,6 +185,9 @@ The figures come from `make layout` and from the extraction of the whole run bel
 | `layout/` | The column's Magic script and the script that plots it |
 | `benches/` | ngspice decks. `pattern.sp` is typed out by `saurel/pattern.py`. `schematic/` holds the power split, which reads devices inside the column |
 | `saurel/` | Measurement code, the trim rule, corner models and the command benches |
+| `model/` | The real-number SystemVerilog model and its typical parameter file, written by `python3 -m saurel.blocks params` |
+| `rtl/` | The trim controller, synthesisable SystemVerilog. Its bench and reset test are in `benches/` |
+| `flow/` | The controller's OpenROAD flow: `flow/trimctl.py`, its configuration and constraints |
 | `tests/` | pytest, with the project's inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `signoff/` | The locked limits, the configurations of the macro and of the drawn column, and the pending list. `crossings/` and `schematic/` hold configurations for runs outside CI |
 | `doc/` | The design review table, the column layout, the crossings, the design notes and, in `attempts/`, the records of the attempts on a row out of reach |

@@ -78,5 +78,33 @@ layout:
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/saurel_column.tcl > build/layout.log 2>&1
 
+# records too long for CI, on the real-number model (doc/records/)
+# each model file comes from block runs on the extracted column, so `make layout` and the extraction come first
+RECORDS := build/records
+RECORD_NETLIST ?= $(CURDIR)/build/extracted/saurel_column.spice
+RECORD_JOBS ?= 2
+# the margin bench's run folders of a whole signoff run, whose 20 samples give the cells' spread
+SAUREL_MARGIN_RUNS ?= build/signoff/saurel/spec/margin
+
+.PHONY: model-hold model-trim
+
+$(RECORDS)/params_ff_hot_100us.txt: saurel/blocks.py $(RECORD_NETLIST)
+	mkdir -p $(RECORDS)
+	SIGNOFF_NETLIST=$(RECORD_NETLIST) $(PYTHON) -m saurel.records params $@ ff_hot --hold 100e-6
+
+$(RECORDS)/params_trim_%.txt: saurel/blocks.py $(RECORD_NETLIST)
+	mkdir -p $(RECORDS)
+	SIGNOFF_NETLIST=$(RECORD_NETLIST) $(PYTHON) -m saurel.records params $@ trim_$*
+
+# window and worst margin against hold time at ff_hot, 1 to 100 us
+model-hold: $(RECORDS)/params_ff_hot_100us.txt
+	$(PYTHON) -m saurel.records hold $< $(RECORDS)/model_hold.txt
+	$(PYTHON) doc/plots/records.py hold $(RECORDS)/model_hold.txt doc/plots/model_hold.png
+
+# production trim of 1000 parts with cell and latch mismatch
+model-trim: $(RECORDS)/params_ff_hot_100us.txt $(RECORDS)/params_trim_one.txt $(RECORDS)/params_trim_zero.txt
+	SAUREL_MARGIN_RUNS=$(SAUREL_MARGIN_RUNS) $(PYTHON) -m saurel.records trim $^ $(RECORDS)/model_trim.txt --jobs $(RECORD_JOBS)
+	$(PYTHON) doc/plots/records.py trim $(RECORDS)/model_trim.txt doc/plots/model_trim.png
+
 clean:
 	rm -rf build

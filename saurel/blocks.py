@@ -639,7 +639,7 @@ def parameters(where=None, point=None, vdd=None, hold=levels.LONG_HOLD):
     found["latch_offset"] = [0.0] * OFFSETS
     extra = {"rbl_release_v": found["release"], "rwl_rise_crossing_s": found["rwl_rise_crossing"],
              "rwl_fall_crossing_s": found["rwl_fall_crossing"]}
-    return {name: found[name] for name in modelparams.ORDER}, seconds, extra
+    return {name: found[name] for name in modelparams.ORDER if name in found}, seconds, extra
 
 
 def characterise(where=None, point=None):

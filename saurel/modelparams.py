@@ -9,10 +9,11 @@ SCALARS = ("vdd", "c_rbl", "c_refl", "v_precharge", "refl_offset", "rwl_rise", "
 CURVES = ("hold_one", "hold_zero")
 GRIDS = ("read_sn", "read_rbl")
 # the length that a counted list must have, None where another parameter sets it
-LISTS = {"read_sn": None, "read_rbl": None, "leak_current": None, "tap_ratio": 32, "latch_offset": 16}
+LISTS = {"read_sn": None, "read_rbl": None, "leak_current": None, "tap_ratio": 32, "latch_offset": 16,
+         "cell_gain": 256, "cell_shift": 256}
 ORDER = (*SCALARS, *CURVES, "read_sn", "read_rbl", "read_current", "leak_current", "tap_ratio", "vref_tau",
-         "latch_offset")
-OPTIONAL = ("leak_current",)
+         "latch_offset", "cell_gain", "cell_shift")
+OPTIONAL = ("leak_current", "cell_gain", "cell_shift")
 # what the model's own reader takes for a number
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 

@@ -110,3 +110,12 @@ def test_writer_refuses_what_the_reader_would(tmp_path):
     with pytest.raises(ParamsError, match="tap_ratio needs 32 values"):
         modelparams.write(tmp_path / "params.txt", params, "saurel/modelparams.py")
     assert not (tmp_path / "params.txt").exists()
+
+
+def test_cell_spread_reads_with_its_count(tmp_path):
+    path = tmp_path / "params.txt"
+    path.write_text(TYPICAL.read_text() + "cell_gain 256 " + " ".join(["1.02"] * 256) + "\n")
+    assert modelparams.read(path)["cell_gain"] == [1.02] * 256
+    path.write_text(TYPICAL.read_text() + "cell_shift 255 " + " ".join(["0"] * 255) + "\n")
+    with pytest.raises(ParamsError, match="cell_shift"):
+        modelparams.read(path)

@@ -53,6 +53,8 @@ Every figure below comes from one whole `.ci/run` in a clean clone of commit d4f
 
 The model and controller rows come from `signoff sim signoff/saurel.toml BENCH` of each bench, on every corner that its row names, on the tree of the commit that added the model and the controller, not yet from a whole run. The model agreement figures are listed in `doc/notes/model-agreement.md`.
 
+The model's records, too long for CI, are in `doc/records/`. At ff_hot and the code that the rule gives after 5 us, the window falls from 486.3 mV after 1 us of hold to 484.0 mV after 100 us, with no bit read wrong (`make model-hold`). The production trim of a thousand parts with typical devices, cell and latch mismatch drawn from the spreads of the margin and offset benches, passes 993 parts, and the seven others have crossed codes (`make model-trim`). It programs code 12 in 948 parts, and the median margin at the search conditions is 14.9 mV, so the window at 1.62 V limits the yield of the trim.
+
 The pattern checks Q 3 ns after the falling clock edge. At ss_cold after trim the latest Q edge comes 2.81 ns after it (2.82 ns on 685a25a, before the pattern runs bypassed quiet devices), since the latch's tail was widened, its cross-coupled nfets shortened, q and qb pulled up straight from the latch and SAE given a third driver (`doc/notes/late-output-ss.md`, pattern_trim at ss_cold in the run of d4fa8fb). The power row reads the supply current alone. Its split by block comes from `make power-split` on the schematic of 0f61b14, where the wiring of the drawn column is missing, so it adds up to 0.370 mW: 0.042 mW for the ladder, 0.051 mW for the read bitlines, 0.032 mW for the write bitlines, 0.130 mW for the sense amplifiers and 0.115 mW for the rest of the periphery, which now holds the third SAE driver.
 
 The project's own rows, at every corner unless named (the wbl_toggle rows run at ss_cold and sf_hot):
@@ -141,7 +143,7 @@ make pattern
 make test
 ```
 
-`make test` draws the column, runs pytest, then `signoff run` on each configuration in `signoff/`. `make bench BENCH=ladder CORNER=ss_cold` runs one bench at one corner, and `make models` cuts one model file a corner from the installed kit into `build/models/`. `make layout` draws the column into `build/layout/`, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (`doc/crossings.rst`), and `make power-split` splits the power row by block on the schematic.
+`make test` draws the column, runs pytest, then `signoff run` on each configuration in `signoff/`. `make bench BENCH=ladder CORNER=ss_cold` runs one bench at one corner, and `make models` cuts one model file a corner from the installed kit into `build/models/`. `make layout` draws the column into `build/layout/`, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (`doc/crossings.rst`), and `make power-split` splits the power row by block on the schematic. `make model-hold` and `make model-trim` run the model's records that are too long for CI (`doc/records/`), after `make layout` and `signoff extract signoff/saurel_column.toml saurel_column` have written `build/extracted/saurel_column.spice`, and `python3 doc/plots/datasheet.py RUN/pattern_trim` draws the datasheet's plots from a whole run's folder. The plot scripts need matplotlib, which CI does not install.
 
 The project needs `signoff`, its sign-off tool, on the path, with ngspice 45 and its shared library `libngspice.so.0`, Magic, KLayout and Netgen, and the SKY130 kit under `PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is on `signoff/pending`, a row each with its reason.
 

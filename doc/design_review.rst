@@ -195,7 +195,8 @@ Review of the layout, model and controller plan
        633fcad took 105.6 minutes. The corners' patterns then ended after the inverse (the row words are
        read at typical), the production trim's hot run held only its ones, and the pattern runs and the
        margin samples bypassed quiet devices, while the level runs kept the full evaluation. The run of
-       d4fa8fb took 83.6 minutes.
+       d4fa8fb took 83.6 minutes, and that of 978be5c, with the model, the controller's benches and flow
+       and four planted faults, 89.0 minutes.
      - The wall time of ``.ci/run`` pinned to two cores and each bench's CPU seconds (README, "CI time").
    * - C2
      - The offset bench holds the latch at 0.8 of the supply, while a trimmed REFL sits at 0.585 to 0.748

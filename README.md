@@ -28,7 +28,7 @@ The supply range is 1.62 to 1.98 V and the temperature range 0 to 70 C.
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` in a clean clone of commit d4fa8fb, pinned to two cores (`taskset -c 0,1`) with an empty HOME, unless a line names another run. The column is drawn, so every bench that includes it simulates its Magic extraction (capacitance only), while the ladder, the row and write-bitline drivers, the timing and the latch alone of the offset rows are schematics. The Netlist column says which. `signoff sim signoff/saurel.toml BENCH --corner CORNER` repeats a bench at one corner. That run ended with exit 0 after 5,018 s, SIGNOFF OPEN for the macro, with every open row on `signoff/pending` and static_trim_margin reported as unmet and recorded as out of reach, and SIGNOFF PASS for the column's own configuration. Its figures are those of the run of 633fcad, except read_margin (223.3 mV against 224.5 mV), which moved with the margin samples' faster solver setting (see "CI time").
+Every figure below comes from one whole `.ci/run` in a clean clone of commit 978be5c, pinned to two cores (`taskset -c 0,1`) with an empty HOME, unless a line names another run. The column is drawn, so every bench that includes it simulates its Magic extraction (capacitance only), while the ladder, the row and write-bitline drivers, the timing and the latch alone of the offset rows are schematics. The Netlist column says which. `signoff sim signoff/saurel.toml BENCH --corner CORNER` repeats a bench at one corner. That run ended with exit 0 after 5,337 s, SIGNOFF OPEN for the macro, where static_trim_margin is the one open row, unmet and recorded as out of reach, with its three planted faults caught, and SIGNOFF PASS for the column's own configuration. Its transistor figures are those of the run of d4fa8fb to the last digit, and those of the run of 633fcad except read_margin (223.3 mV against 224.5 mV), which moved with the margin samples' faster solver setting (see "CI time"). The commit after it lists the model bench's blocks in `cell` and adds the model's records and the datasheet.
 
 | Row | Limit | Figure | Corners | Netlist | Bench |
 |---|---|---|---|---|---|
@@ -45,13 +45,13 @@ Every figure below comes from one whole `.ci/run` in a clean clone of commit d4f
 | ladder_top | 95% | 95.56% | all five | schematic | `ladder` |
 | power | 0.6 mW | 0.526 mW | tt | extracted column | `power` |
 | model_agreement | 10% | 2.90% (ss_cold), 0.68 to 2.33% elsewhere | all five | extracted column against the model | `model` |
-| controller_bench | 0 failures | 0 failures in six cases | tt | controller around the model's typical file | `controller_bench` |
+| controller_bench | 0 failures | 0 failures in six parts | tt | controller around the model's typical file | `controller_bench` |
 | controller_reset | 0 unknown outputs | 0 | tt | controller | `controller_reset` |
 | controller_setup_slack | 0 ns | 0.190 ns (slow library) | tt | routed controller | `controller_flow` |
 | controller_hold_slack | 0 ns | 0.202 ns (fast library) | tt | routed controller | `controller_flow` |
 | controller_route_violations | 0 | 0 | tt | routed controller | `controller_flow` |
 
-The model and controller rows come from `signoff sim signoff/saurel.toml BENCH` of each bench, on every corner that its row names, on the tree of the commit that added the model and the controller, not yet from a whole run. The model agreement figures are listed in `doc/notes/model-agreement.md`.
+The model's agreement at each corner is in `doc/notes/model-agreement.md`. The controller's flow took 181 s of the run on one thread.
 
 The model's records, too long for CI, are in `doc/records/`. At ff_hot and the code that the rule gives after 5 us, the window falls from 486.3 mV after 1 us of hold to 484.0 mV after 100 us, with no bit read wrong (`make model-hold`). The production trim of a thousand parts with typical devices, cell and latch mismatch drawn from the spreads of the margin and offset benches, passes 993 parts, and the seven others have crossed codes (`make model-trim`). It programs code 12 in 948 parts, and the median margin at the search conditions is 14.9 mV, so the window at 1.62 V limits the yield of the trim.
 
@@ -95,30 +95,35 @@ The production trim (`conditions`) programs code 16 at ss, 8 at sf and 15 at fs,
 
 ## CI time
 
-The standard machine has two cores and CI is cut off at 120 minutes, and the bar for `.ci/run` on a clean clone pinned to two cores is 100 minutes. `.ci/run` in a clean clone of d4fa8fb, pinned with `taskset -c 0,1` and with an empty HOME, took 5,018 s (83.6 minutes) and ended with exit 0, SIGNOFF OPEN for the macro and SIGNOFF PASS for the column. The run of 633fcad took 6,337 s (105.6 minutes). The benches used the CPU seconds below, ngspice's own total time in each run's log, summed over the bench's runs (one thread a run). The macro runs give their analysis time, and the decks (`trip`, `access`, `offset`, `wbl_toggle`, `power`, `ladder`, `pattern`) give their elapsed time, because `rusage totalcputime` prints the elapsed time in this ngspice build.
+The standard machine has two cores and CI is cut off at 120 minutes, and the bar for `.ci/run` on a clean clone pinned to two cores is 100 minutes. `.ci/run` in a clean clone of 978be5c, pinned with `taskset -c 0,1` and with an empty HOME, took 5,337 s (89.0 minutes) with the model bench at five corners, the controller's bench, reset test and flow, and the four planted faults, and ended with exit 0. The run of d4fa8fb, before the model and the controller, took 5,018 s (83.6 minutes), and that of 633fcad 6,337 s (105.6 minutes). The benches used the CPU seconds below, ngspice's own total time in each run's log, summed over the bench's runs (one thread a run). The macro runs give their analysis time, and the decks (`trip`, `access`, `offset`, `wbl_toggle`, `power`, `ladder`, `pattern`) give their elapsed time, because `rusage totalcputime` prints the elapsed time in this ngspice build. The logic benches give their wall time.
 
-| Bench | Runs | 633fcad | d4fa8fb |
-|---|---|---|---|
-| `margin` | 20 samples | 3,965 | 3,225 |
-| `pattern_trim` | 5 level runs, 5 patterns | 3,929 | 2,776 |
-| `conditions` | 18 hold-and-read runs | 1,948 | 1,525 |
-| `pattern` | 1 | 698 | 673 |
-| `trip` | 5 | 834 | 573 |
-| `retention` | 2 | 236 | 284 |
-| `offset` | 90 samples | 175 | 164 |
-| `wbl_toggle` | 2 | 105 | 90 |
-| `power` | 1 | 73 | 67 |
-| `access` | 2 | 34 | 42 |
-| `ladder` | 5 | 54 | 51 |
-| all | | 12,052 | 9,470 |
+| Bench | Runs | 633fcad | d4fa8fb | 978be5c |
+|---|---|---|---|---|
+| `margin` | 20 samples | 3,965 | 3,225 | 3,223 |
+| `pattern_trim` | 5 level runs, 5 patterns | 3,929 | 2,776 | 2,506 |
+| `conditions` | 18 hold-and-read runs | 1,948 | 1,525 | 1,591 |
+| `pattern` | 1 | 698 | 673 | 553 |
+| `trip` | 5 | 834 | 573 | 536 |
+| `retention` | 2 | 236 | 284 | 272 |
+| `offset` | 90 samples | 175 | 164 | 159 |
+| `wbl_toggle` | 2 | 105 | 90 | 89 |
+| `power` | 1 | 73 | 67 | 68 |
+| `access` | 2 | 34 | 42 | 41 |
+| `ladder` | 5 | 54 | 51 | 54 |
+| `model` | 5 corners, 6 block runs each | | | 257 |
+| all ngspice | | 12,052 | 9,470 | 9,347 |
+| `controller_bench` | Icarus, wall | | | 134 |
+| `controller_flow` | OpenROAD on one thread, wall | | | 182 |
 
-Three changes between the two runs cut the time, and none drops a row, corner, sample or read:
+The planted faults of the macro's configuration (the ladder, the model's bit cell and the controller) took 263 s of the run of 978be5c, after the 5,035 s of its benches.
+
+Three changes between the runs of 633fcad and d4fa8fb cut the time, and none drops a row, corner, sample or read:
 
 - The patterns of `pattern_trim` end after the inverse has been read. The row words, read last, find a stuck address bit, and the decoders are logic, so they are read once at typical by `pattern` (row pattern_rows). The checkerboard and inverse reads at every corner are those of the whole pattern, cycle for cycle. This takes 16 of the 65 cycles out of each corner's pattern.
 - The hot run of the production trim in `conditions` holds and reads only the ones, because the rule takes no zero from it. The cold run keeps its ones, because a zero written straight over a fresh one reads 15 mV lower (`doc/notes/production-trim.md`).
 - The pattern runs and the margin samples bypass the evaluation of quiet devices (ngspice's `bypass`), which took 17.6% off a margin sample and 25% off the first 26 cycles of the pattern at tt, in pairs run side by side. It moved the margin of sample 1 by 0.4 mV and Q's edges by at most 5 ps. The level runs keep the full evaluation, because there bypass moved held levels by up to 3 mV and the zero's drift by 14% (`doc/notes/solver.md`, "Bypass"). read_margin is now 223.3 mV (224.5 mV in the run of 633fcad).
 
-The two runs did not share the same conditions, so the bench figures compare only roughly. During the first 30 minutes of the run of d4fa8fb, trial runs of the model's block runs (small ngspice decks), Icarus runs and one OpenROAD flow used cores 2 to 7, and for about 20 minutes early in the run of 633fcad three whole-macro runs did. A level run at tt took 104.6 s alone on this machine early on the same day and 127.5 s alone two hours later, so the machine's own speed varies by about a fifth. The macro's part of the run (`spec`) took 4,938 s. Pytest, the layout, the lock check, the planted ladder fault and the column's configuration (DRC, LVS, extraction, its row and the layout fault, about 1 minute) took the rest.
+The runs did not share the same conditions, so the bench figures compare only roughly. For about 19 minutes from the 10th minute of the run of 978be5c, a sign-off of the planted faults alone, started on cores 6 and 7, simulated the whole macro before it was stopped. During the first 30 minutes of the run of d4fa8fb, trial runs of the model's block runs (small ngspice decks), Icarus runs and one OpenROAD flow used cores 2 to 7, and for about 20 minutes early in the run of 633fcad three whole-macro runs did. A level run at tt took 104.6 s alone on this machine early on the same day and 127.5 s alone two hours later, so the machine's own speed varies by about a fifth. In the run of d4fa8fb the macro's benches (`spec`) took 4,938 s. Pytest, the layout, the lock check, the planted ladder fault and the column's configuration (DRC, LVS, extraction, its row and the layout fault, about 1 minute) took the rest.
 
 The first cut's whole run took 16,077 CPU seconds on the schematic, about 134 minutes on two cores. The changes below drop no row, corner, sample or read. Each was measured once on this eight-core machine with other runs beside it, so the seconds compare within a line and not across lines.
 

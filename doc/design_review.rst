@@ -106,8 +106,8 @@ Architecture review
      - moderate
      - The kick stays on REFL (S1). The ladder has 2 pF of MIM decoupling, and its Thevenin resistance is
        17.6 to 31.6 kOhm. The lines reconnect 22 delay stages after the falling edge, once the latch reset
-       (drains and tail) has returned the charge that the strobe drew. The dip when they reconnect is 0.099
-       of a step at ff_hot on the extracted column, just within a tenth
+       (drains and tail) has returned the charge that the strobe drew. The dip when they reconnect is 0.098
+       of a step at ff_hot on the extracted column (the whole run of 978be5c), just within a tenth
        (``doc/notes/reference-reconnect-dip.md``). VREF is back within a tenth of a step when the lines are released for the read.
      - ``ladder`` with the project's row ``ladder_settle`` (a quarter step within 500 ns), and ``trip``
        with the rows ``vref_reconnect`` and ``vref_release``.

@@ -634,7 +634,7 @@ column, the wordline edges of the edges run and the ladder's taps. The same benc
 zero on the extracted column and on the model and gives the model's RBL error at the strobe as a share of the
 difference between the two transistor levels (model_agreement, at most 10% by the specification).
 
-.. list-table:: Model against the extracted column, held one and zero after 5 us, ``model`` bench
+.. list-table:: Model against the extracted column, held one and zero after 5 us, ``model`` bench in the pinned whole run of 978be5c
    :header-rows: 1
 
    * - Corner
@@ -662,8 +662,8 @@ difference between the two transistor levels (model_agreement, at most 10% by th
      - 1.0858 / 1.3437
      - 2.33
 
-Records too long for CI use the model (``make model-hold`` and ``make model-trim``, recorded in
-``doc/records/``). At ff_hot and the code that the rule gives after 5 us (8), the window falls from 486.3 mV
+Records too long for CI use the model (``make model-hold`` and ``make model-trim`` on the tree of 978be5c,
+recorded in ``doc/records/``). At ff_hot and the code that the rule gives after 5 us (8), the window falls from 486.3 mV
 after 1 us of hold to 484.0 mV after 100 us, and the worst margin from 252.1 to 249.8 mV, with no bit read
 wrong, because a held zero's storage node rises by only 2.2 mV over the hold. The production trim of a
 thousand parts with typical devices, each cell's read current drawn with a sigma of 2.10% (fitted to the
@@ -688,7 +688,7 @@ reads six parts right (a nominal part, a cell stuck low, a cell stuck high, a wi
 end and crossed codes), and its reset test in Icarus finds no unknown output. Through the kit's OpenROAD
 flow on sky130_fd_sc_hd at 50 MHz with a 5% derate it routes with no violation (386 cells after synthesis),
 with 0.190 ns of setup slack at the slow library and 0.202 ns of hold slack at the fast one
-(``controller_bench``, ``controller_reset`` and ``controller_flow``).
+(``controller_bench``, ``controller_reset`` and ``controller_flow`` in the pinned whole run of 978be5c).
 
 .. list-table::
    :header-rows: 1

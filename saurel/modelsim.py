@@ -6,12 +6,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import levels, modelparams
-from .pattern import COLUMNS, HIGH, NOMINAL_CODE, rises
+from .pattern import COLUMNS, HIGH, NOMINAL_CODE, READ_LEAD, WRITE_LAG, rises
 
 MODEL = Path(__file__).resolve().parent.parent / "model" / "saurel_model.sv"
-# inputs change well clear of the latches' closing edges, as in the transistor decks
-READ_LEAD = 8e-9
-WRITE_LAG = 1e-9
 
 
 class ModelError(RuntimeError):

@@ -11,6 +11,9 @@ PERIOD = 20e-9
 HIGH = 4e-9
 FIRST = 10e-9          # first rising edge
 EDGE = 200e-12
+# read address ahead of the rising edge, write address and data after it
+READ_LEAD = 8e-9
+WRITE_LAG = 1e-9
 SOURCE_OHMS = 300
 CHECKERBOARD = 0xAAAA
 NOMINAL_CODE = 9
@@ -87,11 +90,11 @@ def stimulus(cycles, high=HIGH):
     for cycle, start in zip(cycles, rises(cycles)):
         level("clk", start - EDGE / 2, 1)
         level("clk", start + (cycle.high or high) - EDGE / 2, 0)
-        read_at = start - 8e-9
+        read_at = start - READ_LEAD
         level("re", read_at, int(cycle.read is not None))
         for bit in range(4):
             level(f"ra{bit}", read_at, (cycle.read or 0) >> bit & 1)
-        write_at = start + 1e-9
+        write_at = start + WRITE_LAG
         level("we", write_at, int(cycle.write is not None))
         for bit in range(4):
             level(f"wa{bit}", write_at, (cycle.write or 0) >> bit & 1)

@@ -200,32 +200,26 @@ def thresholds(params, offsets):
     return ladder[:, None] + numpy.asarray(offsets)[None, :]
 
 
+def shifted(levels, params, offsets):
+    """Levels as each column's latch sees them against the bare taps: less REFL's offset and the latch's own."""
+    levels = numpy.asarray(levels).reshape(ROWS, COLUMNS)
+    return (levels - params["refl_offset"] - numpy.asarray(offsets)[None, :]).ravel()
+
+
 def rule(ones, zeros, one_params, zero_params, offsets):
-    """The production search on levels: the lowest code that reads every one, the highest that reads every
-    zero, and the floor of their mean, with the part's failure where there is none."""
-    ones = numpy.asarray(ones).reshape(ROWS, COLUMNS)
-    zeros = numpy.asarray(zeros).reshape(ROWS, COLUMNS)
-    one_at = thresholds(one_params, offsets)
-    zero_at = thresholds(zero_params, offsets)
-    reads_ones = [bool(numpy.all(ones < one_at[code])) for code in range(trim.CODES)]
-    reads_zeros = [bool(numpy.all(zeros > zero_at[code])) for code in range(trim.CODES)]
-    found = {"one_v": float(ones.max()), "zero_v": float(zeros.min()), "lowest_one_code": None,
+    """The production search on levels, saurel.trim's rule with each column against its own latch: the lowest
+    code that reads every one, the highest that reads every zero, and the floor of their mean, with the
+    part's failure where there is none."""
+    found = {"one_v": float(numpy.max(ones)), "zero_v": float(numpy.min(zeros)), "lowest_one_code": None,
              "highest_zero_code": None, "code": None, "failure": None, "margin_mv": None}
-    if not reads_ones[-1]:
-        found["failure"] = "no code reads every one"
-        return found
-    if not reads_zeros[0]:
-        found["failure"] = "no code reads every zero"
-        return found
-    lowest = reads_ones.index(True)
-    highest = trim.CODES - 1 - reads_zeros[::-1].index(True)
-    found |= {"lowest_one_code": lowest, "highest_zero_code": highest}
-    if lowest > highest:
-        found["failure"] = "crossed codes"
-        return found
-    code = (lowest + highest) // 2
-    margin = min(float((one_at[code] - ones).min()), float((zeros - zero_at[code]).min()))
-    return found | {"code": code, "margin_mv": margin * 1e3}
+    try:
+        result = trim.trim_code(shifted(ones, one_params, offsets), shifted(zeros, zero_params, offsets),
+                                taps(one_params), taps(zero_params))
+    except trim.NoTrimCode as error:
+        return found | {"failure": error.reason, "lowest_one_code": error.lowest_one,
+                        "highest_zero_code": error.highest_zero}
+    return found | {"lowest_one_code": result.lowest_one, "highest_zero_code": result.highest_zero,
+                    "code": result.code, "margin_mv": result.margin * 1e3}
 
 
 def trim_part(part, sigma, bases, where):

@@ -5,7 +5,11 @@ CODES = 32
 
 
 class NoTrimCode(ValueError):
-    pass
+    def __init__(self, message, reason, lowest_one=None, highest_zero=None):
+        super().__init__(message)
+        self.reason = reason
+        self.lowest_one = lowest_one
+        self.highest_zero = highest_zero
 
 
 @dataclass(frozen=True)
@@ -47,16 +51,17 @@ def trim_code(ones, zeros, taps, zero_taps=None):
     zero = min(zeros)
     if not one < taps[-1]:
         raise NoTrimCode(f"no code reads every one: the highest one ({one:.4f} V) is not below "
-                         f"tap {CODES - 1} ({taps[-1]:.4f} V)")
+                         f"tap {CODES - 1} ({taps[-1]:.4f} V)", "no code reads every one")
     if not zero > zero_taps[0]:
         raise NoTrimCode(f"no code reads every zero: the lowest zero ({zero:.4f} V) is not above tap 0 "
-                         f"({zero_taps[0]:.4f} V)")
+                         f"({zero_taps[0]:.4f} V)", "no code reads every zero")
 
     lowest_one = min(code for code, tap in enumerate(taps) if tap > one)
     highest_zero = max(code for code, tap in enumerate(zero_taps) if tap < zero)
     if lowest_one > highest_zero:
         raise NoTrimCode(f"the codes cross: every one reads from code {lowest_one} up and every zero "
-                         f"only up to code {highest_zero} (one {one:.4f} V, zero {zero:.4f} V)")
+                         f"only up to code {highest_zero} (one {one:.4f} V, zero {zero:.4f} V)", "crossed codes",
+                         lowest_one, highest_zero)
 
     code = (lowest_one + highest_zero) // 2
     margin = min(taps[code] - one, zero - zero_taps[code])

@@ -4,6 +4,8 @@ BENCH ?= pattern
 CONFIG := signoff/saurel.toml
 CROSSINGS := signoff/crossings/saurel_crossings.toml
 CROSSING_CORNERS := ss_cold ff_hot_1v62 ss_cold_low_rc ff_hot_high_rc
+# signoff/saurel.toml gives the column this layout, so every bench needs it
+LAYOUT := build/layout/saurel_column.gds
 
 .PHONY: all models bench pattern test signoff macro levels crossings layout power-split clean
 
@@ -24,15 +26,15 @@ benches/pattern.sp: saurel/pattern.py
 macro: cells/saurel_macro.spice benches/pattern.sp
 
 # one bench at one corner, e.g. make bench BENCH=ladder CORNER=ss_cold
-bench: models macro
+bench: models macro $(LAYOUT)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim-$(BENCH)-$(CORNER)
 
 # the main job: the pattern written and read at typical
-pattern: models macro
+pattern: models macro $(LAYOUT)
 	signoff sim $(CONFIG) pattern --corner tt --out build/sim-pattern-tt
 
 # pytest, then sign-off of every configuration
-test: models macro layout
+test: models macro $(LAYOUT)
 	$(PYTHON) -m pytest -q
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
@@ -45,7 +47,7 @@ test: models macro layout
 # the last runs hold read_access at the codes that a trim gives at the two slow crossings (ss_cold_low_rc's rule
 # code 12 and the two below it, ss_cold's rule code 14 and 17 above it), and take the latch's resolution
 # against its input common mode
-crossings: models macro
+crossings: models macro $(LAYOUT)
 	@mkdir -p build/crossings; status=0; \
 	for corner in $(CROSSING_CORNERS); do \
 	  case $$corner in ss_*) temp=0 ;; *) temp=70 ;; esac; \
@@ -66,20 +68,25 @@ crossings: models macro
 	done; \
 	exit $$status
 
-signoff: models macro
+signoff: models macro $(LAYOUT)
 	signoff run $(CONFIG)
 
 # the power row's split by block, which reads devices inside the column and so runs on the schematic
-power-split: models macro
+power-split: models macro $(LAYOUT)
 	signoff sim signoff/schematic/saurel_schematic.toml power_split --corner tt --schematic --out build/power-split
 
 # the drawn column, written to build/layout
-layout:
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/saurel_column.tcl
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/saurel_column.tcl > build/layout.log 2>&1
 
+$(CURDIR)/build/extracted/saurel_column.spice: $(LAYOUT) cells/saurel_column.spice cells/saurel_bitcell.spice cells/saurel_precharge.spice cells/saurel_sa.spice
+	signoff extract signoff/saurel_column.toml saurel_column
+
 # records too long for CI, on the real-number model (doc/records/)
-# each model file comes from block runs on the extracted column, so `make layout` and the extraction come first
+# each model file comes from block runs on the extracted column
 RECORDS := build/records
 RECORD_NETLIST ?= $(CURDIR)/build/extracted/saurel_column.spice
 RECORD_JOBS ?= 2

@@ -148,7 +148,7 @@ make pattern
 make test
 ```
 
-`make test` draws the column, runs pytest, then `signoff run` on each configuration in `signoff/`. `make bench BENCH=ladder CORNER=ss_cold` runs one bench at one corner, and `make models` cuts one model file a corner from the installed kit into `build/models/`. `make layout` draws the column into `build/layout/`, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (`doc/crossings.rst`), and `make power-split` splits the power row by block on the schematic. `make model-hold` and `make model-trim` run the model's records that are too long for CI (`doc/records/`), after `make layout` and `signoff extract signoff/saurel_column.toml saurel_column` have written `build/extracted/saurel_column.spice`, and `python3 doc/plots/datasheet.py RUN/pattern_trim` draws the datasheet's plots from a whole run's folder. The plot scripts need matplotlib, which CI does not install.
+`make test` draws the column, runs pytest, then `signoff run` on each configuration in `signoff/`. `make bench BENCH=ladder CORNER=ss_cold` runs one bench at one corner, and `make models` cuts one model file a corner from the installed kit into `build/models/`. `make layout` draws the column into `build/layout/`, as every target that simulates does first, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (`doc/crossings.rst`), and `make power-split` splits the power row by block on the schematic. `make model-hold` and `make model-trim` run the model's records that are too long for CI (`doc/records/`) on `build/extracted/saurel_column.spice`, which they write first with `signoff extract signoff/saurel_column.toml saurel_column`, and `python3 doc/plots/datasheet.py RUN/pattern_trim` draws the datasheet's plots from a whole run's folder. The plot scripts need matplotlib, which CI does not install.
 
 The project needs `signoff`, its sign-off tool, on the path, with ngspice 45 and its shared library `libngspice.so.0`, Magic, KLayout and Netgen, and the SKY130 kit under `PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is on `signoff/pending`, a row each with its reason.
 

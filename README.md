@@ -93,6 +93,19 @@ The level runs hold and read rows 0 and 15 only, so in each corner and sample th
 
 The production trim (`conditions`) programs code 16 at ss, 8 at sf and 15 at fs, and every held one and zero then reads right at 1.62 and 1.98 V, 0 and 70 C. The margin at the latch falls to -7.3 mV at ss and -17.4 mV at sf at 1.98 V and 0 C, and to 48.6 mV at fs at 1.62 V and 70 C, so static_trim_margin is missed. A zero written through the pfet sits at a fixed 1.2 to 1.33 V, while the ladder's taps are fractions of the supply, and at ss and sf the held zero at 1.98 V and 0 C and the held one at 1.62 V and 70 C lie within 0.015 of the supply of each other, where one code would need 0.056. Four changes to the procedure and the cell were tried (`doc/notes/static-trim-window.md`, records in `doc/attempts/`). Only a low-threshold write pfet meets the row, and the specification names a pfet_01v8, so the row stands on `signoff/pending` as out of reach.
 
+## Use
+
+The two commands are the main job, which writes and reads the pattern on the whole macro at typical, and the tests:
+
+```
+make pattern
+make test
+```
+
+`make test` draws the column, runs pytest, then `signoff run` on each configuration in `signoff/`. `make bench BENCH=ladder CORNER=ss_cold` runs one bench at one corner, and `make models` cuts one model file a corner from the installed kit into `build/models/`. `make layout` draws the column into `build/layout/`, as every target that simulates does first, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (`doc/crossings.rst`), and `make power-split` splits the power row by block on the schematic. `make model-hold` and `make model-trim` run the model's records that are too long for CI (`doc/records/`) on `build/extracted/saurel_column.spice`, which they write first with `signoff extract signoff/saurel_column.toml saurel_column`, and `python3 doc/plots/datasheet.py RUN/pattern_trim` draws the datasheet's plots from a whole run's folder. The plot scripts need matplotlib, which CI does not install.
+
+The project needs `signoff`, its sign-off tool, on the path, with ngspice 45 and its shared library `libngspice.so.0`, Magic, KLayout and Netgen, and the SKY130 kit under `PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is on `signoff/pending`, a row each with its reason.
+
 ## CI time
 
 The standard machine has two cores and CI is cut off at 120 minutes, and the bar for `.ci/run` on a clean clone pinned to two cores is 100 minutes. `.ci/run` in a clean clone of 978be5c, pinned with `taskset -c 0,1` and with an empty HOME, took 5,337 s (89.0 minutes) with the model bench at five corners, the controller's bench, reset test and flow, and the four planted faults, and ended with exit 0. The run of d4fa8fb, before the model and the controller, took 5,018 s (83.6 minutes), and that of 633fcad 6,337 s (105.6 minutes). The benches used the CPU seconds below, ngspice's own total time in each run's log, summed over the bench's runs (one thread a run). The macro runs give their analysis time, and the decks (`trip`, `access`, `offset`, `wbl_toggle`, `power`, `ladder`, `pattern`) give their elapsed time, because `rusage totalcputime` prints the elapsed time in this ngspice build. The logic benches give their wall time.
@@ -138,19 +151,6 @@ The first cut's whole run took 16,077 CPU seconds on the schematic, about 134 mi
 | The zeros written in the cycles that read the held ones | level and margin sequences | 12 and 19 cycles | 10 and 17 cycles, not timed alone |
 
 The level figures moved by at most 0.9 mV with the new steps (held zero 1.3762 V against 1.3771 V, held one the same to 0.01 mV, tt, schematic), and the 100 ns hold step moved none of them by more than 1 uV. The pattern at tt read 0 errors both ways. Fewer saved nodes were not tried: the level runs save RBL, REFL and the two held storage nodes of each column, the taps, the clock, SAE and the held wordlines, which the measures need.
-
-## Use
-
-The two commands are the main job, which writes and reads the pattern on the whole macro at typical, and the tests:
-
-```
-make pattern
-make test
-```
-
-`make test` draws the column, runs pytest, then `signoff run` on each configuration in `signoff/`. `make bench BENCH=ladder CORNER=ss_cold` runs one bench at one corner, and `make models` cuts one model file a corner from the installed kit into `build/models/`. `make layout` draws the column into `build/layout/`, as every target that simulates does first, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (`doc/crossings.rst`), and `make power-split` splits the power row by block on the schematic. `make model-hold` and `make model-trim` run the model's records that are too long for CI (`doc/records/`) on `build/extracted/saurel_column.spice`, which they write first with `signoff extract signoff/saurel_column.toml saurel_column`, and `python3 doc/plots/datasheet.py RUN/pattern_trim` draws the datasheet's plots from a whole run's folder. The plot scripts need matplotlib, which CI does not install.
-
-The project needs `signoff`, its sign-off tool, on the path, with ngspice 45 and its shared library `libngspice.so.0`, Magic, KLayout and Netgen, and the SKY130 kit under `PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is on `signoff/pending`, a row each with its reason.
 
 ## Operation
 

@@ -44,12 +44,10 @@ WORDLINE_SETTLE = 0.5e-9
 LADDER_STEP = 1e-6
 OFFSETS = 16
 
-# loads of the fifteen columns and write drivers that a column run leaves out, per column: wire from the
-# drawn column's extraction and gate charge at tt (benches/access.sp)
-ROW_LOADS = {"rwl": 3.55e-15, "wwlb": 5.2e-15}
-LINE_LOADS = {"sae": 12.7e-15, "preb": 4.9e-15, "pre": 3.8e-15, "vref": 2.2e-15}
-DRIVER_LOAD = 0.74e-15
-CLOCK_WIRE = 20e-15
+# loads of the fifteen columns and write drivers that a one-column deck leaves out, as the decks include them
+LOADS = corners.ROOT / "benches" / "column_loads.spice"
+# nets that carry the clock wire of the macro top, which does not scale with the columns
+TOP_WIRED = ("ck", "ckb", "wen")
 
 
 def corner():
@@ -225,6 +223,32 @@ def run_read(where, vdd, point=None, capacitance=None):
 
 # a column with its drivers
 
+def column_loads(path=LOADS):
+    """The capacitors of the load file as (element, net, other net, farads), for the fifteen absent columns."""
+    found = []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words and words[0][0] in "cC":
+            found.append((words[0], words[1], words[2], farads(words[3])))
+    if not found:
+        raise measure.MeasureError(f"{path} holds no capacitor")
+    return found
+
+
+def absent_loads(absent, path=LOADS):
+    """The load file's capacitors scaled to `absent` columns. The top wire is Cck less Cwenb, because wenb carries
+    the write drivers alone."""
+    found = column_loads(path)
+    share = absent / (pattern.COLUMNS - 1)
+    total = {net: value for _, net, _, value in found}
+    wire = total["ck"] - total["wenb"]
+    lines = []
+    for name, net, other, value in found:
+        fixed = wire if net in TOP_WIRED else 0.0
+        lines.append(f"{name} {net} {other} {(fixed + (value - fixed) * share) * 1e15:.4g}f")
+    return lines
+
+
 def trim_sources(code):
     """The trim pins at one code, or stepping through (time, code) pairs with the pattern's edges."""
     if isinstance(code, int):
@@ -262,12 +286,8 @@ def column_deck(cycles, stop, save, columns=1, code=pattern.NOMINAL_CODE, extra=
                   f"Xload{column} q{column} qn{column} vdd vss saurel_inv", f"Cload{column} q{column} vss 5f"]
 
     absent = pattern.COLUMNS - columns
-    lines += ["", f"* loads of the other {absent} columns and write drivers, and the clock wire of the macro top"]
-    for name, farads in ROW_LOADS.items():
-        lines += [f"C{name}{row} {name}{row} vss {absent * farads * 1e15:.4g}f" for row in range(ROWS)]
-    lines += [f"C{name} {name} vss {absent * farads * 1e15:.4g}f" for name, farads in LINE_LOADS.items()]
-    lines += [f"C{name} {name} vss {(absent * DRIVER_LOAD + CLOCK_WIRE) * 1e15:.4g}f" for name in ("ck", "ckb", "wen")]
-    lines += [f"Cwenb wenb vss {absent * DRIVER_LOAD * 1e15:.4g}f"]
+    lines += ["", f"* loads of the other {absent} columns and write drivers, and the clock wire of the macro top",
+              *absent_loads(absent)]
     if paced:
         lines += ["", "* step limits around the strobes and through the cycles",
                   pattern.pacer(pattern.strobe_windows(cycles, high), pattern.PACE),

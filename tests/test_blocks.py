@@ -450,14 +450,36 @@ def test_discharge_not_finite_fails():
 def test_column_deck_loads_and_sources():
     cycles = blocks.edge_cycles()
     text = blocks.column_deck(cycles, 100 * NS, ["v(clk)"])
-    # the fifteen absent columns of benches/access.sp
-    assert "Crwl0 rwl0 vss 53.25f" in text and "Cwwlb15 wwlb15 vss 78f" in text and "Csae sae vss 190.5f" in text
+    # the fifteen absent columns, as the decks include them
+    assert "Crwl0 rwl0 vss 53f" in text and "Cwwlb15 wwlb15 vss 78f" in text and "Csae sae vss 191f" in text
     inputs = [line.split() for line in text.split("\n") if line.startswith(("vs_", "rs_"))]
     sources = {words[0][3:]: words[1] for words in inputs if words[0].startswith("vs_")}
     resistors = {words[0][3:]: (words[1], words[2], words[3]) for words in inputs if words[0].startswith("rs_")}
     assert set(sources) == set(resistors)
     for name, node in sources.items():
         assert resistors[name] == (node, name, "300")
+
+
+def test_column_loads_are_the_decks():
+    lines = blocks.LOADS.read_text().splitlines()
+    assert blocks.absent_loads(15) == [line for line in lines if line.startswith("C")]
+    for deck in ("access", "coupling", "wbl_toggle"):
+        assert ".include column_loads.spice" in (blocks.LOADS.parent / f"{deck}.sp").read_text().splitlines()
+
+
+def test_column_loads_scale_but_the_top_wire():
+    loads = {line.split()[0]: blocks.farads(line.split()[3]) for line in blocks.absent_loads(14)}
+    assert loads["Crwl3"] == pytest.approx(14 / 15 * 53e-15, rel=1e-3)
+    assert loads["Cwenb"] == pytest.approx(14 / 15 * 11e-15, rel=1e-3)
+    assert loads["Cck"] == pytest.approx(20e-15 + 14 / 15 * 11e-15, rel=1e-3)
+    assert len(loads) == 2 * blocks.ROWS + 8
+
+
+def test_column_loads_need_capacitors(tmp_path):
+    path = tmp_path / "loads.spice"
+    path.write_text("* nothing\n")
+    with pytest.raises(MeasureError):
+        blocks.column_loads(path)
 
 
 def test_hold_deck_complement_after_the_write():

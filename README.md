@@ -190,7 +190,7 @@ The figures come from `make layout` and from the extraction of the whole run bel
 |---|---|
 | `cells/` | One SPICE subcircuit a block. `saurel_macro.spice` is typed out by `cells/make_macro.py` |
 | `layout/` | The column's Magic script and the script that plots it |
-| `benches/` | ngspice decks. `pattern.sp` is typed out by `saurel/pattern.py`. `schematic/` holds the power split, which reads devices inside the column |
+| `benches/` | ngspice decks. `pattern.sp` is typed out by `saurel/pattern.py`. `column_loads.spice` holds the loads of the fifteen columns that the one-column decks and the model's block runs leave out. `schematic/` holds the power split, which reads devices inside the column |
 | `saurel/` | Measurement code, the trim rule, corner models and the command benches |
 | `model/` | The real-number SystemVerilog model and its typical parameter file, written by `python3 -m saurel.blocks params` |
 | `rtl/` | The trim controller, synthesisable SystemVerilog. Its bench and reset test are in `benches/` |

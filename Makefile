@@ -95,11 +95,11 @@ SAUREL_MARGIN_RUNS ?= build/signoff/saurel/spec/margin
 
 .PHONY: model-hold model-trim
 
-$(RECORDS)/params_ff_hot_100us.txt: saurel/blocks.py $(RECORD_NETLIST)
+$(RECORDS)/params_ff_hot_100us.txt: saurel/modelruns.py $(RECORD_NETLIST)
 	mkdir -p $(RECORDS)
 	SIGNOFF_NETLIST=$(RECORD_NETLIST) $(PYTHON) -m saurel.records params $@ ff_hot --hold 100e-6
 
-$(RECORDS)/params_trim_%.txt: saurel/blocks.py $(RECORD_NETLIST)
+$(RECORDS)/params_trim_%.txt: saurel/modelruns.py $(RECORD_NETLIST)
 	mkdir -p $(RECORDS)
 	SIGNOFF_NETLIST=$(RECORD_NETLIST) $(PYTHON) -m saurel.records params $@ trim_$*
 

@@ -2,7 +2,7 @@
 * per drawn column, wire from its extraction and gate charge at tt: 3.2 and 0.35 fF on a read wordline, 3.2 and
 * 2.0 fF on a write wordline, 3.6 and 9.1 fF on sae, 2.1 and 2.8 fF on preb, 3.2 and 0.6 fF on pre, 2.2 fF of wire
 * on vref; per write driver 0.74 fF on each of ck, ckb, wen and wenb, and 20 fF of top wire on ck, ckb and wen
-* saurel/blocks.py scales these to the columns that its runs leave out and takes the top wire as Cck less Cwenb,
+* saurel/modelruns.py scales these to the columns that its runs leave out and takes the top wire as Cck less Cwenb,
 * so wenb must carry the write drivers alone
 Crwl0 rwl0 vss 53f
 Crwl1 rwl1 vss 53f

@@ -4,7 +4,7 @@ the transistor column against the model."""
 import math
 import sys
 
-from . import blocks, levels, measure, modelparams, modelsim, spice
+from . import levels, measure, modelparams, modelruns, modelsim, spice
 
 
 def model_levels(reads):
@@ -39,19 +39,19 @@ def main(argv):
     if argv:
         print("usage: python3 -m saurel.modelbench", file=sys.stderr)
         return 2
-    here = blocks.corner()
-    where = blocks.folder()
+    here = modelruns.corner()
+    where = modelruns.folder()
     label = f"{here.name} ({here.process}, {levels.supply(point=here):g} V, {here.temp:g} C)"
     try:
-        found, column, seconds = blocks.characterise(where, here)
+        found, column, seconds = modelruns.characterise(where, here)
         params = where / "params.txt"
-        blocks.write_parameters(params, found, "python3 -m saurel.modelbench", label)
-        model = model_levels(modelsim.run(blocks.reference_cycles(), where / "model", params))
+        modelruns.write_parameters(params, found, "python3 -m saurel.modelbench", label)
+        model = model_levels(modelsim.run(modelruns.reference_cycles(), where / "model", params))
         figures = column | model | agreement(column, model)
     except (spice.SimulationFailed, measure.MeasureError, modelsim.ModelError, modelparams.ParamsError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
-    blocks.show(figures | {f"cpu_{name}_s": value for name, value in seconds.items()}
+    modelruns.show(figures | {f"cpu_{name}_s": value for name, value in seconds.items()}
                 | {"cpu_s": sum(seconds.values())})
     return 0
 

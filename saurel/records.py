@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy
 
-from . import blocks, corners, levels, modelparams, modelsim, raw, trim
+from . import corners, levels, modelparams, modelruns, modelsim, raw, trim
 from .pattern import COLUMNS, NOMINAL_CODE, PERIOD, ROWS, Cycle
 
 HOLDS = (1e-6, 2e-6, 5e-6, 10e-6, 20e-6, 50e-6, 100e-6)
@@ -40,9 +40,9 @@ END_CODES = {"one": trim.CODES - 1, "zero": 0}
 # parameter files
 
 def make_params(path, point, command, hold=levels.LONG_HOLD):
-    found, seconds, _ = blocks.parameters(Path(path).with_suffix(""), point, hold=hold)
+    found, seconds, _ = modelruns.parameters(Path(path).with_suffix(""), point, hold=hold)
     label = f"{point.name} ({point.process}, {point.vdd:g} V, {point.temp:g} C), hold curves to {hold * 1e6:g} us"
-    blocks.write_parameters(path, found, command, label)
+    modelruns.write_parameters(path, found, command, label)
     return seconds
 
 

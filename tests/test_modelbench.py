@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from saurel import blocks, modelbench, modelsim, spice
+from saurel import modelbench, modelruns, modelsim, spice
 from saurel.measure import MeasureError
 from saurel.modelsim import Read
 
@@ -56,7 +56,7 @@ def test_failed_run_exits_non_zero(monkeypatch, capsys, tmp_path):
         raise spice.SimulationFailed("read.sp: Timestep too small")
 
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setattr(blocks, "characterise", failing)
+    monkeypatch.setattr(modelruns, "characterise", failing)
     assert modelbench.main([]) == 1
     captured = capsys.readouterr()
     assert "rbl_error_pct" not in captured.out and "Timestep too small" in captured.err
@@ -64,5 +64,5 @@ def test_failed_run_exits_non_zero(monkeypatch, capsys, tmp_path):
 
 def test_reference_cycles_read_in_the_model(tmp_path):
     # the model reads the held one and zero of the transistor reference, from the typical file
-    found = modelbench.model_levels(modelsim.run(blocks.reference_cycles(), tmp_path, TYPICAL))
+    found = modelbench.model_levels(modelsim.run(modelruns.reference_cycles(), tmp_path, TYPICAL))
     assert 0.7 < found["model_one_v"] < 1.0 and 1.2 < found["model_zero_v"] < 1.45

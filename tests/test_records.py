@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from saurel import blocks, levels, modelparams, modelsim, records, trim
+from saurel import levels, modelparams, modelruns, modelsim, records, trim
 from saurel.pattern import COLUMNS, PERIOD, ROWS, rises
 
 TYPICAL = Path(__file__).parent / "cases" / "model_params_typical.txt"
@@ -88,9 +88,9 @@ def test_level_sequence_holds_the_rated_time():
 
 
 def test_hold_points_past_the_bench():
-    assert blocks.hold_times() == blocks.HOLD_TIMES
-    longer = blocks.hold_times(100e-6)
-    assert longer[:len(blocks.HOLD_TIMES)] == blocks.HOLD_TIMES
+    assert modelruns.hold_times() == modelruns.HOLD_TIMES
+    longer = modelruns.hold_times(100e-6)
+    assert longer[:len(modelruns.HOLD_TIMES)] == modelruns.HOLD_TIMES
     assert longer[-1] == 100e-6
     assert all(later > earlier for earlier, later in zip(longer, longer[1:]))
 

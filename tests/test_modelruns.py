@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from saurel import blocks, levels, modelparams, pattern, raw
+from saurel import levels, modelparams, modelruns, pattern, raw
 from saurel.measure import MeasureError
 from saurel.pattern import Cycle
 
@@ -33,22 +33,22 @@ def ramp(capacitance, current=3e-6, begin=12 * NS, end=32 * NS):
 
 def test_capacitance_of_a_known_ramp():
     time, line = ramp(45e-15)
-    assert blocks.capacitance(time, line, 3e-6, 12 * NS, 32 * NS, VDD) == pytest.approx(45e-15, rel=1e-3)
+    assert modelruns.capacitance(time, line, 3e-6, 12 * NS, 32 * NS, VDD) == pytest.approx(45e-15, rel=1e-3)
     time, line = ramp(90e-15, current=6e-6)
-    assert blocks.capacitance(time, line, 6e-6, 12 * NS, 32 * NS, VDD) == pytest.approx(90e-15, rel=1e-3)
+    assert modelruns.capacitance(time, line, 6e-6, 12 * NS, 32 * NS, VDD) == pytest.approx(90e-15, rel=1e-3)
 
 
 def test_capacitance_of_a_rising_line_fails():
     time, line = ramp(45e-15)
     with pytest.raises(MeasureError):
-        blocks.capacitance(time, 2 * VDD - line, 3e-6, 12 * NS, 32 * NS, VDD)
+        modelruns.capacitance(time, 2 * VDD - line, 3e-6, 12 * NS, 32 * NS, VDD)
 
 
 def test_capacitance_past_the_current_fails():
     # the line is still above the lower level when the current stops
     time, line = ramp(200e-15)
     with pytest.raises(MeasureError):
-        blocks.capacitance(time, line, 3e-6, 12 * NS, 32 * NS, VDD)
+        modelruns.capacitance(time, line, 3e-6, 12 * NS, 32 * NS, VDD)
 
 
 # hold curves
@@ -59,7 +59,7 @@ def test_hold_curve_from_the_close_of_the_write():
     # 0.9 of the supply is crossed 0.4 of an edge after the half-swing point
     closed = 50 * NS + 0.4 * EDGE
     storage = numpy.where(time < closed, 1.85, 1.85 - 0.01 * (time - closed) / 1e-6)
-    curve = blocks.hold_curve(time, wordline, storage, 10 * NS, VDD, [0, 5e-6, 20e-6])
+    curve = modelruns.hold_curve(time, wordline, storage, 10 * NS, VDD, [0, 5e-6, 20e-6])
     assert [span for span, _ in curve] == [0, 5e-6, 20e-6]
     assert [level for _, level in curve] == pytest.approx([1.85, 1.80, 1.65], abs=1e-5)
 
@@ -68,13 +68,13 @@ def test_hold_curve_short_run_fails():
     time = numpy.linspace(0, 10e-6, 1001)
     wordline = steps(time, 0.0, [(50 * NS, VDD)])
     with pytest.raises(MeasureError):
-        blocks.hold_curve(time, wordline, numpy.full_like(time, 1.8), 10 * NS, VDD, [0, 20e-6])
+        modelruns.hold_curve(time, wordline, numpy.full_like(time, 1.8), 10 * NS, VDD, [0, 20e-6])
 
 
 def test_hold_curve_without_a_write_fails():
     time = numpy.linspace(0, 21e-6, 2101)
     with pytest.raises(MeasureError):
-        blocks.hold_curve(time, numpy.zeros_like(time), numpy.full_like(time, 1.8), 0, VDD)
+        modelruns.hold_curve(time, numpy.zeros_like(time), numpy.full_like(time, 1.8), 0, VDD)
 
 
 # wordline edges and strobe
@@ -109,7 +109,7 @@ READS = [Cycle(), Cycle(read=1, expect=0), Cycle(read=1, expect=1), Cycle()]
 
 
 def test_edges_of_known_delays():
-    found = blocks.read_edges(read_run(READS), READS, VDD)
+    found = modelruns.read_edges(read_run(READS), READS, VDD)
     assert found["rwl_rise"] == pytest.approx(1.0 * NS, abs=2e-12)
     assert found["rwl_fall"] == pytest.approx(0.8 * NS, abs=2e-12)
     assert found["sae_rise"] == pytest.approx(1.2 * NS, abs=2e-12)
@@ -125,16 +125,17 @@ def test_effective_start_takes_the_shared_charge():
     wordline = steps(time, 0.0, [(1 * NS, VDD)])
     slope = 10e-6 / 45e-15
     rbl = 1.83 - 0.04 * numpy.clip((time - 1 * NS) / (0.5 * NS), 0, 1) - slope * numpy.clip(time - 1 * NS, 0, None)
-    level = blocks.effective_start(time, rbl, wordline, VDD, lambda line: 10e-6, 45e-15)
+    level = modelruns.effective_start(time, rbl, wordline, VDD, lambda line: 10e-6, 45e-15)
     assert level == pytest.approx(1.79, abs=1e-4)
     # against twice the capacitance the slope no longer cancels
-    assert blocks.effective_start(time, rbl, wordline, VDD, lambda line: 10e-6, 90e-15) < 1.75
+    assert modelruns.effective_start(time, rbl, wordline, VDD, lambda line: 10e-6, 90e-15) < 1.75
 
 
 def test_effective_start_without_a_wordline_fails():
     time = numpy.arange(0, 6 * NS, 1e-12)
     with pytest.raises(MeasureError):
-        blocks.effective_start(time, numpy.full_like(time, 1.8), numpy.zeros_like(time), VDD, lambda line: 1e-6, 45e-15)
+        modelruns.effective_start(time, numpy.full_like(time, 1.8), numpy.zeros_like(time), VDD, lambda line: 1e-6,
+                                  45e-15)
 
 
 def discharged_run(cycles, currents, capacitance=45e-15):
@@ -160,7 +161,7 @@ def discharged_run(cycles, currents, capacitance=45e-15):
 
 def test_edges_fit_of_an_ideal_read():
     # a cell that draws 5 uA a volt of storage node, straight from the wordline's crossings, needs no correction
-    found = blocks.read_edges(discharged_run(READS, {0: 5e-6, 1: 11e-6}), READS, VDD,
+    found = modelruns.read_edges(discharged_run(READS, {0: 5e-6, 1: 11e-6}), READS, VDD,
                               lambda storage, line: 5e-6 * storage, 45e-15)
     assert found["v_precharge"] == pytest.approx(1.83, abs=2e-4)
     assert found["rwl_rise"] == pytest.approx(1.0 * NS, abs=5e-12)
@@ -172,7 +173,7 @@ def test_edges_fit_of_an_ideal_read():
 def test_edges_fit_keeps_a_table_error():
     # the fit sees only the wordline's edges, so a table 10% above the cell's current still reads 10% high
     # through the 3.8 ns between them
-    found = blocks.read_edges(discharged_run(READS, {0: 5e-6, 1: 11e-6}), READS, VDD,
+    found = modelruns.read_edges(discharged_run(READS, {0: 5e-6, 1: 11e-6}), READS, VDD,
                               lambda storage, line: 5.5e-6 * storage, 45e-15)
     window = pattern.HIGH - found["rwl_rise"] + found["rwl_fall"]
     assert window == pytest.approx(3.8 * NS, rel=0.02)
@@ -191,19 +192,19 @@ def edge_reads(level=1.75, delay=0.1 * NS, fall=0.7 * NS, kick=3e-3, capacitance
 
 
 def test_fit_edges_of_known_reads():
-    found = blocks.fit_edges(edge_reads(), 45e-15)
+    found = modelruns.fit_edges(edge_reads(), 45e-15)
     assert found["v_precharge"] == pytest.approx(1.75 - 3e-3, abs=1e-9)
     assert found["rwl_rise"] == pytest.approx(1.1 * NS, abs=1e-15)
     assert found["rwl_fall"] == pytest.approx(0.7 * NS, abs=1e-15)
     # an early start and a kick up come out with their signs
-    found = blocks.fit_edges(edge_reads(delay=-0.05 * NS, kick=-2e-3), 45e-15)
+    found = modelruns.fit_edges(edge_reads(delay=-0.05 * NS, kick=-2e-3), 45e-15)
     assert found["v_precharge"] == pytest.approx(1.75 + 2e-3, abs=1e-9)
     assert found["rwl_rise"] == pytest.approx(0.95 * NS, abs=1e-15)
 
 
 def test_fit_edges_needs_a_zero():
     with pytest.raises(MeasureError):
-        blocks.fit_edges([read for read in edge_reads() if read["bit"] == 1], 45e-15)
+        modelruns.fit_edges([read for read in edge_reads() if read["bit"] == 1], 45e-15)
 
 
 def test_fit_edges_needs_a_one_that_draws_more():
@@ -211,23 +212,23 @@ def test_fit_edges_needs_a_one_that_draws_more():
     for read in reads:
         read["start_current"] = read["end_current"] = 5e-6
     with pytest.raises(MeasureError):
-        blocks.fit_edges(reads, 45e-15)
+        modelruns.fit_edges(reads, 45e-15)
 
 
 def test_edges_without_a_turn_of_q_fail():
     with pytest.raises(MeasureError):
-        blocks.read_edges(read_run(READS, q_turns=False), READS, VDD)
+        modelruns.read_edges(read_run(READS, q_turns=False), READS, VDD)
 
 
 def test_edges_strobe_before_the_wordline_falls_fails():
     with pytest.raises(MeasureError):
-        blocks.read_edges(read_run(READS, sae_late=False), READS, VDD)
+        modelruns.read_edges(read_run(READS, sae_late=False), READS, VDD)
 
 
 def test_edges_without_a_read_fail():
     cycles = [Cycle(), Cycle()]
     with pytest.raises(MeasureError):
-        blocks.read_edges(read_run(cycles), cycles, VDD)
+        modelruns.read_edges(read_run(cycles), cycles, VDD)
 
 
 # levels of the transistor column
@@ -250,33 +251,33 @@ def held_run(cycles, one=0.86, zero=1.32, rbl_name="v(xcol0.rbl)"):
 
 
 def test_column_levels_before_the_strobe():
-    cycles = blocks.reference_cycles(hold=100 * NS)
-    found = blocks.column_levels(held_run(cycles), cycles, VDD)
+    cycles = modelruns.reference_cycles(hold=100 * NS)
+    found = modelruns.column_levels(held_run(cycles), cycles, VDD)
     assert found == {"column_one_v": pytest.approx(0.86), "column_zero_v": pytest.approx(1.32)}
 
 
 def test_column_levels_strobe_before_the_wordline_falls_fails():
-    cycles = blocks.reference_cycles(hold=100 * NS)
+    cycles = modelruns.reference_cycles(hold=100 * NS)
     data = held_run(cycles)
     data["v(sae)"] = numpy.roll(data["v(sae)"], -int(0.6 * NS / 5e-12))
     with pytest.raises(MeasureError):
-        blocks.column_levels(data, cycles, VDD)
+        modelruns.column_levels(data, cycles, VDD)
 
 
 def test_column_levels_need_both_reads():
-    cycles = blocks.reference_cycles(hold=100 * NS)[:4] + [Cycle()]
+    cycles = modelruns.reference_cycles(hold=100 * NS)[:4] + [Cycle()]
     with pytest.raises(MeasureError):
-        blocks.column_levels(held_run(cycles), cycles, VDD)
+        modelruns.column_levels(held_run(cycles), cycles, VDD)
 
 
 def test_column_levels_need_the_bitline():
-    cycles = blocks.reference_cycles(hold=100 * NS)
+    cycles = modelruns.reference_cycles(hold=100 * NS)
     with pytest.raises(KeyError):
-        blocks.column_levels(held_run(cycles, rbl_name="v(rbl)"), cycles, VDD)
+        modelruns.column_levels(held_run(cycles, rbl_name="v(rbl)"), cycles, VDD)
 
 
 def test_reference_holds_each_level_the_full_time():
-    cycles = blocks.reference_cycles()
+    cycles = modelruns.reference_cycles()
     rises = pattern.rises(cycles)
     reads = [index for index, cycle in enumerate(cycles) if cycle.read is not None]
     # the write window of each level closes at the rise after its write, and the read comes one hold later
@@ -294,7 +295,7 @@ def test_settling_of_a_known_time_constant():
     time = numpy.linspace(0, 3e-6, 30001)
     first = 0.9 + 0.8 * (1 - numpy.exp(-numpy.clip(time - 1e-6, 0, None) / 80e-9))
     second = numpy.where(time > 2e-6, -0.7 * (1 - numpy.exp(-numpy.clip(time - 2e-6, 0, None) / 120e-9)), 0)
-    assert blocks.settling(time, first + second, [1e-6, 2e-6], 6.7e-3) == pytest.approx(120e-9, rel=0.01)
+    assert modelruns.settling(time, first + second, [1e-6, 2e-6], 6.7e-3) == pytest.approx(120e-9, rel=0.01)
 
 
 def test_settling_follows_the_slow_tail():
@@ -304,20 +305,21 @@ def test_settling_follows_the_slow_tail():
     line = 1.0 + 0.9 * (1 - numpy.exp(-after / 30e-9)) + 0.1 * (1 - numpy.exp(-after / 150e-9))
     line = numpy.where(time > 1e-6, line, 1.0)
     # within 5 mV once 0.1 exp(-t/150 ns) is, about 450 ns, against ln(1 V / 5 mV)
-    assert blocks.settling(time, line, [1e-6], 5e-3) == pytest.approx(150e-9 * math.log(20) / math.log(200), rel=0.02)
+    expected = 150e-9 * math.log(20) / math.log(200)
+    assert modelruns.settling(time, line, [1e-6], 5e-3) == pytest.approx(expected, rel=0.02)
 
 
 def test_settling_without_a_step_fails():
     time = numpy.linspace(0, 2e-6, 2001)
     with pytest.raises(MeasureError):
-        blocks.settling(time, numpy.full_like(time, 1.2), [1e-6], 6.7e-3)
+        modelruns.settling(time, numpy.full_like(time, 1.2), [1e-6], 6.7e-3)
 
 
 def test_settling_too_slow_fails():
     time = numpy.linspace(0, 2e-6, 2001)
     line = numpy.where(time > 1e-6, 1.2 + 0.5 * (1 - numpy.exp(-numpy.clip(time - 1e-6, 0, None) / 400e-9)), 1.2)
     with pytest.raises(MeasureError):
-        blocks.settling(time, line, [1e-6], 6.7e-3)
+        modelruns.settling(time, line, [1e-6], 6.7e-3)
 
 
 # read current table
@@ -326,10 +328,10 @@ def test_settling_too_slow_fails():
 def sweep(tmp_path_factory):
     """The read sweep on a stand-in cell whose currents are known."""
     folder = tmp_path_factory.mktemp("read")
-    sn_grid, rbl_grid = blocks.grid(0.4), blocks.grid(0.3)
+    sn_grid, rbl_grid = modelruns.grid(0.4), modelruns.grid(0.3)
     with pytest.MonkeyPatch.context() as patch:
         patch.delenv("SIGNOFF_NETLIST", raising=False)
-        body = blocks.read_deck(VDD, sn_grid, rbl_grid, cells=("tests/cases/blocks_linear_cell.spice",))
+        body = modelruns.read_deck(VDD, sn_grid, rbl_grid, cells=("tests/cases/modelruns_linear_cell.spice",))
     (folder / "read.sp").write_text(f"* read sweep\n.param vdd={VDD}\n{body}\n.end\n")
     done = subprocess.run(["ngspice", "-b", "read.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
     assert done.returncode == 0, done.stdout + done.stderr
@@ -338,7 +340,7 @@ def sweep(tmp_path_factory):
 
 def test_read_table_of_a_known_cell(sweep):
     data, sn_grid, rbl_grid = sweep
-    current, leak = blocks.read_table(data, sn_grid, rbl_grid)
+    current, leak = modelruns.read_table(data, sn_grid, rbl_grid)
     # the wordline lifts each floating storage node by a fifth of the supply before the bitline steps
     expected = [[1e-6 * (sn + VDD / 5) * VDD + 1e-9 * rbl for rbl in rbl_grid] for sn in sn_grid]
     assert len(current) == len(sn_grid) == 9 and len(current[0]) == len(rbl_grid) == 7
@@ -350,19 +352,19 @@ def test_read_table_short_sweep_fails(sweep):
     data, sn_grid, rbl_grid = sweep
     cut = {name: values[:-1] for name, values in data.items()}
     with pytest.raises(MeasureError):
-        blocks.read_table(cut, sn_grid, rbl_grid)
+        modelruns.read_table(cut, sn_grid, rbl_grid)
 
 
 def test_read_table_swapped_grids_fail(sweep):
     data, sn_grid, rbl_grid = sweep
     with pytest.raises(MeasureError):
-        blocks.read_table(data, rbl_grid, sn_grid)
+        modelruns.read_table(data, rbl_grid, sn_grid)
 
 
 def test_read_table_missing_current_fails(sweep):
     data, sn_grid, rbl_grid = sweep
     with pytest.raises(MeasureError):
-        blocks.read_table({name: values for name, values in data.items() if name != "i(vleak)"}, sn_grid, rbl_grid)
+        modelruns.read_table({name: values for name, values in data.items() if name != "i(vleak)"}, sn_grid, rbl_grid)
 
 
 # wiring of the drawn cell
@@ -384,7 +386,7 @@ Cw7 rbl refl 1.5e-16
 
 
 def test_cell_wiring_of_a_known_column():
-    wiring = blocks.cell_wiring(DRAWN, rows=2)
+    wiring = modelruns.cell_wiring(DRAWN, rows=2)
     # each cell's own wordline, the other cell's storage node and the reference line count as still nets
     assert wiring[("sn", "rwl")] == pytest.approx(3e-16, rel=1e-9)
     assert wiring[("sn", "vss")] == pytest.approx((1e-15 + 3e-15 + 2 * 1e-16) / 2, rel=1e-9)
@@ -394,21 +396,21 @@ def test_cell_wiring_of_a_known_column():
 
 
 def test_cell_wiring_of_the_schematic_is_empty():
-    assert blocks.cell_wiring((Path(__file__).parent.parent / "cells" / "saurel_column.spice").read_text()) == {}
+    assert modelruns.cell_wiring((Path(__file__).parent.parent / "cells" / "saurel_column.spice").read_text()) == {}
 
 
 def test_cell_wiring_without_the_column_fails():
     with pytest.raises(MeasureError):
-        blocks.cell_wiring(DRAWN.replace("saurel_column", "saurel_row"), rows=2)
+        modelruns.cell_wiring(DRAWN.replace("saurel_column", "saurel_row"), rows=2)
 
 
 def test_cell_wiring_garbled_value_fails():
     with pytest.raises(MeasureError):
-        blocks.cell_wiring(DRAWN.replace("4e-16", "4e-16x"), rows=2)
+        modelruns.cell_wiring(DRAWN.replace("4e-16", "4e-16x"), rows=2)
 
 
 def test_read_deck_wires_each_cell():
-    text = blocks.read_deck(VDD, [0.0, 0.9], [0.0, 1.8], wiring={("sn", "rwl"): 3e-16, ("mid", "rbl"): 1e-16},
+    text = modelruns.read_deck(VDD, [0.0, 0.9], [0.0, 1.8], wiring={("sn", "rwl"): 3e-16, ("mid", "rbl"): 1e-16},
                             capacitance=45e-15)
     assert "Cwire1_sn_rwl sn1 rwl 0.3f" in text and "Cwire0_mid_rbl xsel0.mid rbl 0.1f" in text
     assert "Cwirefree1_mid_rbl xfree1.mid free1 0.1f" in text
@@ -431,25 +433,25 @@ def free_run(levels=2, stop=20 * NS):
 def test_discharge_at_the_levels_it_passes():
     grid = [0.0, 0.5, 1.0, 1.5, 1.8, 1.9]
     static = [1.0] * len(grid)
-    found = blocks.discharge(free_run(), 0, grid, static)
+    found = modelruns.discharge(free_run(), 0, grid, static)
     # the line stops at 0.3 V and starts at the supply, so those ends keep the static sweep
     assert found == pytest.approx([1.0, 5e-6, 10e-6, 15e-6, 1.0, 1.0], abs=1e-9)
     # twice as fast and down to 0 V, the same current at each level
-    assert blocks.discharge(free_run(), 1, grid, static)[:4] == pytest.approx([0.0, 5e-6, 10e-6, 15e-6], abs=1e-9)
+    assert modelruns.discharge(free_run(), 1, grid, static)[:4] == pytest.approx([0.0, 5e-6, 10e-6, 15e-6], abs=1e-9)
 
 
 def test_discharge_not_finite_fails():
     data = free_run()
     data["i(vfree0)"] = data["i(vfree0)"] * numpy.nan
     with pytest.raises(MeasureError):
-        blocks.discharge(data, 0, [0.0, 1.0], [0.0, 0.0])
+        modelruns.discharge(data, 0, [0.0, 1.0], [0.0, 0.0])
 
 
 # column decks
 
 def test_column_deck_loads_and_sources():
-    cycles = blocks.edge_cycles()
-    text = blocks.column_deck(cycles, 100 * NS, ["v(clk)"])
+    cycles = modelruns.edge_cycles()
+    text = modelruns.column_deck(cycles, 100 * NS, ["v(clk)"])
     # the fifteen absent columns, as the decks include them
     assert "Crwl0 rwl0 vss 53f" in text and "Cwwlb15 wwlb15 vss 78f" in text and "Csae sae vss 191f" in text
     inputs = [line.split() for line in text.split("\n") if line.startswith(("vs_", "rs_"))]
@@ -461,29 +463,29 @@ def test_column_deck_loads_and_sources():
 
 
 def test_column_loads_are_the_decks():
-    lines = blocks.LOADS.read_text().splitlines()
-    assert blocks.absent_loads(15) == [line for line in lines if line.startswith("C")]
+    lines = modelruns.LOADS.read_text().splitlines()
+    assert modelruns.absent_loads(15) == [line for line in lines if line.startswith("C")]
     for deck in ("access", "coupling", "wbl_toggle"):
-        assert ".include column_loads.spice" in (blocks.LOADS.parent / f"{deck}.sp").read_text().splitlines()
+        assert ".include column_loads.spice" in (modelruns.LOADS.parent / f"{deck}.sp").read_text().splitlines()
 
 
 def test_column_loads_scale_but_the_top_wire():
-    loads = {line.split()[0]: blocks.farads(line.split()[3]) for line in blocks.absent_loads(14)}
+    loads = {line.split()[0]: modelruns.farads(line.split()[3]) for line in modelruns.absent_loads(14)}
     assert loads["Crwl3"] == pytest.approx(14 / 15 * 53e-15, rel=1e-3)
     assert loads["Cwenb"] == pytest.approx(14 / 15 * 11e-15, rel=1e-3)
     assert loads["Cck"] == pytest.approx(20e-15 + 14 / 15 * 11e-15, rel=1e-3)
-    assert len(loads) == 2 * blocks.ROWS + 8
+    assert len(loads) == 2 * modelruns.ROWS + 8
 
 
 def test_column_loads_need_capacitors(tmp_path):
     path = tmp_path / "loads.spice"
     path.write_text("* nothing\n")
     with pytest.raises(MeasureError):
-        blocks.column_loads(path)
+        modelruns.column_loads(path)
 
 
 def test_hold_deck_complement_after_the_write():
-    cycles = blocks.hold_cycles()
+    cycles = modelruns.hold_cycles()
     assert cycles[1].write == 0 and cycles[1].data == 0b01
     assert cycles[2].write is None and cycles[2].data == 0b10 and cycles[2].pause >= levels.LONG_HOLD
 
@@ -501,9 +503,9 @@ def small():
 
 def test_parameter_file_reads_back(tmp_path):
     path = tmp_path / "params.txt"
-    blocks.write_parameters(path, small(), "python3 -m saurel.blocks params params.txt", "tt (tt, 1.8 V, 27 C)")
+    modelruns.write_parameters(path, small(), "python3 -m saurel.modelruns params params.txt", "tt (tt, 1.8 V, 27 C)")
     first = path.read_text().split("\n")[0]
-    assert first.startswith("# generated by python3 -m saurel.blocks params params.txt at corner tt")
+    assert first.startswith("# generated by python3 -m saurel.modelruns params params.txt at corner tt")
     found = modelparams.read(path)
     assert found["hold_one"] == [(0, 1.85), (1e-6, 1.84)]
     assert found["read_current"] == [[0, 1e-12, 2e-12], [0, 5e-6, 8e-6]]
@@ -515,8 +517,8 @@ def test_parameter_file_refuses_a_bad_table(tmp_path):
     found = small()
     found["read_current"] = [[0, 1e-12], [0, 5e-6]]
     with pytest.raises(ValueError):
-        blocks.write_parameters(tmp_path / "params.txt", found, "command", "tt")
+        modelruns.write_parameters(tmp_path / "params.txt", found, "command", "tt")
     found = small()
     found["c_rbl"] = math.nan
     with pytest.raises(ValueError):
-        blocks.write_parameters(tmp_path / "params.txt", found, "command", "tt")
+        modelruns.write_parameters(tmp_path / "params.txt", found, "command", "tt")

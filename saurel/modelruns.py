@@ -702,14 +702,14 @@ def main(argv):
             found, seconds, column = parameters(point=here)
         else:
             found, column, seconds = characterise(point=here)
-        write_parameters(argv[1], found, f"python3 -m saurel.blocks {' '.join(argv)}", label)
+        write_parameters(argv[1], found, f"python3 -m saurel.modelruns {' '.join(argv)}", label)
         show(scalars(found) | column | {f"cpu_{name}_s": value for name, value in seconds.items()})
         return 0
     if argv == ["reference"]:
         column, seconds = run_reference(folder() / "reference", levels.supply(point=here), here)
         show(column | {"cpu_reference_s": seconds})
         return 0
-    print("usage: python3 -m saurel.blocks params FILE | all FILE | reference", file=sys.stderr)
+    print("usage: python3 -m saurel.modelruns params FILE | all FILE | reference", file=sys.stderr)
     return 2
 
 

@@ -192,7 +192,7 @@ The figures come from `make layout` and from the extraction of the whole run bel
 | `layout/` | The column's Magic script and the script that plots it |
 | `benches/` | ngspice decks. `pattern.sp` is typed out by `saurel/pattern.py`. `column_loads.spice` holds the loads of the fifteen columns that the one-column decks and the model's block runs leave out. `schematic/` holds the power split, which reads devices inside the column |
 | `saurel/` | Measurement code, the trim rule, corner models and the command benches |
-| `model/` | The real-number SystemVerilog model and its typical parameter file, written by `python3 -m saurel.blocks params` |
+| `model/` | The real-number SystemVerilog model and its typical parameter file, written by `python3 -m saurel.modelruns params` |
 | `rtl/` | The trim controller, synthesisable SystemVerilog. Its bench and reset test are in `benches/` |
 | `flow/` | The controller's OpenROAD flow: `flow/trimctl.py`, its configuration and constraints |
 | `tests/` | pytest, with the project's inputs in `tests/cases/` and planted faults in `tests/faults/` |

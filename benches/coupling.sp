@@ -3,6 +3,7 @@ saurel reference line coupling, one column with its drivers
 .include ../cells/saurel_rowdrv.spice
 .include ../cells/saurel_wbldrv.spice
 .include ../cells/saurel_ladder.spice
+.include ../cells/saurel_readsource.spice
 .options klu
 .param vdd=1.8
 .param code=16
@@ -56,11 +57,12 @@ Xrows ra0 ra1 ra2 ra3 re wa0 wa1 wa2 wa3 we ck ckb wen wenb
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwlb0 wwlb1 wwlb2 wwlb3 wwlb4 wwlb5 wwlb6 wwlb7 wwlb8 wwlb9 wwlb10 wwlb11 wwlb12 wwlb13 wwlb14 wwlb15
 + vdd vss saurel_rowdrv
-Xladder trim0 trim1 trim2 trim3 trim4 vref vdd vss saurel_ladder
+Xladder trim0 trim1 trim2 trim3 trim4 vref vread vdd vss saurel_ladder
+Xread vread vrs vdd vss saurel_readsource
 Xwrite d ck ckb wen wenb wbl vdd vss saurel_wbldrv
 Xcol wbl rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwlb0 wwlb1 wwlb2 wwlb3 wwlb4 wwlb5 wwlb6 wwlb7 wwlb8 wwlb9 wwlb10 wwlb11 wwlb12 wwlb13 wwlb14 wwlb15
-+ preb pre vref sae q vdd vss saurel_column
++ preb pre vref sae q vrs vdd vss saurel_column
 
 * loads of the other 15 columns and write drivers, and the wire of the macro top
 .include column_loads.spice
@@ -72,15 +74,21 @@ Cload q vss 5f
 .tran 20p 36n 0 50p
 
 .control
-save rwl1 xcol.rbl xcol.refl vdd
+save rwl1 sae xcol.rbl xcol.refl vdd
 run
 let high = 0.98*v(vdd)[0]
 let step = v(vdd)[0]/67.5
 
-* window while rwl1 is flat at its high level, so that only rbl moves refl.
-* A 98% threshold keeps the end of the word line's edge out of it
+* window while rwl1 is flat at its high level and before the strobe, so that only rbl moves refl.
+* A 98% threshold keeps the end of the word line's edge out of it, and 2% of the supply on sae the latch's kick
+let quiet = 0.02*v(vdd)[0]
 meas tran t_start when v(rwl1)=$&high rise=1 td=25n
-meas tran t_stop when v(rwl1)=$&high fall=1 td=25n
+meas tran t_fall when v(rwl1)=$&high fall=1 td=25n
+meas tran t_strobe when v(sae)=$&quiet rise=1 td=25n
+let t_stop = t_fall
+if t_strobe lt t_fall
+  let t_stop = t_strobe
+end
 meas tran refl_start find v(xcol.refl) at=t_start
 meas tran refl_stop find v(xcol.refl) at=t_stop
 meas tran rbl_start find v(xcol.rbl) at=t_start

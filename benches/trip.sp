@@ -47,11 +47,12 @@ xrows ra0 ra1 ra2 ra3 re wa0 wa1 wa2 wa3 we ck ckb wen wenb
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwlb0 wwlb1 wwlb2 wwlb3 wwlb4 wwlb5 wwlb6 wwlb7 wwlb8 wwlb9 wwlb10 wwlb11 wwlb12 wwlb13 wwlb14 wwlb15
 + vdd vss saurel_rowdrv
-xladder trim0 trim1 trim2 trim3 trim4 vref vdd vss saurel_ladder
+xladder trim0 trim1 trim2 trim3 trim4 vref vread vdd vss saurel_ladder
+xread vread vrs vdd vss saurel_readsource
 xwrite d ck ckb wen wenb wbl vdd vss saurel_wbldrv
 xcol wbl rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwlb0 wwlb1 wwlb2 wwlb3 wwlb4 wwlb5 wwlb6 wwlb7 wwlb8 wwlb9 wwlb10 wwlb11 wwlb12 wwlb13 wwlb14 wwlb15
-+ preb pre vref sae q vdd vss saurel_column
++ preb pre vref sae q vrs vdd vss saurel_column
 xload q qn vdd vss saurel_inv
 cload q vss 5f
 

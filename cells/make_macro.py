@@ -19,16 +19,18 @@ def netlist():
         ".include saurel_wbldrv.spice",
         ".include saurel_column.spice",
         ".include saurel_ladder.spice",
+        ".include saurel_readsource.spice",
         "",
         f".subckt saurel_macro {ports}",
         "Xtiming clk ck ckb sae preb pre wen wenb vdd vss saurel_timing",
         f"Xrows {bus('ra', 4)} re {bus('wa', 4)} we ck ckb wen wenb {bus('rwl')} {bus('wwlb')} vdd vss saurel_rowdrv",
-        f"Xladder {bus('trim', 5)} vref vdd vss saurel_ladder",
+        f"Xladder {bus('trim', 5)} vref vread vdd vss saurel_ladder",
+        "Xread vread vrs vdd vss saurel_readsource",
         "",
     ]
     for column in range(COLUMNS):
         lines.append(f"Xwrite{column} d{column} ck ckb wen wenb wbl{column} vdd vss saurel_wbldrv")
-        lines.append(f"Xcol{column} wbl{column} {bus('rwl')} {bus('wwlb')} preb pre vref sae q{column} vdd vss saurel_column")
+        lines.append(f"Xcol{column} wbl{column} {bus('rwl')} {bus('wwlb')} preb pre vref sae q{column} vrs vdd vss saurel_column")
     # the wordlines, sae, preb, pre and vref cross the 16 columns at their 13.5 um pitch (216 um), and each
     # column's extraction carries its own piece of them (3.2 fF of a wordline), so the top adds only the
     # clock and write-enable lines that run to the write drivers

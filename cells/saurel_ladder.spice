@@ -1,6 +1,7 @@
 * 5-bit read reference ladder
 
-.subckt saurel_ladder trim0 trim1 trim2 trim3 trim4 vref vdd vss
+* tap 17 is also a port, the reference of the read source
+.subckt saurel_ladder trim0 trim1 trim2 trim3 trim4 vref tap17 vdd vss
 
 * every unit is the same res_high_po (about 1.1 kOhm, 77 kOhm in all at tt), because the
 * head resistance is a large part of a unit and only identical units keep the tap ratios

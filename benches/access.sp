@@ -1,8 +1,9 @@
 saurel read access, one column with its drivers
 .options klu
 .param vdd=1.8
-* code 16 lies between a fresh one and a fresh zero at ss_cold from 0 to 70 C, the only corner of its rows
-.param code=16
+* code 14 lies near the middle of the window between a fresh one and a fresh zero at ss_cold from 0 to 70 C,
+* the only corner of its rows
+.param code=14
 .func bit(value, k) {floor(value/2**k) - 2*floor(value/2**(k+1))}
 
 vdd vdd 0 {vdd}
@@ -85,8 +86,8 @@ meas tran sae_one trig v(rwl1) val=$&half rise=1 td=65n targ v(sae) val=$&half r
 meas tran high_one trig v(rwl1) val=$&half rise=1 td=65n targ v(rwl1) val=$&half fall=1 td=65n
 meas tran access_one trig v(rwl1) val=$&half rise=1 td=65n targ v(q) val=$&half rise=1 td=65n
 meas tran settle_one trig v(rwl1) val=$&half rise=1 td=65n targ v(q) val=$&high rise=1 td=65n
-meas tran rbl_one find v(xcol.rbl) when v(rwl1)=$&half fall=1 td=65n
-meas tran refl_one find v(xcol.refl) when v(rwl1)=$&half fall=1 td=65n
+meas tran rbl_one find v(xcol.rbl) when v(sae)=$&low rise=1 td=65n
+meas tran refl_one find v(xcol.refl) when v(sae)=$&low rise=1 td=65n
 meas tran before_one find v(q) at=70n
 meas tran after_one find v(q) at=89.5n
 
@@ -96,8 +97,8 @@ meas tran sae_zero trig v(rwl2) val=$&half rise=1 td=85n targ v(sae) val=$&half 
 meas tran high_zero trig v(rwl2) val=$&half rise=1 td=85n targ v(rwl2) val=$&half fall=1 td=85n
 meas tran access_zero trig v(rwl2) val=$&half rise=1 td=85n targ v(q) val=$&half fall=1 td=85n
 meas tran settle_zero trig v(rwl2) val=$&half rise=1 td=85n targ v(q) val=$&low fall=1 td=85n
-meas tran rbl_zero find v(xcol.rbl) when v(rwl2)=$&half fall=1 td=85n
-meas tran refl_zero find v(xcol.refl) when v(rwl2)=$&half fall=1 td=85n
+meas tran rbl_zero find v(xcol.rbl) when v(sae)=$&low rise=1 td=85n
+meas tran refl_zero find v(xcol.refl) when v(sae)=$&low rise=1 td=85n
 meas tran before_zero find v(q) at=90n
 meas tran after_zero find v(q) at=99.5n
 
@@ -110,7 +111,10 @@ if turned
     let access_ns = 1e9*access_zero
     let rwl_high_ns = 1e9*high_zero
   end
-  let fall_to_q_ns = access_ns - rwl_high_ns
+  let sae_to_q_ns = access_ns - 1e9*sae_one
+  if access_zero gt access_one
+    let sae_to_q_ns = access_ns - 1e9*sae_zero
+  end
   let clk_to_rwl_ns = 1e9*clk_one
   if clk_zero gt clk_one
     let clk_to_rwl_ns = 1e9*clk_zero
@@ -124,7 +128,7 @@ if turned
   let rbl_one_v = rbl_one
   let rbl_zero_v = rbl_zero
   let refl_v = 0.5*(refl_one + refl_zero)
-  print access_ns access_one_ns access_zero_ns clk_to_rwl_ns rwl_to_sae_ns rwl_high_ns fall_to_q_ns
+  print access_ns access_one_ns access_zero_ns clk_to_rwl_ns rwl_to_sae_ns rwl_high_ns sae_to_q_ns
   print rbl_one_v rbl_zero_v refl_v
 else
   echo "access: q did not turn over and hold in both reads"

@@ -14,6 +14,8 @@ MARGIN_ROWS = (1, 14)
 HOLD = 5e-6
 LONG_HOLD = 20e-6
 EDGE_MARGIN = 0.5e-9
+# the zero's drift is taken over this lead before the strobe, while the wordline is high
+DRIFT_LEAD = 0.5e-9
 # the clock stays low this long after a code change, so VREF and every REFL settle (ladder_settle)
 SETTLE = 600e-9
 
@@ -71,9 +73,15 @@ def margin_sequence(hold=HOLD):
     return cycles, first
 
 
+def tap(code):
+    """The macro's node of a ladder tap. Tap 17 is a port of the ladder, the read source's reference, so it
+    carries the macro's net name."""
+    return "xmacro.vread" if code == 17 else f"xmacro.xladder.tap{code}"
+
+
 def saved(rows=HELD_ROWS):
     nodes = ["clk", "xmacro.sae", *(f"xmacro.rwl{row}" for row in rows)]
-    nodes += [f"xmacro.xladder.tap{code}" for code in range(trim.CODES)]
+    nodes += [tap(code) for code in range(trim.CODES)]
     for column in range(COLUMNS):
         nodes += [f"xmacro.xcol{column}.rbl", f"xmacro.xcol{column}.refl"]
         nodes += [f"xmacro.xcol{column}.sn{row}" for row in rows]
@@ -100,8 +108,7 @@ class Read:
     row: int
     value: int
     storage: list            # storage node of each column at the rising edge
-    at_clock_fall: list      # rbl of each column
-    at_wordline_fall: list
+    lead: list               # rbl of each column DRIFT_LEAD before the strobe
     before_strobe: list
     reference: list          # refl of each column just before the strobe
 
@@ -144,25 +151,24 @@ def measure_levels(data, cycles, vdd, high=HIGH):
     for cycle, start in zip(cycles, pattern.rises(cycles)):
         if cycle.read is None:
             continue
-        clock_fall = measure.crossing(time, data["v(clk)"], vdd / 2, "fall", after=start)
+        wordline_rise = measure.crossing(time, data[f"v(xmacro.rwl{cycle.read})"], vdd / 2, "rise", after=start)
         wordline_fall = measure.crossing(time, data[f"v(xmacro.rwl{cycle.read})"], vdd / 2, "fall", after=start)
         strobe = measure.crossing(time, data["v(xmacro.sae)"], 0.1 * vdd, "rise", after=start)
-        if not start < wordline_fall < strobe < start + PERIOD:
-            raise measure.MeasureError(f"read at {start:.4g} s: the wordline falls at {wordline_fall:.4g} s, "
-                                       f"not before the strobe at {strobe:.4g} s")
+        if not start < wordline_rise < strobe - DRIFT_LEAD < strobe < wordline_fall < start + PERIOD:
+            raise measure.MeasureError(f"read at {start:.4g} s: the strobe at {strobe:.4g} s does not fall inside "
+                                       f"the wordline's pulse ({wordline_rise:.4g} to {wordline_fall:.4g} s)")
         columns = range(COLUMNS)
         levels.reads.append(Read(
             cycle.group, cycle.read, cycle.expect & 1,
             [at(f"xmacro.xcol{c}.sn{cycle.read}", start - EDGE_MARGIN) for c in columns],
-            [at(f"xmacro.xcol{c}.rbl", clock_fall) for c in columns],
-            [at(f"xmacro.xcol{c}.rbl", wordline_fall) for c in columns],
+            [at(f"xmacro.xcol{c}.rbl", strobe - DRIFT_LEAD) for c in columns],
             [at(f"xmacro.xcol{c}.rbl", strobe) for c in columns],
             [at(f"xmacro.xcol{c}.refl", strobe) for c in columns]))
         if cycle.expect not in (ONES, ZEROS):
             raise ValueError("a hold-and-read run stores all ones or all zeros in a row")
     if strobe is None:
         raise measure.MeasureError("the run holds no read")
-    levels.taps = [at(f"xmacro.xladder.tap{code}", strobe) for code in range(trim.CODES)]
+    levels.taps = [at(tap(code), strobe) for code in range(trim.CODES)]
     levels.errors = pattern.check(data, cycles, vdd, high).errors
     return levels
 
@@ -217,20 +223,14 @@ def report(levels, group=None):
     figures = {
         "sn_one_min_v": min(min(read.storage) for read in ones),
         "sn_zero_max_v": max(max(read.storage) for read in zeros),
-        "one_at_clock_fall_v": max(max(read.at_clock_fall) for read in ones),
-        "one_at_wordline_fall_v": max(max(read.at_wordline_fall) for read in ones),
         "one_v": one,
-        "zero_at_clock_fall_v": min(min(read.at_clock_fall) for read in zeros),
-        "zero_at_wordline_fall_v": min(min(read.at_wordline_fall) for read in zeros),
         "zero_v": zero,
         "vref0_v": bottom,
         "vref31_v": top,
         "one_below_top_mv": (top - one) * 1e3,
         "zero_above_bottom_mv": (zero - bottom) * 1e3,
         "window_mv": (min(zero, top) - max(one, bottom)) * 1e3,
-        "one_drift_mv": max(abs(late - early) for read in ones
-                            for early, late in zip(read.at_wordline_fall, read.before_strobe)) * 1e3,
         "zero_drift_mv": max(abs(late - early) for read in zeros
-                             for early, late in zip(read.at_wordline_fall, read.before_strobe)) * 1e3,
+                             for early, late in zip(read.lead, read.before_strobe)) * 1e3,
     }
     return figures

@@ -19,7 +19,7 @@ CHECKERBOARD = 0xAAAA
 NOMINAL_CODE = 9
 # time steps: fine from each read's rising edge to its latched output, looser through the rest of a cycle
 # and long through a hold. the pattern only counts errors on fresh data, so its decks keep the fine step
-# from the wordline's fall to the latched output and leave the rest to the truncation error
+# from ahead of the strobe to the latched output and leave the rest to the truncation error
 PACE = 100e-12
 CYCLE_PACE = 400e-12
 TMAX = 100e-9
@@ -110,11 +110,15 @@ def trim_sources(code):
     return lines
 
 
+# the strobe fires 13 delay stages after the rising edge, 1.6 ns at the fast corner and 4.1 ns at the slow one
+STROBE_EARLIEST = 1e-9
+
+
 def strobe_windows(cycles, high=HIGH, development=True):
-    """Each read from 1 ns before its falling clock edge to 4 ns after it: the wordline's fall, the strobe, the
-    latch's decision and the output latch. With the development, from 0.5 ns before its rising edge, so the
-    bitline's development in between takes the fine step too."""
-    return [[start - 0.5e-9 if development else start + (cycle.high or high) - 1e-9, start + (cycle.high or high) + 4e-9]
+    """Each read from 1 ns after its rising clock edge, ahead of the earliest strobe, to 4 ns after its falling
+    edge: the strobe, the latch's decision, the output latch and the wordline's fall. With the development,
+    from 0.5 ns before its rising edge, so the bitline's development takes the fine step too."""
+    return [[start - 0.5e-9 if development else start + STROBE_EARLIEST, start + (cycle.high or high) + 4e-9]
             for cycle, start in zip(cycles, rises(cycles)) if cycle.read is not None]
 
 

@@ -115,7 +115,7 @@ def draw_waveforms(folder, out, corner):
 
     # the trimmed code's tap, where the run reads at another code
     if trimmed is not None and trimmed != code:
-        tap = data[f"v(xmacro.xladder.tap{trimmed})"][inside]
+        tap = data[f"v({levels.tap(trimmed)})"][inside]
         lines.plot(ns, tap, color="0.4", linestyle="--", linewidth=0.9, label=f"tap {trimmed} (trimmed)")
 
     # the legends sit in room left above and below the traces

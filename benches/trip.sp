@@ -160,11 +160,11 @@ let failed = 0
 * ladder taps
 op
 let supply = v(vdd)
-foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 19 20 21 22 23 24 25 26 27 28 29 30 31
   let taps[$k] = v(xladder.tap$k)
 end
-* tap 17 is the ladder's port to the read source
-let taps[17] = v(vread)
+* tap 18 is the ladder's port to the read source
+let taps[18] = v(vread)
 destroy all
 save ck xtiming.late2 xtiming.late3 sae preb q vref xcol.rbl xcol.refl
 

@@ -1,7 +1,7 @@
 * 5-bit read reference ladder
 
-* tap 17 is also a port, the reference of the read source
-.subckt saurel_ladder trim0 trim1 trim2 trim3 trim4 vref tap17 vdd vss
+* tap 18 is also a port, the reference of the read source
+.subckt saurel_ladder trim0 trim1 trim2 trim3 trim4 vref tap18 vdd vss
 
 * every unit is the same res_high_po (about 1.1 kOhm, 77 kOhm in all at tt), because the
 * head resistance is a large part of a unit and only identical units keep the tap ratios

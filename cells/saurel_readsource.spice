@@ -3,7 +3,7 @@
 .subckt saurel_readsource vread vrs vdd vss
 * bias of the follower, a few microamps at every corner
 Xbias x vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* follower from the ladder's tap 17 (0.748 of the supply). vrs sits a threshold with body effect below
+* follower from the ladder's tap 18 (0.763 of the supply). vrs sits a threshold with body effect below
 * it, so it falls where the nfets are slow and rises where they are fast, with the zeros they hold
 Xfollow x vread vrs vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * sink: narrow, so that x sits well above vrs and the follower stays saturated. its gate swings up to the

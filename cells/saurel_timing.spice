@@ -34,10 +34,10 @@ Xd20 n19 n20 vdd vss saurel_delayinv
 Xd21 n20 n21 vdd vss saurel_delayinv
 Xd22 n21 late3 vdd vss saurel_delayinv
 
-* strobe from 13 to 20 stages after the rising clock edge, inside the read wordline's pulse. the stages
+* strobe from 11 to 20 stages after the rising clock edge, inside the read wordline's pulse. the stages
 * slow with the cells at low supply and at the slow corner, and a zero on a raised read source droops too
 * little to need the wordline down first
-Xsae late2b n20 saen vdd vss saurel_nor2
+Xsae n11 n20 saen vdd vss saurel_nor2
 * sae drives 16 latch tails and their drawn line. Three drivers give it an edge of about 0.4 ns at ss_cold,
 * so the tails turn on together soon after the read wordline is down
 Xsae1 saen saeb vdd vss saurel_inv4

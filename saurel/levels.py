@@ -14,7 +14,8 @@ MARGIN_ROWS = (1, 14)
 HOLD = 5e-6
 LONG_HOLD = 20e-6
 EDGE_MARGIN = 0.5e-9
-# the zero's drift is taken over this lead before the strobe, while the wordline is high
+# the latch decides while the wordline is still high. a held zero's droop rate is taken over the lead before
+# the strobe, and the latch's aperture as SAE's rise from a tenth to half of the supply
 DRIFT_LEAD = 0.5e-9
 # the clock stays low this long after a code change, so VREF and every REFL settle (ladder_settle)
 SETTLE = 600e-9
@@ -73,10 +74,13 @@ def margin_sequence(hold=HOLD):
     return cycles, first
 
 
+READ_TAP = 18
+
+
 def tap(code):
-    """The macro's node of a ladder tap. Tap 17 is a port of the ladder, the read source's reference, so it
+    """The macro's node of a ladder tap. Tap 18 is a port of the ladder, the read source's reference, so it
     carries the macro's net name."""
-    return "xmacro.vread" if code == 17 else f"xmacro.xladder.tap{code}"
+    return "xmacro.vread" if code == READ_TAP else f"xmacro.xladder.tap{code}"
 
 
 def saved(rows=HELD_ROWS):
@@ -108,9 +112,10 @@ class Read:
     row: int
     value: int
     storage: list            # storage node of each column at the rising edge
-    lead: list               # rbl of each column DRIFT_LEAD before the strobe
-    before_strobe: list
-    reference: list          # refl of each column just before the strobe
+    before_strobe: list      # rbl of each column as SAE passes a tenth of the supply
+    reference: list          # refl of each column at the same time
+    lead: list               # rbl of each column DRIFT_LEAD before that
+    aperture: float          # SAE's rise from a tenth to half of the supply
 
 
 @dataclass
@@ -154,16 +159,17 @@ def measure_levels(data, cycles, vdd, high=HIGH):
         wordline_rise = measure.crossing(time, data[f"v(xmacro.rwl{cycle.read})"], vdd / 2, "rise", after=start)
         wordline_fall = measure.crossing(time, data[f"v(xmacro.rwl{cycle.read})"], vdd / 2, "fall", after=start)
         strobe = measure.crossing(time, data["v(xmacro.sae)"], 0.1 * vdd, "rise", after=start)
-        if not start < wordline_rise < strobe - DRIFT_LEAD < strobe < wordline_fall < start + PERIOD:
+        half = measure.crossing(time, data["v(xmacro.sae)"], 0.5 * vdd, "rise", after=start)
+        if not start < wordline_rise < strobe - DRIFT_LEAD < strobe < half < wordline_fall < start + PERIOD:
             raise measure.MeasureError(f"read at {start:.4g} s: the strobe at {strobe:.4g} s does not fall inside "
                                        f"the wordline's pulse ({wordline_rise:.4g} to {wordline_fall:.4g} s)")
         columns = range(COLUMNS)
         levels.reads.append(Read(
             cycle.group, cycle.read, cycle.expect & 1,
             [at(f"xmacro.xcol{c}.sn{cycle.read}", start - EDGE_MARGIN) for c in columns],
-            [at(f"xmacro.xcol{c}.rbl", strobe - DRIFT_LEAD) for c in columns],
             [at(f"xmacro.xcol{c}.rbl", strobe) for c in columns],
-            [at(f"xmacro.xcol{c}.refl", strobe) for c in columns]))
+            [at(f"xmacro.xcol{c}.refl", strobe) for c in columns],
+            [at(f"xmacro.xcol{c}.rbl", strobe - DRIFT_LEAD) for c in columns], half - strobe))
         if cycle.expect not in (ONES, ZEROS):
             raise ValueError("a hold-and-read run stores all ones or all zeros in a row")
     if strobe is None:
@@ -230,7 +236,7 @@ def report(levels, group=None):
         "one_below_top_mv": (top - one) * 1e3,
         "zero_above_bottom_mv": (zero - bottom) * 1e3,
         "window_mv": (min(zero, top) - max(one, bottom)) * 1e3,
-        "zero_drift_mv": max(abs(late - early) for read in zeros
-                             for early, late in zip(read.lead, read.before_strobe)) * 1e3,
+        "zero_drift_mv": max(abs(rbl - early) / DRIFT_LEAD * read.aperture for read in zeros
+                             for early, rbl in zip(read.lead, read.before_strobe)) * 1e3,
     }
     return figures

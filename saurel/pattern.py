@@ -110,15 +110,19 @@ def trim_sources(code):
     return lines
 
 
-# the strobe fires 13 delay stages after the rising edge, 1.6 ns at the fast corner and 4.1 ns at the slow one
+# the strobe fires 11 delay stages after the rising edge, 1.4 ns after it at the fast corner and 3.5 ns at the
+# slow one, and the output latch holds its value 1.5 ns later at most
 STROBE_EARLIEST = 1e-9
+STROBE_LATCHED = 6e-9
+# q is checked this long after the falling clock edge
+CHECK_DELAY = 3e-9
 
 
 def strobe_windows(cycles, high=HIGH, development=True):
-    """Each read from 1 ns after its rising clock edge, ahead of the earliest strobe, to 4 ns after its falling
-    edge: the strobe, the latch's decision, the output latch and the wordline's fall. With the development,
-    from 0.5 ns before its rising edge, so the bitline's development takes the fine step too."""
-    return [[start - 0.5e-9 if development else start + STROBE_EARLIEST, start + (cycle.high or high) + 4e-9]
+    """Each read from 1 ns after its rising clock edge, ahead of the earliest strobe, to 6 ns after it: the
+    strobe, the latch's decision and the output latch. With the development, from 0.5 ns before its rising
+    edge, so the bitline's development takes the fine step too."""
+    return [[start - 0.5e-9 if development else start + STROBE_EARLIEST, start + STROBE_LATCHED]
             for cycle, start in zip(cycles, rises(cycles)) if cycle.read is not None]
 
 
@@ -147,8 +151,9 @@ def pacer(windows, step, name="pace"):
 
 
 def last_strobe(cycles, high=HIGH):
-    """Time by which the last read's output is latched and checked."""
-    return max(window[1] for window in strobe_windows(cycles, high))
+    """Time by which the last read's output is latched and checked, 1 ns after the check."""
+    return max(start + (cycle.high or high) + CHECK_DELAY + 1e-9
+               for cycle, start in zip(cycles, rises(cycles)) if cycle.read is not None)
 
 
 def deck(cycles, code=NOMINAL_CODE, include="../cells/saurel_macro.spice", save=(), high=HIGH, tmax=TMAX,
@@ -185,14 +190,14 @@ class Result:
 
 
 def check(raw, cycles, vdd, high=HIGH):
-    """Count wrong bits per group. Q is sampled 3 ns after the strobe edge; a bit that is not a clean level
+    """Count wrong bits per group. Q is sampled 3 ns after the falling clock edge; a bit that is not a clean level
     (within 20% of a rail) counts as an error, so a bit that is never read is an error too."""
     time = raw["time"]
     result = Result()
     for index, (cycle, start) in enumerate(zip(cycles, rises(cycles))):
         if cycle.read is None:
             continue
-        when = start + (cycle.high or high) + 3e-9
+        when = start + (cycle.high or high) + CHECK_DELAY
         if when > time[-1]:
             raise ValueError(f"the run ends at {time[-1]:.4g} s, before the read of cycle {index} is latched")
         result.reads[cycle.group] = result.reads.get(cycle.group, 0) + COLUMNS

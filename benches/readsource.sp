@@ -5,7 +5,7 @@ saurel read source, level and stability of its follower
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* the ladder's tap 17 through its own resistance, with a small signal for the closed-loop response
+* the ladder's tap 18 through its own resistance, with a small signal for the closed-loop response
 Xladder vss vss vss vss vss vref vtap vdd vss saurel_ladder
 Xread vread vrs vdd vss saurel_readsource
 
@@ -13,8 +13,9 @@ Xread vread vrs vdd vss saurel_readsource
 Cjunction vrs vss 60f
 Cwire vrs vss 120f
 
-* sixteen one-reads at once: 40 uA a column for 2 ns, more than the bitlines pour in at the fast corner
-iread vss vrs pwl(0 0 20n 0 20.1n 640u 22n 640u 22.1n 0)
+* sixteen one-reads at once: each bitline of about 30 fF falls from 1.98 V to the read source within 2 ns
+* at the fast corner, 0.7 pC in all
+iread vss vrs pwl(0 0 20n 0 20.1n 352u 22n 352u 22.1n 0)
 vprobe vread vtap dc 0 ac 1
 
 .control

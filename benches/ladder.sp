@@ -6,7 +6,7 @@ saurel reference ladder, every code
 .func level(code, k) {vdd*bit(code, k)}
 
 vdd vdd 0 {vdd}
-xladder trim0 trim1 trim2 trim3 trim4 vref vdd 0 saurel_ladder
+xladder trim0 trim1 trim2 trim3 trim4 vref vread vdd 0 saurel_ladder
 
 * static trim pins behind a pad driver's impedance
 vtrim0 drive0 0 dc {level(first, 0)} pwl(0 {level(first, 0)} 50n {level(first, 0)} 51n {level(second, 0)} 750n {level(second, 0)} 751n {level(third, 0)} 1450n {level(third, 0)} 1451n {level(fourth, 0)})

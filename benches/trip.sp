@@ -118,21 +118,19 @@ cww13 wwlb13 vss 103f
 cww14 wwlb14 vss 103f
 cww15 wwlb15 vss 103f
 
-* precharge, sampling switch and latch of a column, with its two lines loaded as in the drawn column.
-* the sixteen off read devices on each line are lumped into 7.6 fF, because as devices they double the run time.
+* precharge, sampling switch and latch of a column, with its two lines loaded as in the column.
+* the sixteen off read devices on rbl are lumped into 7.6 fF, because as devices they double the run time.
 * 0.42 um devices gave 6.1 to 6.2 fF from 0.9 to 1.8 V at tt, scaled here to the 0.55 um drain junctions
 .subckt other_latch vref preb pre sae q vdd vss
 xpre rbl refl vref preb pre vdd vss saurel_precharge
 xsa rbl refl sae q vdd vss saurel_sa
 xload q qn vdd vss saurel_inv
 cload q vss 5f
-xcrbl rbl vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcrefl refl vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 cdrain_rbl rbl vss 7.6f
-cdrain_refl refl vss 7.6f
-* wiring of the drawn lines, from the column's extraction
-cwrbl rbl vss 22f
-cwrefl refl vss 21.6f
+* wiring of the lines, as the column's schematic estimates it
+cwrbl rbl vss 14.6f
+cwrefl refl vss 3f
 crbl_refl rbl refl 0.15f
 .ends other_latch
 

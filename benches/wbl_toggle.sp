@@ -144,10 +144,16 @@ repeat 4
       let start = toggled[pair]
     end
 
-    * REFL less RBL at the latch just before SAE rises
+    * REFL less RBL at the latch just before SAE rises. a held one still falls fast there, so both reads of a
+    * pair are taken at the still read's delay from the rising edge, and the time steps' placement of the
+    * strobe does not enter the shift
     meas tran strobe when v(sae)=$&low rise=1 td=$&start
-    meas tran refl_at find v(xcol.refl) at=$&strobe
-    meas tran rbl_at find v(xcol.rbl) at=$&strobe
+    if index eq 0
+      let delay = strobe - start
+    end
+    let sample = start + delay
+    meas tran refl_at find v(xcol.refl) at=$&sample
+    meas tran rbl_at find v(xcol.rbl) at=$&sample
     let difference = refl_at - rbl_at
     let margin = min(margin, sense*difference)
 

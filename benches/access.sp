@@ -51,8 +51,8 @@ rs_trim3 s_trim3 trim3 300
 vs_trim4 s_trim4 0 {vdd*bit(code, 4)}
 rs_trim4 s_trim4 trim4 300
 
-Xtiming clk ck ckb sae preb pre wen wenb vdd vss saurel_timing
-Xrows ra0 ra1 ra2 ra3 re wa0 wa1 wa2 wa3 we ck ckb wen wenb
+Xtiming clk ck ckb rwinb sae preb pre wen wenb vdd vss saurel_timing
+Xrows ra0 ra1 ra2 ra3 re wa0 wa1 wa2 wa3 we ck ckb rwinb wen wenb
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwlb0 wwlb1 wwlb2 wwlb3 wwlb4 wwlb5 wwlb6 wwlb7 wwlb8 wwlb9 wwlb10 wwlb11 wwlb12 wwlb13 wwlb14 wwlb15
 + vdd vss saurel_rowdrv

@@ -2,7 +2,7 @@
 
 .include saurel_logic.spice
 
-.subckt saurel_rowdrv ra0 ra1 ra2 ra3 re wa0 wa1 wa2 wa3 we ck ckb wen wenb
+.subckt saurel_rowdrv ra0 ra1 ra2 ra3 re wa0 wa1 wa2 wa3 we ck ckb rwinb wen wenb
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwlb0 wwlb1 wwlb2 wwlb3 wwlb4 wwlb5 wwlb6 wwlb7 wwlb8 wwlb9 wwlb10 wwlb11 wwlb12 wwlb13 wwlb14 wwlb15
 + vdd vss
@@ -20,8 +20,8 @@ Xlw2 wa2 ck ckb w2 w2b vdd vss saurel_latch
 Xlw3 wa3 ck ckb w3 w3b vdd vss saurel_latch
 Xlwe we ck ckb wel welb vdd vss saurel_latch
 
-* read predecode, gated by the clock high phase
-Xrg ckb renb rgate vdd vss saurel_nor2
+* read predecode, gated by the timing's read window, which closes before the strobe
+Xrg rwinb renb rgate vdd vss saurel_nor2
 Xra0 r1b r0b rgate pa0b vdd vss saurel_nand3
 Xra1 r1b r0 rgate pa1b vdd vss saurel_nand3
 Xra2 r1 r0b rgate pa2b vdd vss saurel_nand3

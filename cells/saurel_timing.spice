@@ -2,7 +2,7 @@
 
 .include saurel_logic.spice
 
-.subckt saurel_timing clk ck ckb sae preb pre wen wenb vdd vss
+.subckt saurel_timing clk ck ckb rwinb sae preb pre wen wenb vdd vss
 * clock buffers for the latches and the read wordline gate
 Xin clk clkb vdd vss saurel_inv
 Xck clkb ck vdd vss saurel_inv4
@@ -34,9 +34,12 @@ Xd20 n19 n20 vdd vss saurel_delayinv
 Xd21 n20 n21 vdd vss saurel_delayinv
 Xd22 n21 late3 vdd vss saurel_delayinv
 
-* strobe from 11 to 20 stages after the rising clock edge, inside the read wordline's pulse. the stages
-* slow with the cells at low supply and at the slow corner, and a zero on a raised read source droops too
-* little to need the wordline down first
+* read wordline window, from the rising clock edge to 9 stages after it, so the wordline is down and rbl
+* frozen when the strobe comes. a nand2 in place of the clock inverter keeps the wordline's rise as early
+Xrwin ck n9 rwinb vdd vss saurel_nand2
+
+* strobe from 11 to 20 stages after the rising clock edge, two stages after the wordline's window closes,
+* long before the clock falls. the stages slow with the cells at low supply and at the slow corner
 Xsae n11 n20 saen vdd vss saurel_nor2
 * sae drives 16 latch tails and their drawn line. Three drivers give it an edge of about 0.4 ns at ss_cold,
 * so the tails turn on together soon after the read wordline is down

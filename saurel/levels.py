@@ -14,9 +14,6 @@ MARGIN_ROWS = (1, 14)
 HOLD = 5e-6
 LONG_HOLD = 20e-6
 EDGE_MARGIN = 0.5e-9
-# the latch decides while the wordline is still high. a held zero's droop rate is taken over the lead before
-# the strobe, and the latch's aperture as SAE's rise from a tenth to half of the supply
-DRIFT_LEAD = 0.5e-9
 # the clock stays low this long after a code change, so VREF and every REFL settle (ladder_settle)
 SETTLE = 600e-9
 
@@ -112,10 +109,9 @@ class Read:
     row: int
     value: int
     storage: list            # storage node of each column at the rising edge
-    before_strobe: list      # rbl of each column as SAE passes a tenth of the supply
-    reference: list          # refl of each column at the same time
-    lead: list               # rbl of each column DRIFT_LEAD before that
-    aperture: float          # SAE's rise from a tenth to half of the supply
+    at_wordline_fall: list   # rbl of each column
+    before_strobe: list
+    reference: list          # refl of each column just before the strobe
 
 
 @dataclass
@@ -159,17 +155,16 @@ def measure_levels(data, cycles, vdd, high=HIGH):
         wordline_rise = measure.crossing(time, data[f"v(xmacro.rwl{cycle.read})"], vdd / 2, "rise", after=start)
         wordline_fall = measure.crossing(time, data[f"v(xmacro.rwl{cycle.read})"], vdd / 2, "fall", after=start)
         strobe = measure.crossing(time, data["v(xmacro.sae)"], 0.1 * vdd, "rise", after=start)
-        half = measure.crossing(time, data["v(xmacro.sae)"], 0.5 * vdd, "rise", after=start)
-        if not start < wordline_rise < strobe - DRIFT_LEAD < strobe < half < wordline_fall < start + PERIOD:
-            raise measure.MeasureError(f"read at {start:.4g} s: the strobe at {strobe:.4g} s does not fall inside "
-                                       f"the wordline's pulse ({wordline_rise:.4g} to {wordline_fall:.4g} s)")
+        if not start < wordline_rise < wordline_fall < strobe < start + PERIOD:
+            raise measure.MeasureError(f"read at {start:.4g} s: the wordline falls at {wordline_fall:.4g} s, "
+                                       f"not before the strobe at {strobe:.4g} s")
         columns = range(COLUMNS)
         levels.reads.append(Read(
             cycle.group, cycle.read, cycle.expect & 1,
             [at(f"xmacro.xcol{c}.sn{cycle.read}", start - EDGE_MARGIN) for c in columns],
+            [at(f"xmacro.xcol{c}.rbl", wordline_fall) for c in columns],
             [at(f"xmacro.xcol{c}.rbl", strobe) for c in columns],
-            [at(f"xmacro.xcol{c}.refl", strobe) for c in columns],
-            [at(f"xmacro.xcol{c}.rbl", strobe - DRIFT_LEAD) for c in columns], half - strobe))
+            [at(f"xmacro.xcol{c}.refl", strobe) for c in columns]))
         if cycle.expect not in (ONES, ZEROS):
             raise ValueError("a hold-and-read run stores all ones or all zeros in a row")
     if strobe is None:
@@ -229,14 +224,18 @@ def report(levels, group=None):
     figures = {
         "sn_one_min_v": min(min(read.storage) for read in ones),
         "sn_zero_max_v": max(max(read.storage) for read in zeros),
+        "one_at_wordline_fall_v": max(max(read.at_wordline_fall) for read in ones),
         "one_v": one,
+        "zero_at_wordline_fall_v": min(min(read.at_wordline_fall) for read in zeros),
         "zero_v": zero,
         "vref0_v": bottom,
         "vref31_v": top,
         "one_below_top_mv": (top - one) * 1e3,
         "zero_above_bottom_mv": (zero - bottom) * 1e3,
         "window_mv": (min(zero, top) - max(one, bottom)) * 1e3,
-        "zero_drift_mv": max(abs(rbl - early) / DRIFT_LEAD * read.aperture for read in zeros
-                             for early, rbl in zip(read.lead, read.before_strobe)) * 1e3,
+        "one_drift_mv": max(abs(late - early) for read in ones
+                            for early, late in zip(read.at_wordline_fall, read.before_strobe)) * 1e3,
+        "zero_drift_mv": max(abs(late - early) for read in zeros
+                             for early, late in zip(read.at_wordline_fall, read.before_strobe)) * 1e3,
     }
     return figures

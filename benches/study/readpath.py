@@ -135,10 +135,10 @@ def deck(name, hold=HOLD, rows=16, folder=None):
              "vclk sclk 0 pwl(0 0 " + " ".join(f"{ns(edge - 0.1e-9)} 0 {ns(edge + 0.1e-9)} {{vdd}} {ns(edge + 3.9e-9)} {{vdd}} {ns(edge + 4.1e-9)} 0"
                                                 for edge in (WRITE_EDGE, SETTLE_EDGE, read_at)) + ")",
              "rclk sclk clk 300",
-             "Xtiming clk ck ckb sae preb pre wen wenb vdd vss saurel_timing", "",
+             "Xtiming clk ck ckb rwinb sae preb pre wen wenb vdd vss saurel_timing", "",
              "* read row 0 in the read cycle, through the row driver's gates",
              f"vre sre 0 pwl(0 0 {ns(read_at - 8e-9)} 0 {ns(read_at - 7.8e-9)} {{vdd}})", "rre sre re 300",
-             "Xlre re ckb ck ren renb vdd vss saurel_latch", "Xrg ckb renb rgate vdd vss saurel_nor2",
+             "Xlre re ckb ck ren renb vdd vss saurel_latch", f"Xrg {'ckb' if candidate['strobe'] == 'after' else 'rwinb'} renb rgate vdd vss saurel_nor2",
              "Xra0 vdd vdd rgate pa0b vdd vss saurel_nand3", "Xrwl0 pa0b vss rwl0 vdd vss saurel_rwlnor2",
              "Crwl0 rwl0 vss 60f", "",
              "* write row 0 in the first cycle",

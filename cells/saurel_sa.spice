@@ -13,6 +13,12 @@ xinf1 df refl tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 xinf2 df refl tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinf3 df refl tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinf4 df refl tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* end dummies of the pair's two rows, held off on the drain beside them: dr at both ends of the
+* upper row and df at both ends of the lower one
+xdir1 dr vss dr vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.145 pd=2.58 ps=1.29
+xdir2 dr vss dr vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.145 as=0.29 pd=1.29 ps=2.58
+xdif1 df vss df vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.145 pd=2.58 ps=1.29
+xdif2 df vss df vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.145 as=0.29 pd=1.29 ps=2.58
 
 * cross-coupled pair
 * the nfets refer about half their threshold mismatch to the input. 3/0.15 regenerates fast enough at sf,

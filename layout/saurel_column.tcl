@@ -1,5 +1,6 @@
 # run from the project's root (make layout)
-# lengths are in um, and every device is placed by the centre of its diffusion
+# lengths are in um. Devices are painted rather than generated, so that diffusions
+# can be shared and gate contacts placed where the wiring needs them
 
 set out build/layout
 file mkdir $out
@@ -8,561 +9,688 @@ units internal
 snap internal
 
 proc rect {layer x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    box [format %.3fum [expr {min($x1,$x2)}]] [format %.3fum [expr {min($y1,$y2)}]] \
+        [format %.3fum [expr {max($x1,$x2)}]] [format %.3fum [expr {max($y1,$y2)}]]
     paint $layer
 }
-
-# contacts with their metal enclosures
-proc via1 {x y} {
-    rect metal1 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
-    rect metal2 [expr {$x-0.14}] [expr {$y-0.16}] [expr {$x+0.14}] [expr {$y+0.16}]
-    rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
-}
-proc via1v {x y} {
-    rect metal1 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
-    rect metal2 [expr {$x-0.14}] [expr {$y-0.16}] [expr {$x+0.14}] [expr {$y+0.16}]
-    rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
-}
-proc via2 {x y} {
-    rect metal2 [expr {$x-0.14}] [expr {$y-0.185}] [expr {$x+0.14}] [expr {$y+0.185}]
-    rect metal3 [expr {$x-0.17}] [expr {$y-0.17}] [expr {$x+0.17}] [expr {$y+0.17}]
-    rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
-}
-proc via3 {x y} {
-    rect metal3 [expr {$x-0.19}] [expr {$y-0.17}] [expr {$x+0.19}] [expr {$y+0.17}]
-    rect metal4 [expr {$x-0.165}] [expr {$y-0.165}] [expr {$x+0.165}] [expr {$y+0.165}]
-    rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+proc square {layer x y half} {
+    rect $layer [expr {$x-$half}] [expr {$y-$half}] [expr {$x+$half}] [expr {$y+$half}]
 }
 proc label_at {text layer x y} {
     box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
     label $text c $layer
 }
 
-# kit device, its diffusion centred on x y; orient v turns it upside down
-set defs [dict create]
-proc dev {name type w l nf x y {orient 0}} {
-    global defs
-    set key "$type $w $l $nf"
-    if {![dict exists $defs $key]} {
-        box 0um -200um 0um -200um
-        magic::gencell sky130::sky130_fd_pr__${type}_01v8 scratch w $w l $l nf $nf guard 0 topc 1 botc 0
-        select cell scratch
-        dict set defs $key [instance list celldef]
-        delete
-    }
-    set shift 0
-    if {$nf == 1} { set shift [expr {$type eq "nfet" ? 0.155 : 0.18}] }
-    if {$orient eq "v"} { set shift [expr {-$shift}] }
-    box 0 0 0 0
-    set inst [getcell [dict get $defs $key] $orient child 0 0 parent [format %.3fum $x] [format %.3fum [expr {$y+$shift}]]]
-    select cell $inst
-    identify $name
-    select clear
+# contacts and vias with their enclosures
+proc mcon {x y} {
+    square mcon $x $y 0.085
+    rect metal1 [expr {$x-0.145}] [expr {$y-0.115}] [expr {$x+0.145}] [expr {$y+0.115}]
+}
+proc via1 {x y} {
+    rect metal1 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
+    rect metal2 [expr {$x-0.14}] [expr {$y-0.16}] [expr {$x+0.14}] [expr {$y+0.16}]
+    square via1 $x $y 0.13
+}
+proc via1v {x y} {
+    rect metal1 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+    rect metal2 [expr {$x-0.14}] [expr {$y-0.16}] [expr {$x+0.14}] [expr {$y+0.16}]
+    square via1 $x $y 0.13
+}
+proc via2 {x y} {
+    rect metal2 [expr {$x-0.14}] [expr {$y-0.185}] [expr {$x+0.14}] [expr {$y+0.185}]
+    rect metal3 [expr {$x-0.17}] [expr {$y-0.17}] [expr {$x+0.17}] [expr {$y+0.17}]
+    square via2 $x $y 0.14
+}
+proc via3 {x y} {
+    rect metal3 [expr {$x-0.19}] [expr {$y-0.17}] [expr {$x+0.19}] [expr {$y+0.17}]
+    rect metal4 [expr {$x-0.165}] [expr {$y-0.165}] [expr {$x+0.165}] [expr {$y+0.165}]
+    square via3 $x $y 0.16
+}
+proc drop {x y} { mcon $x $y; via1 $x $y }
+proc dropv {x y} { mcon $x $y; via1v $x $y }
+proc tapstack {x y} { mcon $x $y; via1 $x $y; via2 $x $y }
+proc track {x y1 y2 {w 0.3}} { rect metal2 [expr {$x-$w/2}] $y1 [expr {$x+$w/2}] $y2 }
+
+# poly contact; ey is the poly's enclosure above and below the cut
+proc pcon {x y {ey 0.08}} {
+    set ex [expr {$ey < 0.08 ? 0.08 : 0.05}]
+    rect poly [expr {$x-0.085-$ex}] [expr {$y-0.085-$ey}] [expr {$x+0.085+$ex}] [expr {$y+0.085+$ey}]
+    square pc $x $y 0.085
+    rect locali [expr {$x-0.085}] [expr {$y-0.165}] [expr {$x+0.085}] [expr {$y+0.165}]
+}
+# gate of length l from a diffusion edge out to its contact
+proc gatepad {x l yedge y {ey 0.08}} {
+    set far [expr {$y < $yedge ? $y-0.085-$ey : $y+0.085+$ey}]
+    rect poly [expr {$x-$l/2.0}] $yedge [expr {$x+$l/2.0}] $far
+    pcon $x $y $ey
 }
 
-# strips of substrate or well tap with their m1 rail
-proc tapstrip {type x1 x2 y} {
+# one diffusion from xl, centred on yc and w wide. items: c (contact column), s (gap
+# between two gates with no contact) or a gate length. Returns the items' centres
+proc mos {type xl yc w items} {
+    set diff [expr {$type eq "n" ? "ndiff" : "pdiff"}]
+    set cont [expr {$type eq "n" ? "ndc" : "pdc"}]
+    set n [expr {int(($w-0.12+0.17)/0.34+1e-6)}]
+    set x $xl
+    set centres {}
+    foreach item $items {
+        if {$item eq "c"} {
+            set xc [expr {$x+0.145}]
+            for {set i 0} {$i < $n} {incr i} {
+                square $cont $xc [expr {$yc+($i-($n-1)/2.0)*0.34}] 0.085
+            }
+            set half [expr {($n-1)*0.17+0.085}]
+            rect locali [expr {$xc-0.085}] [expr {$yc-$half-0.08}] [expr {$xc+0.085}] [expr {$yc+$half+0.08}]
+            lappend centres $xc
+            set x [expr {$x+0.29}]
+        } elseif {$item eq "s"} {
+            set x [expr {$x+0.21}]
+        } else {
+            rect poly $x [expr {$yc-$w/2.0-0.13}] [expr {$x+$item}] [expr {$yc+$w/2.0+0.13}]
+            lappend centres [expr {$x+$item/2.0}]
+            set x [expr {$x+$item}]
+        }
+    }
+    rect $diff $xl [expr {$yc-$w/2.0}] $x [expr {$yc+$w/2.0}]
+    return $centres
+}
+
+# strip of substrate (p) or well (n) tap with li over its contacts
+proc tap {type x1 x2 y} {
     if {$type eq "p"} { set diff psd; set cont psc } else { set diff nsd; set cont nsc }
     rect $diff $x1 [expr {$y-0.17}] $x2 [expr {$y+0.17}]
-    rect locali $x1 [expr {$y-0.17}] $x2 [expr {$y+0.17}]
-    rect metal1 0 [expr {$y-0.2}] $::width [expr {$y+0.2}]
-    for {set x [expr {$x1+0.2}]} {$x < $x2-0.3} {set x [expr {$x+0.5}]} {
-        rect $cont $x [expr {$y-0.085}] [expr {$x+0.17}] [expr {$y+0.085}]
-        rect mcon $x [expr {$y-0.085}] [expr {$x+0.17}] [expr {$y+0.085}]
+    rect locali $x1 [expr {$y-0.085}] $x2 [expr {$y+0.085}]
+    set n [expr {int(($x2-$x1-0.24+0.17)/0.5)}]
+    set x0 [expr {($x1+$x2)/2.0-($n-1)*0.25}]
+    for {set i 0} {$i < $n} {incr i} { square $cont [expr {$x0+$i*0.5}] $y 0.085 }
+}
+
+# li from a point to a horizontal m1 track, with its mcon; tracks are drawn later
+# from their leftmost to their rightmost landing
+proc stub {x y track} {
+    global ty
+    set yt $ty($track)
+    rect locali [expr {$x-0.085}] $y [expr {$x+0.085}] [expr {$yt+($yt > $y ? 0.085 : -0.085)}]
+    mcon $x $yt
+    lappend ::reach($track) $x
+}
+proc tracks {} {
+    global ty reach
+    foreach track [array names reach] {
+        set xs $reach($track)
+        rect metal1 [expr {[tcl::mathfunc::min {*}$xs]-0.16}] [expr {$ty($track)-0.13}] \
+            [expr {[tcl::mathfunc::max {*}$xs]+0.16}] [expr {$ty($track)+0.13}]
     }
-}
-proc tapblock {type x y} {
-    if {$type eq "p"} { set diff psd; set cont psc } else { set diff nsd; set cont nsc }
-    rect $diff [expr {$x-0.21}] [expr {$y-0.21}] [expr {$x+0.21}] [expr {$y+0.21}]
-    rect locali [expr {$x-0.185}] [expr {$y-0.185}] [expr {$x+0.185}] [expr {$y+0.185}]
-    rect metal1 [expr {$x-0.185}] [expr {$y-0.185}] [expr {$x+0.185}] [expr {$y+0.185}]
-    rect $cont [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
-    rect mcon [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
-    via1 $x $y
+    array unset reach
 }
 
-# column tracks (m2) and width
-set width 13.5
-set x_wbl 7.645
-set x_vss1 8.65
-set x_rbl 9.82
-set x_vss2 10.55
-set x_refl 11.28
-set x_ref 11.5
-set x_vss3 12.6
-set x_vdd 13.1
-set nfet_width 0.55
-set pair 7.15
-set top [expr {8*$pair}]
+# column
+set width 6.5
+set axis 3.25
+set pitch 1.655
+set top [expr {16*$pitch}]
+set x_wbl 0.44
+set x_vddt 1.3
+set x_vrs 2.54
+set x_vref [expr {$axis-0.88}]
+set x_refl [expr {$axis-0.44}]
+set x_shield $axis
+set x_rbl [expr {$axis+0.44}]
 
-# gain cells, mirrored in pairs about the shared n-well tap
-for {set k 0} {$k < 8} {incr k} {
-    set y0 [expr {$k*$pair}]
-    tapstrip p 0.3 [expr {$width-0.3}] $y0
-    tapstrip n 0.3 [expr {$width-0.3}] [expr {$y0+3.575}]
-    rect nwell 0 [expr {$y0+1.89}] $width [expr {$y0+5.26}]
-    foreach {cell sign base} [list [expr {2*$k}] 1 $y0 [expr {2*$k+1}] -1 [expr {$y0+$pair}]] {
-        # the cell's nfets keep their edge toward the n-well and widen toward the substrate tap
-        set yn [expr {$base+$sign*(1.55-$nfet_width/2)}]
-        set yp [expr {$base+$sign*2.59}]
-        set up [expr {$sign > 0 ? "0" : "v"}]
-        set down [expr {$sign > 0 ? "v" : "0"}]
-        dev xs$cell nfet $nfet_width 8 1 4.6 $yn $up
-        dev xr$cell nfet $nfet_width 0.15 1 9.6 $yn $down
-        dev xd$cell nfet $nfet_width 0.15 1 $x_ref $yn $up
-        dev xw$cell pfet 0.42 1 1 7.0 $yp $up
-
-        # read word line and its gate strap
-        set ra [expr {$base+$sign*0.34}]
-        set rb [expr {$base+$sign*0.60}]
-        rect metal1 0 [expr {min($ra,$rb)}] $width [expr {max($ra,$rb)}]
-        set ga [expr {$base+$sign*0.34}]
-        set gb [expr {$yn-$sign*($nfet_width/2+0.16)}]
-        rect metal1 9.455 [expr {min($ga,$gb)}] 9.745 [expr {max($ga,$gb)}]
-        label_at rwl$cell metal1 0.3 [expr {($ra+$rb)/2}]
-
-        # write word line through the write device's gate contact
-        set wa [expr {$yp+$sign*0.415}]
-        set wb [expr {$yp+$sign*0.645}]
-        rect metal1 0 [expr {min($wa,$wb)}] $width [expr {max($wa,$wb)}]
-        label_at wwlb$cell metal1 0.3 [expr {($wa+$wb)/2}]
-
-        # storage source and the reference device to the vss tap in li
-        set lt [expr {$base+$sign*0.17}]
-        rect locali 0.37 [expr {min($lt,$yn)}] 0.54 [expr {max($lt,$yn)}]
-        set gt [expr {$yn+$sign*($nfet_width/2+0.36)}]
-        rect locali [expr {$x_ref+0.135}] [expr {min($lt,$gt)}] [expr {$x_ref+0.305}] [expr {max($lt,$gt)}]
-
-        # the reference gate contact faces the n-well, because below the diffusion its pad would meet rwl
-        set pa [expr {$yn+$sign*($nfet_width/2+0.16)}]
-        set pb [expr {$yn+$sign*($nfet_width/2+0.39)}]
-        rect metal1 [expr {$x_ref-0.25}] [expr {min($pa,$pb)}] [expr {$x_ref+0.25}] [expr {max($pa,$pb)}]
-
-        # vss between the read drain and the reference drain, in li and m1
-        set sa [expr {$yn-$sign*0.45}]
-        set sb [expr {$yn+$sign*0.45}]
-        rect locali [expr {$x_vss2-0.085}] [expr {min($lt,$sb)}] [expr {$x_vss2+0.085}] [expr {max($lt,$sb)}]
-        rect metal1 [expr {$x_vss2-0.15}] [expr {min($sa,$sb)}] [expr {$x_vss2+0.15}] [expr {max($sa,$sb)}]
-        rect mcon [expr {$x_vss2-0.085}] [expr {$yn+0.1}] [expr {$x_vss2+0.085}] [expr {$yn+0.27}]
-        via1v $x_vss2 [expr {$yn-0.1}]
-
-        # mid node, read bit line, reference line, write bit line
-        rect metal1 8.63 [expr {$yn-0.21}] 9.495 [expr {$yn+0.21}]
-        via1v $x_rbl $yn
-        via1v $x_refl $yn
-        via1v $x_wbl $yp
-
-        # storage node from the write device to the storage gate
-        set sa [expr {$yn+$sign*($nfet_width/2+0.16)}]
-        set sb [expr {$yp-$sign*0.21}]
-        rect metal1 6.24 [expr {min($sa,$sb)}] 6.47 [expr {max($sa,$sb)}]
-        label_at sn$cell metal1 6.355 [expr {($sa+$sb)/2}]
-    }
-    foreach x [list $x_vss1 $x_vss2 $x_vss3] { via1 $x $y0 }
-    via1 $x_vdd [expr {$y0+3.575}]
+# gain cells, mirrored in pairs: substrate taps on the even boundaries, and the word
+# lines of a pair face each other on the odd ones
+proc cellrect {layer x1 y1 x2 y2} {
+    global base sign
+    rect $layer $x1 [expr {$base+$sign*$y1}] $x2 [expr {$base+$sign*$y2}]
 }
-tapstrip p 0.3 [expr {$width-0.3}] $top
-foreach x [list $x_vss1 $x_vss2 $x_vss3] { via1 $x $top }
+proc celly {y} { global base sign; expr {$base+$sign*$y} }
 
-# bit line capacitors over the array; the top plate goes to its line in m4
-proc mim {name xc yc xline shield} {
-    global x_vss1
-    box 0um -200um 0um -200um
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 scratch w 2 l 2
-    select cell scratch
-    set def [instance list celldef]
-    delete
-    box 0 0 0 0
-    select cell [getcell $def child 0 0 parent [format %.3fum $xc] [format %.3fum $yc]]
-    identify $name
-    select clear
-    rect metal4 [expr {$xc-1.0}] [expr {$yc+0.5}] [expr {$xc-0.3}] [expr {$yc+1.83}]
-    rect metal4 [expr {$xc-1.0}] [expr {$yc+1.49}] [expr {$xline+0.165}] [expr {$yc+1.83}]
-    rect metal3 [expr {$xline-0.25}] [expr {$yc+1.41}] [expr {$xline+0.25}] [expr {$yc+1.91}]
-    via2 $xline [expr {$yc+1.66}]
-    via3 $xline [expr {$yc+1.66}]
-    rect metal3 [expr {$xc+1.93}] [expr {$yc-0.3}] [expr {$x_vss1+0.17}] [expr {$yc+0.3}]
-    via2 $x_vss1 $yc
-    # a refl strap crosses rbl, so vss m3 is laid under the crossing
-    if {$shield} {
-        rect metal3 [expr {$x_vss1-0.17}] [expr {$yc+1.39}] 10.3 [expr {$yc+1.93}]
-        via2 $x_vss1 [expr {$yc+1.66}]
-    }
-}
-mim xcrbl 4.8 [expr {6*$pair+3.575}] $x_rbl 0
-mim xcrefl 4.8 [expr {1*$pair+3.575}] $x_refl 1
-
-# precharge, reference sampling and the dummy sampling gate on rbl
-rect metal1 0 -0.60 $width -0.34
-label_at pre metal1 0.3 -0.47
-dev xdsn nfet 0.42 0.15 1 9.6 -1.34
-dev xsn nfet 0.42 0.15 1 $x_ref -1.34
-rect metal1 9.455 -0.97 9.745 -0.34
-rect metal1 [expr {$x_ref-0.145}] -0.97 [expr {$x_ref+0.145}] -0.34
-rect metal1 9.265 -1.55 9.935 -1.13
-via1v $x_rbl -1.34
-via1v $x_refl -1.34
-rect metal1 [expr {$x_ref+0.105}] -1.69 [expr {$x_ref+0.335}] -1.34
-rect metal1 0 -1.95 $width -1.69
-label_at vref metal1 0.3 -1.82
-
-# vss between the rbl and refl diffusions, as in the array
-rect locali [expr {$x_vss2-0.085}] -1.6 [expr {$x_vss2+0.085}] 0
-rect metal1 [expr {$x_vss2-0.15}] -1.55 [expr {$x_vss2+0.15}] -0.8
-rect mcon [expr {$x_vss2-0.085}] -1.5 [expr {$x_vss2+0.085}] -1.33
-via1v $x_vss2 -1.05
-
-rect nwell 0 -5.3 $width -1.89
-dev xdsp pfet 0.42 0.15 1 9.6 -2.45 v
-dev xsp pfet 0.42 0.15 1 $x_ref -2.45 v
-rect metal1 9.265 -2.66 9.935 -2.24
-via1v $x_rbl -2.45
-via1v $x_refl -2.45
-rect metal1 [expr {$x_ref+0.105}] -2.45 [expr {$x_ref+0.335}] -1.95
-rect metal1 [expr {$x_vss2-0.15}] -2.69 [expr {$x_vss2+0.15}] -2.21
-via1v $x_vss2 -2.45
-rect metal1 0 -3.095 $width -2.865
-label_at preb metal1 0.3 -2.98
-dev xpre pfet 1 0.15 1 9.6 -3.8
-via1v $x_rbl -3.8
-rect metal1 9.265 -4.68 9.495 -3.8
-tapstrip n 0.3 [expr {$width-0.3}] -4.88
-via1 $x_vdd -4.88
-
-# sense amplifier below the array, mirror-symmetric about the axis of the input
-# pair. The input pair and the output latch reach their nets through channels of
-# m3 tracks, where a stub from the row above a channel ends on one of its upper
-# tracks and a stub from the row below on a lower one, so that no two stubs meet
-set axis 5.975
-set pitch 0.64
-set reach [dict create]
-set risers [list rbl m2 0.35 q m4 [expr {$axis+0.35}] qb m4 [expr {$axis-0.35}] \
-    reset m2 [expr {$axis-3.67}] set m2 [expr {$axis+3.67}] vss m2 12.6 vdd m2 13.1]
-
-proc channel {name first nets} {
-    global pitch
-    set y $first
-    foreach net $nets {
-        set ::ty($name,$net) $y
-        set y [expr {$y-$pitch}]
-    }
-    return [expr {$y+$pitch}]
-}
-proc reach {chan net x} {
-    global reach
-    dict lappend reach "$chan $net" $x
-}
-proc stub {chan net x y} {
-    set yt $::ty($chan,$net)
-    set e [expr {$yt < $y ? -0.185 : 0.185}]
-    rect metal2 [expr {$x-0.14}] [expr {min($y,$yt+$e)}] [expr {$x+0.14}] [expr {max($y,$yt+$e)}]
-    via2 $x $yt
-    reach $chan $net $x
-}
-proc stack {x y} {
-    via1v $x $y
-    via2 $x $y
-    via3 $x $y
-    rect metal3 [expr {$x-0.36}] [expr {$y-0.17}] [expr {$x+0.36}] [expr {$y+0.17}]
-}
-
-# pad offsets of the kit's devices, relative to the diffusion centre
-proc fingerpitch {l} { expr {$l > 0.19 ? $l+0.29 : 0.48} }
-proc gatey {type w} { expr {$w/2.0 + ($type eq "nfet" ? 0.275 : 0.32)} }
-
-# one device: sd lists the nets of its diffusions from left to right and gates
-# those of its fingers. In sd, m1:NET is a diffusion that the caller joins in
-# m1. In gates, vsstie ties the gate to the left diffusion, and m1:NET straps it
-# in m1 past the row's own tracks, so that its stub cannot meet theirs
-proc row_dev {name type w l x y orient sdchan sd gatechan gates} {
-    set nf [llength $gates]
-    dev $name $type $w $l $nf $x $y $orient
-    set s [expr {$orient eq "v" ? -1 : 1}]
-    if {$nf == 1} { set step [expr {$l+0.29}]; set x0 [expr {$x-$step/2}] } else {
-        set step [fingerpitch $l]; set x0 [expr {$x-1.5*$step}] }
-    set i 0
-    foreach net $sd {
-        set xp [expr {$x0+$i*$step}]
-        if {![string match "m1:*" $net]} {
-            via1v $xp $y
-            stub $sdchan $net $xp $y
-        }
-        incr i
-    }
-    set gy [gatey $type $w]
-    set i 0
-    foreach net $gates {
-        set xg [expr {$x0+($i+0.5)*$step}]
-        set yg [expr {$y+$s*$gy}]
-        if {$net eq "vsstie"} {
-            set ya [expr {$y+$s*($w/2.0-0.15)}]
-            set yb [expr {$yg+$s*0.115}]
-            rect metal1 [expr {$x0-0.115}] [expr {min($ya,$yb)}] $x [expr {max($ya,$yb)}]
-        } elseif {[string match "m1:*" $net]} {
-            set net [string range $net 3 end]
-            set yt $::ty($gatechan,$net)
-            rect metal1 [expr {$xg-0.145}] [expr {min($yg,$yt)}] [expr {$xg+0.145}] [expr {max($yg,$yt)}]
-            via1 $xg $yt
-            via2 $xg $yt
-            reach $gatechan $net $xg
-        } else {
-            via1 $xg $yg
-            stub $gatechan $net $xg $yg
-        }
-        incr i
-    }
-}
-
-# input pair, ABBA over BAAB with a dummy at each end of both rows
-set y_i1 -6.2
-channel c0 [expr {$y_i1+1.4}] {rbl}
-set last [channel c1u [expr {$y_i1-0.8}] {tail dr df vss}]
-set last [channel c1m [expr {$last-$pitch}] {refl}]
-set last [channel c1l [expr {$last-$pitch}] {vss dr df tail}]
-set y_i2 [expr {$last-0.8}]
-set last [channel c2 [expr {$y_i2-1.4}] {rbl}]
-set slots {2.6 3.95 5.3 6.65 8.0 9.35}
-foreach {name orient sd gate chan} {
-    xdi1a 0 {vss vss} vsstie c0
-    xinr1 0 {dr tail} rbl c0
-    xinf1 v {m1:tail m1:df} m1:refl c1m
-    xinf2 v {df tail} m1:refl c1m
-    xinr2 0 {m1:tail dr} rbl c0
-    xdi1b 0 {vss vss} vsstie c0
-} x $slots {
-    row_dev $name nfet 1 0.5 $x $y_i1 $orient c1u $sd $chan [list $gate]
-}
-foreach {name orient sd gate chan} {
-    xdi2a v {vss vss} vsstie c2
-    xinf3 0 {df tail} m1:refl c1m
-    xinr3 v {m1:tail dr} rbl c2
-    xinr4 v {m1:dr tail} rbl c2
-    xinf4 0 {m1:tail df} m1:refl c1m
-    xdi2b v {vss vss} vsstie c2
-} x $slots {
-    row_dev $name nfet 1 0.5 $x $y_i2 $orient c1l $sd $chan [list $gate]
-}
-
-# neighbouring diffusions of one net are joined in m1, so that each pair has one stub
-foreach y [list $y_i1 $y_i2] {
-    foreach slot {1 2 3} {
-        set x [expr {[lindex $slots $slot]+0.395}]
-        rect metal1 [expr {$x-0.115}] [expr {$y-0.15}] [expr {$x+0.675}] [expr {$y+0.15}]
-    }
-}
-
-# rows of the latch, from the top down
-set y_vdd1 [expr {$y_i2-1.38}]
-set y_p2 [expr {$y_i2-2.08}]
-set y_sae [expr {$y_p2-[gatey pfet 0.42]}]
-set y_vss1 [expr {$y_p2-1.2}]
-set y_n1 [expr {$y_p2-3.6}]
-set y_p1 [expr {$y_n1-3.97}]
-set y_vdd2 [expr {$y_p1-1.33}]
-set y_p3 [expr {$y_vdd2-3.45}]
-set y_n2 [expr {$y_p3-2.7}]
-tapstrip n 0.3 [expr {$width-0.3}] $y_vdd1
-tapstrip p 0.3 [expr {$width-0.3}] $y_vss1
-tapstrip n 0.3 [expr {$width-0.3}] $y_vdd2
-via1 $x_vdd $y_vdd1
-via1 $x_vss3 $y_vss1
-via1 $x_vdd $y_vdd2
-
-# reset pfets, their gates on one sae bar
-foreach {name sd dx} {xror {vdd outr} -3.285 xrdr {vdd dr} -1.935 xrt {tail vdd} 0 xrdf {df vdd} 1.935 xrof {outf vdd} 3.285} {
-    dev $name pfet 0.42 0.5 1 [expr {$axis+$dx}] $y_p2 v
-    set vdd [expr {$axis+$dx+([lindex $sd 0] eq "vdd" ? -0.395 : 0.395)}]
-    rect metal1 [expr {$vdd-0.115}] [expr {$y_p2+0.2}] [expr {$vdd+0.115}] [expr {$y_vdd1-0.15}]
-}
-rect metal1 [expr {$axis-3.43}] [expr {$y_sae-0.115}] [expr {$axis+3.43}] [expr {$y_sae+0.115}]
-
-# latch nfets, the tail and the inverter nfets. The cross-coupled nfets are
-# flipped so that their gates face the pfets below, and the end dummies' gates
-# face the vss rail above
-set x_lnr [expr {$axis-1.81}]
-set x_lnf [expr {$axis+1.81}]
-dev xirn nfet 1 0.15 1 [expr {$axis-3.45}] $y_n1 v
-dev xlnr nfet 3 0.15 3 $x_lnr $y_n1 v
-dev xtail nfet 3 0.15 1 [expr {$axis+0.22}] $y_n1 v
-dev xlnf nfet 3 0.15 3 $x_lnf $y_n1 v
-dev xisn nfet 1 0.15 1 [expr {$axis+3.45}] $y_n1 v
-foreach x [list [expr {$axis-3.23}] [expr {$axis+0.44}] [expr {$axis+3.23}]] {
-    rect metal1 [expr {$x-0.115}] [expr {$y_n1+0.4}] [expr {$x+0.115}] [expr {$y_vss1-0.15}]
-}
-foreach x [list $x_lnr $x_lnf] {
-    foreach dx {-0.48 0.48} {
-        rect metal1 [expr {$x+$dx-0.145}] [expr {$y_n1+1.7}] [expr {$x+$dx+0.145}] [expr {$y_vss1-0.15}]
-    }
-    foreach dx {-0.48 0.48} {
-        rect metal1 [expr {$x+$dx-0.385}] [expr {$y_n1-0.15}] [expr {$x+$dx+0.385}] [expr {$y_n1+0.15}]
-    }
-}
-
-# latch pfets and the inverter pfets, gates facing the nfets above
-set x_lpr $x_lnr
-set x_lpf $x_lnf
-dev xirp pfet 1.68 0.15 1 [expr {$axis-3.45}] $y_p1
-dev xlpr pfet 1 0.15 3 $x_lpr $y_p1
-dev xlpf pfet 1 0.15 3 $x_lpf $y_p1
-dev xisp pfet 1.68 0.15 1 [expr {$axis+3.45}] $y_p1
-foreach x [list [expr {$axis-3.23}] [expr {$axis+3.23}]] {
-    rect metal1 [expr {$x-0.115}] [expr {$y_vdd2+0.15}] [expr {$x+0.115}] [expr {$y_p1-0.4}]
-}
-# the vdd-side dummy is shorted on its pads, the other dummy gets its own strap
-foreach {x side} [list $x_lpr 1 $x_lpf -1] {
-    set inner [expr {$x+$side*0.24}]
-    set outer [expr {$x+$side*0.72}]
-    rect metal1 [expr {min($inner,$outer)-0.115}] [expr {$y_vdd2+0.15}] [expr {max($inner,$outer)+0.115}] [expr {$y_p1-0.4}]
-    set pad [expr {$x-$side*0.48}]
-    rect metal1 [expr {$pad-0.145}] [expr {$y_vdd2+0.15}] [expr {$pad+0.145}] [expr {$y_p1-0.8}]
-    set a [expr {$x-$side*0.835}]
-    set b [expr {$x-$side*0.125}]
-    rect metal1 [expr {min($a,$b)}] [expr {$y_p1-0.15}] [expr {max($a,$b)}] [expr {$y_p1+0.15}]
-}
-
-# drain, gate straps and crossing of each side
-set gn [gatey nfet 3]
-set gp [gatey pfet 1]
-foreach side {-1 1} {
-    set x_out [expr {$axis+$side*2.62}]
-    set x_gate [expr {$axis+$side*1.81}]
-    set x_up [expr {$axis+$side*2.89}]
-    set y_inv [expr {$y_n1-[gatey nfet 1]}]
-    via1v $x_up $y_p2
-    via1 $x_up $y_inv
-    set x_end [expr {$axis+$side*(1.81+0.72)}]
-    rect metal1 [expr {min($x_end,$x_up)}] [expr {$y_inv-0.13}] [expr {max($x_end,$x_up)}] [expr {$y_inv+0.13}]
-    rect metal2 [expr {$x_up-0.14}] [expr {$y_inv-0.14}] [expr {$x_up+0.14}] [expr {$y_p2+0.16}]
-    rect metal1 [expr {$axis+$side*2.575-0.16}] [expr {$y_p1+0.3}] [expr {$axis+$side*2.575+0.16}] [expr {$y_n1-1.3}]
-    rect metal1 [expr {$x_gate-0.145}] [expr {$y_p1+$gp}] [expr {$x_gate+0.145}] [expr {$y_n1-$gn}]
-    set x_inv [expr {$axis+$side*3.45}]
-    foreach {y g} [list $y_n1 [expr {-[gatey nfet 1]}] $y_p1 [gatey pfet 1.68]] {
-        set yg [expr {$y+$g}]
-        set a [expr {$x_inv+$side*0.145}]
-        set b [expr {$x_out-$side*0.115}]
-        rect metal1 [expr {min($a,$b)}] [expr {$yg-0.115}] [expr {max($a,$b)}] [expr {$yg+0.115}]
-    }
-    set y_cross [expr {$side < 0 ? $y_n1-2.25 : $y_n1-2.75}]
-    set x_far [expr {$axis-$side*1.81}]
-    via1 [expr {$axis+$side*2.575}] $y_cross
-    via1 $x_far $y_cross
-    rect metal2 [expr {min($x_far,$x_out)-0.14}] [expr {$y_cross-0.14}] [expr {max($x_far,$x_out)+0.14}] [expr {$y_cross+0.14}]
-}
-
-# dr, df and tail from the input pair, in m4 down to the reset pfets and the latch
-foreach {net x} [list dr [expr {$axis-1.54}] tail $axis df [expr {$axis+1.54}]] {
-    reach c1u $net $x
-    reach c1l $net $x
-    via3 $x $ty(c1u,$net)
-    via3 $x $ty(c1l,$net)
-    stack $x $y_p2
-    stack $x $y_n1
-    rect metal4 [expr {$x-0.165}] [expr {$y_n1-0.165}] [expr {$x+0.165}] [expr {$ty(c1u,$net)+0.165}]
-}
-rect metal1 [expr {$axis-0.51}] [expr {$y_p2-0.16}] [expr {$axis+0.13}] [expr {$y_p2+0.16}]
-
-# sae from its bar down to the tail gate
-via1 [expr {$axis+0.44}] $y_sae
-via1 [expr {$axis+0.44}] [expr {$y_n1-[gatey nfet 3]}]
-rect metal2 [expr {$axis+0.3}] [expr {$y_n1-[gatey nfet 3]}] [expr {$axis+0.58}] $y_sae
-
-# output latch, pfets over nfets with the channel of their drains between
-set y_g [expr {$y_vdd2-0.85}]
-foreach net {reset qb q set} { set ty(c6,$net) $y_g }
-reach c6 qb [expr {$axis-0.75}]
-reach c6 q [expr {$axis+0.75}]
-channel c7u [expr {$y_p3-0.4}] {vdd q qb vss}
-set y_h [expr {$y_n2-1.3}]
-foreach net {reset qb q set} { set ty(c8,$net) $y_h }
-set bottom [expr {$y_h-0.6}]
-foreach {name sd gate dx} {xqpa {vdd m1:qx} reset -1.5 xqpb {m1:qx q} qb -0.5 xqbpb {qb m1:qbx} q 0.5 xqbpa {m1:qbx vdd} set 1.5} {
-    row_dev $name pfet 0.42 0.15 [expr {$axis+$dx}] $y_p3 0 c7u $sd c6 [list $gate]
-}
-rect metal1 [expr {$axis-1.395}] [expr {$y_p3-0.2}] [expr {$axis-0.605}] [expr {$y_p3+0.2}]
-rect metal1 [expr {$axis+0.605}] [expr {$y_p3-0.2}] [expr {$axis+1.395}] [expr {$y_p3+0.2}]
-foreach {name w sd gate dx} {xqna 0.84 {vss q} reset -1.75 xqnb 0.42 {q vss} qb -0.75 xqbnb 0.42 {vss qb} q 0.75 xqbna 0.84 {qb vss} set 1.75} {
-    row_dev $name nfet $w 0.15 [expr {$axis+$dx}] $y_n2 v c7u $sd c8 [list $gate]
-}
-
-# pull-ups of q and qb beside the inverter pfets, on their gates, with vdd inside and the drain outside
-foreach {name net side} {xqbpd qb -1 xqpd q 1} {
-    set x [expr {$axis+$side*4.55}]
-    dev $name pfet 1.68 0.15 1 $x $y_p1
-    set yg [expr {$y_p1+[gatey pfet 1.68]}]
-    set a [expr {$axis+$side*3.45}]
-    rect metal1 [expr {min($a,$x)-0.145}] [expr {$yg-0.115}] [expr {max($a,$x)+0.145}] [expr {$yg+0.115}]
-    set inner [expr {$x-$side*0.22}]
-    rect metal1 [expr {$inner-0.115}] [expr {$y_vdd2+0.15}] [expr {$inner+0.115}] [expr {$y_p1-0.4}]
-    set outer [expr {$x+$side*0.22}]
-    via1v $outer $y_p1
-    stub c7u $net $outer $y_p1
-}
-
-# reset and set from the inverters down to the output latch
-foreach {net side} {reset -1 set 1} {
-    set x [expr {$axis+$side*3.67}]
-    via1v $x $y_n1
-    via1v $x $y_p1
-    rect metal2 [expr {$x-0.14}] $ty(c6,$net) [expr {$x+0.14}] [expr {$y_n1+0.16}]
-}
-
-# wells and taps of the amplifier
-rect nwell 0 [expr {$y_p2-0.75}] $width [expr {$y_vdd1+0.4}]
-rect nwell 0 [expr {$y_p3-1.85}] $width [expr {$y_n1-2.15}]
-foreach y [list $y_i1 $y_i2 $ty(c7u,vss)] { tapblock p $x_vss3 $y }
-
-# tracks, each from its first to its last stub or riser
-foreach {net layer x} $risers { set riser($net) [list $layer $x] }
-foreach key [dict keys $reach] {
-    lassign $key chan net
-    set xs [dict get $reach $key]
-    if {[info exists riser($net)]} { lappend xs [lindex $riser($net) 1] }
-    if {$net eq "rbl" && $chan eq "c0"} { lappend xs $x_rbl; via2 $x_rbl $ty($chan,$net) }
-    if {$net eq "refl"} { lappend xs $x_refl; via2 $x_refl $ty($chan,$net) }
-    if {$net eq "vss" && [string match c1* $chan]} { lappend xs $x_vss2; via2 $x_vss2 $ty($chan,$net) }
-    set y $ty($chan,$net)
-    rect metal3 [expr {[tcl::mathfunc::min {*}$xs]-0.19}] [expr {$y-0.17}] [expr {[tcl::mathfunc::max {*}$xs]+0.19}] [expr {$y+0.17}]
-    dict lappend used $net $y
-}
-
-# risers
-foreach {net layer x} $risers {
-    if {$net in {vss vdd}} continue
-    set ys [dict get $used $net]
-    set y1 [tcl::mathfunc::min {*}$ys]
-    set y2 [tcl::mathfunc::max {*}$ys]
-    if {$layer eq "m2"} {
-        rect metal2 [expr {$x-0.14}] [expr {$y1-0.185}] [expr {$x+0.14}] [expr {$y2+0.185}]
-        foreach y $ys { via2 $x $y }
+for {set cell 0} {$cell < 16} {incr cell} {
+    set pair [expr {$cell/2}]
+    if {$cell % 2 == 0} {
+        set base [expr {2*$pair*$pitch}]
+        set sign 1
     } else {
-        rect metal4 [expr {$x-0.165}] [expr {$y1-0.165}] [expr {$x+0.165}] [expr {$y2+0.165}]
-        foreach y $ys { via3 $x $y }
+        set base [expr {(2*$pair+2)*$pitch}]
+        set sign -1
+    }
+
+    # write pfet: wbl | wwlb | sn
+    cellrect pdiff 0.295 0.505 1.875 0.925
+    cellrect poly 0.585 0.375 1.585 1.50
+    foreach x {0.44 1.73} { square pdc $x [celly 0.715] 0.085 }
+
+    # storage and read nfets on one diffusion: vrs | sn | mid | rwl | rbl
+    cellrect ndiff 2.395 0.44 3.835 0.99
+    cellrect poly 2.685 0.31 3.185 1.43
+    cellrect poly 3.395 0.31 3.545 1.12
+    cellrect poly 3.395 1.10 3.665 1.43
+    foreach x {2.54 3.69} { square ndc $x [celly 0.715] 0.085 }
+
+    # word lines and their gate contacts
+    cellrect metal1 0 0.985 $width 1.215
+    cellrect metal1 0 1.355 $width 1.585
+    label_at rwl$cell metal1 0.1 [celly 1.10]
+    label_at wwlb$cell metal1 0.1 [celly 1.47]
+    square pc 3.53 [celly 1.265] 0.085
+    cellrect locali 3.445 1.015 3.615 1.43
+    mcon 3.53 [celly 1.10]
+    square pc 0.835 [celly 1.335] 0.085
+    cellrect locali 0.75 1.17 0.92 1.555
+    mcon 0.835 [celly 1.47]
+
+    # storage node, write drain to storage gate
+    square pc 2.935 [celly 1.265] 0.085
+    cellrect locali 1.645 0.55 1.815 1.35
+    cellrect locali 1.645 1.18 3.10 1.35
+    mcon 1.73 [celly 0.715]
+    cellrect metal1 1.57 0.585 1.89 0.845
+    label_at sn$cell metal1 1.73 [celly 0.715]
+
+    # wbl, vrs and rbl
+    foreach x [list $x_wbl $x_vrs $x_rbl] {
+        cellrect locali [expr {$x-0.165}] 0.63 [expr {$x+0.165}] 0.80
+        drop $x [celly 0.715]
     }
 }
-foreach y [dict get $used vss] { via2 $x_vss3 $y }
-foreach y [dict get $used vdd] { via2 $x_vdd $y }
 
-# column tracks in m2
-set ytop [expr {$top+0.2}]
-set c0 $ty(c0,rbl)
-rect metal2 [expr {$x_wbl-0.15}] -0.2 [expr {$x_wbl+0.15}] $ytop
-rect metal2 [expr {$x_vss1-0.15}] -0.2 [expr {$x_vss1+0.15}] $ytop
-rect metal2 [expr {$x_rbl-0.15}] [expr {$c0-0.185}] [expr {$x_rbl+0.15}] $ytop
-rect metal2 [expr {$x_vss2-0.15}] [expr {$ty(c1l,vss)-0.185}] [expr {$x_vss2+0.15}] $ytop
-rect metal2 [expr {$x_refl-0.15}] [expr {$ty(c1m,refl)-0.185}] [expr {$x_refl+0.15}] $ytop
-rect metal2 [expr {$x_vss3-0.15}] [expr {[tcl::mathfunc::min {*}[dict get $used vss]]-0.185}] [expr {$x_vss3+0.15}] $ytop
-rect metal2 [expr {$x_vdd-0.15}] [expr {$ty(c7u,vdd)-0.185}] [expr {$x_vdd+0.15}] $ytop
+# The substrate taps leave out the cells' n-well. n- and p-taps side by side in one
+# strip leave implant slivers at the well's edge, so the well is tapped only above
+# the array and in the precharge well below it (LU.3 still holds at mid-array)
+for {set k 0} {$k <= 8} {incr k} {
+    set y [expr {2*$k*$pitch}]
+    tap p 2.505 6.3 $y
+    drop $x_shield $y
+}
+rect nwell 0.115 -0.35 2.055 [expr {$top+0.35}]
+set y_ntap [expr {$top+0.72}]
+rect nwell 0 [expr {$top+0.30}] $width [expr {$top+1.14}]
+tap n 0.3 6.2 $y_ntap
+drop $x_vddt $y_ntap
+
+# read source line
+set y_vrs [expr {$top+1.35}]
+rect metal1 0 [expr {$y_vrs-0.2}] $width [expr {$y_vrs+0.2}]
+via1 $x_vrs $y_vrs
+label_at vrs metal1 0.1 $y_vrs
+
+# precharge and reference sampling: REFL's devices left of the shield, RBL's right of it
+set x_vdd_l 0.61
+set x_vdd_r 5.89
+set y_pp -0.98
+set y_pn -2.35
+set y_preb -1.83
+set y_pre -2.86
+set y_vref -3.3
+rect nwell 0 -1.70 $width -0.30
+tap n 0.4 1.7 $y_pp
+drop $x_vdd_l $y_pp
+drop $x_vddt $y_pp
+
+set sp [mos p 2.225 $y_pp 0.42 {c 0.15 c}]
+set dsp [mos p 3.545 $y_pp 0.42 {c 0.15 c}]
+set pre [mos p 4.545 $y_pp 1 {c 0.15 c}]
+set sn [mos n 2.225 $y_pn 0.42 {c 0.15 c}]
+set dsn [mos n 3.545 $y_pn 0.42 {c 0.15 c}]
+
+# the narrow pfets have their gate contacts higher, clear of the sampling nfets' gates
+foreach {d w y} [list $sp 0.42 -1.51 $dsp 0.42 -1.51 $pre 1 $y_preb] {
+    set x [lindex $d 1]
+    gatepad $x 0.15 [expr {$y_pp-$w/2.0}] $y
+    rect locali [expr {$x-0.085}] $y [expr {$x+0.085}] [expr {$y_preb-0.085}]
+    mcon $x $y_preb
+}
+foreach d [list $sn $dsn] {
+    gatepad [lindex $d 1] 0.15 [expr {$y_pn-0.21}] $y_pre
+    mcon [lindex $d 1] $y_pre
+}
+foreach {net y} [list preb $y_preb pre $y_pre vref $y_vref] {
+    rect metal1 0 [expr {$y-0.13}] $width [expr {$y+0.13}]
+    label_at $net metal1 0.1 $y
+}
+
+foreach y [list $y_pp $y_pn] {
+    dropv $x_refl $y
+    dropv $x_rbl $y
+    dropv $x_vref $y
+    mcon 4.13 $y
+}
+mcon 4.69 $y_pp
+rect metal1 $x_rbl [expr {$y_pp-0.13}] 4.82 [expr {$y_pp+0.13}]
+rect metal1 $x_rbl [expr {$y_pn-0.13}] 4.26 [expr {$y_pn+0.13}]
+mcon 5.13 $y_pp
+via1 $x_vdd_r $y_pp
+rect metal1 4.985 [expr {$y_pp-0.13}] [expr {$x_vdd_r+0.16}] [expr {$y_pp+0.13}]
+track $x_vref [expr {$y_pp-0.16}] [expr {$y_vref+0.16}]
+via1 $x_vref $y_vref
+
+# shield between the two lines' drains, in li to the array's bottom tap
+rect locali [expr {$x_shield-0.085}] [expr {$y_pn-0.3}] [expr {$x_shield+0.085}] 0
+foreach y [list $y_pp $y_pn] { dropv $x_shield $y }
+
+# Input pair, ABBA over BAAB with a dummy gate at each end of both rows. Each row is
+# three diffusions (dummy and outer unit, both inner units, outer unit and dummy), so
+# no A gate has a B gate beside it. Row 1's gates are contacted above it, row 2's
+# below it, and the sources and drains come out into the channel between the rows.
+# The rows mirror each other with A and B exchanged, so RBL and REFL get the same
+# wiring: above row 1 REFL's track is next to the row and RBL's beyond a vss track,
+# below row 2 the other way round
+set ty(rbl_t) [expr {$y_vref-0.4}]
+set ty(vss_t) [expr {$y_vref-0.8}]
+set ty(refl_t) [expr {$y_vref-1.2}]
+set y1 [expr {$ty(refl_t)-0.9}]
+set ty(dr_u) [expr {$y1-0.9}]
+set ty(df_u) [expr {$y1-1.3}]
+set ty(tail) [expr {$y1-1.7}]
+set ty(df_l) [expr {$y1-2.1}]
+set ty(dr_l) [expr {$y1-2.5}]
+set y2 [expr {$y1-3.4}]
+set ty(rbl_b) [expr {$y2-0.9}]
+set ty(vss_b) [expr {$y2-1.3}]
+set ty(refl_b) [expr {$y2-1.7}]
+set x_tl [expr {$axis-1.76}]
+set x_dr [expr {$axis-1.32}]
+set x_vssl [expr {$axis-0.88}]
+set x_vssr [expr {$axis+0.88}]
+set x_df [expr {$axis+1.32}]
+set x_tr [expr {$axis+1.76}]
+
+set x0 [expr {$axis-3.075}]
+foreach y [list $y1 $y2] {
+    set d1 [mos n $x0 $y 1 {c 0.5 c 0.5 c}]
+    set d2 [mos n [expr {$x0+2.14}] $y 1 {c 0.5 c 0.5 c}]
+    set d3 [mos n [expr {$x0+4.28}] $y 1 {c 0.5 c 0.5 c}]
+}
+set cols {}
+foreach d [list $d1 $d2 $d3] { lappend cols [lindex $d 0] [lindex $d 2] [lindex $d 4] }
+foreach j {0 1 2 3 4 5} x [list [lindex $d1 1] [lindex $d1 3] [lindex $d2 1] [lindex $d2 3] [lindex $d3 1] [lindex $d3 3]] {
+    set g($j) $x
+}
+
+# gate contacts; the inner gates of a row share one contact on a poly bar, whose li
+# keeps clear of the contact column under it
+foreach {y side outer inner vss} [list $y1 1 rbl_t refl_t vss_t $y2 -1 refl_b rbl_b vss_b] {
+    set edge [expr {$y+$side*0.5}]
+    set yp [expr {$y+$side*0.775}]
+    foreach j {0 1 4 5} { gatepad $g($j) 0.5 $edge $yp 0.05 }
+    foreach j {2 3} { rect poly [expr {$g($j)-0.25}] $edge [expr {$g($j)+0.25}] [expr {$yp+$side*0.135}] }
+    rect poly $g(2) [expr {$yp-0.135}] $g(3) [expr {$yp+0.135}]
+    square pc $axis $yp 0.085
+    rect locali [expr {$axis-0.165}] [expr {$yp-0.085}] [expr {$axis+0.165}] [expr {$yp+0.085}]
+    stub $axis $yp $inner
+    foreach j {1 4} {
+        if {$side > 0 && $j == 1} {
+            rect locali [expr {$g(1)-0.085}] $yp [expr {$g(1)+0.085}] [expr {$ty(rbl_t)+0.085}]
+        } else {
+            stub $g($j) $yp $outer
+        }
+    }
+    foreach j {0 5} { stub $g($j) $yp $vss }
+}
+
+# sources and drains; the tail's columns run straight through the middle channel
+foreach i {0 1 4 7 8} net1 {dr_u dr_u df_u dr_u dr_u} net2 {df_l df_l dr_l df_l df_l} {
+    stub [lindex $cols $i] [expr {$y1-0.3}] $net1
+    stub [lindex $cols $i] [expr {$y2+0.3}] $net2
+}
+foreach i {2 3 5 6} {
+    set x [lindex $cols $i]
+    rect locali [expr {$x-0.085}] $y2 [expr {$x+0.085}] $y1
+    mcon $x $ty(tail)
+    lappend reach(tail) $x
+}
+
+# risers land on their tracks. REFL and RBL run down through the pair with the shield
+# between them and a vss track on their other sides
+foreach {track x} [list dr_u $x_dr dr_l $x_dr df_u $x_df df_l $x_df tail $x_tl tail $x_tr \
+        rbl_t $x_rbl rbl_b $x_rbl refl_t $x_refl refl_b $x_refl \
+        vss_t $x_shield vss_b $x_shield vss_t $x_vssl vss_b $x_vssl vss_t $x_vssr vss_b $x_vssr] {
+    via1 $x $ty($track)
+    lappend reach($track) $x
+}
+
+# REFL crosses RBL's upper track once; there RBL drops to li under a vss patch
+set x_cross [expr {$x_shield+0.07}]
+rect locali [expr {$g(1)-0.085}] [expr {$ty(rbl_t)-0.085}] [expr {$x_cross+0.085}] [expr {$ty(rbl_t)+0.085}]
+mcon $x_cross $ty(rbl_t)
+lappend reach(rbl_t) $x_cross
+rect metal1 [expr {$x_refl-0.21}] $ty(vss_t) [expr {$x_refl+0.21}] [expr {$ty(rbl_t)+0.13}]
+
+# both lines cross all four drain tracks of the middle channel
+lappend reach(dr_l) [expr {$x_rbl+0.3}]
+lappend reach(df_u) [expr {$x_refl-0.3}]
+tracks
+
+# sense amplifier, mirror-symmetric about the axis
+set x_vdd3 0.45
+set x_vss3 6.35
+set y0 $ty(refl_b)
+
+# vdd rail over the reset pfets' well tap
+set yA [expr {$y0-0.53}]
+tap n 0.3 6.2 $yA
+rect metal1 0 [expr {$yA-0.2}] $width [expr {$yA+0.2}]
+label_at vdd metal1 0.1 $yA
+foreach x [list $x_vdd_l $x_vdd_r] { via1 $x $yA }
+tapstack $x_vdd3 $yA
+
+# the tail's two risers meet below the vdd rail, clear of REFL's lower track, and go on
+# down the axis
+set y_tm [expr {$yA-0.53}]
+set x_tail $axis
+foreach x [list $x_tl $x_tr $x_tail] { via1 $x $y_tm }
+rect metal1 [expr {$x_tl-0.16}] [expr {$y_tm-0.13}] [expr {$x_tr+0.16}] [expr {$y_tm+0.13}]
+
+# reset pfets, gates on the sae line
+set yR [expr {$yA-1.05}]
+set yS [expr {$yR-0.53}]
+rect nwell 0 [expr {$yR-0.39}] $width [expr {$yA+0.35}]
+set rl [mos p 0.57 $yR 0.42 {c 0.5 c 0.5 c}]
+set rc [mos p 2.71 $yR 0.42 {c 0.5 c}]
+set rr [mos p 4.06 $yR 0.42 {c 0.5 c 0.5 c}]
+foreach x [list [lindex $rl 1] [lindex $rl 3] [lindex $rc 1] [lindex $rr 1] [lindex $rr 3]] {
+    gatepad $x 0.5 [expr {$yR-0.21}] $yS 0.05
+    mcon $x $yS
+}
+rect metal1 0 [expr {$yS-0.13}] $width [expr {$yS+0.13}]
+label_at sae metal1 0.1 $yS
+foreach x [list [lindex $rl 2] [lindex $rc 0] [lindex $rr 2]] {
+    rect locali [expr {$x-0.085}] $yR [expr {$x+0.085}] $yA
+}
+mcon [lindex $rl 4] $yR
+via1 $x_dr $yR
+rect metal1 [expr {$x_dr-0.16}] [expr {$yR-0.13}] [expr {[lindex $rl 4]+0.145}] [expr {$yR+0.13}]
+mcon [lindex $rr 0] $yR
+via1 $x_df $yR
+rect metal1 [expr {[lindex $rr 0]-0.145}] [expr {$yR-0.13}] [expr {$x_df+0.16}] [expr {$yR+0.13}]
+set x_outr_r [lindex $rl 0]
+set x_outf_r [lindex $rr 4]
+foreach x [list $x_outr_r $x_outf_r] { drop $x $yR }
+mcon [lindex $rc 2] $yR
+via1 $x_tail $yR
+rect metal1 [expr {$x_tail-0.16}] [expr {$yR-0.13}] [expr {[lindex $rc 2]+0.145}] [expr {$yR+0.13}]
+set x_sae 2.81
+via1 $x_sae $yS
+
+# vss rail over the latch's substrate tap
+set yB [expr {$yS-0.50}]
+tap p 0.3 6.45 $yB
+rect metal1 0 [expr {$yB-0.2}] $width [expr {$yB+0.2}]
+label_at vss metal1 0.1 $yB
+tapstack $x_vss3 $yB
+
+# cross-coupled nfets and the tail, upside down: the dummies' gates face the vss rail,
+# the devices' gates the pfets below
+set yNt [expr {$yB-0.77}]
+set yN [expr {$yNt-1.5}]
+set yNb [expr {$yN-1.5}]
+set ln [mos n 0.785 $yN 3 {c 0.15 c 0.15 c 0.15 c}]
+set tl [mos n 2.665 $yN 1.5 {c 0.15 c 0.15 c}]
+set rn [mos n 4.105 $yN 3 {c 0.15 c 0.15 c 0.15 c}]
+foreach x [list [lindex $ln 1] [lindex $ln 5] [lindex $rn 1] [lindex $rn 5]] {
+    gatepad $x 0.15 $yNt [expr {$yNt+0.275}]
+    rect locali [expr {$x-0.085}] [expr {$yNt+0.275}] [expr {$x+0.085}] $yB
+}
+foreach x [list [lindex $tl 0] [lindex $tl 4]] {
+    rect locali [expr {$x-0.085}] $yN [expr {$x+0.085}] $yB
+}
+set y_gn [expr {$yNb-0.275}]
+foreach x [list [lindex $ln 3] [lindex $rn 3]] {
+    gatepad $x 0.15 $yNb $y_gn
+    mcon $x $y_gn
+}
+
+# the tail's two gates share one contact, which sae reaches in m2
+set y_tp [expr {$yN-1.025}]
+foreach x [list [lindex $tl 1] [lindex $tl 3]] {
+    rect poly [expr {$x-0.075}] [expr {$yN-0.75}] [expr {$x+0.075}] [expr {$y_tp-0.165}]
+}
+rect poly [lindex $tl 1] [expr {$y_tp-0.165}] [lindex $tl 3] [expr {$y_tp+0.165}]
+pcon $axis $y_tp
+mcon $axis $y_tp
+rect metal1 [expr {$x_sae-0.16}] [expr {$y_tp-0.13}] [expr {$axis+0.145}] [expr {$y_tp+0.13}]
+via1 $x_sae $y_tp
+
+# straps over the nfets, where the risers land
+set y_o [expr {$yN+1.2}]
+set y_d [expr {$yN+0.65}]
+set y_t [expr {$yN+0.1}]
+foreach {xs vias y} [list [lrange $ln 0 2] [list $x_outr_r] $y_o [lrange $ln 4 6] [list $x_dr] $y_d \
+        [list [lindex $tl 2]] [list $x_tail] $y_t [lrange $rn 0 2] [list $x_df] $y_d \
+        [lrange $rn 4 6] [list $x_outf_r] $y_o] {
+    set xs [list [lindex $xs 0] [lindex $xs end]]
+    foreach x $xs { mcon $x $y }
+    foreach x $vias { via1 $x $y }
+    set all [concat $xs $vias]
+    rect metal1 [expr {[tcl::mathfunc::min {*}$all]-0.16}] [expr {$y-0.13}] [expr {[tcl::mathfunc::max {*}$all]+0.16}] [expr {$y+0.13}]
+}
+
+# cross-coupled pfets, gates facing the nfets; the dummy on the vdd side is shorted
+set yPt [expr {$yNb-1.75}]
+set yP [expr {$yPt-0.5}]
+set yPb [expr {$yPt-1.0}]
+set lp [mos p 0.785 $yP 1 {c 0.15 c 0.15 c 0.15 c}]
+set rp [mos p 4.105 $yP 1 {c 0.15 c 0.15 c 0.15 c}]
+set y_gp [expr {$yPt+0.36}]
+foreach x [list [lindex $lp 3] [lindex $rp 3]] {
+    gatepad $x 0.15 $yPt $y_gp
+    mcon $x $y_gp
+    rect metal1 [expr {$x-0.145}] $y_gp [expr {$x+0.145}] $y_gn
+}
+set yC [expr {$yPb-0.81}]
+set y_dp [expr {$yPb-0.36}]
+foreach x [list [lindex $lp 1] [lindex $rp 5]] {
+    gatepad $x 0.15 $yPb $y_dp
+    rect locali [expr {$x-0.085}] $y_dp [expr {$x+0.085}] $yC
+}
+foreach {a b c} [list [lindex $lp 4] [lindex $lp 5] [lindex $lp 6] [lindex $rp 0] [lindex $rp 1] [lindex $rp 2]] {
+    gatepad $b 0.15 $yPb [expr {$yPb-0.33}]
+    rect locali [expr {$a-0.085}] [expr {$yPb-0.495}] [expr {$c+0.085}] [expr {$yPb-0.165}]
+    foreach x [list $a $c] { rect locali [expr {$x-0.085}] $yP [expr {$x+0.085}] $yC }
+}
+rect nwell 0 [expr {$yC-0.35}] $width [expr {$yNb-0.5}]
+tap n 0.3 6.2 $yC
+tapstack $x_vdd3 $yC
+
+# each side's drain runs from the nfets down to the pfets in m1, and the sides cross
+# to the opposite gate straps in m2
+foreach {x1 x2} [list [lindex $lp 0] [lindex $lp 2] [lindex $rp 4] [lindex $rp 6]] {
+    foreach x [list $x1 $x2] { mcon $x $yP }
+    rect metal1 [expr {$x1-0.145}] [expr {$yP-0.13}] [expr {$x2+0.145}] [expr {$yP+0.13}]
+}
+set x_outr [lindex $ln 0]
+set x_outf [lindex $rn 6]
+foreach x [list $x_outr $x_outf] {
+    rect metal1 [expr {$x-0.13}] $y_o [expr {$x+0.13}] $yP
+}
+set y_c1 [expr {$yNb-0.72}]
+set y_c2 [expr {$yNb-1.20}]
+foreach {xa xb y} [list $x_outr [lindex $rn 3] $y_c1 $x_outf [lindex $ln 3] $y_c2] {
+    via1 $xa $y
+    via1 $xb $y
+    rect metal2 [expr {min($xa,$xb)-0.14}] [expr {$y-0.15}] [expr {max($xa,$xb)+0.14}] [expr {$y+0.15}]
+}
+
+# Output stage. The inverter pfets and the pull-ups share a diffusion on each side,
+# with the output latch's pfets between them; below a channel follow the inverter
+# and output latch nfets
+set yQt [expr {$yC-0.90}]
+set yQg [expr {$yQt-0.84}]
+set yQc [expr {$yQt-0.21}]
+set gl [mos p 0.57 $yQg 1.68 {c 0.15 c 0.15 c}]
+set gr [mos p 4.76 $yQg 1.68 {c 0.15 c 0.15 c}]
+set cl [mos p 2.025 $yQc 0.42 {c 0.15 s 0.15 c}]
+set cr [mos p 3.385 $yQc 0.42 {c 0.15 s 0.15 c}]
+set y_bar [expr {$yQt+0.36}]
+foreach grp [list $gl $gr] {
+    set a [lindex $grp 1]
+    set b [lindex $grp 3]
+    foreach x [list $a $b] { rect poly [expr {$x-0.075}] $yQt [expr {$x+0.075}] [expr {$y_bar+0.165}] }
+    rect poly [expr {$a-0.075}] [expr {$y_bar-0.165}] [expr {$b+0.075}] [expr {$y_bar+0.165}]
+    pcon [lindex $grp 2] $y_bar
+    mcon [lindex $grp 2] $y_bar
+}
+set x_outr_n 0.75
+set x_outf_n 5.75
+foreach {x xline xpad} [list $x_outr_n $x_outr [lindex $gl 2] $x_outf_n $x_outf [lindex $gr 2]] {
+    rect metal1 [expr {$xline-0.13}] $yP [expr {$xline+0.13}] $y_bar
+    rect metal1 [expr {min($x,$xpad)-0.16}] [expr {$y_bar-0.13}] [expr {max($x,$xpad)+0.16}] [expr {$y_bar+0.13}]
+    via1 $x $y_bar
+}
+set y_ct [expr {$yQt+0.45}]
+set y_cb [expr {$yQt-0.87}]
+foreach {x y} [list [lindex $cl 1] $y_ct [lindex $cl 2] $y_cb [lindex $cr 1] $y_cb [lindex $cr 2] $y_ct] {
+    gatepad $x 0.15 [expr {$y > $yQt ? $yQt : $yQt-0.42}] $y
+}
+foreach x [list [lindex $cl 1] [lindex $cr 2]] { drop $x $y_ct }
+foreach x [list [lindex $cl 3] [lindex $cr 0]] {
+    rect locali [expr {$x-0.085}] $yQc [expr {$x+0.085}] $yC
+}
+rect nwell 0 [expr {$yQt-1.86}] $width [expr {$yC-0.3}]
+
+# channel between the output stage's pfets and nfets. Stubs from the pfets land on
+# tracks above those of the nfets' stubs in the same column, and two stubs of one net
+# that meet on their track share an mcon
+set ty(vdd) [expr {$yQt-2.03}]
+set ty(reset) [expr {$yQt-2.43}]
+set ty(set) [expr {$yQt-2.83}]
+set ty(q) [expr {$yQt-3.23}]
+set ty(qb) [expr {$yQt-3.63}]
+set ty(vss) [expr {$yQt-4.03}]
+proc land {x y net} {
+    global ty reach
+    set yt $ty($net)
+    rect locali [expr {$x-0.085}] $y [expr {$x+0.085}] [expr {$yt+($yt > $y ? 0.085 : -0.085)}]
+    set near 0
+    if {[info exists reach($net)]} {
+        foreach other $reach($net) { if {abs($other-$x) < 0.36} { set near 1 } }
+    }
+    if {!$near} { mcon $x $yt }
+    lappend reach($net) $x
+}
+foreach {grp nets} [list $gl {reset vdd qb} $gr {q vdd set}] {
+    foreach i {0 2 4} net $nets { land [lindex $grp $i] $yQg $net }
+}
+land [lindex $cl 0] $yQc q
+land [lindex $cr 3] $yQc qb
+land [lindex $cl 2] $y_cb reset
+land [lindex $cr 1] $y_cb set
+
+set yN2t [expr {$ty(vss)-0.30}]
+set n2 {}
+foreach {xl w nets gate} {0.385 1 {reset vss} outr 1.385 0.84 {vss q} reset 2.385 0.42 {vss q} qb
+        3.385 0.42 {qb vss} q 4.385 0.84 {qb vss} set 5.385 1 {vss set} outf} {
+    set yc [expr {$yN2t-$w/2.0}]
+    set d [mos n $xl $yc $w {c 0.15 c}]
+    land [lindex $d 0] $yc [lindex $nets 0]
+    land [lindex $d 2] $yc [lindex $nets 1]
+    set yg [expr {$yN2t-$w-0.35}]
+    gatepad [lindex $d 1] 0.15 [expr {$yN2t-$w}] $yg
+    drop [lindex $d 1] $yg
+    lappend n2 [lindex $d 1] $yg $gate
+}
+foreach {x1 x2 net} {0.53 0.715 reset 1.97 2.17 q 4.33 4.53 qb 5.785 5.97 set} {
+    rect locali [expr {$x1-0.085}] [expr {$ty($net)-0.085}] [expr {$x2+0.085}] [expr {$ty($net)+0.085}]
+}
+
+# the nfets' gates: outr and outf from the pull-ups' gates, the others from the channel
+foreach {x y net} $n2 {
+    if {$net eq "outr" || $net eq "outf"} {
+        rect metal2 [expr {$x-0.15}] $y [expr {$x+0.15}] $y_bar
+    } else {
+        via1 $x $ty($net)
+        lappend reach($net) $x
+        rect metal2 [expr {$x-0.15}] $y [expr {$x+0.15}] $ty($net)
+    }
+}
+foreach {x net} [list [lindex $cl 1] qb [lindex $cr 2] q] {
+    via1 $x $ty($net)
+    lappend reach($net) $x
+    rect metal2 [expr {$x-0.15}] $ty($net) [expr {$x+0.15}] $y_ct
+}
+rect metal2 [expr {[lindex $cl 1]-0.15}] [expr {$ty(qb)-0.16}] 2.90 [expr {$ty(qb)+0.16}]
+rect metal2 3.60 [expr {$ty(q)-0.16}] [expr {[lindex $cr 2]+0.15}] [expr {$ty(q)+0.16}]
+
+# supplies of the channel and the bottom vss rail
+drop $axis $yC
+via1 $axis $ty(vdd)
+lappend reach(vdd) $axis
+track $axis $ty(vdd) $yC
+set yE [expr {$yN2t-1.84}]
+tap p 0.3 6.45 $yE
+rect metal1 0 [expr {$yE-0.2}] $width [expr {$yE+0.2}]
+tapstack $x_vss3 $yE
+foreach x {1.25 5.25} {
+    via1 $x $ty(vss)
+    via1 $x $yE
+    lappend reach(vss) $x
+    track $x $yE $ty(vss)
+}
+tracks
+label_at q metal1 [lindex $cl 0] $ty(q)
+
+# supplies between the rails in m3
+rect metal1 5.2 [expr {$ty(vss_b)-0.13}] 6.41 [expr {$ty(vss_b)+0.13}]
+via1 $x_vss3 $ty(vss_b)
+via2 $x_vss3 $ty(vss_b)
+rect metal3 [expr {$x_vss3-0.15}] [expr {$yE-0.17}] [expr {$x_vss3+0.15}] [expr {$ty(vss_b)+0.17}]
+rect metal3 [expr {$x_vdd3-0.15}] [expr {$yC-0.17}] [expr {$x_vdd3+0.15}] [expr {$yA+0.17}]
+set bottom [expr {$yE-0.2}]
+
+# REFL's capacitor sits over the first cells of the array and takes no area of its
+# own. Other m3 must keep 1.2 um from its bottom plate and 1.34 um from its top plate,
+# so the top plate comes down to REFL in m4 and meets it in the precharge rows, and the
+# bottom plate reaches vss through the array's second substrate tap
+set mim_w 2.7
+set mim_l 2.7
+set y_mim [expr {$mim_l/2.0+0.82}]
+box 0um -200um 0um -200um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 scratch w $mim_w l $mim_l
+select cell scratch
+set capdef [instance list celldef]
+delete
+box 0 0 0 0
+select cell [getcell $capdef child 0 0 parent [format %.3fum $axis] [format %.3fum $y_mim]]
+identify xcrefl
+select clear
+set x_plate 5.0
+drop $x_plate [expr {2*$pitch}]
+via2 $x_plate [expr {2*$pitch}]
+set y_reflm -0.75
+rect metal4 [expr {$x_refl-0.165}] [expr {$y_reflm-0.165}] [expr {$x_refl+0.165}] $y_mim
+rect metal3 [expr {$x_refl-0.4}] [expr {$y_reflm-0.17}] [expr {$x_refl+0.4}] [expr {$y_reflm+0.17}]
+via2 $x_refl $y_reflm
+via3 $x_refl $y_reflm
+
+# column tracks; REFL and RBL narrow to 0.2 um over the pair, clear of the gates beside them
+track $x_wbl 0.5 $top
+track $x_vddt $y_pp $y_ntap
+track $x_vdd_l $y_pp $yA
+track $x_vdd_r $y_pp $yA
+track $x_vrs 0.5 $y_vrs
+track $x_shield $ty(vss_b) $top
+track $x_rbl $ty(rbl_t) [expr {$top-0.8}]
+track $x_rbl $ty(rbl_b) $ty(rbl_t) 0.2
+track $x_refl $ty(refl_t) [expr {$y_reflm+0.185}]
+track $x_refl $ty(refl_b) $ty(refl_t) 0.2
+track $x_vssl $ty(vss_b) $ty(vss_t)
+track $x_vssr $ty(vss_b) $ty(vss_t)
+track $x_dr $y_d $ty(dr_u)
+track $x_df $y_d $ty(df_u)
+track $x_tl $y_tm $ty(tail)
+track $x_tr $y_tm $ty(tail)
+track $x_tail $y_t $y_tm
+track $x_outr_r $y_o $yR
+track $x_outf_r $y_o $yR
+track $x_sae $y_tp $yS
 
 # ports and probed nets
 label_at wbl metal2 $x_wbl [expr {$top-0.5}]
-label_at rbl metal2 $x_rbl [expr {$top-0.5}]
-label_at refl metal2 $x_refl [expr {$top-0.5}]
-label_at vss metal2 $x_vss3 [expr {$top-0.5}]
-label_at vdd metal2 $x_vdd [expr {$top-0.5}]
-label_at sae metal1 $axis $y_sae
-label_at q metal3 [expr {$axis-1.0}] $ty(c7u,q)
+label_at rbl metal2 $x_rbl [expr {$top-1.0}]
+label_at refl metal2 $x_refl $y_pn
+
 select top cell
 expand
 gds write $out/saurel_column.gds
-puts "column: width $width um, height [format %.2f [expr {$top+0.2-$bottom}]] um"
+puts "column: width $width um, height [format %.2f [expr {$y_vrs+0.2-$bottom}]] um"
 quit -noprompt

@@ -216,7 +216,7 @@ label_at vrs metal1 0.1 $y_vrs
 
 # precharge and reference sampling: REFL's devices left of the shield, RBL's right of it
 set x_vdd_l 0.61
-set x_vdd_r 5.89
+set x_vdd_r 5.7
 set y_pp -0.98
 set y_pn -2.35
 set y_preb -1.83
@@ -363,7 +363,7 @@ tracks
 
 # sense amplifier, mirror-symmetric about the axis
 set x_vdd3 0.45
-set x_vss3 6.35
+set x_vss3 6.25
 set y0 $ty(refl_b)
 
 # vdd rail over the reset pfets' well tap
@@ -414,7 +414,7 @@ via1 $x_sae $yS
 
 # vss rail over the latch's substrate tap
 set yB [expr {$yS-0.50}]
-tap p 0.3 6.45 $yB
+tap p 0.3 6.35 $yB
 rect metal1 0 [expr {$yB-0.2}] $width [expr {$yB+0.2}]
 label_at vss metal1 0.1 $yB
 tapstack $x_vss3 $yB
@@ -617,7 +617,7 @@ via1 $axis $ty(vdd)
 lappend reach(vdd) $axis
 track $axis $ty(vdd) $yC
 set yE [expr {$yN2t-1.84}]
-tap p 0.3 6.45 $yE
+tap p 0.3 6.35 $yE
 rect metal1 0 [expr {$yE-0.2}] $width [expr {$yE+0.2}]
 tapstack $x_vss3 $yE
 foreach x {1.25 5.25} {
@@ -630,7 +630,7 @@ tracks
 label_at q metal1 [lindex $cl 0] $ty(q)
 
 # supplies between the rails in m3
-rect metal1 5.2 [expr {$ty(vss_b)-0.13}] 6.41 [expr {$ty(vss_b)+0.13}]
+rect metal1 5.2 [expr {$ty(vss_b)-0.13}] [expr {$x_vss3+0.16}] [expr {$ty(vss_b)+0.13}]
 via1 $x_vss3 $ty(vss_b)
 via2 $x_vss3 $ty(vss_b)
 rect metal3 [expr {$x_vss3-0.15}] [expr {$yE-0.17}] [expr {$x_vss3+0.15}] [expr {$ty(vss_b)+0.17}]

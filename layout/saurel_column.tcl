@@ -282,8 +282,8 @@ set y1 [expr {$ty(refl_t)-0.9}]
 set ty(dr_u) [expr {$y1-0.9}]
 set ty(df_u) [expr {$y1-1.3}]
 set ty(tail) [expr {$y1-1.7}]
-set ty(df_l) [expr {$y1-2.1}]
-set ty(dr_l) [expr {$y1-2.5}]
+set ty(dr_l) [expr {$y1-2.1}]
+set ty(df_l) [expr {$y1-2.5}]
 set y2 [expr {$y1-3.4}]
 set ty(rbl_b) [expr {$y2-0.9}]
 set ty(vss_b) [expr {$y2-1.3}]
@@ -362,17 +362,18 @@ lappend reach(df_u) [expr {$x_refl-0.3}]
 tracks
 
 # sense amplifier, mirror-symmetric about the axis
-set x_vdd3 0.45
+set x_vdd3 0.35
 set x_vss3 6.25
 set y0 $ty(refl_b)
 
 # vdd rail over the reset pfets' well tap
 set yA [expr {$y0-0.53}]
-tap n 0.3 6.2 $yA
+tap n 0.18 6.2 $yA
 rect metal1 0 [expr {$yA-0.2}] $width [expr {$yA+0.2}]
 label_at vdd metal1 0.1 $yA
 foreach x [list $x_vdd_l $x_vdd_r] { via1 $x $yA }
 tapstack $x_vdd3 $yA
+rect metal2 [expr {$x_vdd3-0.14}] [expr {$yA-0.185}] [expr {$x_vdd_l+0.14}] [expr {$yA+0.185}]
 
 # the tail's two risers meet below the vdd rail, clear of REFL's lower track, and go on
 # down the axis
@@ -409,8 +410,9 @@ foreach x [list $x_outr_r $x_outf_r] { drop $x $yR }
 mcon [lindex $rc 2] $yR
 via1 $x_tail $yR
 rect metal1 [expr {$x_tail-0.16}] [expr {$yR-0.13}] [expr {[lindex $rc 2]+0.145}] [expr {$yR+0.13}]
-set x_sae 2.81
-via1 $x_sae $yS
+set x_sae [expr {$axis-0.44}]
+set x_saer [expr {$axis+0.44}]
+foreach x [list $x_sae $x_saer] { via1 $x $yS }
 
 # vss rail over the latch's substrate tap
 set yB [expr {$yS-0.50}]
@@ -448,8 +450,8 @@ foreach x [list [lindex $tl 1] [lindex $tl 3]] {
 rect poly [lindex $tl 1] [expr {$y_tp-0.165}] [lindex $tl 3] [expr {$y_tp+0.165}]
 pcon $axis $y_tp
 mcon $axis $y_tp
-rect metal1 [expr {$x_sae-0.16}] [expr {$y_tp-0.13}] [expr {$axis+0.145}] [expr {$y_tp+0.13}]
-via1 $x_sae $y_tp
+rect metal1 [expr {$x_sae-0.16}] [expr {$y_tp-0.13}] [expr {$x_saer+0.16}] [expr {$y_tp+0.13}]
+foreach x [list $x_sae $x_saer] { via1 $x $y_tp }
 
 # straps over the nfets, where the risers land
 set y_o [expr {$yN+1.2}]
@@ -489,7 +491,7 @@ foreach {a b c} [list [lindex $lp 4] [lindex $lp 5] [lindex $lp 6] [lindex $rp 0
     foreach x [list $a $c] { rect locali [expr {$x-0.085}] $yP [expr {$x+0.085}] $yC }
 }
 rect nwell 0 [expr {$yC-0.35}] $width [expr {$yNb-0.5}]
-tap n 0.3 6.2 $yC
+tap n 0.18 6.2 $yC
 tapstack $x_vdd3 $yC
 
 # each side's drain runs from the nfets down to the pfets in m1, and the sides cross
@@ -530,8 +532,8 @@ foreach grp [list $gl $gr] {
     pcon [lindex $grp 2] $y_bar
     mcon [lindex $grp 2] $y_bar
 }
-set x_outr_n 0.75
-set x_outf_n 5.75
+set x_outr_n 0.8
+set x_outf_n 5.7
 foreach {x xline xpad} [list $x_outr_n $x_outr [lindex $gl 2] $x_outf_n $x_outf [lindex $gr 2]] {
     rect metal1 [expr {$xline-0.13}] $yP [expr {$xline+0.13}] $y_bar
     rect metal1 [expr {min($x,$xpad)-0.16}] [expr {$y_bar-0.13}] [expr {max($x,$xpad)+0.16}] [expr {$y_bar+0.13}]
@@ -596,7 +598,8 @@ foreach {x1 x2 net} {0.53 0.715 reset 1.97 2.17 q 4.33 4.53 qb 5.785 5.97 set} {
 # the nfets' gates: outr and outf from the pull-ups' gates, the others from the channel
 foreach {x y net} $n2 {
     if {$net eq "outr" || $net eq "outf"} {
-        rect metal2 [expr {$x-0.15}] $y [expr {$x+0.15}] $y_bar
+        set xr [expr {$net eq "outr" ? $x_outr_n : $x_outf_n}]
+        track $xr $y $y_bar
     } else {
         via1 $x $ty($net)
         lappend reach($net) $x
@@ -612,6 +615,9 @@ rect metal2 [expr {[lindex $cl 1]-0.15}] [expr {$ty(qb)-0.16}] 2.90 [expr {$ty(q
 rect metal2 3.60 [expr {$ty(q)-0.16}] [expr {[lindex $cr 2]+0.15}] [expr {$ty(q)+0.16}]
 
 # supplies of the channel and the bottom vss rail
+lappend reach(vdd) $x_vdd3
+via1 $x_vdd3 $ty(vdd)
+via2 $x_vdd3 $ty(vdd)
 drop $axis $yC
 via1 $axis $ty(vdd)
 lappend reach(vdd) $axis
@@ -634,7 +640,7 @@ rect metal1 5.2 [expr {$ty(vss_b)-0.13}] [expr {$x_vss3+0.16}] [expr {$ty(vss_b)
 via1 $x_vss3 $ty(vss_b)
 via2 $x_vss3 $ty(vss_b)
 rect metal3 [expr {$x_vss3-0.15}] [expr {$yE-0.17}] [expr {$x_vss3+0.15}] [expr {$ty(vss_b)+0.17}]
-rect metal3 [expr {$x_vdd3-0.15}] [expr {$yC-0.17}] [expr {$x_vdd3+0.15}] [expr {$yA+0.17}]
+rect metal3 [expr {$x_vdd3-0.15}] [expr {$ty(vdd)-0.17}] [expr {$x_vdd3+0.15}] [expr {$yA+0.17}]
 set bottom [expr {$yE-0.2}]
 
 # REFL's capacitor sits over the first cells of the array and takes no area of its
@@ -683,6 +689,7 @@ track $x_tail $y_t $y_tm
 track $x_outr_r $y_o $yR
 track $x_outf_r $y_o $yR
 track $x_sae $y_tp $yS
+track $x_saer $y_tp $yS
 
 # ports and probed nets
 label_at wbl metal2 $x_wbl [expr {$top-0.5}]

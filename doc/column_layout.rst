@@ -1,10 +1,12 @@
 Column layout
 =============
 
-The column ``saurel_column`` is drawn by ``layout/saurel_column.tcl`` from the kit's device generators,
-and ``make layout`` writes ``build/layout/saurel_column.gds``. ``signoff/saurel_column.toml`` holds it to
-DRC (the kit's KLayout deck and Magic's full rules), LVS against ``cells/saurel_column.spice``, extraction,
-and the reference line's coupling row. ``layout/plot_column.py`` draws ``doc/column_layout.png`` from the GDS.
+The column ``saurel_column`` is drawn by ``layout/saurel_column.tcl``, and ``make layout`` writes
+``build/layout/saurel_column.gds``. The transistors are painted in Magic rather than generated, so that
+diffusions can be shared and gate contacts placed where the wiring needs them. Only REFL's MIM capacitor
+comes from the kit's generator. ``signoff/saurel_column.toml`` holds the column to DRC (the kit's KLayout
+deck and Magic's full rules), LVS against ``cells/saurel_column.spice``, extraction and the reference line's
+coupling row. ``layout/plot_column.py`` draws ``doc/column_layout.png`` from the GDS.
 
 .. image:: column_layout.png
    :height: 600
@@ -12,41 +14,56 @@ and the reference line's coupling row. ``layout/plot_column.py`` draws ``doc/col
 Floorplan
 ---------
 
-The 16 gain cells are stacked from the bottom, in pairs mirrored about a shared n-well tap, so that the
-write pfets of a pair share one well and neighbouring pairs share a substrate tap. In each cell the storage
-nfet (8 um channel) runs along the cell with the read nfet at its end, the write pfet sits above the storage
-gate, and the cell's held-off REFL read device sits beside the read device on the far side of the VSS track.
-The three nfets of a cell are 0.55 um wide. They keep the diffusion edge that faces the n-well and widen
-toward the substrate tap, and the REFL device has its gate contact on the n-well side, because below the
-diffusion its metal1 pad would come too close to the read word line.
-The two MIM capacitors (2 by 2 um, about 9.5 fF each) lie over cell pairs 1 (REFL) and 6 (RBL), with their
-bottom plates on VSS.
+The column is 6.5 um wide. The 16 gain cells are stacked from the bottom at a pitch of 1.655 um, in pairs
+mirrored about their word lines, so that neighbouring pairs share a substrate tap strip on every even cell
+boundary. The write pfets of all cells lie in one n-well band along the left of the array, which is tapped by
+a full-width n-tap above the array and by an n-tap in the precharge well below it. The strips carry substrate
+taps only, because a well tap beside them leaves implant slivers at the well's edge (note "Implant slivers at
+the edge of the cells' n-well").
 
-Below the array are the precharge pfet, the REFL sampling gate and RBL's dummy sampling gate, and then the
-StrongARM latch, drawn mirror-symmetric about the vertical axis of its input pair (x = 5.975 um). The input
-pair is common-centroid in two rows, ABBA over BAAB, one diffusion a unit, with a dummy unit tied to VSS at
-each end of both rows. Neighbouring diffusions of one net are joined in metal1, and the drains and the tail
-reach metal3 tracks in the channels on either side of the REFL channel between the rows. RBL reaches the A
-gates from channels above and below the pair, and REFL the B gates from the channel between the rows, so the
-two gate nets never cross. The VSS track at x = 10.55 um and a VSS track on each side of REFL's channel
-shield REFL from RBL and from the pair's drains.
+In each cell the write pfet (0.42/1) sits in the well with WBL's contact on its left and the storage node on
+its right. The storage and read nfets share one diffusion to the right of the well, in the order vrs, storage
+gate, read node, read gate, RBL. The read node has no contact. The storage node runs in li from the write
+pfet's drain to the storage gate's contact and carries its label on a metal1 pad. The read and write word
+lines are metal1 lines across the full width, with the gate contacts of their cell under them. RBL, WBL and
+vrs reach their metal2 tracks through stacked contacts, and vrs meets its line at the top of the column.
 
-Under the pair follow the five reset pfets, whose gates share one metal1 bar (sae), then the cross-coupled
-nfets with the tail switch and the inverter nfets, and then the cross-coupled pfets with the inverter pfets.
-Full-width tap rails in metal1 run between these rows: VDD above the reset pfets, VSS above the nfets and VDD
-below the pfets. dr, df and tail come down from the pair on metal4 risers at the axis and 1.54 um either side
-of it. The cross-coupled nfets and pfets are each a diffusion of three fingers, the middle one the device and
-the outer ones its dummies. The nfets are drawn upside down, so that each nfet's gate faces the gate of the
-pfet below it and one metal1 strap joins the two. Each side's drain is a metal1 line from the nfet to the pfet,
-and the two sides cross to the opposite straps in metal2. The dummies are held off (nfet gates on the VSS
-rail, pfet gates on the VDD rail) with both diffusions on the node beside them, so that they add no gate
-capacitance to outr, outf, dr or df. The pull-up pfets of q and qb sit outside the inverter pfets, on the
-same gate straps, and their drains come down in metal2 to the output latch. The output latch lies below, its
-pfets over its nfets with the channel of their drains between them, and set and reset come down to it in
-metal2 from the inverters. The wiring of the
-latch's nets is given in the note "Wiring of the latch's inner nets".
+REFL's capacitor sits over cells 0 to 2, where only metal1 and metal2 are drawn, and takes no area of its
+own. Its bottom plate is on vss and shields the array's tracks from the top plate, which comes down in metal4
+to REFL in the precharge rows. Other metal3 keeps 1.2 um from the bottom plate and 1.34 um from the top plate
+(note "REFL's capacitor and the metal3 keep-out").
 
-Vertical tracks in metal2, from left to right:
+Below the array are the precharge pfet row (REFL's sampling pfet, RBL's dummy pfet and the precharge pfet)
+and the nfet row (REFL's sampling nfet and RBL's dummy), with the lines preb, pre and vref across the width.
+REFL's devices are left of the shield on the axis (x = 3.25 um) and RBL's right of it, and a vss strip in
+li and metal1 lies between the two lines' drains.
+
+The input pair follows in two rows, ABBA over BAAB, each row three diffusions: a dummy and an outer unit,
+the two inner units, an outer unit and a dummy. No A gate has a B gate beside it. The dummies are held off on
+vss with both sides on the drain beside them, dr at both ends of the upper row and df at both ends of the
+lower one, and ``cells/saurel_sa.spice`` lists them. Every gate of the upper row is contacted above it and
+every gate of the lower row below it, and the two inner gates of a row share one contact on a poly bar. The
+sources and drains come out into the channel between the rows, where the tail's columns pass straight from
+row to row and the tracks from the top are dr, df, tail, dr and df. Above the upper row REFL's track takes
+the inner gates and RBL's track beyond a vss track takes the outer ones. Below the lower row the roles are
+exchanged, so RBL and REFL see the same wiring. Where REFL crosses RBL's upper track, RBL drops to li under a
+vss patch.
+
+The latch below is mirror-symmetric about the axis. Under a vdd rail follow the reset pfets on the sae line,
+a vss rail, the cross-coupled nfets with the tail switch (two fingers of 1.5 um) between them, and the
+cross-coupled pfets. The nfets are drawn upside down, so that the dummies' gates face the vss rail and the
+devices' gates face the pfets, and one metal1 strap joins each nfet's gate to the pfet's below it. Each side's
+drain runs in metal1 from the nfet to the pfet, and the two sides cross to the opposite straps in metal2.
+The cross-coupled devices' dummies are held off with both sides on the node beside them, and the pfets' vdd
+side dummies are fully shorted. The tail comes from the pair on two risers, which meet below the vdd rail and
+go on down the axis, and sae reaches the tail's gates on two metal2 lines either side of it.
+
+The output stage closes the column. On each side the inverter pfet and the pull-up share a diffusion and a
+gate contact on the side's drain line, with the output latch's pfets between the two sides. Below a channel
+of metal1 tracks (vdd, reset, set, q, qb, vss) follow the inverter nfets and the output latch's nfets, and a
+vss rail. A metal3 vdd trunk near the left edge and a metal3 vss trunk near the right edge join the rails.
+
+Vertical tracks, metal2 unless stated:
 
 .. list-table::
    :header-rows: 1
@@ -55,26 +72,44 @@ Vertical tracks in metal2, from left to right:
      - Centre (um)
      - Length
    * - WBL
-     - 7.645
+     - 0.44
      - array
-   * - VSS (shield of WBL)
-     - 8.65
-     - array
+   * - vdd (cells' well taps)
+     - 1.3
+     - array, from the precharge well tap to the top well tap
+   * - vrs
+     - 2.54
+     - array, up to the vrs line
+   * - vss (shield between RBL and REFL)
+     - 3.25
+     - array, precharge and input pair
    * - RBL
-     - 9.82
-     - array and precharge, into the latch's top channel
-   * - VSS (shield between RBL and REFL)
-     - 10.55
-     - array, precharge and the input pair
+     - 3.69
+     - array, precharge and input pair (0.2 um wide in the pair)
    * - REFL
-     - 11.28
-     - array and precharge, into the input pair's middle channel
-   * - VSS
-     - 12.6
-     - whole column
-   * - VDD
-     - 13.1
-     - whole column
+     - 2.81
+     - precharge and input pair (0.2 um wide in the pair)
+   * - vref
+     - 2.37
+     - precharge rows
+   * - vss
+     - 2.37 and 4.13
+     - input pair, beside REFL and RBL
+   * - dr, df
+     - 1.93, 4.57
+     - input pair to the latch's nfets
+   * - tail
+     - 1.49 and 5.01, then 3.25
+     - input pair to below the vdd rail, then to the tail switch
+   * - vdd
+     - 0.61 and 5.7
+     - precharge to the vdd rail
+   * - vdd (metal3)
+     - 0.35
+     - vdd rail to the output stage's vdd track
+   * - vss (metal3)
+     - 6.25
+     - input pair's lower vss track to the bottom vss rail
 
 Ports and probed nets
 ---------------------
@@ -87,21 +122,27 @@ The extracted netlist keeps the schematic's port order.
    * - Net
      - Layer of the label
      - Note
-   * - wbl, vdd, vss
+   * - wbl
      - metal2
-     - tracks at the top of the array
+     - track at the top of the array
    * - rwl0 to rwl15, wwlb0 to wwlb15
      - metal1
      - word lines across the full width, labelled at the left edge
-   * - pre, preb, vref
+   * - vrs
+     - metal1
+     - line across the top of the column
+   * - preb, pre, vref
      - metal1
      - lines across the precharge rows
+   * - vdd, vss
+     - metal1
+     - rails across the latch, over the reset pfets' well tap and the nfets' substrate tap
    * - sae
      - metal1
-     - bar across the reset pfets' gates
+     - line across the reset pfets' gates
    * - q
-     - metal3
-     - track between the output latch's pfets and nfets
+     - metal1
+     - track in the output stage's channel
    * - rbl, refl
      - metal2
      - inner nets, labelled for probes
@@ -122,21 +163,35 @@ Figures
    * - Figure
      - Value
    * - Column width (pitch)
-     - 13.5 um
+     - 6.5 um
    * - Column height
-     - 89.35 um
+     - 55.84 um
    * - Cell height (array pitch)
-     - 3.575 um
+     - 1.655 um
    * - Area of a cell
-     - 48.3 um\ :sup:`2`
+     - 10.76 um\ :sup:`2`
    * - Area of the column per bit
-     - 75.4 um\ :sup:`2`
+     - 22.7 um\ :sup:`2` (362.93 um\ :sup:`2`)
+   * - Wiring on RBL, REFL and WBL, extracted
+     - 12.50, 6.88 and 5.49 fF
    * - RBL-to-REFL coupling, extracted
-     - 0.156 fF
-   * - Wiring on RBL and REFL, extracted
-     - 21.8 fF and 22.1 fF
+     - 0.197 fF
+   * - RBL's wiring and junction load, tt
+     - 12.50 + 11.25 = 23.75 fF
+   * - REFL's wiring and capacitor (2.7 by 2.7 um), tt
+     - 6.88 + 16.25 = 23.13 fF
+   * - Wiring on dr and df, outr and outf, tail
+     - 5.52 and 5.54, 5.00 and 5.02, 7.08 fF
+   * - Coupling of RBL and REFL to tail, dr and df
+     - 0.17, 0.22, 0.11 fF and 0.24, 0.16, 0.27 fF
+   * - REFL's change while RBL discharges, tt, ss_cold, ff_hot
+     - 0.157, 0.187, 0.106 code steps (limit 0.333)
+   * - The same with the planted fault ``column_shield_half``
+     - 0.581, 0.670, 0.442 code steps (caught)
 
-The figures are those of ``signoff run signoff/saurel_column.toml`` and of its extraction. The wiring on
-the bit lines is well above the schematic's estimate, so the capacitors are drawn at the generator's
-minimum to bring each line near its design load, and the cell's nfets are widened to keep the level window
-at ss_cold (see the note "Bit-line wiring of the drawn column").
+The figures are those of ``signoff run signoff/saurel_column.toml`` on commit d20fd51 and of its extraction.
+Wiring is the sum of the extracted capacitors on a net. The area is the LVS check's figure. The junction
+load is the capacitance of RBL in the extracted netlist without its wire capacitors (16.34 fF in an ngspice
+AC run at tt, with the word lines, the precharge and sae off), less the 5.09 fF that REFL has besides its
+capacitor, which is the input pair's gate load common to both lines. RBL's total of 28.84 fF and REFL's of
+28.23 fF at tt keep the latch's kick common mode.

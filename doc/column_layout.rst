@@ -189,7 +189,7 @@ Figures
    * - The same with the planted fault ``column_shield_half``
      - 0.581, 0.670, 0.442 code steps (caught)
 
-The figures are those of ``signoff run signoff/saurel_column.toml`` on commit d20fd51 and of its extraction.
+The figures are those of ``signoff run signoff/saurel_column.toml`` on commit c686991 and of its extraction.
 Wiring is the sum of the extracted capacitors on a net. The area is the LVS check's figure. The junction
 load is the capacitance of RBL in the extracted netlist without its wire capacitors (16.34 fF in an ngspice
 AC run at tt, with the word lines, the precharge and sae off), less the 5.09 fF that REFL has besides its

@@ -73,50 +73,51 @@ xother13 vref preb pre sae q13 vdd vss other_latch
 xother14 vref preb pre sae q14 vdd vss other_latch
 xother15 vref preb pre sae q15 vdd vss other_latch
 
-* the wire of the fifteen drawn columns left out (3.2 fF on each wordline, 3.6 fF on sae, 2.1 fF on preb,
-* 3.2 fF on pre, 2.2 fF on vref, from the column's extraction), the top's 20 fF on ck, ckb and wen, and the gates
-* of the cells and write drivers left out: 0.7 fF of read gate and 3.7 fF of write gate a cell, 1.5 fF of latch
-* clock gate a driver
-cwsae sae vss 54f
-cwpreb preb vss 32f
-cwpre pre vss 48f
-cwvref vref vss 33f
-cwck ck vss 43f
-cwckb ckb vss 43f
-cwwen wen vss 43f
+* the wire of the fifteen drawn columns left out (1.7 fF on each read wordline, 2.25 fF on each write wordline,
+* 4.5 fF on sae, 1.7 fF on preb, 1.75 fF on pre, 2.35 fF on vref, 13 fF of wire and junction on vrs, from the
+* column's extraction), the top's 10 fF on ck, ckb and wen, and the gates of the cells and write drivers left out:
+* 0.7 fF of read gate and 3.7 fF of write gate a cell, 1.5 fF of latch clock gate a driver
+cwsae sae vss 67f
+cwpreb preb vss 26f
+cwpre pre vss 26f
+cwvref vref vss 35f
+cwvrs vrs vss 195f
+cwck ck vss 33f
+cwckb ckb vss 33f
+cwwen wen vss 33f
 cwwenb wenb vss 23f
-cwr0 rwl0 vss 58f
-cwr1 rwl1 vss 58f
-cwr2 rwl2 vss 58f
-cwr3 rwl3 vss 58f
-cwr4 rwl4 vss 58f
-cwr5 rwl5 vss 58f
-cwr6 rwl6 vss 58f
-cwr7 rwl7 vss 58f
-cwr8 rwl8 vss 58f
-cwr9 rwl9 vss 58f
-cwr10 rwl10 vss 58f
-cwr11 rwl11 vss 58f
-cwr12 rwl12 vss 58f
-cwr13 rwl13 vss 58f
-cwr14 rwl14 vss 58f
-cwr15 rwl15 vss 58f
-cww0 wwlb0 vss 103f
-cww1 wwlb1 vss 103f
-cww2 wwlb2 vss 103f
-cww3 wwlb3 vss 103f
-cww4 wwlb4 vss 103f
-cww5 wwlb5 vss 103f
-cww6 wwlb6 vss 103f
-cww7 wwlb7 vss 103f
-cww8 wwlb8 vss 103f
-cww9 wwlb9 vss 103f
-cww10 wwlb10 vss 103f
-cww11 wwlb11 vss 103f
-cww12 wwlb12 vss 103f
-cww13 wwlb13 vss 103f
-cww14 wwlb14 vss 103f
-cww15 wwlb15 vss 103f
+cwr0 rwl0 vss 36f
+cwr1 rwl1 vss 36f
+cwr2 rwl2 vss 36f
+cwr3 rwl3 vss 36f
+cwr4 rwl4 vss 36f
+cwr5 rwl5 vss 36f
+cwr6 rwl6 vss 36f
+cwr7 rwl7 vss 36f
+cwr8 rwl8 vss 36f
+cwr9 rwl9 vss 36f
+cwr10 rwl10 vss 36f
+cwr11 rwl11 vss 36f
+cwr12 rwl12 vss 36f
+cwr13 rwl13 vss 36f
+cwr14 rwl14 vss 36f
+cwr15 rwl15 vss 36f
+cww0 wwlb0 vss 90f
+cww1 wwlb1 vss 90f
+cww2 wwlb2 vss 90f
+cww3 wwlb3 vss 90f
+cww4 wwlb4 vss 90f
+cww5 wwlb5 vss 90f
+cww6 wwlb6 vss 90f
+cww7 wwlb7 vss 90f
+cww8 wwlb8 vss 90f
+cww9 wwlb9 vss 90f
+cww10 wwlb10 vss 90f
+cww11 wwlb11 vss 90f
+cww12 wwlb12 vss 90f
+cww13 wwlb13 vss 90f
+cww14 wwlb14 vss 90f
+cww15 wwlb15 vss 90f
 
 * precharge, sampling switch and latch of a column, with its two lines loaded as in the column.
 * the sixteen off read devices on rbl are lumped into 7.6 fF, because as devices they double the run time.
@@ -126,12 +127,12 @@ xpre rbl refl vref preb pre vdd vss saurel_precharge
 xsa rbl refl sae q vdd vss saurel_sa
 xload q qn vdd vss saurel_inv
 cload q vss 5f
-xcrefl refl vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcrefl refl vss sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7
 cdrain_rbl rbl vss 7.6f
-* wiring of the lines, as the column's schematic estimates it
-cwrbl rbl vss 14.6f
-cwrefl refl vss 3f
-crbl_refl rbl refl 0.15f
+* wiring of the drawn lines, from the column's extraction
+cwrbl rbl vss 12.5f
+cwrefl refl vss 6.9f
+crbl_refl rbl refl 0.2f
 .ends other_latch
 
 .control

@@ -31,11 +31,11 @@ def netlist():
     for column in range(COLUMNS):
         lines.append(f"Xwrite{column} d{column} ck ckb wen wenb wbl{column} vdd vss saurel_wbldrv")
         lines.append(f"Xcol{column} wbl{column} {bus('rwl')} {bus('wwlb')} preb pre vref sae q{column} vrs vdd vss saurel_column")
-    # the wordlines, sae, preb, pre and vref cross the 16 columns at their 13.5 um pitch (216 um), and each
-    # column's extraction carries its own piece of them (3.2 fF of a wordline), so the top adds only the
+    # the wordlines, sae, preb, pre, vref and vrs cross the 16 columns at their 6.5 um pitch (104 um), and each
+    # column's extraction carries its own piece of them (1.7 fF of a read wordline), so the top adds only the
     # clock and write-enable lines that run to the write drivers
     lines += ["", "* wire load estimates: clock and write enable along the write drivers"]
-    lines += ["Cwwen wen vss 20f", "Cwck ck vss 20f", "Cwckb ckb vss 20f"]
+    lines += ["Cwwen wen vss 10f", "Cwck ck vss 10f", "Cwckb ckb vss 10f"]
     lines += [".ends saurel_macro", ""]
     return "\n".join(lines)
 

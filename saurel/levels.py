@@ -178,7 +178,7 @@ def measure_levels(data, cycles, vdd, high=HIGH):
 def run(folder, code, holds=(HOLD,), high=HIGH, vdd=None, temp=None, point=None, seed=None, highs=(None, None),
         zeros=True):
     cycles = hold_sequence(holds, highs, zeros)
-    text = pattern.deck(cycles, code, include="MACRO", save=saved(), high=high, raw="levels.raw")
+    text = pattern.deck(cycles, code, include="MACRO", save=saved(), high=high, raw="levels.raw", **pattern.LEVEL_STEPS)
     log = spice.run(body(text), folder, "levels", point, seed, vdd=vdd, temp=temp)
     data = raw.read(f"{folder}/levels.raw")
     return measure_levels(data, cycles, supply(vdd, point), high), log
@@ -190,7 +190,8 @@ def run_switched(folder, code, point=None, seed=None):
     where it gives no code, and the run then ends) and the margin reads."""
     cycles, first = margin_sequence()
     stop = pattern.last_strobe(cycles[:first])
-    text = pattern.deck(cycles, code, include="MACRO", save=saved(HELD_ROWS + MARGIN_ROWS), raw=None, bypass=True)
+    text = pattern.deck(cycles, code, include="MACRO", save=saved(HELD_ROWS + MARGIN_ROWS), raw=None,
+                        **pattern.LEVEL_STEPS)
     session = spice.Session(folder, "levels")
     session.load(body(text), point, seed)
     vdd = supply(point=point)

@@ -17,16 +17,17 @@ WRITE_LAG = 1e-9
 SOURCE_OHMS = 300
 CHECKERBOARD = 0xAAAA
 NOMINAL_CODE = 9
-# time steps: fine from each read's rising edge to its latched output, looser through the rest of a cycle
-# and long through a hold. the pattern only counts errors on fresh data, so its decks keep the fine step
-# from ahead of the strobe to the latched output and leave the rest to the truncation error
+# time steps: fine from each read's rising edge to its latched output and long through a hold, and the
+# truncation error in between. the pattern only counts errors on fresh data, so its decks keep the fine step
+# from ahead of the strobe to the latched output
 PACE = 100e-12
 CYCLE_PACE = 400e-12
 TMAX = 100e-9
-# bypass keeps the linearised currents of a device whose terminals moved less than the Newton tolerance. it
-# saves about a sixth of a run but moves held levels by up to 3 mV, so only the pattern and margin runs use it,
-# whose rows have a wide margin (doc/notes/solver.md, "Bypass")
+# bypass keeps the linearised currents of a device whose terminals moved less than the Newton tolerance. with
+# the looser step through the cycles it saves a quarter of a level run and moves its levels by 1.3 mV at most
+# (doc/notes/solver.md, "Bypass")
 PATTERN_STEPS = {"cycle_pace": None, "development": False, "bypass": True}
+LEVEL_STEPS = {"cycle_pace": None, "bypass": True}
 
 
 @dataclass

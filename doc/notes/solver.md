@@ -21,3 +21,18 @@ Measured on the extracted column of 633fcad. The times come from pairs started t
 Bypass moves a held level by up to 3 mV and the zero's drift between RWL's fall and SAE by 14%, probably because a slow drift through a nearly idle device is what it skips. So the level runs, whose rows are held to a few millivolts, keep the full evaluation. Only the pattern runs (rows that count wrong bits, with Q checked 0.18 ns after its latest edge) and the margin samples (read_margin 224.5 mV against 50 mV) use bypass.
 
 Two more cuts were tried on the level run at tt and not kept. Without the 400 ps pace through the cycles the run took 24% less time, but the held one moved by 3.6 mV. Without the fine step during the bitline's development it took 3.4% fewer points, because the truncation error then keeps the step small anyway.
+
+## Level runs on the raised read source
+
+With the read source, a held zero sits 400 mV or more from the reference and the zero's drift between RWL's fall and SAE is about 2.6 mV, so the level runs now bypass quiet devices and drop the 400 ps pace through the cycles, as the pattern runs do. On the extraction of the 6.5 um column at tt, four variants of the level run were started together on four cores of this machine (`build/try/levelvar.py`, not committed):
+
+| Level run at tt | CPU s | Held one (V) | Held zero (V) | Zero's drift (mV) |
+|---|---|---|---|---|
+| full evaluation, 400 ps pace | 133.5 | 0.9331 | 1.7633 | 2.56 |
+| bypass | 111.3 | 0.9316 | 1.7645 | 2.57 |
+| no cycle pace | 116.1 | 0.9307 | 1.7637 | 2.90 |
+| bypass, no cycle pace | 100.3 | 0.9328 | 1.7646 | 2.13 |
+| trtol=10 | 114.6 | 0.9297 | 1.7640 | 3.55 |
+| reltol=2e-3 | 102.7 | 0.9096 | 1.7646 | 1.99 |
+
+The two cuts together save a quarter and move the levels by 1.3 mV at most, against a rule margin of 385 mV. A looser reltol moved the held one by 23 mV and was not taken.

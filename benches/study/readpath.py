@@ -35,7 +35,7 @@ AFTER_WORDLINE = ("Xsae n11 n20 saen vdd vss saurel_nor2", "Xsae late1 late2b sa
 # and, for the shorter cell, an estimate until it is drawn
 TODAY = dict(storage="0.55 8", read="0.55", source="ground", strobe="after", refl="held", mim=2,
              rbl_wire=(0.0, 1.375))
-SHORT = dict(storage="0.55 0.5", read="0.55", source="ground", strobe="inside", refl="lumped", mim=0,
+SHORT = dict(storage="0.55 0.5", read="0.55", source="ground", strobe="early", refl="lumped", mim=0,
              rbl_wire=(5.0, 0.6))
 CANDIDATES = {
     "today": TODAY,
@@ -48,7 +48,7 @@ CANDIDATES = {
 }
 LABELS = {
     "today": "0.55/8 storage at ground, strobe after RWL falls, REFL with 16 held-off devices (drawn column)",
-    "short": "0.55/0.5 storage at ground, strobe inside the RWL pulse, lumped REFL",
+    "short": "0.55/0.5 storage at ground, RWL closed 9 and strobe 11 delay stages after the rising edge, lumped REFL",
     "ideal_source": "as short, storage source held at 0.45 V by an ideal source",
     "follower": "as short, storage source on saurel_readsource from ladder tap 18, 0.763 of the supply (chosen)",
     "follower_tap17": "as follower, from ladder tap 17 (0.748 of the supply)",

@@ -23,8 +23,8 @@ Architecture review
        125 mV of margin reads as a one.
      - serious
      - Each column compares RBL with its own REFL, sampled from VREF through a transmission gate during
-       precharge. REFL carries 16 read devices held off and the same MIM capacitor (2 by 2 um) as RBL,
-       and the drawn lines run side by side with the same wiring (21.8 and 22.1 fF, extracted). RBL
+       precharge. REFL is a short line beside the latch with a MIM capacitor (2.7 by 2.7 um) that lumps the
+       load RBL takes from the array, so the two lines carry 28.8 and 28.2 fF at tt (extracted). RBL
        carries a dummy of the REFL sampling gate, so it takes the same kick from it when the lines are
        released. REFL carries no dummy of the precharge pfet, because the trim rule reads RBL
        against the taps and REFL must stay at its tap (``doc/notes/refl-release-offset.md``).
@@ -53,12 +53,12 @@ Architecture review
      - A zero written through the pfet sits at 0.8 to 1.1 V and its storage device pulls RBL below the
        code-0 tap.
      - serious
-     - The storage device is 0.55/8 at the bottom of the stack, and RBL and REFL carry MIM capacitors
-       (2 by 2 um) besides their drawn wiring (``doc/notes/column-bitline-load.md``). A zero's storage
-       node reaches 1.12 to 1.28 V over the corners and its RBL stays 424 mV or more above the code-0 tap
-       on the extracted column (README, the whole run pinned to two cores).
+     - The storage devices' sources sit on the read source vrs, 0.38 to 0.57 V over the corners, which a
+       follower from ladder tap 18 holds a threshold below 0.763 of the supply, so a zero's storage device
+       is nearly off and its RBL stays within a few percent of the precharge (``doc/notes/read-path-study.md``).
+       A one still discharges RBL toward vrs through a 0.55/0.5 storage device.
      - Level run of ``pattern_trim`` (storage-node levels and RBL against both end taps, five corners),
-       and the level runs of ``doc/crossings.rst`` at the four crossings.
+       ``conditions`` at the supply and temperature extremes, and the study's table over the crossings.
    * - S5
      - The skewed corners were swapped, so no corner held the worst zero.
      - serious
@@ -77,20 +77,23 @@ Architecture review
    * - S7
      - A trim made at one clock high time or with WBL at the written data does not hold for another.
      - serious
-     - CLK is high for 4.0 ns in every bench. Every hold drives D, and so every WBL, to the complement of
-       the stored data, and D is captured at every falling edge, also with WE low.
+     - The strobe fires 11 delay stages after the rising clock edge and the read wordline's window closes
+       two stages earlier, so the clock's high time no longer sets a read. CLK is high for 4.0 ns in every
+       bench. Every hold drives D, and so every WBL, to the complement of the stored data, and D is captured
+       at every falling edge, also with WE low.
      - ``conditions`` trims with ones read at 3.75 ns and zeros at 4.25 ns and reads with that code after
        a 5 us hold at the same high times. It stands in for the pattern at those high times, which is not
        run.
    * - M1
      - RBL was sampled at the CLK edge while RWL was still high, and a zero kept falling 25 to 70 mV.
      - moderate
-     - RWL falls first, SAE rises 0.53 to 0.55 ns later at ss_cold (``access`` at code 16 on the
-       extracted column of commit 9a46f0d, half-supply crossings), and the rule samples RBL when SAE
-       crosses 10% of the supply.
-     - Level run of ``pattern_trim`` prints RBL at CLK fall, at RWL fall and before SAE. The project's row
-       ``level_zero_drift`` holds a zero's change between the last two under 5 mV. A one moves up to 6.5 mV
-       further down, away from the reference (see ``doc/notes/wordline-feedthrough.md``).
+     - RWL falls first, at the close of the timing's read window 9 delay stages after the rising edge, SAE
+       rises two stages later, and the rule samples RBL when SAE crosses 10% of the supply. A first cut of
+       the raised read source strobed with RWL still high, and the trip bench found the one's flip four
+       codes from the rule (``doc/notes/strobe-inside-wordline.md``).
+     - Level run of ``pattern_trim`` prints RBL at RWL fall and before SAE. The project's row
+       ``level_zero_drift`` holds a zero's change between the two under 5 mV, and ``trip`` holds the rule
+       against the latch in place (``trip_error``).
    * - M2
      - The CPU budget did not follow from its own rates, and a hold without TMAX takes half a million
        points.
@@ -155,19 +158,18 @@ Second review of the plan
      - REFL runs beside RBL and falls with a one, which eats the window, while margin was taken against
        ladder taps.
      - serious
-     - The drawn column keeps a VSS track between RBL and REFL over the array and the precharge rows, and
-       VSS strips between the read and reference drains of every cell, which leave 0.156 fF of coupling
-       (extracted). The ``margin`` and ``retention`` benches measure margin as REFL less RBL at the latch
-       just before SAE rises, so any coupling shows.
+     - REFL no longer runs along the array. Where it meets RBL beside the latch a VSS track lies between
+       them, which leaves 0.197 fF of coupling (extracted). The ``margin`` and ``retention`` benches measure
+       margin as REFL less RBL at the latch just before SAE rises, so any coupling shows.
      - ``margin`` and ``conditions`` on the extracted column, and the column's own row ``refl_coupling``
        with the layout fault ``column_shield_half`` (L4).
    * - R5
      - The allowed 3.75 to 4.25 ns clock high time can use up the margin of a code trimmed at 4.0 ns.
      - serious
-     - The trim reads its ones at 3.75 ns and its zeros at 4.25 ns, the hard end for each, and the held
-       reads of ``conditions`` use the same high times. The precharge window could open while RWL was
-       still high at ss_cold with a 3.75 ns high time; it is now gated by a tap that is still high at
-       the falling edge (``doc/notes/window-race.md``).
+     - The strobe no longer follows the falling edge (S7). The trim still reads its ones at 3.75 ns and its
+       zeros at 4.25 ns, and the held reads of ``conditions`` use the same high times. The precharge window
+       opens only once a tap that is still high at the falling edge has fallen
+       (``doc/notes/window-race.md``).
      - ``conditions``, and ``trip`` with the project's row ``window_lead``. The pattern is not run at
        3.75 or 4.25 ns.
 
@@ -235,10 +237,10 @@ Review of the layout, model and controller plan
    * - L4
      - 0.3 fF of RBL-to-REFL coupling moves REFL by over a third of a code step at ff_hot.
      - serious
-     - The drawn column has 0.156 fF, of which about 0.05 fF is in the latch, where RBL and REFL reach
-       the input pair from different channels (``doc/notes/column-coupling.md``).
+     - The drawn column has 0.197 fF, all of it beside the latch, where REFL meets RBL with a VSS track
+       between them (``doc/notes/pair-refl-coupling.md``).
      - The column's row ``refl_coupling`` at tt, ss_cold and ff_hot, and the layout fault
-       ``column_shield_half``, which stops the VSS track halfway and is caught.
+       ``column_shield_half``, which cuts the VSS track short and is caught.
    * - L5
      - The cross-coupled nfets cannot be split into equal units at characterized sizes.
      - moderate
@@ -246,3 +248,54 @@ Review of the layout, model and controller plan
        mirror-symmetric, each on a diffusion of its own with end dummies whose gates are tied off, and
        those dummies are in the schematic.
      - LVS of the column (``signoff run signoff/saurel_column.toml``) and the offset rows.
+
+Review of the read path and the 64-row plan
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 32 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R1
+     - A 64-cell bitline of the 0.55/8 cell separates a one from a zero at 18 mV/ns at ss_cold, 1.62 V, and
+       cannot give 160 mV within the cycle.
+     - serious
+     - The storage device is 0.55/0.5 on the raised read source, so a zero is nearly off and a one conducts
+       several times more. The 64-row array needs at least 78 mV/ns.
+     - The read-path study (``doc/notes/read-path-study.md``), 64-cell bitline at ss_cold and fs_hot, 1.62 V.
+   * - R2
+     - The 64-row column on the old cell is larger than the latch register file.
+     - serious
+     - The cell is 6.5 by 1.655 um (10.8 um\ :sup:`2`) and the column 22.7 um\ :sup:`2` a bit (lvs
+       area of ``signoff/saurel_column.toml``). With 64 rows the column would be about 13.7 um\ :sup:`2`
+       a bit before the replica column.
+     - The column's configuration, lvs figure ``saurel_column.area_um2``.
+   * - R3
+     - The 64-row array's bitlines push power over 0.6 mW.
+     - serious
+     - The new RBL has no MIM capacitor and a 1.655 um cell pitch, so 64 cells carry about 1.3 times the
+       old 16-cell line's capacitance, and WBL about 1.4 times (estimates from the drawn cell's pitch in
+       ``doc/notes/read-path-study.md``). The 16-row macro's power row fell from 0.526 to the figure in the
+       README.
+     - ``power`` (the 16-row macro). The 64-row power table waits for the array.
+   * - R4
+     - Refresh writes the host's D into the refreshed row and overwrites Q.
+     - serious
+     - Belongs to the 64-row array, which is not built.
+     - ``signoff/pending``.
+   * - R5
+     - CI cannot carry both macros as first planned.
+     - serious
+     - Belongs to the 64-row array. The 16-row run's time is in the README.
+     - ``signoff/pending``.
+   * - R6
+     - The scheduler had no reset, refresh could run during trim, and refresh writes back a misread.
+     - lesser
+     - Belongs to the 64-row array. A refresh is only as good as the read margin, so static_trim_margin,
+       met by the raised read source, is a condition of refresh.
+     - ``conditions`` (static_trim_margin) and ``signoff/pending``.

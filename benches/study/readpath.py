@@ -182,6 +182,9 @@ def measures(read_at, vdd):
     ns = lambda seconds: f"{seconds * 1e9:.6g}n"
     start = ns(read_at - 1e-9)
     return [f"meas tran t_rwl when v(rwl0)={half:.6g} rise=1 td={start}",
+            f"meas tran t_rwl_fall when v(rwl0)={half:.6g} fall=1 td={start}",
+            f"meas tran rbl_one_closed find v(rbla) when v(rwl0)={half:.6g} fall=1 td={start}",
+            f"meas tran rbl_zero_closed find v(rblb) when v(rwl0)={half:.6g} fall=1 td={start}",
             f"meas tran t_sae when v(sae)={tenth:.6g} rise=1 td={start}",
             f"meas tran sn_zero_written find v(snb_0) at={ns(SETTLE_EDGE + 5e-9)}",
             f"meas tran sn_one_written find v(sna_0) at={ns(SETTLE_EDGE + 5e-9)}",
@@ -212,13 +215,15 @@ def run(name, process, vdd, temp, hold=HOLD, rows=16, seed=None):
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
     found = {key: float(value) for key, value in re.findall(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)", log)}
-    needed = ("t_rwl", "t_sae", "rbl_one", "rbl_zero", "sn_zero_written", "sn_one_held", "sn_zero_held")
+    needed = ("t_rwl", "t_rwl_fall", "t_sae", "rbl_one", "rbl_zero", "rbl_one_closed", "rbl_zero_closed",
+              "sn_zero_written", "sn_one_held", "sn_zero_held")
     if done.returncode or any(key not in found for key in needed):
         raise RuntimeError(f"{folder}/run.log: the run gave no {', '.join(k for k in needed if k not in found)}")
-    development = found["t_sae"] - found["t_rwl"]
+    # a one and a zero separate while the wordline is up, (I1 - I0) / C_RBL
+    pulse = found["t_rwl_fall"] - found["t_rwl"]
     return found | {"vdd": vdd, "one_share": found["rbl_one"] / vdd, "zero_share": found["rbl_zero"] / vdd,
-                    "development_ns": development * 1e9,
-                    "separation_mv_ns": (found["rbl_zero"] - found["rbl_one"]) / development * 1e-6}
+                    "development_ns": pulse * 1e9,
+                    "separation_mv_ns": (found["rbl_zero_closed"] - found["rbl_one_closed"]) / pulse * 1e-6}
 
 
 def table(jobs=4, names=None):
@@ -248,7 +253,7 @@ def convert(word):
 def report(found):
     for name in CANDIDATES:
         print(f"\n{name}: {LABELS[name]}\n")
-        print("| Corner | VDD | T | Zero's storage node (V) | One at the strobe (of VDD) | Zero at the strobe (of VDD) | Development (ns) |")
+        print("| Corner | VDD | T | Zero's storage node (V) | One at the strobe (of VDD) | Zero at the strobe (of VDD) | RWL high (ns) |")
         print("|---|---|---|---|---|---|---|")
         rows = [(condition, found[(name, *condition)]) for condition in CONDITIONS]
         for (process, vdd, temp), value in rows:

@@ -1,6 +1,5 @@
 # run from the project's root (make layout)
-# lengths are in um. Devices are painted rather than generated, so that diffusions
-# can be shared and gate contacts placed where the wiring needs them
+# lengths are in um
 
 set out build/layout
 file mkdir $out
@@ -51,47 +50,38 @@ proc dropv {x y} { mcon $x $y; via1v $x $y }
 proc tapstack {x y} { mcon $x $y; via1 $x $y; via2 $x $y }
 proc track {x y1 y2 {w 0.3}} { rect metal2 [expr {$x-$w/2}] $y1 [expr {$x+$w/2}] $y2 }
 
-# poly contact; ey is the poly's enclosure above and below the cut
-proc pcon {x y {ey 0.08}} {
-    set ex [expr {$ey < 0.08 ? 0.08 : 0.05}]
-    rect poly [expr {$x-0.085-$ex}] [expr {$y-0.085-$ey}] [expr {$x+0.085+$ex}] [expr {$y+0.085+$ey}]
-    square pc $x $y 0.085
-    rect locali [expr {$x-0.085}] [expr {$y-0.165}] [expr {$x+0.085}] [expr {$y+0.165}]
-}
-# gate of length l from a diffusion edge out to its contact
-proc gatepad {x l yedge y {ey 0.08}} {
-    set far [expr {$y < $yedge ? $y-0.085-$ey : $y+0.085+$ey}]
-    rect poly [expr {$x-$l/2.0}] $yedge [expr {$x+$l/2.0}] $far
-    pcon $x $y $ey
-}
-
-# one diffusion from xl, centred on yc and w wide. items: c (contact column), s (gap
-# between two gates with no contact) or a gate length. Returns the items' centres
-proc mos {type xl yc w items} {
-    set diff [expr {$type eq "n" ? "ndiff" : "pdiff"}]
-    set cont [expr {$type eq "n" ? "ndc" : "pdc"}]
-    set n [expr {int(($w-0.12+0.17)/0.34+1e-6)}]
-    set x $xl
-    set centres {}
-    foreach item $items {
-        if {$item eq "c"} {
-            set xc [expr {$x+0.145}]
-            for {set i 0} {$i < $n} {incr i} {
-                square $cont $xc [expr {$yc+($i-($n-1)/2.0)*0.34}] 0.085
-            }
-            set half [expr {($n-1)*0.17+0.085}]
-            rect locali [expr {$xc-0.085}] [expr {$yc-$half-0.08}] [expr {$xc+0.085}] [expr {$yc+$half+0.08}]
-            lappend centres $xc
-            set x [expr {$x+0.29}]
-        } elseif {$item eq "s"} {
-            set x [expr {$x+0.21}]
-        } else {
-            rect poly $x [expr {$yc-$w/2.0-0.13}] [expr {$x+$item}] [expr {$yc+$w/2.0+0.13}]
-            lappend centres [expr {$x+$item/2.0}]
-            set x [expr {$x+$item}]
-        }
+# Kit transistor with its diffusion centred on x y. The generator draws the contacts'
+# li and nothing above it, and the caller adds the metal. Returns the centres of the
+# contact columns and gates from left to right (c g c ... g c)
+set devices [dict create]
+proc fet {name type w l nf x y {orient 0} args} {
+    global devices
+    set key [list $type $w $l $nf {*}$args]
+    if {![dict exists $devices $key]} {
+        box 0um -300um 0um -300um
+        magic::gencell sky130::sky130_fd_pr__${type}_01v8 scratch w $w l $l nf $nf guard 0 \
+            viasrc 0 viadrn 0 viagate 0 {*}$args
+        select cell scratch
+        set def [instance list celldef]
+        delete
+        load $def
+        box values -100000 -100000 100000 100000
+        select area [string index $type 0]diff
+        lassign [select bbox] x1 y1 x2 y2
+        select clear
+        load saurel_column
+        dict set devices $key [list $def [expr {($x1+$x2)/2}] [expr {($y1+$y2)/2}] [expr {($x2-$x1)/200.0}]]
     }
-    rect $diff $xl [expr {$yc-$w/2.0}] $x [expr {$yc+$w/2.0}]
+    lassign [dict get $devices $key] def cx cy length
+    box 0 0 0 0
+    select cell [getcell $def $orient child $cx $cy parent [format %.3fum $x] [format %.3fum $y]]
+    identify $name
+    select clear
+    set step [expr {($length-0.29)/(2*$nf)}]
+    set centres {}
+    for {set i 0} {$i <= 2*$nf} {incr i} {
+        lappend centres [expr {$x-$length/2.0+0.145+$i*$step}]
+    }
     return $centres
 }
 
@@ -136,6 +126,7 @@ set x_vref [expr {$axis-0.88}]
 set x_refl [expr {$axis-0.44}]
 set x_shield $axis
 set x_rbl [expr {$axis+0.44}]
+set x_rbla 4.33
 
 # gain cells, mirrored in pairs: substrate taps on the even boundaries, and the word
 # lines of a pair face each other on the odd ones
@@ -150,48 +141,40 @@ for {set cell 0} {$cell < 16} {incr cell} {
     if {$cell % 2 == 0} {
         set base [expr {2*$pair*$pitch}]
         set sign 1
+        set orient 0
     } else {
         set base [expr {(2*$pair+2)*$pitch}]
         set sign -1
+        set orient v
     }
 
-    # write pfet: wbl | wwlb | sn
-    cellrect pdiff 0.295 0.505 1.875 0.925
-    cellrect poly 0.585 0.375 1.585 1.50
-    foreach x {0.44 1.73} { square pdc $x [celly 0.715] 0.085 }
+    # The storage and read nfets have their gate contacts on the same side, which the
+    # poly spacing does not allow on one shared diffusion, so they sit on two
+    # diffusions with the read node joined in li
+    fet xw$cell pfet 0.42 1 1 1.085 [celly 0.715] $orient topc 1 botc 0 polycov 30
+    fet xs$cell nfet 0.55 0.5 1 2.935 [celly 0.715] $orient topc 1 botc 0 diffcov 20
+    fet xr$cell nfet 0.55 0.15 1 4.11 [celly 0.715] $orient topc 1 botc 0 diffcov 20
+    cellrect locali 3.33 0.63 3.89 0.80
 
-    # storage and read nfets on one diffusion: vrs | sn | mid | rwl | rbl
-    cellrect ndiff 2.395 0.44 3.835 0.99
-    cellrect poly 2.685 0.31 3.185 1.43
-    cellrect poly 3.395 0.31 3.545 1.12
-    cellrect poly 3.395 1.10 3.665 1.43
-    foreach x {2.54 3.69} { square ndc $x [celly 0.715] 0.085 }
-
-    # word lines and their gate contacts
+    # word lines and the gates under them
     cellrect metal1 0 0.985 $width 1.215
     cellrect metal1 0 1.355 $width 1.585
     label_at rwl$cell metal1 0.1 [celly 1.10]
     label_at wwlb$cell metal1 0.1 [celly 1.47]
-    square pc 3.53 [celly 1.265] 0.085
-    cellrect locali 3.445 1.015 3.615 1.43
-    mcon 3.53 [celly 1.10]
-    square pc 0.835 [celly 1.335] 0.085
-    cellrect locali 0.75 1.17 0.92 1.555
-    mcon 0.835 [celly 1.47]
+    cellrect locali 1.0 1.16 1.17 1.555
+    mcon 1.085 [celly 1.47]
+    cellrect locali 4.0 1.18 4.755 1.35
+    cellrect locali 4.585 1.015 4.755 1.35
+    mcon 4.67 [celly 1.10]
 
     # storage node, write drain to storage gate
-    square pc 2.935 [celly 1.265] 0.085
     cellrect locali 1.645 0.55 1.815 1.35
-    cellrect locali 1.645 1.18 3.10 1.35
+    cellrect locali 1.645 1.18 2.75 1.35
     mcon 1.73 [celly 0.715]
     cellrect metal1 1.57 0.585 1.89 0.845
     label_at sn$cell metal1 1.73 [celly 0.715]
 
-    # wbl, vrs and rbl
-    foreach x [list $x_wbl $x_vrs $x_rbl] {
-        cellrect locali [expr {$x-0.165}] 0.63 [expr {$x+0.165}] 0.80
-        drop $x [celly 0.715]
-    }
+    foreach x [list $x_wbl $x_vrs $x_rbla] { drop $x [celly 0.715] }
 }
 
 # The substrate taps leave out the cells' n-well. n- and p-taps side by side in one
@@ -219,31 +202,27 @@ set x_vdd_l 0.61
 set x_vdd_r 5.7
 set y_pp -0.98
 set y_pn -2.35
-set y_preb -1.83
-set y_pre -2.86
+set y_preb -1.80
+set y_pre [expr {$y_pn-0.485}]
 set y_vref -3.3
 rect nwell 0 -1.70 $width -0.30
 tap n 0.4 1.7 $y_pp
 drop $x_vdd_l $y_pp
 drop $x_vddt $y_pp
 
-set sp [mos p 2.225 $y_pp 0.42 {c 0.15 c}]
-set dsp [mos p 3.545 $y_pp 0.42 {c 0.15 c}]
-set pre [mos p 4.545 $y_pp 1 {c 0.15 c}]
-set sn [mos n 2.225 $y_pn 0.42 {c 0.15 c}]
-set dsn [mos n 3.545 $y_pn 0.42 {c 0.15 c}]
+set sp [fet xsp pfet 0.42 0.15 1 2.59 $y_pp 0 topc 0 botc 1]
+set dsp [fet xdsp pfet 0.42 0.15 1 3.91 $y_pp 0 topc 0 botc 1]
+set pre [fet xpre pfet 1 0.15 1 5.16 $y_pp 0 topc 0 botc 1]
+set sn [fet xsn nfet 0.42 0.15 1 2.59 $y_pn 0 topc 0 botc 1]
+set dsn [fet xdsn nfet 0.42 0.15 1 3.91 $y_pn 0 topc 0 botc 1]
 
-# the narrow pfets have their gate contacts higher, clear of the sampling nfets' gates
-foreach {d w y} [list $sp 0.42 -1.51 $dsp 0.42 -1.51 $pre 1 $y_preb] {
+foreach d [list $sp $dsp] {
     set x [lindex $d 1]
-    gatepad $x 0.15 [expr {$y_pp-$w/2.0}] $y
-    rect locali [expr {$x-0.085}] $y [expr {$x+0.085}] [expr {$y_preb-0.085}]
+    rect locali [expr {$x-0.085}] [expr {$y_preb-0.085}] [expr {$x+0.085}] [expr {$y_pp-0.53}]
     mcon $x $y_preb
 }
-foreach d [list $sn $dsn] {
-    gatepad [lindex $d 1] 0.15 [expr {$y_pn-0.21}] $y_pre
-    mcon [lindex $d 1] $y_pre
-}
+mcon [lindex $pre 1] $y_preb
+foreach d [list $sn $dsn] { mcon [lindex $d 1] $y_pre }
 foreach {net y} [list preb $y_preb pre $y_pre vref $y_vref] {
     rect metal1 0 [expr {$y-0.13}] $width [expr {$y+0.13}]
     label_at $net metal1 0.1 $y
@@ -255,12 +234,13 @@ foreach y [list $y_pp $y_pn] {
     dropv $x_vref $y
     mcon 4.13 $y
 }
-mcon 4.69 $y_pp
-rect metal1 $x_rbl [expr {$y_pp-0.13}] 4.82 [expr {$y_pp+0.13}]
+mcon [lindex $pre 0] $y_pp
+rect metal1 $x_rbl [expr {$y_pp-0.13}] [expr {[lindex $pre 0]+0.145}] [expr {$y_pp+0.13}]
 rect metal1 $x_rbl [expr {$y_pn-0.13}] 4.26 [expr {$y_pn+0.13}]
-mcon 5.13 $y_pp
+via1 $x_rbla $y_pp
+mcon [lindex $pre 2] $y_pp
 via1 $x_vdd_r $y_pp
-rect metal1 4.985 [expr {$y_pp-0.13}] [expr {$x_vdd_r+0.16}] [expr {$y_pp+0.13}]
+rect metal1 [expr {[lindex $pre 2]-0.145}] [expr {$y_pp-0.13}] [expr {$x_vdd_r+0.16}] [expr {$y_pp+0.13}]
 track $x_vref [expr {$y_pp-0.16}] [expr {$y_vref+0.16}]
 via1 $x_vref $y_vref
 
@@ -295,11 +275,11 @@ set x_vssr [expr {$axis+0.88}]
 set x_df [expr {$axis+1.32}]
 set x_tr [expr {$axis+1.76}]
 
-set x0 [expr {$axis-3.075}]
-foreach y [list $y1 $y2] {
-    set d1 [mos n $x0 $y 1 {c 0.5 c 0.5 c}]
-    set d2 [mos n [expr {$x0+2.14}] $y 1 {c 0.5 c 0.5 c}]
-    set d3 [mos n [expr {$x0+4.28}] $y 1 {c 0.5 c 0.5 c}]
+set x0 $axis
+foreach row {1 2} y [list $y1 $y2] pads {{topc 1 botc 0} {topc 0 botc 1}} {
+    set d1 [fet xp${row}a nfet 1 0.5 2 [expr {$x0-2.14}] $y 0 {*}$pads]
+    set d2 [fet xp${row}b nfet 1 0.5 2 $x0 $y 0 {*}$pads]
+    set d3 [fet xp${row}c nfet 1 0.5 2 [expr {$x0+2.14}] $y 0 {*}$pads]
 }
 set cols {}
 foreach d [list $d1 $d2 $d3] { lappend cols [lindex $d 0] [lindex $d 2] [lindex $d 4] }
@@ -307,16 +287,11 @@ foreach j {0 1 2 3 4 5} x [list [lindex $d1 1] [lindex $d1 3] [lindex $d2 1] [li
     set g($j) $x
 }
 
-# gate contacts; the inner gates of a row share one contact on a poly bar, whose li
-# keeps clear of the contact column under it
+# gate contacts; the inner gates of a row are joined in li past the contact column
+# between them
 foreach {y side outer inner vss} [list $y1 1 rbl_t refl_t vss_t $y2 -1 refl_b rbl_b vss_b] {
-    set edge [expr {$y+$side*0.5}]
     set yp [expr {$y+$side*0.775}]
-    foreach j {0 1 4 5} { gatepad $g($j) 0.5 $edge $yp 0.05 }
-    foreach j {2 3} { rect poly [expr {$g($j)-0.25}] $edge [expr {$g($j)+0.25}] [expr {$yp+$side*0.135}] }
-    rect poly $g(2) [expr {$yp-0.135}] $g(3) [expr {$yp+0.135}]
-    square pc $axis $yp 0.085
-    rect locali [expr {$axis-0.165}] [expr {$yp-0.085}] [expr {$axis+0.165}] [expr {$yp+0.085}]
+    rect locali [expr {$g(2)-0.25}] [expr {$yp-0.085}] [expr {$g(3)+0.25}] [expr {$yp+0.085}]
     stub $axis $yp $inner
     foreach j {1 4} {
         if {$side > 0 && $j == 1} {
@@ -386,11 +361,10 @@ rect metal1 [expr {$x_tl-0.16}] [expr {$y_tm-0.13}] [expr {$x_tr+0.16}] [expr {$
 set yR [expr {$yA-1.05}]
 set yS [expr {$yR-0.53}]
 rect nwell 0 [expr {$yR-0.39}] $width [expr {$yA+0.35}]
-set rl [mos p 0.57 $yR 0.42 {c 0.5 c 0.5 c}]
-set rc [mos p 2.71 $yR 0.42 {c 0.5 c}]
-set rr [mos p 4.06 $yR 0.42 {c 0.5 c 0.5 c}]
+set rl [fet xrl pfet 0.42 0.5 2 1.505 $yR 0 topc 0 botc 1]
+set rc [fet xrc pfet 0.42 0.5 1 $axis $yR 0 topc 0 botc 1]
+set rr [fet xrr pfet 0.42 0.5 2 4.995 $yR 0 topc 0 botc 1]
 foreach x [list [lindex $rl 1] [lindex $rl 3] [lindex $rc 1] [lindex $rr 1] [lindex $rr 3]] {
-    gatepad $x 0.5 [expr {$yR-0.21}] $yS 0.05
     mcon $x $yS
 }
 rect metal1 0 [expr {$yS-0.13}] $width [expr {$yS+0.13}]
@@ -415,40 +389,35 @@ set x_saer [expr {$axis+0.44}]
 foreach x [list $x_sae $x_saer] { via1 $x $yS }
 
 # vss rail over the latch's substrate tap
-set yB [expr {$yS-0.50}]
+set yB [expr {$yS-0.55}]
 tap p 0.3 6.35 $yB
 rect metal1 0 [expr {$yB-0.2}] $width [expr {$yB+0.2}]
 label_at vss metal1 0.1 $yB
 tapstack $x_vss3 $yB
 
-# cross-coupled nfets and the tail, upside down: the dummies' gates face the vss rail,
-# the devices' gates the pfets below
+# Cross-coupled nfets and the tail, upside down: the dummies' gates face the vss rail,
+# the devices' gates the pfets below. The generator contacts the fingers of a short
+# device on alternate sides, which puts the middle one on its own side. The tail is
+# two single fingers mirrored about the axis, so that both gates face down
 set yNt [expr {$yB-0.77}]
 set yN [expr {$yNt-1.5}]
 set yNb [expr {$yN-1.5}]
-set ln [mos n 0.785 $yN 3 {c 0.15 c 0.15 c 0.15 c}]
-set tl [mos n 2.665 $yN 1.5 {c 0.15 c 0.15 c}]
-set rn [mos n 4.105 $yN 3 {c 0.15 c 0.15 c 0.15 c}]
+set ln [fet xln nfet 3 0.15 3 1.25 $yN v]
+set tl [fet xtl nfet 1.5 0.15 1 [expr {$axis-0.5}] $yN 0 topc 0 botc 1]
+set tr [fet xtr nfet 1.5 0.15 1 [expr {$axis+0.5}] $yN 0 topc 0 botc 1]
+set rn [fet xrn nfet 3 0.15 3 5.25 $yN v]
 foreach x [list [lindex $ln 1] [lindex $ln 5] [lindex $rn 1] [lindex $rn 5]] {
-    gatepad $x 0.15 $yNt [expr {$yNt+0.275}]
     rect locali [expr {$x-0.085}] [expr {$yNt+0.275}] [expr {$x+0.085}] $yB
 }
-foreach x [list [lindex $tl 0] [lindex $tl 4]] {
+foreach x [list [lindex $tl 0] [lindex $tr 2]] {
     rect locali [expr {$x-0.085}] $yN [expr {$x+0.085}] $yB
 }
 set y_gn [expr {$yNb-0.275}]
-foreach x [list [lindex $ln 3] [lindex $rn 3]] {
-    gatepad $x 0.15 $yNb $y_gn
-    mcon $x $y_gn
-}
+foreach x [list [lindex $ln 3] [lindex $rn 3]] { mcon $x $y_gn }
 
-# the tail's two gates share one contact, which sae reaches in m2
+# the tail's gates are joined in li, and sae reaches them in m2 from both sides
 set y_tp [expr {$yN-1.025}]
-foreach x [list [lindex $tl 1] [lindex $tl 3]] {
-    rect poly [expr {$x-0.075}] [expr {$yN-0.75}] [expr {$x+0.075}] [expr {$y_tp-0.165}]
-}
-rect poly [lindex $tl 1] [expr {$y_tp-0.165}] [lindex $tl 3] [expr {$y_tp+0.165}]
-pcon $axis $y_tp
+rect locali [expr {[lindex $tl 1]-0.165}] [expr {$y_tp-0.085}] [expr {[lindex $tr 1]+0.165}] [expr {$y_tp+0.085}]
 mcon $axis $y_tp
 rect metal1 [expr {$x_sae-0.16}] [expr {$y_tp-0.13}] [expr {$x_saer+0.16}] [expr {$y_tp+0.13}]
 foreach x [list $x_sae $x_saer] { via1 $x $y_tp }
@@ -458,7 +427,7 @@ set y_o [expr {$yN+1.2}]
 set y_d [expr {$yN+0.65}]
 set y_t [expr {$yN+0.1}]
 foreach {xs vias y} [list [lrange $ln 0 2] [list $x_outr_r] $y_o [lrange $ln 4 6] [list $x_dr] $y_d \
-        [list [lindex $tl 2]] [list $x_tail] $y_t [lrange $rn 0 2] [list $x_df] $y_d \
+        [list [lindex $tl 2] [lindex $tr 0]] [list $x_tail] $y_t [lrange $rn 0 2] [list $x_df] $y_d \
         [lrange $rn 4 6] [list $x_outf_r] $y_o] {
     set xs [list [lindex $xs 0] [lindex $xs end]]
     foreach x $xs { mcon $x $y }
@@ -467,32 +436,27 @@ foreach {xs vias y} [list [lrange $ln 0 2] [list $x_outr_r] $y_o [lrange $ln 4 6
     rect metal1 [expr {[tcl::mathfunc::min {*}$all]-0.16}] [expr {$y-0.13}] [expr {[tcl::mathfunc::max {*}$all]+0.16}] [expr {$y+0.13}]
 }
 
-# cross-coupled pfets, gates facing the nfets; the dummy on the vdd side is shorted
+# cross-coupled pfets, the devices' gates facing the nfets; the dummy on the vdd side
+# is shorted
 set yPt [expr {$yNb-1.75}]
 set yP [expr {$yPt-0.5}]
 set yPb [expr {$yPt-1.0}]
-set lp [mos p 0.785 $yP 1 {c 0.15 c 0.15 c 0.15 c}]
-set rp [mos p 4.105 $yP 1 {c 0.15 c 0.15 c 0.15 c}]
-set y_gp [expr {$yPt+0.36}]
+set lp [fet xlp pfet 1 0.15 3 1.25 $yP]
+set rp [fet xrp pfet 1 0.15 3 5.25 $yP]
+set y_gp [expr {$yPt+0.32}]
 foreach x [list [lindex $lp 3] [lindex $rp 3]] {
-    gatepad $x 0.15 $yPt $y_gp
     mcon $x $y_gp
-    rect metal1 [expr {$x-0.145}] $y_gp [expr {$x+0.145}] $y_gn
+    rect metal1 [expr {$x-0.145}] [expr {$y_gp-0.115}] [expr {$x+0.145}] [expr {$y_gn+0.115}]
 }
 set yC [expr {$yPb-0.81}]
-set y_dp [expr {$yPb-0.36}]
 foreach x [list [lindex $lp 1] [lindex $rp 5]] {
-    gatepad $x 0.15 $yPb $y_dp
-    rect locali [expr {$x-0.085}] $y_dp [expr {$x+0.085}] $yC
+    rect locali [expr {$x-0.085}] $yC [expr {$x+0.085}] [expr {$yPb-0.32}]
 }
-foreach {a b c} [list [lindex $lp 4] [lindex $lp 5] [lindex $lp 6] [lindex $rp 0] [lindex $rp 1] [lindex $rp 2]] {
-    gatepad $b 0.15 $yPb [expr {$yPb-0.33}]
-    rect locali [expr {$a-0.085}] [expr {$yPb-0.495}] [expr {$c+0.085}] [expr {$yPb-0.165}]
-    foreach x [list $a $c] { rect locali [expr {$x-0.085}] $yP [expr {$x+0.085}] $yC }
+foreach {a c} [list [lindex $lp 4] [lindex $lp 6] [lindex $rp 0] [lindex $rp 2]] {
+    rect locali [expr {$a-0.085}] $yC [expr {$c+0.085}] $yPb
 }
 rect nwell 0 [expr {$yC-0.35}] $width [expr {$yNb-0.5}]
 tap n 0.18 6.2 $yC
-tapstack $x_vdd3 $yC
 
 # each side's drain runs from the nfets down to the pfets in m1, and the sides cross
 # to the opposite gate straps in m2
@@ -503,7 +467,7 @@ foreach {x1 x2} [list [lindex $lp 0] [lindex $lp 2] [lindex $rp 4] [lindex $rp 6
 set x_outr [lindex $ln 0]
 set x_outf [lindex $rn 6]
 foreach x [list $x_outr $x_outf] {
-    rect metal1 [expr {$x-0.13}] $y_o [expr {$x+0.13}] $yP
+    rect metal1 [expr {$x-0.13}] $yP [expr {$x+0.13}] $y_o
 }
 set y_c1 [expr {$yNb-0.72}]
 set y_c2 [expr {$yNb-1.20}]
@@ -512,53 +476,54 @@ foreach {xa xb y} [list $x_outr [lindex $rn 3] $y_c1 $x_outf [lindex $ln 3] $y_c
     via1 $xb $y
     rect metal2 [expr {min($xa,$xb)-0.14}] [expr {$y-0.15}] [expr {max($xa,$xb)+0.14}] [expr {$y+0.15}]
 }
+set x_outr_n 0.75
+set x_outf_n 5.75
+foreach x [list $x_outr_n $x_outf_n] { via1 $x $yP }
 
-# Output stage. The inverter pfets and the pull-ups share a diffusion on each side,
-# with the output latch's pfets between them; below a channel follow the inverter
-# and output latch nfets
-set yQt [expr {$yC-0.90}]
-set yQg [expr {$yQt-0.84}]
-set yQc [expr {$yQt-0.21}]
-set gl [mos p 0.57 $yQg 1.68 {c 0.15 c 0.15 c}]
-set gr [mos p 4.76 $yQg 1.68 {c 0.15 c 0.15 c}]
-set cl [mos p 2.025 $yQc 0.42 {c 0.15 s 0.15 c}]
-set cr [mos p 3.385 $yQc 0.42 {c 0.15 s 0.15 c}]
-set y_bar [expr {$yQt+0.36}]
-foreach grp [list $gl $gr] {
-    set a [lindex $grp 1]
-    set b [lindex $grp 3]
-    foreach x [list $a $b] { rect poly [expr {$x-0.075}] $yQt [expr {$x+0.075}] [expr {$y_bar+0.165}] }
-    rect poly [expr {$a-0.075}] [expr {$y_bar-0.165}] [expr {$b+0.075}] [expr {$y_bar+0.165}]
-    pcon [lindex $grp 2] $y_bar
-    mcon [lindex $grp 2] $y_bar
+# Output stage. The keepers' pfets (two in series a side) sit in a row of their own
+# under the well tap, because the generator contacts their two short gates on opposite
+# sides. Below them are the inverter pfets and the pull-ups, whose gates face up and
+# are joined in li, then a channel of m1 tracks and the nfets. The keepers' nets come
+# down in m2 straight to the nfets' gates and to their tracks
+set y_k [expr {$yC-0.98}]
+set cl [fet xcl pfet 0.42 0.15 2 1.77 $y_k]
+set cr [fet xcr pfet 0.42 0.15 2 4.73 $y_k h]
+foreach x [list [lindex $cl 0] [lindex $cr 4]] {
+    rect locali [expr {$x-0.085}] $y_k [expr {$x+0.085}] $yC
 }
-set x_outr_n 0.8
-set x_outf_n 5.7
-foreach {x xline xpad} [list $x_outr_n $x_outr [lindex $gl 2] $x_outf_n $x_outf [lindex $gr 2]] {
-    rect metal1 [expr {$xline-0.13}] $yP [expr {$xline+0.13}] $y_bar
-    rect metal1 [expr {min($x,$xpad)-0.16}] [expr {$y_bar-0.13}] [expr {max($x,$xpad)+0.16}] [expr {$y_bar+0.13}]
-    via1 $x $y_bar
+set y_kb [expr {$y_k-0.53}]
+set y_kt [expr {$y_k+0.53}]
+foreach {x1 x2 y xdrop} [list [expr {[lindex $cl 1]-0.165}] 1.835 $y_kb 1.75 \
+        [expr {[lindex $cl 3]-0.165}] 2.835 $y_kt 2.75 \
+        3.665 [expr {[lindex $cr 1]+0.165}] $y_kt 3.75 \
+        4.665 [expr {[lindex $cr 3]+0.165}] $y_kb 4.75] {
+    rect locali $x1 [expr {$y-0.085}] $x2 [expr {$y+0.085}]
+    drop $xdrop $y
 }
-set y_ct [expr {$yQt+0.45}]
-set y_cb [expr {$yQt-0.87}]
-foreach {x y} [list [lindex $cl 1] $y_ct [lindex $cl 2] $y_cb [lindex $cr 1] $y_cb [lindex $cr 2] $y_ct] {
-    gatepad $x 0.15 [expr {$y > $yQt ? $yQt : $yQt-0.42}] $y
-}
-foreach x [list [lindex $cl 1] [lindex $cr 2]] { drop $x $y_ct }
-foreach x [list [lindex $cl 3] [lindex $cr 0]] {
-    rect locali [expr {$x-0.085}] $yQc [expr {$x+0.085}] $yC
-}
-rect nwell 0 [expr {$yQt-1.86}] $width [expr {$yC-0.3}]
+foreach x [list [lindex $cl 4] [lindex $cr 0]] { drop $x $y_k }
+
+set y_gt [expr {$yC-2.40}]
+set y_g [expr {$y_gt-0.84}]
+set y_gb [expr {$y_gt-1.68}]
+set il [fet xil pfet 1.68 0.15 1 1.75 $y_g 0 topc 1 botc 0]
+set ul [fet xul pfet 1.68 0.15 1 2.75 $y_g 0 topc 1 botc 0]
+set ur [fet xur pfet 1.68 0.15 1 3.75 $y_g 0 topc 1 botc 0]
+set ir [fet xir pfet 1.68 0.15 1 4.75 $y_g 0 topc 1 botc 0]
+set y_bar [expr {$y_gt+0.32}]
+rect locali [expr {$x_outr_n-0.085}] [expr {$y_bar-0.085}] [expr {[lindex $ul 1]+0.165}] [expr {$y_bar+0.085}]
+rect locali [expr {[lindex $ur 1]-0.165}] [expr {$y_bar-0.085}] [expr {$x_outf_n+0.085}] [expr {$y_bar+0.085}]
+foreach x [list $x_outr_n $x_outf_n] { drop $x $y_bar }
+rect nwell 0 [expr {$y_gb-0.35}] $width [expr {$yC-0.3}]
 
 # channel between the output stage's pfets and nfets. Stubs from the pfets land on
 # tracks above those of the nfets' stubs in the same column, and two stubs of one net
 # that meet on their track share an mcon
-set ty(vdd) [expr {$yQt-2.03}]
-set ty(reset) [expr {$yQt-2.43}]
-set ty(set) [expr {$yQt-2.83}]
-set ty(q) [expr {$yQt-3.23}]
-set ty(qb) [expr {$yQt-3.63}]
-set ty(vss) [expr {$yQt-4.03}]
+set ty(vdd) [expr {$y_gb-0.35}]
+set ty(reset) [expr {$y_gb-0.75}]
+set ty(set) [expr {$y_gb-1.15}]
+set ty(qb) [expr {$y_gb-1.55}]
+set ty(q) [expr {$y_gb-1.95}]
+set ty(vss) [expr {$y_gb-2.35}]
 proc land {x y net} {
     global ty reach
     set yt $ty($net)
@@ -570,49 +535,37 @@ proc land {x y net} {
     if {!$near} { mcon $x $yt }
     lappend reach($net) $x
 }
-foreach {grp nets} [list $gl {reset vdd qb} $gr {q vdd set}] {
-    foreach i {0 2 4} net $nets { land [lindex $grp $i] $yQg $net }
+foreach {device nets} [list $il {reset vdd} $ul {vdd qb} $ur {q vdd} $ir {vdd set}] {
+    foreach i {0 2} net $nets { land [lindex $device $i] $y_g $net }
 }
-land [lindex $cl 0] $yQc q
-land [lindex $cr 3] $yQc qb
-land [lindex $cl 2] $y_cb reset
-land [lindex $cr 1] $y_cb set
 
 set yN2t [expr {$ty(vss)-0.30}]
-set n2 {}
-foreach {xl w nets gate} {0.385 1 {reset vss} outr 1.385 0.84 {vss q} reset 2.385 0.42 {vss q} qb
-        3.385 0.42 {qb vss} q 4.385 0.84 {qb vss} set 5.385 1 {vss set} outf} {
+foreach {name x w nets gate} {xon1 0.75 1 {reset vss} outr xon2 1.75 0.84 {vss q} reset
+        xon3 2.75 0.42 {q vss} qb xon4 3.75 0.42 {vss qb} q xon5 4.75 0.84 {qb vss} set
+        xon6 5.75 1 {vss set} outf} {
     set yc [expr {$yN2t-$w/2.0}]
-    set d [mos n $xl $yc $w {c 0.15 c}]
+    set d [fet $name nfet $w 0.15 1 $x $yc 0 topc 0 botc 1]
     land [lindex $d 0] $yc [lindex $nets 0]
     land [lindex $d 2] $yc [lindex $nets 1]
-    set yg [expr {$yN2t-$w-0.35}]
-    gatepad [lindex $d 1] 0.15 [expr {$yN2t-$w}] $yg
-    drop [lindex $d 1] $yg
-    lappend n2 [lindex $d 1] $yg $gate
-}
-foreach {x1 x2 net} {0.53 0.715 reset 1.97 2.17 q 4.33 4.53 qb 5.785 5.97 set} {
-    rect locali [expr {$x1-0.085}] [expr {$ty($net)-0.085}] [expr {$x2+0.085}] [expr {$ty($net)+0.085}]
+    set yg [expr {$yN2t-$w-0.275}]
+    drop $x $yg
+    set gy($gate) $yg
 }
 
-# the nfets' gates: outr and outf from the pull-ups' gates, the others from the channel
-foreach {x y net} $n2 {
-    if {$net eq "outr" || $net eq "outf"} {
-        set xr [expr {$net eq "outr" ? $x_outr_n : $x_outf_n}]
-        track $xr $y $y_bar
-    } else {
-        via1 $x $ty($net)
-        lappend reach($net) $x
-        rect metal2 [expr {$x-0.15}] $y [expr {$x+0.15}] $ty($net)
-    }
-}
-foreach {x net} [list [lindex $cl 1] qb [lindex $cr 2] q] {
+# the nfets' gates: outr and outf from the latch, the others from the keepers' gates
+# outr and outf narrow to 0.2 um past the vdd trunk's vias at the channel
+track $x_outr_n $gy(outr) $yP 0.2
+track $x_outf_n $gy(outf) $yP 0.2
+foreach {x net y} [list 1.75 reset $y_kb 2.75 qb $y_kt 3.75 q $y_kt 4.75 set $y_kb] {
+    track $x $gy($net) $y
     via1 $x $ty($net)
     lappend reach($net) $x
-    rect metal2 [expr {$x-0.15}] $ty($net) [expr {$x+0.15}] $y_ct
 }
-rect metal2 [expr {[lindex $cl 1]-0.15}] [expr {$ty(qb)-0.16}] 2.90 [expr {$ty(qb)+0.16}]
-rect metal2 3.60 [expr {$ty(q)-0.16}] [expr {[lindex $cr 2]+0.15}] [expr {$ty(q)+0.16}]
+foreach {x net} [list [lindex $cl 4] q [lindex $cr 0] qb] {
+    track $x $ty($net) $y_k
+    via1 $x $ty($net)
+    lappend reach($net) $x
+}
 
 # supplies of the channel and the bottom vss rail
 lappend reach(vdd) $x_vdd3
@@ -633,7 +586,7 @@ foreach x {1.25 5.25} {
     track $x $yE $ty(vss)
 }
 tracks
-label_at q metal1 [lindex $cl 0] $ty(q)
+label_at q metal1 2.53 $ty(q)
 
 # supplies between the rails in m3
 rect metal1 5.2 [expr {$ty(vss_b)-0.13}] [expr {$x_vss3+0.16}] [expr {$ty(vss_b)+0.13}]
@@ -675,7 +628,8 @@ track $x_vdd_l $y_pp $yA
 track $x_vdd_r $y_pp $yA
 track $x_vrs 0.5 $y_vrs
 track $x_shield $ty(vss_b) $top
-track $x_rbl $ty(rbl_t) [expr {$top-0.8}]
+track $x_rbl $ty(rbl_t) [expr {$y_pp+0.16}]
+track $x_rbla [expr {$y_pp-0.16}] [expr {$top-0.8}]
 track $x_rbl $ty(rbl_b) $ty(rbl_t) 0.2
 track $x_refl $ty(refl_t) [expr {$y_reflm+0.185}]
 track $x_refl $ty(refl_b) $ty(refl_t) 0.2
@@ -693,7 +647,7 @@ track $x_saer $y_tp $yS
 
 # ports and probed nets
 label_at wbl metal2 $x_wbl [expr {$top-0.5}]
-label_at rbl metal2 $x_rbl [expr {$top-1.0}]
+label_at rbl metal2 $x_rbla [expr {$top-1.0}]
 label_at refl metal2 $x_refl $y_pn
 
 select top cell

@@ -27,7 +27,7 @@ Xc15 wbl wwlb15 rbl rwl15 sn15 vrs vdd vss saurel_bitcell
 
 * refl runs only beside the latch, and a capacitor lumps the load that rbl takes from the array, so the
 * latch's kick stays common mode
-Xcrefl refl vss sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7
+Xcrefl refl vss sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
 
 Xpre rbl refl vref preb pre vdd vss saurel_precharge
 Xsa rbl refl sae q vdd vss saurel_sa

@@ -600,8 +600,8 @@ set bottom [expr {$yE-0.2}]
 # own. Other m3 must keep 1.2 um from its bottom plate and 1.34 um from its top plate,
 # so the top plate comes down to REFL in m4 and meets it in the precharge rows, and the
 # bottom plate reaches vss through the array's second substrate tap
-set mim_w 2.7
-set mim_l 2.7
+set mim_w 2.65
+set mim_l 2.65
 set y_mim [expr {$mim_l/2.0+0.82}]
 box 0um -200um 0um -200um
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 scratch w $mim_w l $mim_l

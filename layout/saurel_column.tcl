@@ -126,6 +126,9 @@ set x_vref [expr {$axis-0.88}]
 set x_refl [expr {$axis-0.44}]
 set x_shield $axis
 set x_rbl [expr {$axis+0.44}]
+
+# RBL's track in the array lies over the read drains, and moves to x_rbl on the
+# precharge pfets' strap
 set x_rbla 4.33
 
 # gain cells, mirrored in pairs: substrate taps on the even boundaries, and the word
@@ -163,6 +166,8 @@ for {set cell 0} {$cell < 16} {incr cell} {
     label_at wwlb$cell metal1 0.1 [celly 1.47]
     cellrect locali 1.0 1.16 1.17 1.555
     mcon 1.085 [celly 1.47]
+
+    # the read gate's li reaches rwl right of the RBL contact, clear of the contact's li
     cellrect locali 4.0 1.18 4.755 1.35
     cellrect locali 4.585 1.015 4.755 1.35
     mcon 4.67 [celly 1.10]
@@ -212,6 +217,8 @@ drop $x_vddt $y_pp
 
 set sp [fet xsp pfet 0.42 0.15 1 2.59 $y_pp 0 topc 0 botc 1]
 set dsp [fet xdsp pfet 0.42 0.15 1 3.91 $y_pp 0 topc 0 botc 1]
+# the precharge pfet's own well reaches below the drawn well, so it sits clear of the
+# dummy nfet's column
 set pre [fet xpre pfet 1 0.15 1 5.16 $y_pp 0 topc 0 botc 1]
 set sn [fet xsn nfet 0.42 0.15 1 2.59 $y_pn 0 topc 0 botc 1]
 set dsn [fet xdsn nfet 0.42 0.15 1 3.91 $y_pn 0 topc 0 botc 1]
@@ -480,11 +487,12 @@ set x_outr_n 0.75
 set x_outf_n 5.75
 foreach x [list $x_outr_n $x_outf_n] { via1 $x $yP }
 
-# Output stage. The keepers' pfets (two in series a side) sit in a row of their own
-# under the well tap, because the generator contacts their two short gates on opposite
-# sides. Below them are the inverter pfets and the pull-ups, whose gates face up and
-# are joined in li, then a channel of m1 tracks and the nfets. The keepers' nets come
-# down in m2 straight to the nfets' gates and to their tracks
+# Output stage. The generator contacts two short fingers of one device on opposite
+# sides, so the inverter pfets and the pull-ups are single fingers with their gates
+# facing up, joined in li. They fill their row, and the keepers' pfets (two in series
+# a side) sit in a row of their own under the well tap. Below the wide pfets are a
+# channel of m1 tracks and the nfets. The keepers' nets come down in m2 straight to
+# the nfets' gates and to their tracks
 set y_k [expr {$yC-0.98}]
 set cl [fet xcl pfet 0.42 0.15 2 1.77 $y_k]
 set cr [fet xcr pfet 0.42 0.15 2 4.73 $y_k h]
@@ -552,8 +560,8 @@ foreach {name x w nets gate} {xon1 0.75 1 {reset vss} outr xon2 1.75 0.84 {vss q
     set gy($gate) $yg
 }
 
-# the nfets' gates: outr and outf from the latch, the others from the keepers' gates
-# outr and outf narrow to 0.2 um past the vdd trunk's vias at the channel
+# The nfets' gates: outr and outf from the latch, the others from the keepers' gates.
+# outr and outf are 0.2 um wide, to clear the vdd trunk's vias at the channel
 track $x_outr_n $gy(outr) $yP 0.2
 track $x_outf_n $gy(outf) $yP 0.2
 foreach {x net y} [list 1.75 reset $y_kb 2.75 qb $y_kt 3.75 q $y_kt 4.75 set $y_kb] {

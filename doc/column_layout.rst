@@ -1,12 +1,14 @@
 Column layout
 =============
 
-The column ``saurel_column`` is drawn by ``layout/saurel_column.tcl``, and ``make layout`` writes
-``build/layout/saurel_column.gds``. The transistors are painted in Magic rather than generated, so that
-diffusions can be shared and gate contacts placed where the wiring needs them. Only REFL's MIM capacitor
-comes from the kit's generator. ``signoff/saurel_column.toml`` holds the column to DRC (the kit's KLayout
-deck and Magic's full rules), LVS against ``cells/saurel_column.spice``, extraction and the reference line's
-coupling row. ``layout/plot_column.py`` draws ``doc/column_layout.png`` from the GDS.
+The column ``saurel_column`` is drawn by ``layout/saurel_column.tcl`` in Magic, and ``make layout`` writes
+``build/layout/saurel_column.gds``. Every transistor is an instance of the kit's device generator
+(``magic::gencell sky130::sky130_fd_pr__nfet_01v8`` or ``sky130_fd_pr__pfet_01v8``), and so is REFL's MIM
+capacitor. The transistors are generated with ``guard 0`` and without the generator's mcon and metal1
+(``viasrc 0 viadrn 0 viagate 0``), and the script draws the taps, the wells and all wiring from li up.
+``signoff/saurel_column.toml`` holds the column to DRC (the kit's KLayout deck and Magic's full rules), LVS
+against ``cells/saurel_column.spice``, extraction and the reference line's coupling row.
+``layout/plot_column.py`` draws ``doc/column_layout.png`` from the GDS.
 
 .. image:: column_layout.png
    :height: 600
@@ -22,11 +24,14 @@ taps only, because a well tap beside them leaves implant slivers at the well's e
 the edge of the cells' n-well").
 
 In each cell the write pfet (0.42/1) sits in the well with WBL's contact on its left and the storage node on
-its right. The storage and read nfets share one diffusion to the right of the well, in the order vrs, storage
-gate, read node, read gate, RBL. The read node has no contact. The storage node runs in li from the write
-pfet's drain to the storage gate's contact and carries its label on a metal1 pad. The read and write word
-lines are metal1 lines across the full width, with the gate contacts of their cell under them. RBL, WBL and
-vrs reach their metal2 tracks through stacked contacts, and vrs meets its line at the top of the column.
+its right. The storage nfet (0.55/0.5) follows between vrs and the read node, and the read nfet (0.55/0.15)
+between the read node and RBL, on a diffusion of its own, with the read node joined in li. The generator
+centres each gate contact on its gate, and the two gate contacts beside each other on one shared diffusion
+would break the poly spacing (note "Generated transistors in the narrow column"). All three gates are
+contacted on the word-line side. The storage node runs in li from the write pfet's drain to
+the storage gate's contact and carries its label on a metal1 pad. The read and write word lines are metal1
+lines across the full width, and the read gate's li reaches rwl right of the RBL contact. RBL, WBL and vrs
+reach their metal2 tracks through stacked contacts, and vrs meets its line at the top of the column.
 
 REFL's capacitor sits over cells 0 to 2, where only metal1 and metal2 are drawn, and takes no area of its
 own. Its bottom plate is on vss and shields the array's tracks from the top plate, which comes down in metal4
@@ -36,32 +41,38 @@ to REFL in the precharge rows. Other metal3 keeps 1.2 um from the bottom plate a
 Below the array are the precharge pfet row (REFL's sampling pfet, RBL's dummy pfet and the precharge pfet)
 and the nfet row (REFL's sampling nfet and RBL's dummy), with the lines preb, pre and vref across the width.
 REFL's devices are left of the shield on the axis (x = 3.25 um) and RBL's right of it, and a vss strip in
-li and metal1 lies between the two lines' drains.
+li and metal1 lies between the two lines' drains. RBL's track comes down from the array over the read drains
+and meets its track through the pair on the precharge pfets' metal1 strap.
 
-The input pair follows in two rows, ABBA over BAAB, each row three diffusions: a dummy and an outer unit,
-the two inner units, an outer unit and a dummy. No A gate has a B gate beside it. The dummies are held off on
-vss with both sides on the drain beside them, dr at both ends of the upper row and df at both ends of the
-lower one, and ``cells/saurel_sa.spice`` lists them. Every gate of the upper row is contacted above it and
-every gate of the lower row below it, and the two inner gates of a row share one contact on a poly bar. The
-sources and drains come out into the channel between the rows, where the tail's columns pass straight from
-row to row and the tracks from the top are dr, df, tail, dr and df. Above the upper row REFL's track takes
-the inner gates and RBL's track beyond a vss track takes the outer ones. Below the lower row the roles are
-exchanged, so RBL and REFL see the same wiring. Where REFL crosses RBL's upper track, RBL drops to li under a
-vss patch.
+The input pair follows in two rows, ABBA over BAAB, each row three two-finger instances: a dummy and an outer
+unit, the two inner units, an outer unit and a dummy. No A gate has a B gate beside it. The dummies are held
+off on vss with both sides on the drain beside them, dr at both ends of the upper row and df at both ends of
+the lower one, and ``cells/saurel_sa.spice`` lists them. Every gate of the upper row is contacted above it and
+every gate of the lower row below it, and the two inner gates of a row are joined in li past the contact
+column between them. The sources and drains come out into the channel between the rows, where the tail's
+columns pass straight from row to row and the tracks from the top are dr, df, tail, dr and df. Above the
+upper row REFL's track takes the inner gates and RBL's track beyond a vss track takes the outer ones. Below
+the lower row the roles are exchanged, so RBL and REFL see the same wiring. Where REFL crosses RBL's upper
+track, RBL drops to li under a vss patch.
 
 The latch below is mirror-symmetric about the axis. Under a vdd rail follow the reset pfets on the sae line,
-a vss rail, the cross-coupled nfets with the tail switch (two fingers of 1.5 um) between them, and the
-cross-coupled pfets. The nfets are drawn upside down, so that the dummies' gates face the vss rail and the
-devices' gates face the pfets, and one metal1 strap joins each nfet's gate to the pfet's below it. Each side's
-drain runs in metal1 from the nfet to the pfet, and the two sides cross to the opposite straps in metal2.
-The cross-coupled devices' dummies are held off with both sides on the node beside them, and the pfets' vdd
-side dummies are fully shorted. The tail comes from the pair on two risers, which meet below the vdd rail and
-go on down the axis, and sae reaches the tail's gates on two metal2 lines either side of it.
+a vss rail, the cross-coupled nfets with the tail switch between them, and the cross-coupled pfets. The
+generator contacts the fingers of a short multi-finger device on alternate sides, so each cross-coupled
+device is one three-finger instance whose middle finger is the device and whose outer fingers are its end
+dummies. The nfets are drawn upside down, so that the dummies' gates face the vss rail and the devices' gates
+face the pfets, and one metal1 strap joins each nfet's gate to the pfet's below it. Each side's drain runs in
+metal1 from the nfet to the pfet, and the two sides cross to the opposite straps in metal2. The cross-coupled
+devices' dummies are held off with both sides on the node beside them, and the pfets' vdd side dummies are
+fully shorted. The tail switch is two single fingers of 1.5 um mirrored about the axis, with both gates
+facing down and joined in li, and sae reaches them on two metal2 lines either side of the axis. The tail
+comes from the pair on two risers, which meet below the vdd rail and go on down the axis.
 
-The output stage closes the column. On each side the inverter pfet and the pull-up share a diffusion and a
-gate contact on the side's drain line, with the output latch's pfets between the two sides. Below a channel
-of metal1 tracks (vdd, reset, set, q, qb, vss) follow the inverter nfets and the output latch's nfets, and a
-vss rail. A metal3 vdd trunk near the left edge and a metal3 vss trunk near the right edge join the rails.
+The output stage closes the column. Under the pfets' well tap is a row with the output latch's keeper pfets,
+two in series a side. Below it the inverter pfet and the pull-up of each side are single fingers on their own
+diffusions, with their gates facing up and joined in li to outr or outf. Then follow a channel of metal1
+tracks (vdd, reset, set, qb, q, vss), the inverter nfets and the output latch's nfets, and a vss rail. The
+keepers' gates and drains come down in metal2 straight to the nfets' gates and to their tracks. A metal3 vdd
+trunk near the left edge and a metal3 vss trunk near the right edge join the rails.
 
 Vertical tracks, metal2 unless stated:
 
@@ -84,8 +95,8 @@ Vertical tracks, metal2 unless stated:
      - 3.25
      - array, precharge and input pair
    * - RBL
-     - 3.69
-     - array, precharge and input pair (0.2 um wide in the pair)
+     - 4.33, then 3.69
+     - array down to the precharge pfets, then precharge and input pair (0.2 um wide in the pair)
    * - REFL
      - 2.81
      - precharge and input pair (0.2 um wide in the pair)
@@ -104,6 +115,12 @@ Vertical tracks, metal2 unless stated:
    * - vdd
      - 0.61 and 5.7
      - precharge to the vdd rail
+   * - outr, outf
+     - 0.75, 5.75
+     - cross-coupled pfets to the inverter nfets (0.2 um wide)
+   * - reset, qb, q, set
+     - 1.75, 2.75, 3.75, 4.75
+     - keepers' gates to the output nfets' gates
    * - vdd (metal3)
      - 0.35
      - vdd rail to the output stage's vdd track
@@ -165,33 +182,33 @@ Figures
    * - Column width (pitch)
      - 6.5 um
    * - Column height
-     - 55.84 um
+     - 57.29 um
    * - Cell height (array pitch)
      - 1.655 um
    * - Area of a cell
      - 10.76 um\ :sup:`2`
    * - Area of the column per bit
-     - 22.7 um\ :sup:`2` (362.93 um\ :sup:`2`)
+     - 23.31 um\ :sup:`2` (373.00 um\ :sup:`2`)
    * - Wiring on RBL, REFL and WBL, extracted
-     - 12.50, 6.88 and 5.49 fF
+     - 11.55, 6.99 and 5.82 fF
    * - RBL-to-REFL coupling, extracted
-     - 0.197 fF
+     - 0.223 fF
    * - RBL's wiring and junction load, tt
-     - 12.50 + 11.25 = 23.75 fF
-   * - REFL's wiring and capacitor (2.7 by 2.7 um), tt
-     - 6.88 + 16.25 = 23.13 fF
+     - 11.55 + 11.23 = 22.78 fF
+   * - REFL's wiring and capacitor (2.65 by 2.65 um), tt
+     - 6.99 + 15.68 = 22.67 fF
    * - Wiring on dr and df, outr and outf, tail
-     - 5.52 and 5.54, 5.00 and 5.02, 7.08 fF
+     - 5.57 and 5.60, 5.47 and 5.48, 7.33 fF
    * - Coupling of RBL and REFL to tail, dr and df
-     - 0.17, 0.22, 0.11 fF and 0.24, 0.16, 0.27 fF
+     - 0.17, 0.22, 0.11 fF and 0.25, 0.16, 0.27 fF
    * - REFL's change while RBL discharges, tt, ss_cold, ff_hot
-     - 0.157, 0.187, 0.106 code steps (limit 0.333)
+     - 0.074, 0.104, 0.047 code steps (limit 0.333)
    * - The same with the planted fault ``column_shield_half``
-     - 0.581, 0.670, 0.442 code steps (caught)
+     - 0.255, 0.356, 0.163 code steps (caught)
 
-The figures are those of ``signoff run signoff/saurel_column.toml`` on commit c686991 and of its extraction.
+The figures are those of ``signoff run signoff/saurel_column.toml`` on commit d04b8bb and of its extraction.
 Wiring is the sum of the extracted capacitors on a net. The area is the LVS check's figure. The junction
-load is the capacitance of RBL in the extracted netlist without its wire capacitors (16.34 fF in an ngspice
-AC run at tt, with the word lines, the precharge and sae off), less the 5.09 fF that REFL has besides its
-capacitor, which is the input pair's gate load common to both lines. RBL's total of 28.84 fF and REFL's of
-28.23 fF at tt keep the latch's kick common mode.
+load is the capacitance of RBL in the extracted netlist without its wire capacitors (16.33 fF in an ngspice
+AC run at tt with RBL and REFL at 1.2 V, and the word lines, the precharge and sae off), less the 5.10 fF that
+REFL has besides its capacitor, which is the input pair's gate load common to both lines. RBL's total of
+27.88 fF and REFL's of 27.77 fF at tt keep the latch's kick common mode.

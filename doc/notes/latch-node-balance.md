@@ -8,6 +8,6 @@ After the input pair had been split into three diffusions a row, `signoff extrac
 
 ## Fix
 
-The middle channel's tracks are ordered dr, df, tail, dr, df from row 1 down, which keeps every stub from row 1 on a track above those from row 2 in the same column. sae comes down in two metal2 lines, 0.44 um either side of the axis, to the tail's gate contact. The vdd trunk moved to 0.35 um from the left edge, the mirror of the vss trunk, and runs down to the output stage's vdd track, and the metal2 lines of outr and outf to the inverter nfets moved with it.
+The middle channel's tracks are ordered dr, df, tail, dr, df from row 1 down, which keeps every stub from row 1 on a track above those from row 2 in the same column. sae comes down in two metal2 lines, 0.44 um either side of the axis, to the tail's gates. The vdd trunk moved to 0.35 um from the left edge, the mirror of the vss trunk, and runs down to the output stage's vdd track, and the metal2 lines of outr and outf to the inverter nfets moved with it.
 
-The extraction now gives 5.52 and 5.54 fF on dr and df, and 5.00 and 5.02 fF on outr and outf.
+The extraction then gave 5.52 and 5.54 fF on dr and df, and 5.00 and 5.02 fF on outr and outf. With generated transistors (note "Generated transistors in the narrow column") the same wiring gives 5.57 and 5.60 fF, and 5.47 and 5.48 fF.

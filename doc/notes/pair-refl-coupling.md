@@ -8,6 +8,6 @@ A third drawing contacted all gates of row 1 above it and all of row 2 below it,
 
 ## Fix
 
-The third drawing's contacts and channels stay, and each row is three diffusions: dummy and outer unit, the two inner units, outer unit and dummy. An A gate and a B gate are now 0.85 um apart, with two contact columns and a diffusion gap between them. The two inner gates of each row share one contact on a poly bar. RBL and REFL run down through the pair as metal2 lines 0.2 um wide, with the vss shield between them and a vss track on their other sides. Where REFL crosses RBL's track above the pair, RBL drops to li under a vss patch. The tail's strap, which first ran under REFL's lower track (REFL took 0.69 fF from the tail, RBL 0.17 fF), moved below the vdd rail.
+The third drawing's contacts and channels stay, and each row is three diffusions: dummy and outer unit, the two inner units, outer unit and dummy. An A gate and a B gate are now 0.85 um apart, with two contact columns and a diffusion gap between them. The two inner gates of each row were first joined on a poly bar with one contact, and are now joined in li between their own contacts. RBL and REFL run down through the pair as metal2 lines 0.2 um wide, with the vss shield between them and a vss track on their other sides. Where REFL crosses RBL's track above the pair, RBL drops to li under a vss patch. The tail's strap, which first ran under REFL's lower track (REFL took 0.69 fF from the tail, RBL 0.17 fF), moved below the vdd rail.
 
-The extraction now gives 0.197 fF between RBL and REFL. RBL takes 0.17, 0.22 and 0.11 fF from tail, dr and df, and REFL 0.24, 0.16 and 0.27 fF. The coupling row gives 0.157, 0.187 and 0.106 of a code step at tt, ss_cold and ff_hot (`signoff run signoff/saurel_column.toml` on commit d20fd51). A row of three diffusions is 6.15 um long, within the column's 6.5 um.
+The extraction then gave 0.197 fF between RBL and REFL. RBL took 0.17, 0.22 and 0.11 fF from tail, dr and df, and REFL 0.24, 0.16 and 0.27 fF. The coupling row gave 0.157, 0.187 and 0.106 of a code step at tt, ss_cold and ff_hot (`signoff run signoff/saurel_column.toml` on commit d20fd51). A row of three diffusions is 6.15 um long, within the column's 6.5 um. With generated transistors the coupling is 0.223 fF, and the present figures are given in `doc/column_layout.rst`.

@@ -4,4 +4,4 @@ REFL's MIM capacitor was first placed over the precharge rows, with its bottom p
 
 ## Fix
 
-The capacitor sits over cells 0 to 2 of the array, where only metal1 and metal2 are drawn and it takes no area of its own. Its bottom plate (vss) shields the array's metal2 tracks from the top plate and reaches vss through the substrate tap at the array's second tap strip. The top plate comes down in metal4 to a via stack on REFL's metal2 in the precharge rows, 1.4 um from the capacitor. The capacitor was then sized to 2.7 by 2.7 um so that REFL's wiring and capacitor (6.9 and 16.2 fF at tt) match RBL's wiring and junction load (12.5 and 11.3 fF), as given in `doc/column_layout.rst`.
+The capacitor sits over cells 0 to 2 of the array, where only metal1 and metal2 are drawn and it takes no area of its own. Its bottom plate (vss) shields the array's metal2 tracks from the top plate and reaches vss through the substrate tap at the array's second tap strip. The top plate comes down in metal4 to a via stack on REFL's metal2 in the precharge rows, 1.4 um from the capacitor. The capacitor was then sized to 2.7 by 2.7 um so that REFL's wiring and capacitor (6.9 and 16.2 fF at tt) matched RBL's wiring and junction load (12.5 and 11.3 fF). When the cells' read nfets moved right with generated transistors, RBL's wiring fell to 11.6 fF, and the capacitor was made 2.65 by 2.65 um, which keeps the two totals within 0.2 fF as given in `doc/column_layout.rst`.

@@ -64,6 +64,8 @@ proc fet {name type w l nf x y {orient 0} args} {
         select cell scratch
         set def [instance list celldef]
         delete
+
+        # the generator centres the device with its gate contacts, not its diffusion
         load $def
         box values -100000 -100000 100000 100000
         select area [string index $type 0]diff

@@ -206,7 +206,7 @@ Figures
    * - The same with the planted fault ``column_shield_half``
      - 0.255, 0.356, 0.163 code steps (caught)
 
-The figures are those of ``signoff run signoff/saurel_column.toml`` on commit d04b8bb and of its extraction.
+The figures are those of ``signoff run signoff/saurel_column.toml`` on commit 6b3b448 and of its extraction.
 Wiring is the sum of the extracted capacitors on a net. The area is the LVS check's figure. The junction
 load is the capacitance of RBL in the extracted netlist without its wire capacitors (16.33 fF in an ngspice
 AC run at tt with RBL and REFL at 1.2 V, and the word lines, the precharge and sae off), less the 5.10 fF that

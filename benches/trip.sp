@@ -73,12 +73,12 @@ xother13 vref preb pre sae q13 vdd vss other_latch
 xother14 vref preb pre sae q14 vdd vss other_latch
 xother15 vref preb pre sae q15 vdd vss other_latch
 
-* the wire of the fifteen drawn columns left out (1.7 fF on each read wordline, 2.25 fF on each write wordline,
-* 4.5 fF on sae, 1.7 fF on preb, 1.75 fF on pre, 2.35 fF on vref, 13 fF of wire and junction on vrs, from the
+* the wire of the fifteen drawn columns left out (1.77 fF on each read wordline, 2.27 fF on each write wordline,
+* 4.7 fF on sae, 1.77 fF on preb, 1.75 fF on pre, 2.35 fF on vref, 13 fF of wire and junction on vrs, from the
 * column's extraction), the top's 10 fF on ck, ckb and wen, and the gates of the cells and write drivers left out:
 * 0.7 fF of read gate and 3.7 fF of write gate a cell, 1.5 fF of latch clock gate a driver
-cwsae sae vss 67f
-cwpreb preb vss 26f
+cwsae sae vss 70f
+cwpreb preb vss 27f
 cwpre pre vss 26f
 cwvref vref vss 35f
 cwvrs vrs vss 195f
@@ -86,22 +86,22 @@ cwck ck vss 33f
 cwckb ckb vss 33f
 cwwen wen vss 33f
 cwwenb wenb vss 23f
-cwr0 rwl0 vss 36f
-cwr1 rwl1 vss 36f
-cwr2 rwl2 vss 36f
-cwr3 rwl3 vss 36f
-cwr4 rwl4 vss 36f
-cwr5 rwl5 vss 36f
-cwr6 rwl6 vss 36f
-cwr7 rwl7 vss 36f
-cwr8 rwl8 vss 36f
-cwr9 rwl9 vss 36f
-cwr10 rwl10 vss 36f
-cwr11 rwl11 vss 36f
-cwr12 rwl12 vss 36f
-cwr13 rwl13 vss 36f
-cwr14 rwl14 vss 36f
-cwr15 rwl15 vss 36f
+cwr0 rwl0 vss 37f
+cwr1 rwl1 vss 37f
+cwr2 rwl2 vss 37f
+cwr3 rwl3 vss 37f
+cwr4 rwl4 vss 37f
+cwr5 rwl5 vss 37f
+cwr6 rwl6 vss 37f
+cwr7 rwl7 vss 37f
+cwr8 rwl8 vss 37f
+cwr9 rwl9 vss 37f
+cwr10 rwl10 vss 37f
+cwr11 rwl11 vss 37f
+cwr12 rwl12 vss 37f
+cwr13 rwl13 vss 37f
+cwr14 rwl14 vss 37f
+cwr15 rwl15 vss 37f
 cww0 wwlb0 vss 90f
 cww1 wwlb1 vss 90f
 cww2 wwlb2 vss 90f
@@ -127,12 +127,12 @@ xpre rbl refl vref preb pre vdd vss saurel_precharge
 xsa rbl refl sae q vdd vss saurel_sa
 xload q qn vdd vss saurel_inv
 cload q vss 5f
-xcrefl refl vss sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7
+xcrefl refl vss sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
 cdrain_rbl rbl vss 7.6f
 * wiring of the drawn lines, from the column's extraction
-cwrbl rbl vss 12.5f
-cwrefl refl vss 6.9f
-crbl_refl rbl refl 0.2f
+cwrbl rbl vss 11.55f
+cwrefl refl vss 7f
+crbl_refl rbl refl 0.22f
 .ends other_latch
 
 .control

@@ -1,0 +1,89 @@
+# Read-path study
+
+The drawn column of a4f5548 met every locked row, but a part trimmed by the production procedure could not keep 50 mV of margin with one code over the supply and temperature ranges (static_trim_margin -17.4 mV at sf), its cell took 48.3 um2, and its access was 5.2 ns at ss_cold. All three came from the stored zero. The write pfet leaves a zero at its threshold with body effect, 1.1 to 1.3 V, so the zero's storage device conducts, and the 0.55/8 um storage device, the MIM capacitors on RBL and REFL and the strobe after the wordline's fall were all there to slow a discharge that the zero shares. This study weighed the ways out on the schematic before anything was drawn.
+
+## Method
+
+`benches/study/readpath.py` types out one deck a run and runs it (`python3 benches/study/readpath.py table 4`, about 15 minutes on four cores, runs in `build/study/`). `python3 benches/study/readpath.py decks` writes each candidate's deck at tt into `benches/study/`. Each deck holds two columns of 16 or 64 cells of the candidate, column a writing a one and column b a zero into row 0 while the other cells hold the opposite value. Both then hold for 5 us with WBL at the complement and are read once. The clock, the row driver's gates for row 0, the write-bitline drivers, the precharge and the latch are the macro's own cells, and fourteen more columns of one cell each read ones into the same read source. The reference is an ideal level, because the ladder is not under study. RBL's wiring is the drawn column's 22 fF over 16 cells for the candidate "today" and an estimate of 5 fF plus 0.6 fF a cell for the shorter cell (the later drawing gave 11.6 fF over 16 cells).
+
+The figures are:
+
+- the zero's storage node 5 ns after its write window has closed,
+- the one's and the zero's RBL as SAE passes a tenth of the supply, as a share of the supply, at ss, sf and fs, 1.62 and 1.98 V, 0 and 70 C, and the static window, the lowest zero less the highest one over those twelve conditions, which is what one trim code has to fit in,
+- the separation of a one and a zero, (I1 - I0) / C_RBL, taken as the two RBL levels' difference at RWL's fall over the time RWL is high, on 16 and on 64 cells at ss_cold and fs_hot, 1.62 V,
+- the storage nodes after 20 us of hold at ff_hot,
+- the window (zero less one at the strobe) over 20 mismatch samples at fs_hot, 1.62 V and 70 C, where a held one is weakest and no locked row draws samples.
+
+## Candidates
+
+| Candidate | Storage device and source | Timing | REFL |
+|---|---|---|---|
+| today | 0.55/8 at ground | strobe after RWL falls, past the falling clock edge | 16 held-off devices and a 2 x 2 um MIM, as RBL |
+| short | 0.55/0.5 at ground | RWL closed 9 and SAE rising 11 delay stages after the rising edge | lumped, as much as RBL's wire and drains |
+| ideal_source | 0.55/0.5 on an ideal 0.45 V | as short | as short |
+| follower | 0.55/0.5 on saurel_readsource from ladder tap 18 (0.763 of the supply) | as short | as short |
+| follower_tap17, follower_tap20 | as follower, from taps 17 (0.748) and 20 (0.793) | as short | as short |
+| follower_mim | as follower, with a 2 x 2 um MIM capacitor on each storage node | as short | as short |
+
+The write device is a pfet_01v8 of 0.42/1 um in every candidate, and every size is a characterized bin.
+
+## Results
+
+Run of the study script on commit 6c63287 (schematic cells, figures of `build/study/table.json`):
+
+| Candidate | Highest one (of VDD) | Lowest zero (of VDD) | Static window (of VDD) | 16 cells, ss_cold / fs_hot (mV/ns) | 64 cells, ss_cold / fs_hot (mV/ns) | One and zero after 20 us at ff_hot (V) | Window at fs_hot over 20 samples, mean / sigma / lowest (mV) |
+|---|---|---|---|---|---|---|---|
+| today | 0.687 | 0.636 | -0.051 | 61 / 77 | 22 / 27 | 2.030 / 1.157 | 285 / 27 / 224 |
+| short | 0.051 | 0.040 | -0.011 | 196 / 601 | 243 / 336 | 2.149 / 1.011 | 900 / 67 / 783 |
+| ideal_source | 0.849 | 0.964 | 0.115 | 201 / 208 | 76 / 77 | 2.149 / 1.028 | 318 / 63 / 201 |
+| follower | 0.766 | 0.970 | 0.204 | 243 / 263 | 90 / 97 | 2.149 / 1.057 | 426 / 55 / 319 |
+| follower_tap17 | 0.740 | 0.959 | 0.219 | 267 / 289 | 100 / 107 | 2.149 / 1.052 | 467 / 58 / 355 |
+| follower_tap20 | 0.815 | 0.984 | 0.169 | 195 / 213 | 72 / 78 | 2.149 / 1.066 | 348 / 50 / 252 |
+| follower_mim | 0.796 | 0.981 | 0.185 | 207 / 234 | 76 / 86 | 2.126 / 1.033 | 380 / 47 / 288 |
+
+The chosen candidate at each condition, with today's cell beside it:
+
+| Corner | VDD | T | Zero's storage node (V), follower / today | One at the strobe (of VDD), follower / today | Zero at the strobe (of VDD), follower / today | RWL high (ns), follower / today |
+|---|---|---|---|---|---|---|
+| ss_cold | 1.62 | 0 | 1.111 / 1.235 | 0.739 / 0.643 | 1.001 / 0.774 | 1.74 / 3.51 |
+| ss_cold | 1.62 | 70 | 1.023 / 1.189 | 0.732 / 0.687 | 1.011 / 0.809 | 1.86 / 3.62 |
+| ss_cold | 1.98 | 0 | 1.180 / 1.276 | 0.735 / 0.441 | 1.002 / 0.750 | 1.15 / 3.73 |
+| ss_cold | 1.98 | 70 | 1.093 / 1.237 | 0.725 / 0.538 | 1.006 / 0.792 | 1.31 / 3.77 |
+| sf_hot | 1.62 | 0 | 1.144 / 1.255 | 0.688 / 0.484 | 0.970 / 0.658 | 1.51 / 3.48 |
+| sf_hot | 1.62 | 70 | 1.045 / 1.194 | 0.682 / 0.559 | 0.992 / 0.730 | 1.56 / 3.59 |
+| sf_hot | 1.98 | 0 | 1.199 / 1.300 | 0.725 / 0.299 | 1.003 / 0.636 | 0.97 / 3.71 |
+| sf_hot | 1.98 | 70 | 1.100 / 1.245 | 0.668 / 0.405 | 1.016 / 0.718 | 1.10 / 3.75 |
+| fs_hot | 1.62 | 0 | 1.038 / 1.146 | 0.761 / 0.591 | 1.007 / 0.790 | 1.44 / 3.70 |
+| fs_hot | 1.62 | 70 | 0.947 / 1.091 | 0.766 / 0.652 | 1.016 / 0.829 | 1.54 / 3.75 |
+| fs_hot | 1.98 | 0 | 1.120 / 1.191 | 0.762 / 0.384 | 1.021 / 0.779 | 1.00 / 3.82 |
+| fs_hot | 1.98 | 70 | 1.017 / 1.140 | 0.733 / 0.494 | 1.002 / 0.824 | 1.15 / 3.83 |
+
+A shorter storage device alone (short) makes the cell small and fast, but a zero then discharges RBL nearly as far as a one and no code fits. Raising the storage devices' source is what turns a zero off: its storage node, 0.95 to 1.2 V, then sits below the threshold with body effect, and its RBL stays within 3% of the precharge at every condition. A held source at a fixed 0.45 V does it too, but it leaves the ones weak at 1.62 V (0.85 of the supply at fs), where the follower's source sits near 0.38 V, and it has no driver. The follower from a ladder tap puts the source a threshold below a fixed share of the supply, so it falls where the nfets are slow and at low supply, where the ones are weakest, and rises where they are fast and at high supply, where the zeros are strongest. Its static window of 0.204 of the supply is 330 mV at 1.62 V, against 50 mV needed on each side and one code step of 24 mV. Tap 17 gives a slightly wider window and more separation, but holds a zero 11 mV lower at sf, 1.62 V, 0 C. A MIM capacitor on the storage node holds a one better through the hold but lowers the boost that the write wordline gives it, and it would need metal3 over every cell, so it was not taken.
+
+The new RBL separates a one from a zero at 243 to 263 mV/ns on 16 cells and 90 to 97 mV/ns on 64 cells at ss_cold and fs_hot, 1.62 V, against the 78 mV/ns that the 64-row array needs (design review R1) and 22 to 27 mV/ns for today's cell. A held one falls from 2.32 to 2.15 V over 20 us at ff_hot, because the write wordline's rise boosts it above the supply and the boost leaks back through the write pfet, and a zero rises by 14 mV.
+
+## Read source
+
+The follower is `cells/saurel_readsource.spice`. Its loop gain, with the loop broken at the sink's gate (`python3 benches/study/readsource_loop.py`, run on commit 6c63287):
+
+| Corner | VDD | T | vrs (V) | Loop gain at dc (dB) | Crossover (MHz) | Phase margin (deg) |
+|---|---|---|---|---|---|---|
+| tt | 1.8 | 27 | 0.488 | 45.9 | 264 | 89 |
+| ss_cold | 1.62 | 0 | 0.383 | 50.7 | 166 | 70 |
+| ss_cold | 1.62 | 70 | 0.406 | 48.2 | 130 | 77 |
+| ff_hot | 1.98 | 70 | 0.558 | 28.8 | 17 | 104 |
+| ff_hot | 1.98 | 0 | 0.568 | 35.1 | 50 | 120 |
+| sf_hot | 1.98 | 70 | 0.558 | 27.7 | 11 | 102 |
+| sf_hot | 1.62 | 0 | 0.438 | 49.5 | 143 | 80 |
+| fs_hot | 1.62 | 70 | 0.375 | 46.1 | 184 | 75 |
+| fs_hot | 1.98 | 0 | 0.523 | 46.1 | 546 | 69 |
+
+The macro's own row is the closed-loop peaking of `benches/readsource.sp` (`readsource_peaking`, at most 1 dB), and the first cut's ringing is in the note "Read source ringing at the slow corner".
+
+## Timing
+
+With a zero nearly off, the strobe no longer has to wait for the falling clock edge. The timing block closes the read wordline's window 9 delay stages after the rising edge and fires SAE 2 stages later, so RBL is frozen when the latch decides (note "Latch deciding while the wordline was still high"). The delay stages slow with the cells at low supply and at the slow corner, and RWL is high for 1.0 ns at fs, 1.98 V and 1.9 ns at ss, 1.62 V, 70 C.
+
+## Bitline load of 64 cells
+
+The drawn column puts a cell on RBL every 1.655 um, where the old column had one every 3.575 um and a 9.5 fF MIM capacitor on the line. On the extraction of 6b3b448, RBL carries 11.6 fF of wiring and 16.3 fF of devices at tt (27.9 fF), and WBL 5.8 fF of wiring. Scaling the array's share by its length, with the read devices' drains and the write devices' drains, 64 cells would put about 60 fF on RBL and 30 fF on WBL, about 1.3 and 1.4 times the old 16-cell lines' 47.4 fF (the model's effective capacitance at tt) and about 21 fF (11.9 fF of wiring with the write drains and driver). These are estimates from the drawn 16-cell column; the 64-row array's own extraction will give the figures (design review R3).

@@ -34,11 +34,13 @@ Xd20 n19 n20 vdd vss saurel_delayinv
 Xd21 n20 n21 vdd vss saurel_delayinv
 Xd22 n21 late3 vdd vss saurel_delayinv
 
-* read wordline window, from the rising clock edge to 9 stages after it, so the wordline is down and rbl
-* frozen when the strobe comes. a nand2 in place of the clock inverter keeps the wordline's rise as early
-Xrwin ck n9 rwinb vdd vss saurel_nand2
+* read wordline window, from the rising clock edge to 7 stages after it, so the wordline is down and rbl
+* frozen when the strobe comes. a nand2 in place of the clock inverter keeps the wordline's rise as early.
+* the wordline's fall passes three more gates and the wordline itself, so it leads the strobe by four
+* stages: two left the extracted macro's wordline at half swing as sae rose at ss, 1.98 V
+Xrwin ck n7 rwinb vdd vss saurel_nand2
 
-* strobe from 11 to 20 stages after the rising clock edge, two stages after the wordline's window closes,
+* strobe from 11 to 20 stages after the rising clock edge, four stages after the wordline's window closes,
 * long before the clock falls. the stages slow with the cells at low supply and at the slow corner
 Xsae n11 n20 saen vdd vss saurel_nor2
 * sae drives 16 latch tails and their drawn line. Three drivers give it an edge of about 0.4 ns at ss_cold,

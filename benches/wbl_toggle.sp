@@ -2,8 +2,8 @@ saurel write bitline toggling during reads, one column with its drivers
 .options klu
 .param vdd=1.8
 * the code that production trim programs on the extracted column, 22 at ss_cold and 18 at sf_hot, as the
-* conditions bench found it on the extraction of the generated column (commit 6c63287 with the wordline's window
-* closed at stage 7). A deck cannot run that search first, because it holds and reads the whole macro at 1.62 V,
+* conditions bench found it on the extraction of the generated column at commit 254122d. A deck cannot run that
+* search first, because it holds and reads the whole macro at 1.62 V,
 * 70 C and 0 C, and benches share no results, while a level run at the corner gives the rule's code at the
 * corner's own supply and temperature, not the code that the part reads at. The two codes are told apart by the
 * supply alone, so at any other corner give code=N, which reads at code N

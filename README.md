@@ -91,7 +91,7 @@ The trim rule's level runs, 5 us of hold with D at the complement, RBL just befo
 
 The level runs hold and read rows 0 and 15 only, so in each corner and sample the trim rule sees 32 of the 256 cells. The margin bench reads rows 1 and 14 at the trimmed code, so read_margin sees 32 more. The other 192 cells of a sample are neither trimmed on nor read after a hold.
 
-The production trim (`conditions`) programs code 16 at ss, 8 at sf and 15 at fs, and every held one and zero then reads right at 1.62 and 1.98 V, 0 and 70 C. The margin at the latch falls to -7.3 mV at ss and -17.4 mV at sf at 1.98 V and 0 C, and to 48.6 mV at fs at 1.62 V and 70 C, so static_trim_margin is missed. A zero written through the pfet sits at a fixed 1.2 to 1.33 V, while the ladder's taps are fractions of the supply, and at ss and sf the held zero at 1.98 V and 0 C and the held one at 1.62 V and 70 C lie within 0.015 of the supply of each other, where one code would need 0.056. Four changes to the procedure and the cell were tried (`doc/notes/static-trim-window.md`, records in `doc/attempts/`). Only a low-threshold write pfet meets the row, and the specification names a pfet_01v8, so the row stands on `signoff/pending` as out of reach.
+The production trim (`conditions`) programs code 16 at ss, 8 at sf and 15 at fs, and every held one and zero then reads right at 1.62 and 1.98 V, 0 and 70 C. The margin at the latch falls to -7.3 mV at ss and -17.4 mV at sf at 1.98 V and 0 C, and to 48.6 mV at fs at 1.62 V and 70 C, so static_trim_margin is missed. A zero written through the pfet sits at a fixed 1.2 to 1.33 V, while the ladder's taps are fractions of the supply, and at ss and sf the held zero at 1.98 V and 0 C and the held one at 1.62 V and 70 C lie within 0.015 of the supply of each other, where one code would need 0.056. Four changes to the procedure and the cell were tried (`doc/notes/static-trim-window.md`). Only a low-threshold write pfet meets the row, and the specification names a pfet_01v8, so the row stands on `signoff/pending` as out of reach.
 
 ## Use
 

@@ -101,3 +101,7 @@ The row is met at ss_cold, sf_hot and fs_hot by one change in the bit cell, a wr
 The 0.42/1 um low-threshold pfet meets the row only if the zeros are also searched at 70 C, and then with 1.8 mV to spare at fs and 28.4 mV left after a 20 us hold, so the longer device would be preferred. A zero search at 70 C as well as at 0 C, keeping the lower zero-code, would guard the code against a hot zero in the same way with the longer device (127.2 mV at fs). The tester already visits 70 C for the ones, but the controller would have to keep the lower of two zero-codes.
 
 These figures come from the extraction of d2f82ad with the devices edited by hand. The redrawn write device is 1 um longer, and its extraction, the margin testbench under mismatch, the pattern rows, the access and trip testbenches and the model's parameters have not been run with it.
+
+## Resolution
+
+The row is now met by a change of the read path rather than of the write device (`doc/notes/read-path-study.md`). The storage device is 0.55/0.5 um with its source on the read source vrs, which a follower from ladder tap 18 holds a threshold below 0.763 of the supply, so a zero's storage device is nearly off and its RBL stays near the precharge, which is a share of the supply like the taps. The read wordline closes 7 delay stages and the strobe rises 11 stages after the rising clock edge. With the production procedure unchanged, the conditions bench on the extraction of the generated column programs code 22 at ss, 18 at sf and 24 at fs, reads every held one and zero right at 1.62 and 1.98 V, 0 and 70 C, and keeps a worst margin of 174.7 mV at ss, 191.8 mV at sf and 167.1 mV at fs (`signoff sim signoff/saurel.toml conditions --corner CORNER` on commit 254122d). The attempt records that stood for the row's out_of_reach key were removed with the key.

@@ -18,11 +18,11 @@ module saurel_model #(
   localparam int COLUMNS = 16;
   localparam int CODES = 32;
   localparam real MAX_STEP = 20e-12;
-  localparam string REQUIRED = "vdd c_rbl c_refl v_precharge refl_offset rwl_rise rwl_fall sae_rise q_delay write_one write_zero hold_one hold_zero read_sn read_rbl read_current tap_ratio vref_tau latch_offset";
+  localparam string REQUIRED = "vdd c_rbl c_refl v_precharge refl_offset rwl_rise read_delay sae_rise q_delay write_one write_zero hold_one hold_zero read_sn read_rbl read_current tap_ratio vref_tau latch_offset";
 
   // file parameters, SI units
   real vdd, c_rbl, c_refl, v_precharge, refl_offset;
-  real rwl_rise, rwl_fall, sae_rise, q_delay;
+  real rwl_rise, read_delay, sae_rise, q_delay;
   real write_one, write_zero, vref_tau;
   real hold_one_time[], hold_one_level[], hold_zero_time[], hold_zero_level[];
   real read_sn[], read_rbl[], read_current[], leak_current[];
@@ -48,10 +48,9 @@ module saurel_model #(
   logic write_enable, read_enable;
   logic [15:0] write_data;
 
-  // read and strobe timing
+  // read and strobe timing, in ns
   logic [ROWS-1:0] rwl = '0;
-  real wordline_end;
-  bit wordline_end_known;
+  real read_edge, strobe_at;
   real vref_released;
   logic [15:0] decision;
   event strobe, latched;
@@ -158,14 +157,14 @@ module saurel_model #(
            * (drive[column * m + j + 1] - drive[column * m + j]);
   endfunction
 
-  // forward euler on c_rbl until the wordline falls, the last step cut to land on the edge. the edge is
-  // known from the clock's fall, rwl_fall ahead, so the steps never pass it
+  // forward euler on c_rbl until the strobe, the last step cut to land on it. the wordline is still up when
+  // the latch decides
   task automatic develop();
     real step, started, dt;
     tabulate_drive();
     forever begin
       step = MAX_STEP * 1e9;
-      if (wordline_end_known && wordline_end - $realtime < step) step = wordline_end - $realtime;
+      if (strobe_at - $realtime < step) step = strobe_at - $realtime;
       if (step < 1e-6) break;
       started = $realtime;
       #(step);
@@ -193,14 +192,17 @@ module saurel_model #(
 
   // read port
 
+  // the read starts read_delay after the wordline's half-swing rise, a fitted delay that may be negative, and
+  // the strobe comes sae_rise after that rise, whatever the clock's high time
   always @(posedge clk) if (loaded) begin
     if (open_row >= 0) closed_at[open_row] = now();
     open_row = -1;
     read_row = ra;
     read_enable = re;
-    wordline_end_known = 0;
+    read_edge = $realtime;
+    strobe_at = read_edge + (rwl_rise + sae_rise) * 1e9;
 
-    #(rwl_rise * 1e9);
+    #((rwl_rise + read_delay) * 1e9);
     update_storage();
     vref = vref_at(now());
     vref_released = vref;
@@ -213,15 +215,9 @@ module saurel_model #(
 
     // without a read the bitlines only leak, and nothing samples them before the next release
     if (read_enable === 1'b1) develop();
-  end
+    else #(strobe_at - $realtime);
 
-  // strobe and output latch
-
-  always @(negedge clk) if (loaded) begin
-    wordline_end = $realtime + rwl_fall * 1e9;
-    wordline_end_known = 1;
-
-    #(sae_rise * 1e9);
+    // strobe and output latch
     vref = vref_at(now());
     for (int column = 0; column < COLUMNS; column++) begin
       refl[column] = vref_released + refl_offset;
@@ -342,7 +338,7 @@ module saurel_model #(
       else if (key == "v_precharge") v_precharge = values[0];
       else if (key == "refl_offset") refl_offset = values[0];
       else if (key == "rwl_rise") rwl_rise = values[0];
-      else if (key == "rwl_fall") rwl_fall = values[0];
+      else if (key == "read_delay") read_delay = values[0];
       else if (key == "sae_rise") sae_rise = values[0];
       else if (key == "q_delay") q_delay = values[0];
       else if (key == "write_one") write_one = values[0];
@@ -407,7 +403,8 @@ module saurel_model #(
                                        read_rbl.size()));
     if (has("leak_current") && leak_current.size() != read_rbl.size())
       fail(path, leak_line, "leak_current must follow the read_rbl grid");
-    if (rwl_fall < MAX_STEP) fail(path, line, "rwl_fall must exceed the 20 ps integration step");
+    if (rwl_rise + read_delay < 0.0) fail(path, line, "the read must start after the clock's rising edge");
+    if (sae_rise - read_delay < MAX_STEP) fail(path, line, "the strobe must come a 20 ps step or more after the read starts");
   endtask
 
   initial begin

@@ -4,7 +4,7 @@ import math
 import re
 from pathlib import Path
 
-SCALARS = ("vdd", "c_rbl", "c_refl", "v_precharge", "refl_offset", "rwl_rise", "rwl_fall", "sae_rise", "q_delay",
+SCALARS = ("vdd", "c_rbl", "c_refl", "v_precharge", "refl_offset", "rwl_rise", "read_delay", "sae_rise", "q_delay",
            "write_one", "write_zero")
 CURVES = ("hold_one", "hold_zero")
 GRIDS = ("read_sn", "read_rbl")

@@ -28,8 +28,10 @@ CLOSED = 0.9
 # effective capacitance over the swing of a read, from a precharged line down to below a held one
 CAP_TOP, CAP_BOTTOM = 0.9, 0.45
 CAP_CURRENT = 3e-6
-CAP_RAMPS = {"rbl": (12e-9, 32e-9), "refl": (40e-9, 60e-9)}
-CAP_HIGH = 62e-9
+# the ramps start once the strobe, which fires inside the high phase, and the latch's reset are over, because
+# the latch's kick moves the lines by tenths of a volt
+CAP_RAMPS = {"rbl": (20e-9, 40e-9), "refl": (46e-9, 66e-9)}
+CAP_HIGH = 70e-9
 STROBE = 0.1
 # read table: the wordline rises, then the bitline steps down the grid, each level held long enough for the
 # displacement current of its edge to die away
@@ -38,9 +40,14 @@ WORDLINE_EDGE = 0.2e-9
 READ_START = 2e-9
 READ_STEP = 2e-9
 READ_SETTLE = 0.1e-9
-# the wordline is up, and the charge it shares with the cell is in, this long after it passes 0.95 of the supply
-WORDLINE_UP = 0.95
-WORDLINE_SETTLE = 0.5e-9
+# the discharge run goes on this long past the strobe, and the model reads no level that a line passes later
+DISCHARGE_PAST = 1e-9
+# the model's integration step
+MODEL_STEP = 20e-12
+# the read runs take the column's own rising wordline over this span around its half-swing crossing
+SHAPE_LEAD = 0.8e-9
+SHAPE_SPAN = 3e-9
+SHAPE_STEP = 20e-12
 LADDER_STEP = 1e-6
 OFFSETS = 16
 
@@ -79,14 +86,14 @@ def at(data, node, when):
 
 # wiring of one drawn cell
 
-CELL_NETS = ("sn", "mid", "rwl", "wwlb", "rbl", "wbl", "vdd", "vss")
+CELL_NETS = ("sn", "mid", "rwl", "wwlb", "rbl", "wbl", "vrs", "vdd", "vss")
 
 
 def cell_net(name, row):
     """The cell's own name for a net of the extracted column as seen from the cell in `row`, and vss for a net
     that stays still through a read (another row's nets, the reference line, the latch)."""
     own = {f"sn{row}": "sn", f"xc{row}_mid": "mid", f"rwl{row}": "rwl", f"wwlb{row}": "wwlb", "rbl": "rbl",
-           "wbl": "wbl", "vdd": "vdd", "vss": "vss"}
+           "wbl": "wbl", "vrs": "vrs", "vdd": "vdd", "vss": "vss"}
     return own.get(name.lower(), "vss")
 
 
@@ -122,54 +129,97 @@ def netlist_wiring():
 
 # read current table
 
-def read_deck(vdd, sn_grid, rbl_grid, cells=("cells/saurel_bitcell.spice",), wiring=None, capacitance=None):
+# the read source and the ladder tap that feeds it, as the read deck includes them
+SOURCES = ("cells/saurel_ladder.spice", "cells/saurel_readsource.spice")
+
+
+def wordline_points(shape):
+    """PWL points of the read deck's wordline: `shape` is (time after the half-swing crossing, share of the
+    supply) pairs, placed so that the crossing falls at READ_RISE. Without a shape, a linear edge."""
+    shape = shape or [(-WORDLINE_EDGE / 2, 0.0), (WORDLINE_EDGE / 2, 1.0)]
+    if READ_RISE + shape[0][0] <= 0:
+        raise measure.MeasureError(f"the wordline shape starts {-shape[0][0]:.4g} s before its crossing, "
+                                   f"ahead of the deck's start")
+    points = ["0 0"] + [f"{(READ_RISE + when) * 1e9:.6g}n {{{share:.6g}*vdd}}" for when, share in shape]
+    return " ".join(points)
+
+
+def read_deck(vdd, sn_grid, rbl_grid, cells=("cells/saurel_bitcell.spice",), wiring=None, wordline=None,
+              sources=SOURCES):
     """One selected cell for each storage-node level, all on one bitline, with their storage nodes left floating
     from that level, so that each keeps the boost that the rising wordline gives it through the read device.
     The bitline then steps down the grid, and the unselected cells, holding ones, give the leakage. `wiring`
-    adds the drawn cell's capacitance to each selected cell.
-
-    Given RBL's `capacitance`, a second cell at each level discharges a line of its own from the supply, as a
-    read does. A falling bitline pulls the middle node and, through the storage device's gate, the storage node
-    down with it, and that charge is drawn from the cell's current, so a static sweep reads high, most where the
-    line has fallen furthest."""
-    lines = [spice.netlist(cells).rstrip(), "", "vdd vdd 0 {vdd}", "vss vss 0 0", "vwwlb wwlb 0 {vdd}",
-             "vwbl wbl 0 0", "vheld held 0 {vdd}", f"vrwl rwl 0 pwl(0 0 {READ_RISE * 1e9:.6g}n 0 {(READ_RISE + WORDLINE_EDGE) * 1e9:.6g}n {{vdd}})"]
+    adds the drawn cell's capacitance to each selected cell, and `wordline` is the shape of the column's own
+    wordline (see wordline_points). The storage devices' sources sit at the idle level of the read source, fed
+    from the ladder's tap 17 at the corner, through a copy, because together the cells draw far more than a
+    column does."""
+    lines = [spice.netlist([*cells, *sources]).rstrip(), "", "vdd vdd 0 {vdd}", "vss vss 0 0", "vwwlb wwlb 0 {vdd}",
+             "vwbl wbl 0 0", "vheld held 0 {vdd}", f"vrwl rwl 0 pwl({wordline_points(wordline)})"]
     points = [f"0 {rbl_grid[-1]:.6g}"]
     for index, level in enumerate(reversed(rbl_grid)):
         begin = READ_START + index * READ_STEP
         points += [f"{begin * 1e9:.6g}n {points[-1].split()[1]}", f"{(begin + 20e-12) * 1e9:.6g}n {level:.6g}"]
-    lines += [f"vrbl rbl 0 pwl({' '.join(points)})", "", "* an ammeter to each selected cell and one to the unselected"]
+    lines += [f"vrbl rbl 0 pwl({' '.join(points)})", "", "* idle read source and a copy of its level",
+              "Xladder vss vss vss vss vss vref vread vdd vss saurel_ladder",
+              "Xsource vread vrest vdd vss saurel_readsource", "erest vrs 0 vrest 0 1", "",
+              "* an ammeter to each selected cell and one to the unselected"]
     for index, level in enumerate(sn_grid):
-        lines += [f"vsel{index} rbl rbl{index} 0", f"Xsel{index} wbl wwlb rbl{index} rwl sn{index} vdd vss saurel_bitcell",
-                  f".ic v(sn{index})={level:.6g}"]
-        nodes = {"sn": f"sn{index}", "mid": f"xsel{index}.mid"}
-        lines += [f"Cwire{index}_{first}_{second} {nodes.get(first, first)} {nodes.get(second, second)} {value * 1e15:.6g}f"
-                  for (first, second), value in sorted((wiring or {}).items())]
+        lines += [f"vsel{index} rbl rbl{index} 0", f"Xsel{index} wbl wwlb rbl{index} rwl sn{index} vrs vdd vss saurel_bitcell",
+                  f".ic v(sn{index})={level:.6g}", *wires(wiring, index, {"sn": f"sn{index}", "mid": f"xsel{index}.mid"})]
     lines += ["vleak rbl rbl_leak 0"]
-    lines += [f"Xoff{row} wbl wwlb rbl_leak vss held vdd vss saurel_bitcell" for row in range(1, ROWS)]
+    lines += [f"Xoff{row} wbl wwlb rbl_leak vss held vrs vdd vss saurel_bitcell" for row in range(1, ROWS)]
     stop = READ_START + len(rbl_grid) * READ_STEP
-    save = ["v(rbl)", "i(vleak)", *(f"i(vsel{index}) v(sn{index})" for index in range(len(sn_grid)))]
-
-    if capacitance:
-        lines += ["", "* cells that discharge lines of their own"]
-        for index, level in enumerate(sn_grid):
-            lines += [f"Cfree{index} free{index} vss {capacitance * 1e15:.6g}f", f"vfree{index} free{index} cellfree{index} 0",
-                      f"Xfree{index} wbl wwlb cellfree{index} rwl snfree{index} vdd vss saurel_bitcell",
-                      f".ic v(snfree{index})={level:.6g} v(free{index})={vdd:.6g}"]
-            nodes = {"sn": f"snfree{index}", "mid": f"xfree{index}.mid", "rbl": f"free{index}"}
-            lines += [f"Cwirefree{index}_{first}_{second} {nodes.get(first, first)} {nodes.get(second, second)} "
-                      f"{value * 1e15:.6g}f" for (first, second), value in sorted((wiring or {}).items())]
-        save += [f"v(free{index}) i(vfree{index})" for index in range(len(sn_grid))]
-    save = " ".join(save)
+    save = " ".join(["v(rbl)", "i(vleak)", *(f"i(vsel{index}) v(sn{index})" for index in range(len(sn_grid)))])
     # gear integration, because the trapezoidal rule rings on the currents into the stepped bitline
     lines += ["", ".options klu method=gear", f".tran 10p {stop * 1e9:.6g}n 0 100p", f".save {save}",
               ".control", "run", "write read.raw", "rusage totalcputime", ".endc"]
     return "\n".join(lines)
 
 
-def read_table(data, sn_grid, rbl_grid):
+def wires(wiring, name, nodes):
+    """Capacitors of the drawn cell's `wiring` on one cell, whose nets are named in `nodes`."""
+    return [f"Cwire{name}_{first}_{second} {nodes.get(first, first)} {nodes.get(second, second)} {value * 1e15:.6g}f"
+            for (first, second), value in sorted((wiring or {}).items())]
+
+
+def discharge_deck(vdd, sn_grid, capacitance, start, stop, cells=("cells/saurel_bitcell.spice",), wiring=None,
+                   wordline=None, sources=SOURCES):
+    """For each storage-node level, a cell that discharges a line of RBL's `capacitance` from `start` until
+    `stop`, as a read does. A falling bitline pulls the middle node and, through the storage device's gate, the storage node down
+    with it, and that charge is drawn from the cell's current, so a static sweep reads high, most where the line
+    has fallen furthest.
+
+    Each line has a read source of its own on the ladder's tap, with the current of 15 more columns like its own
+    and of the 240 unselected cells of the macro, copied from one cell each. The read source then rises as it
+    does where all 16 columns read the same level, as in every sequence that the model is run with. The
+    followers take the tap through a buffer, because the macro's tap feeds one follower, not one a level."""
+    more_selected, more_unselected = pattern.COLUMNS - 1, pattern.COLUMNS * (ROWS - 1) - 1
+    lines = [spice.netlist([*cells, *sources]).rstrip(), "", "vdd vdd 0 {vdd}", "vss vss 0 0", "vwwlb wwlb 0 {vdd}",
+             "vwbl wbl 0 0", "vheld held 0 {vdd}", f"vrwl rwl 0 pwl({wordline_points(wordline)})", "",
+             "Xladder vss vss vss vss vss vref vread vdd vss saurel_ladder", "evread vreadcopy 0 vread 0 1"]
+    for index, level in enumerate(sn_grid):
+        lines += ["", f"Cfree{index} free{index} vss {capacitance * 1e15:.6g}f", f"vfree{index} free{index} cell{index} 0",
+                  f"Xfree{index} wbl wwlb cell{index} rwl sn{index} vrs{index} vdd vss saurel_bitcell",
+                  f".ic v(sn{index})={level:.6g} v(free{index})={start:.6g}",
+                  f"Xsource{index} vreadcopy source{index} vdd vss saurel_readsource",
+                  f"vsource{index} vrs{index} source{index} 0", f"fsource{index} vss source{index} vsource{index} {more_selected}",
+                  f"Xoff{index} wbl wwlb vdd vss snoff{index} off{index} vdd vss saurel_bitcell",
+                  f".ic v(snoff{index})={vdd:.6g}",
+                  f"voff{index} off{index} source{index} 0", f"foff{index} vss source{index} voff{index} {more_unselected}",
+                  *wires(wiring, f"free{index}", {"sn": f"sn{index}", "mid": f"xfree{index}.mid", "rbl": f"free{index}",
+                                                  "vrs": f"vrs{index}"}),
+                  *wires(wiring, f"off{index}", {"sn": f"snoff{index}", "mid": f"xoff{index}.mid", "rbl": "vdd", "rwl": "vss",
+                                                 "vrs": f"off{index}"})]
+    save = " ".join(f"v(free{index}) i(vfree{index})" for index in range(len(sn_grid)))
+    lines += ["", ".options klu method=gear", f".tran 10p {stop * 1e9:.6g}n 0 20p", f".save {save}",
+              ".control", "run", "write discharge.raw", "rusage totalcputime", ".endc"]
+    return "\n".join(lines)
+
+
+def read_table(data, sn_grid, rbl_grid, freed=None):
     """Read current row-major by the storage node's level before the read, sampled at the end of each bitline
-    step, and the unselected cells' leakage against RBL."""
+    step, and the unselected cells' leakage against RBL. `freed` is the discharge run, whose lines give the
+    current at the levels they pass."""
     names = ["time", "v(rbl)", "i(vleak)", *(f"i(vsel{index})" for index in range(len(sn_grid)))]
     for name in names:
         if name not in data:
@@ -185,8 +235,8 @@ def read_table(data, sn_grid, rbl_grid):
         raise measure.MeasureError("the bitline's steps are not the grid")
     current = [sample(f"i(vsel{index})") for index in range(len(sn_grid))]
     leak = sample("i(vleak)")
-    if "v(free0)" in data:
-        current = [discharge(data, index, rbl_grid, row) for index, row in enumerate(current)]
+    if freed is not None:
+        current = [discharge(freed, index, rbl_grid, row) for index, row in enumerate(current)]
     if not numpy.all(numpy.isfinite(current)) or not numpy.all(numpy.isfinite(leak)):
         raise measure.MeasureError("a current of the read run is not finite")
     return current, leak
@@ -194,31 +244,45 @@ def read_table(data, sn_grid, rbl_grid):
 
 def discharge(data, index, rbl_grid, static):
     """The current of the cell that discharges its own line as the line falls through each level of the grid,
-    the static sweep's where the line never gets there."""
+    the static sweep's where the line never gets there. The rising wordline kicks the line up first, and the
+    levels above that peak take the current at the highest level that the line passes, because the static
+    sweep's current, with the wordline long up, is many times what the cell draws at the start of a read."""
     time, line, current = data["time"], data[f"v(free{index})"], data[f"i(vfree{index})"]
     if not (numpy.all(numpy.isfinite(line)) and numpy.all(numpy.isfinite(current))):
         raise measure.MeasureError(f"line {index} of the read run is not finite")
-    # levels that the line passes while the wordline shares its charge keep the static sweep's current
-    after = time >= READ_RISE + WORDLINE_EDGE + WORDLINE_SETTLE
-    time, line, current = time[after], line[after], current[after]
+    peak = int(numpy.argmax(line))
+    time, line, current = time[peak:], line[peak:], current[peak:]
     found = []
     for level, fallback in zip(rbl_grid, static):
         below = numpy.flatnonzero(line <= level)
-        if len(below) == 0 or below[0] == 0 or line[0] <= level:
+        if line[0] <= level or len(below) == 0:
             found.append(fallback)
             continue
         last = below[0]
         share = (line[last - 1] - level) / (line[last - 1] - line[last])
         found.append(float(current[last - 1] + share * (current[last] - current[last - 1])))
+    passed = [spot for spot, level in enumerate(rbl_grid) if level < line[0] and numpy.any(line <= level)]
+    if passed:
+        found = [found[passed[-1]] if level >= line[0] else value for level, value in zip(rbl_grid, found)]
     return found
 
 
-def run_read(where, vdd, point=None, capacitance=None):
+def run_read(where, vdd, point=None, capacitance=None, wordline=None, release=None, strobe=None):
+    """The read table and the unselected cells' leakage, and the discharge run (None without RBL's capacitance).
+    The discharge run's lines start from `release`, RBL's level as the wordline starts to rise, and run until
+    DISCHARGE_PAST after `strobe`, the strobe's time after the wordline's half-swing rise."""
     sn_grid, rbl_grid = grid(vdd + SN_HEADROOM), grid(vdd + RBL_HEADROOM)
-    text = read_deck(vdd, sn_grid, rbl_grid, wiring=netlist_wiring(), capacitance=capacitance)
-    log, seconds = simulate(text, where, "read", point)
-    current, leak = read_table(raw.read(Path(where) / "read.raw"), sn_grid, rbl_grid)
-    return {"read_sn": sn_grid, "read_rbl": rbl_grid, "read_current": current, "leak_current": leak}, seconds
+    wiring = netlist_wiring()
+    log, seconds = simulate(read_deck(vdd, sn_grid, rbl_grid, wiring=wiring, wordline=wordline), where, "read", point)
+    freed = None
+    if capacitance:
+        stop = READ_RISE + strobe + DISCHARGE_PAST
+        text = discharge_deck(vdd, sn_grid, capacitance, release or vdd, stop, wiring=wiring, wordline=wordline)
+        log, more = simulate(text, where, "discharge", point)
+        seconds += more
+        freed = raw.read(Path(where) / "discharge.raw")
+    current, leak = read_table(raw.read(Path(where) / "read.raw"), sn_grid, rbl_grid, freed)
+    return {"read_sn": sn_grid, "read_rbl": rbl_grid, "read_current": current, "leak_current": leak}, freed, seconds
 
 
 # a column with its drivers
@@ -271,7 +335,8 @@ def column_deck(cycles, stop, save, columns=1, code=pattern.NOMINAL_CODE, extra=
              *(f"d{column}" for column in range(columns))]
     bus = lambda name: " ".join(f"{name}{row}" for row in range(ROWS))
     lines = [spice.netlist(["cells/saurel_timing.spice", "cells/saurel_rowdrv.spice", "cells/saurel_wbldrv.spice",
-                            "cells/saurel_column.spice", "cells/saurel_ladder.spice"]).rstrip(),
+                            "cells/saurel_column.spice", "cells/saurel_ladder.spice",
+                            "cells/saurel_readsource.spice"]).rstrip(),
              ".options klu", "", "vdd vdd 0 {vdd}", "vss vss 0 0", "", "* inputs through a real source impedance"]
     for name in names:
         text = " ".join(f"{time * 1e9:.6g}n {{{value}*vdd}}" for time, value in waves[name])
@@ -279,15 +344,20 @@ def column_deck(cycles, stop, save, columns=1, code=pattern.NOMINAL_CODE, extra=
     lines += ["", *trim_sources(code), "",
               "Xtiming clk ck ckb sae preb pre wen wenb vdd vss saurel_timing",
               f"Xrows ra0 ra1 ra2 ra3 re wa0 wa1 wa2 wa3 we ck ckb wen wenb {bus('rwl')} {bus('wwlb')} vdd vss saurel_rowdrv",
-              "Xladder trim0 trim1 trim2 trim3 trim4 vref vdd vss saurel_ladder"]
+              "Xladder trim0 trim1 trim2 trim3 trim4 vref vread vdd vss saurel_ladder",
+              "Xread vread vrs vdd vss saurel_readsource"]
     for column in range(columns):
+        source = "vrs0" if column == 0 else "vrs"
         lines += [f"Xwrite{column} d{column} ck ckb wen wenb wbl{column} vdd vss saurel_wbldrv",
-                  f"Xcol{column} wbl{column} {bus('rwl')} {bus('wwlb')} preb pre vref sae q{column} vdd vss saurel_column",
+                  f"Xcol{column} wbl{column} {bus('rwl')} {bus('wwlb')} preb pre vref sae q{column} {source} vdd vss saurel_column",
                   f"Xload{column} q{column} qn{column} vdd vss saurel_inv", f"Cload{column} q{column} vss 5f"]
 
     absent = pattern.COLUMNS - columns
     lines += ["", f"* loads of the other {absent} columns and write drivers, and the clock wire of the macro top",
-              *absent_loads(absent)]
+              *absent_loads(absent), "",
+              f"* the other {absent} columns draw on the read source as column 0 does, as where every column reads the",
+              "* same word (the level runs)",
+              "vsource0 vrs0 vrs 0", f"fabsent vss vrs vsource0 {absent}"]
     if paced:
         lines += ["", "* step limits around the strobes and through the cycles",
                   pattern.pacer(pattern.strobe_windows(cycles, high), pattern.PACE),
@@ -401,118 +471,95 @@ def cell_current(found):
     return current
 
 
-def wordline_up(time, wordline, vdd):
-    """From the wordline's rising half-swing crossing to the time that its shared charge is in."""
-    begin = measure.crossing(time, wordline, vdd / 2, "rise")
-    return begin, measure.crossing(time, wordline, WORDLINE_UP * vdd, "rise", after=begin) + WORDLINE_SETTLE
+def line_start(data, index):
+    """The peak of a discharge line, where the rising wordline's kick gives way to the cell's current, as
+    (level, time), and the time at which the line has fallen halfway from there to its lowest level."""
+    time, line = data["time"], data[f"v(free{index})"]
+    peak = int(numpy.argmax(line))
+    middle = (line[peak] + numpy.min(line)) / 2
+    if not line[peak] - numpy.min(line) > GRID_STEP:
+        raise measure.MeasureError(f"discharge line {index} falls by only {(line[peak] - numpy.min(line)) * 1e3:.3g} mV")
+    return float(line[peak]), float(time[peak]), middle, measure.crossing(time, line, middle, "fall", after=time[peak])
 
 
-def effective_start(time, rbl, wordline, vdd, drawn, capacitance):
-    """The level from which RBL, drawn by `drawn` (a function of RBL) on `capacitance` from the wordline's
-    rising half-swing crossing, reaches RBL as it is once the wordline is up. It folds the charge that the rising
-    wordline shares into the mid node and couples onto RBL into the starting level."""
-    begin, end = wordline_up(time, wordline, vdd)
-    span = numpy.linspace(begin, end, 201)
-    charge = numpy.trapezoid([drawn(level) for level in numpy.interp(span, time, rbl)], span)
-    return float(numpy.interp(end, time, rbl)) + charge / capacitance
+def read_start(found, freed):
+    """The model's starting level and the delay of its start after the wordline's half-swing rise, from the
+    discharge run's line of a fresh one (interpolated at write_one): the read starts at the line's peak, and at
+    the time that brings the model's integration of the table, in 20 ps steps as the model takes them, to the
+    line's halfway level when the line gets there. The table cannot follow the wordline's rise, when the cell's
+    current grows with time at a nearly constant RBL, and the delay stands in for it."""
+    sn = found["read_sn"]
+    lower = int(numpy.clip(numpy.searchsorted(sn, found["write_one"]) - 1, 0, len(sn) - 2))
+    share = (found["write_one"] - sn[lower]) / (sn[lower + 1] - sn[lower])
+    below, above = line_start(freed, lower), line_start(freed, lower + 1)
+    level, middle, reached = (below[index] + share * (above[index] - below[index]) for index in (0, 2, 3))
+
+    drawn, capacitance = cell_current(found), found["c_rbl"]
+    line, spent = level, 0.0
+    while line > middle:
+        current = drawn(found["write_one"], line)
+        if not current > 0:
+            raise measure.MeasureError(f"the table draws no current from a fresh one at {line:.4g} V")
+        step = min(MODEL_STEP, (line - middle) * capacitance / current)
+        line -= current * step / capacitance
+        spent += step
+    return {"v_precharge": level, "read_delay": reached - spent - READ_RISE}
 
 
-def fit_edges(reads, capacitance):
-    """The model's starting level and wordline edges, so that a read integrated at the table's current from
-    rwl_rise to rwl_fall starts and ends as the column's reads of a one and a zero do.
-
-    Each read gives its effective start and the current once the wordline is up (`start`, `start_current`), the
-    wordline's rise against the clock (`rise`), and from the wordline's start of fall (`fall_begin`, against the
-    falling clock) the drop of RBL to the strobe and the current there (`drop`, `end_current`). The start is taken
-    as a level plus a delay in proportion to the current, and the end as a fixed kick plus the current for a
-    time, each solved from the mean one and the mean zero."""
-    means = {}
-    for bit in (0, 1):
-        chosen = [read for read in reads if read["bit"] == bit]
-        if not chosen:
-            raise measure.MeasureError(f"the edges need a read of a {('zero', 'one')[bit]}")
-        means[bit] = {name: float(numpy.mean([read[name] for read in chosen])) for name in chosen[0] if name != "bit"}
-    one, zero = means[1], means[0]
-    for name in ("start_current", "end_current"):
-        if not one[name] > 1.2 * zero[name] > 0:
-            raise measure.MeasureError(f"the one's {name.replace('_', ' ')} ({one[name]:.4g} A) is not well above "
-                                       f"the zero's ({zero[name]:.4g} A)")
-
-    delay = capacitance * (one["start"] - zero["start"]) / (one["start_current"] - zero["start_current"])
-    level = one["start"] - one["start_current"] * delay / capacitance
-
-    fall = (capacitance * (one["drop"] - zero["drop"]) + one["end_current"] * one["fall_begin"]
-            - zero["end_current"] * zero["fall_begin"]) / (one["end_current"] - zero["end_current"])
-    kick = one["drop"] - one["end_current"] * (fall - one["fall_begin"]) / capacitance
-    return {"v_precharge": level - kick, "rwl_rise": float(numpy.mean([one["rise"], zero["rise"]])) + delay,
-            "rwl_fall": fall}
-
-
-def read_edges(data, cycles, vdd, drawn=None, capacitance=None):
-    """Per read: RWL and SAE edges against the clock, Q against SAE where Q turns over, RBL at release, and REFL
-    less VREF at the strobe. Given the cell's current and RBL's capacitance, the starting level and the
-    wordline's edges are those of fit_edges instead, and the wordline's half-swing crossings are kept as
-    rwl_rise_crossing and rwl_fall_crossing."""
+def read_edges(data, cycles, vdd):
+    """Per read: RWL's rise against the clock, the strobe (SAE at STROBE of the supply) against RWL's rise, Q
+    against the strobe where Q turns over, RBL at release, and REFL less VREF at the strobe."""
     time = data["time"]
     half = vdd / 2
-    names = ["rwl_rise", "rwl_fall", "sae_rise", "q_delay", "release", "refl_offset"]
+    names = ["rwl_rise", "sae_rise", "q_delay", "release", "refl_offset"]
     figures = {name: [] for name in names}
-    reads = []
     for cycle, start in zip(cycles, pattern.rises(cycles)):
         if cycle.read is None:
             continue
         wordline = data[f"v(rwl{cycle.read})"]
         clock_rise = measure.crossing(time, data["v(clk)"], half, "rise", after=start - 1e-9)
-        clock_fall = measure.crossing(time, data["v(clk)"], half, "fall", after=clock_rise)
         start_up = measure.crossing(time, wordline, STROBE * vdd, "rise", after=start - 1e-9)
         wordline_rise = measure.crossing(time, wordline, half, "rise", after=start - 1e-9)
         wordline_fall = measure.crossing(time, wordline, half, "fall", after=wordline_rise)
-        sae_rise = measure.crossing(time, data["v(sae)"], half, "rise", after=clock_fall)
-        strobe = measure.crossing(time, data["v(sae)"], STROBE * vdd, "rise", after=clock_fall)
-        if not clock_rise < wordline_rise < clock_fall < wordline_fall < strobe < start + PERIOD:
-            raise measure.MeasureError(f"read at {start:.4g} s: the clock, wordline and strobe edges are out of order")
+        strobe = measure.crossing(time, data["v(sae)"], STROBE * vdd, "rise", after=wordline_rise)
+        if not clock_rise < wordline_rise < strobe < wordline_fall < start + PERIOD:
+            raise measure.MeasureError(f"read at {start:.4g} s: the strobe at {strobe:.4g} s does not fall inside "
+                                       f"the wordline's pulse ({wordline_rise:.4g} to {wordline_fall:.4g} s)")
         figures["rwl_rise"].append(wordline_rise - clock_rise)
-        figures["rwl_fall"].append(wordline_fall - clock_fall)
-        figures["sae_rise"].append(sae_rise - clock_fall)
+        figures["sae_rise"].append(strobe - wordline_rise)
         figures["release"].append(at(data, "v(xcol0.rbl)", start_up))
         figures["refl_offset"].append(at(data, "v(xcol0.refl)", strobe) - at(data, "v(vref)", strobe))
         before, after = at(data, "v(q0)", start), at(data, "v(q0)", start + PERIOD)
         if (before < half) != (after < half):
             edge = "rise" if after > before else "fall"
-            figures["q_delay"].append(measure.crossing(time, data["v(q0)"], half, edge, after=sae_rise) - sae_rise)
-        if drawn:
-            storage = at(data, f"v(xcol0.sn{cycle.read})", start)
-            inside = (time > start - 1e-9) & (time < clock_fall)
-            rbl = data["v(xcol0.rbl)"]
-            level = effective_start(time[inside], rbl[inside], wordline[inside], vdd,
-                                    lambda line: drawn(storage, line), capacitance)
-            up = wordline_up(time[inside], wordline[inside], vdd)[1]
-            fall_begin = measure.crossing(time, wordline, WORDLINE_UP * vdd, "fall", after=wordline_rise)
-            reads.append({"bit": cycle.expect & 1, "start": level, "start_current": drawn(storage, at(data, "v(xcol0.rbl)", up)),
-                          "rise": wordline_rise - clock_rise, "fall_begin": fall_begin - clock_fall,
-                          "drop": at(data, "v(xcol0.rbl)", fall_begin) - at(data, "v(xcol0.rbl)", strobe),
-                          "end_current": drawn(storage, at(data, "v(xcol0.rbl)", fall_begin))})
+            figures["q_delay"].append(measure.crossing(time, data["v(q0)"], half, edge, after=strobe) - strobe)
     if not figures["rwl_rise"]:
         raise measure.MeasureError("the run holds no read")
     if not figures["q_delay"]:
         raise measure.MeasureError("Q turns over in no read")
-    found = {name: float(numpy.mean(values)) for name, values in figures.items()}
-    if drawn:
-        found["rwl_rise_crossing"], found["rwl_fall_crossing"] = found["rwl_rise"], found["rwl_fall"]
-        found |= fit_edges(reads, capacitance)
-    return found
+    return {name: float(numpy.mean(values)) for name, values in figures.items()}
 
 
-def run_edges(where, vdd, point=None, found=None):
+def wordline_shape(data, cycles, vdd):
+    """The rising read wordline of the first read, as (time after its half-swing crossing, share of the supply)
+    pairs from SHAPE_LEAD before the crossing to SHAPE_SPAN after it."""
+    time = data["time"]
+    cycle, start = next((cycle, start) for cycle, start in zip(cycles, pattern.rises(cycles)) if cycle.read is not None)
+    wordline = data[f"v(rwl{cycle.read})"]
+    crossing = measure.crossing(time, wordline, vdd / 2, "rise", after=start - 1e-9)
+    steps = int(round((SHAPE_LEAD + SHAPE_SPAN) / SHAPE_STEP))
+    return [(when, at(data, f"v(rwl{cycle.read})", crossing + when) / vdd)
+            for when in (-SHAPE_LEAD + index * SHAPE_STEP for index in range(steps + 1))]
+
+
+def run_edges(where, vdd, point=None):
     cycles = edge_cycles()
     stop = pattern.rises(cycles)[-2] + PERIOD + 1e-9
     save = ["v(clk)", "v(sae)", "v(rwl1)", "v(rwl2)", "v(q0)", "v(vref)", "v(xcol0.rbl)", "v(xcol0.refl)",
             "v(xcol0.sn1)", "v(xcol0.sn2)"]
     text = column_deck(cycles, stop, save, code=edge_codes(cycles), raw_name="edges.raw")
     log, seconds = simulate(text, where, "edges", point)
-    drawn = cell_current(found) if found else None
-    capacitance = found["c_rbl"] if found else None
-    return read_edges(raw.read(Path(where) / "edges.raw"), cycles, vdd, drawn, capacitance), seconds
+    return raw.read(Path(where) / "edges.raw"), cycles, seconds
 
 
 # ladder taps and settling
@@ -525,7 +572,7 @@ def ladder_deck(vdd, codes=None):
 
     first = codes[0] if codes else 0
     lines = [spice.netlist(["cells/saurel_ladder.spice"]).rstrip(), "", "vdd vdd 0 {vdd}", "vss vss 0 0",
-             "Xladder trim0 trim1 trim2 trim3 trim4 vref vdd vss saurel_ladder", "iprobe vss vref dc 0", "",
+             "Xladder trim0 trim1 trim2 trim3 trim4 vref vread vdd vss saurel_ladder", "iprobe vss vref dc 0", "",
              "* trim pins through a real source impedance, 1 ns edges"]
     for bit in range(5):
         points = [f"0 {level(first, bit)}"]
@@ -616,11 +663,12 @@ def column_levels(data, cycles, vdd):
     for cycle, start in zip(cycles, pattern.rises(cycles)):
         if cycle.read is None:
             continue
-        wordline_fall = measure.crossing(time, data[f"v(rwl{cycle.read})"], vdd / 2, "fall", after=start)
+        wordline_rise = measure.crossing(time, data[f"v(rwl{cycle.read})"], vdd / 2, "rise", after=start)
+        wordline_fall = measure.crossing(time, data[f"v(rwl{cycle.read})"], vdd / 2, "fall", after=wordline_rise)
         strobe = measure.crossing(time, data["v(sae)"], STROBE * vdd, "rise", after=start)
-        if not start < wordline_fall < strobe < start + PERIOD:
-            raise measure.MeasureError(f"read at {start:.4g} s: the wordline falls at {wordline_fall:.4g} s, "
-                                       f"not before the strobe at {strobe:.4g} s")
+        if not start < wordline_rise < strobe < wordline_fall < start + PERIOD:
+            raise measure.MeasureError(f"read at {start:.4g} s: the strobe at {strobe:.4g} s does not fall inside "
+                                       f"the wordline's pulse ({wordline_rise:.4g} to {wordline_fall:.4g} s)")
         found[cycle.group] = at(data, "v(xcol0.rbl)", strobe)
     for group in ("one", "zero"):
         if group not in found:
@@ -651,15 +699,16 @@ def parameters(where=None, point=None, vdd=None, hold=levels.LONG_HOLD):
                        ("ladder", run_ladder)):
         figures, seconds[name] = step(where / name, vdd, point)
         found.update(figures)
-    figures, seconds["read"] = run_read(where / "read", vdd, point, found["c_rbl"])
+
+    # the read runs take the column's own wordline, release level and strobe
+    data, cycles, seconds["edges"] = run_edges(where / "edges", vdd, point)
+    found.update(read_edges(data, cycles, vdd))
+    figures, freed, seconds["read"] = run_read(where / "read", vdd, point, found["c_rbl"],
+                                               wordline_shape(data, cycles, vdd), found["release"], found["sae_rise"])
     found.update(figures)
-    # the edges run needs the read table and RBL's capacitance for the effective starting level
-    figures, seconds["edges"] = run_edges(where / "edges", vdd, point, found)
-    found.update(figures)
+    found.update(read_start(found, freed))
     found["latch_offset"] = [0.0] * OFFSETS
-    extra = {"rbl_release_v": found["release"], "rwl_rise_crossing_s": found["rwl_rise_crossing"],
-             "rwl_fall_crossing_s": found["rwl_fall_crossing"]}
-    return {name: found[name] for name in modelparams.ORDER if name in found}, seconds, extra
+    return {name: found[name] for name in modelparams.ORDER if name in found}, seconds, {"rbl_release_v": found["release"]}
 
 
 def characterise(where=None, point=None):

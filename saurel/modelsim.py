@@ -21,7 +21,7 @@ class Read:
     row: int
     group: str
     expect: int
-    storage: list       # storage node of the read cell in each column at the wordline's rise
+    storage: list       # storage node of the read cell in each column where the read starts
     rbl: list           # at the strobe
     refl: list
     vref: float

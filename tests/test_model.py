@@ -1,7 +1,8 @@
 """Known answers for the real-number model, run under Icarus.
 
 tests/cases/model_known.txt draws a constant 10 uA from the read cell and 1.5 uA from the 15 cells beside it
-into 50 fF, and its wordline is high for 3.837 ns at the 4 ns clock, so the last 20 ps step is cut to 17 ps."""
+into 50 fF. Its read starts 0.2 ns ahead of the wordline's rise and ends at the strobe 3.637 ns after that rise,
+so it lasts 3.837 ns and the last 20 ps step is cut to 17 ps."""
 
 import math
 import shutil
@@ -27,19 +28,33 @@ def test_icarus_is_installed():
     assert shutil.which("iverilog") and shutil.which("vvp"), "the model tests need iverilog and vvp on the path"
 
 
-def window(params, high):
-    return high - params["rwl_rise"] + params["rwl_fall"]
+def window(params):
+    return params["sae_rise"] - params["read_delay"]
 
 
-@pytest.mark.parametrize("high", [HIGH, 3.75e-9])
+@pytest.mark.parametrize("high", [HIGH, 3.75e-9, 3e-9])
 def test_constant_current_read(tmp_path, known, high):
+    # the strobe follows the wordline's rise, so the clock's high time moves nothing, even where the clock
+    # falls before the strobe
     cycles = [Cycle(), Cycle(read=3, expect=0xAAAA, high=high), Cycle()]
     (read,) = modelsim.run(cycles, tmp_path, KNOWN, code=0)
     current = known["read_current"][0][0] + known["leak_current"][0]
-    expected = known["v_precharge"] - current * window(known, high) / known["c_rbl"]
-    assert expected == pytest.approx(0.91749 if high == HIGH else 0.97499, abs=1e-9)
+    expected = known["v_precharge"] - current * window(known) / known["c_rbl"]
+    assert expected == pytest.approx(0.91749, abs=1e-9)
     # a 17 ps step missed is 3.9 mV, so the bound is well inside it
     assert read.rbl == pytest.approx([expected] * COLUMNS, abs=1e-6)
+
+
+def test_strobe_and_output_times(tmp_path, known):
+    cycles = [Cycle(), Cycle(read=3, expect=0xAAAA), Cycle()]
+    modelsim.run(cycles, tmp_path, KNOWN, code=0)
+    log = (tmp_path / "saurel_model_tb.log").read_text().splitlines()
+    strobes = [float(line.split()[1]) for line in log if line.startswith("strobe")]
+    outputs = [float(line.split()[1]) for line in log if line.startswith("q ")]
+    edges = [start * 1e9 for start in rises(cycles)[:len(cycles)]]
+    after = known["rwl_rise"] + known["sae_rise"]
+    assert strobes == pytest.approx([edge + after * 1e9 for edge in edges], abs=1e-6)
+    assert outputs == pytest.approx([edge + (after + known["q_delay"]) * 1e9 for edge in edges], abs=1e-6)
 
 
 def test_strobe_decides_with_the_latch_offsets(tmp_path, known):
@@ -64,7 +79,7 @@ def test_hold_curves_at_and_between_their_points(tmp_path, known):
         value = read.expect & 1
         write = max(index for index, cycle in enumerate(cycles[:read.cycle])
                     if cycle.write == read.row and cycle.data & 1 == value)
-        since = starts[read.cycle] + known["rwl_rise"] - starts[write + 1]
+        since = starts[read.cycle] + known["rwl_rise"] + known["read_delay"] - starts[write + 1]
         curve = known["hold_one" if value else "hold_zero"]
         times, voltages = zip(*curve)
         expected = float(numpy.interp(since, times, voltages))
@@ -87,7 +102,7 @@ def test_vref_settles_to_the_taps(tmp_path, known):
 
     assert reads[0].vref == pytest.approx(bottom, abs=1e-12)
     changed = starts[2] - modelsim.READ_LEAD
-    strobe = starts[3] + HIGH + known["sae_rise"]
+    strobe = starts[3] + known["rwl_rise"] + known["sae_rise"]
     expected = top + (bottom - top) * math.exp(-(strobe - changed) / known["vref_tau"])
     assert reads[1].vref == pytest.approx(expected, abs=1e-9)
     assert top - reads[1].vref > 0.1
@@ -99,8 +114,8 @@ def test_typical_levels(tmp_path):
     reads = modelsim.held(tmp_path, TYPICAL)
     ones = [level for read in reads if read.expect == levels.ONES for level in read.rbl]
     zeros = [level for read in reads if read.expect == levels.ZEROS for level in read.rbl]
-    assert max(ones) == pytest.approx(0.861, abs=1e-3)
-    assert min(zeros) == pytest.approx(1.324, abs=1e-3)
+    assert max(ones) == pytest.approx(0.672, abs=1e-3)
+    assert min(zeros) == pytest.approx(1.822, abs=1e-3)
     assert all(read.q == read.expect for read in reads)
 
 
@@ -114,6 +129,19 @@ def test_bad_parameter_file_stops_the_model(tmp_path):
     path = tmp_path / "params.txt"
     path.write_text(KNOWN.read_text().replace("c_refl 5e-14", "c_refl 5e-1x4"))
     with pytest.raises(modelsim.ModelError, match=r"params.txt:6: '5e-1x4' is not a number"):
+        modelsim.run([Cycle(), Cycle(read=0)], tmp_path, path)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("sae_rise 3.637e-9", "sae_rise -0.19e-9", "the strobe must come a 20 ps step or more after the read starts"),
+    ("read_delay -0.2e-9", "read_delay -1.3e-9", "the read must start after the clock's rising edge"),
+    ("read_delay -0.2e-9\n", "", "the file ends without read_delay"),
+])
+def test_read_timing_out_of_order_stops_the_model(tmp_path, old, new, message):
+    path = tmp_path / "params.txt"
+    assert old in KNOWN.read_text()
+    path.write_text(KNOWN.read_text().replace(old, new))
+    with pytest.raises(modelsim.ModelError, match=message):
         modelsim.run([Cycle(), Cycle(read=0)], tmp_path, path)
 
 
@@ -132,11 +160,12 @@ def test_failed_compile_raises(tmp_path):
 
 
 def test_generated_typical_file(tmp_path):
-    # the controller's bench reads the model's default file, written by the generator from the extracted column
+    # the controller's bench reads the model's default file, written by the generator from the schematic column
+    # until the redrawn column is extracted
     path = Path(__file__).parent.parent / "model" / "params_tt.txt"
     first = path.read_text().split("\n")[0]
-    assert first.startswith("# generated by python3 -m saurel.blocks params model/params_tt.txt at corner tt")
-    assert "build/extracted/saurel_column.spice" in first
+    assert first.startswith("# generated by python3 -m saurel.modelruns params model/params_tt.txt at corner tt")
+    assert "from the schematic cells" in first
     params = modelparams.read(path)
     assert params["vdd"] == 1.8
     reads = modelsim.held(tmp_path, path)
@@ -169,9 +198,9 @@ def test_cell_gain_and_shift(tmp_path, known):
     leak = known["leak_current"][0]
     for column in range(COLUMNS):
         current = (1.0 + 0.05 * column) * 5e-6 * (read.storage[column] - 0.02 * column) + leak
-        expected = known["v_precharge"] - current * window(known, HIGH) / known["c_rbl"]
+        expected = known["v_precharge"] - current * window(known) / known["c_rbl"]
         assert read.rbl[column] == pytest.approx(expected, abs=1e-6), column
-    assert read.rbl[0] == pytest.approx(1.8 - (5e-6 * 1.2 + leak) * window(known, HIGH) / known["c_rbl"], abs=1e-3)
+    assert read.rbl[0] == pytest.approx(1.8 - (5e-6 * 1.2 + leak) * window(known) / known["c_rbl"], abs=1e-3)
 
 
 def test_cells_default_to_no_spread(tmp_path):

@@ -24,10 +24,10 @@ def line_of(word):
 def test_typical_file():
     params = modelparams.read(TYPICAL)
     assert params["vdd"] == 1.8
-    assert params["c_rbl"] == 4.5e-14
+    assert params["c_rbl"] == 2.7e-14
     assert len(params["tap_ratio"]) == 32
     assert len(params["latch_offset"]) == 16
-    assert params["hold_one"][0] == (0.0, 1.8567)
+    assert params["hold_one"][0] == (0.0, 2.098)
     assert len(params["read_current"]) == len(params["read_sn"])
     assert all(len(row) == len(params["read_rbl"]) for row in params["read_current"])
     assert "leak_current" not in params
@@ -47,14 +47,14 @@ def test_comments_and_blank_lines():
 
 
 def test_garbled_number_names_its_line(tmp_path):
-    path = edited(tmp_path, "c_refl 4.4e-14", "c_refl 4.4e-1x4")
+    path = edited(tmp_path, "c_refl 1.73e-14", "c_refl 1.73e-1x4")
     with pytest.raises(ParamsError, match=rf"params.txt:{line_of('c_refl')}: c_refl"):
         modelparams.read(path)
 
 
 def test_line_cut_short_names_its_line(tmp_path):
     text = TYPICAL.read_text()
-    cut = text[:text.index("0.85184")]
+    cut = text[:text.index("0.85185")]
     path = tmp_path / "params.txt"
     path.write_text(cut)
     with pytest.raises(ParamsError, match=rf":{line_of('tap_ratio')}: tap_ratio gives 24 values for a count of 32"):
@@ -76,9 +76,9 @@ def test_file_cut_between_lines_names_its_last_line(tmp_path):
     ("vdd 1.8", "vdd 1.8_0", "'1.8_0' is not a number"),
     ("vdd 1.8", "vdd 1e999", "not finite"),
     ("vdd 1.8", "vdd_core 1.8", "unknown parameter vdd_core"),
-    ("c_refl 4.4e-14", "c_rbl 4.4e-14", "c_rbl is given twice"),
+    ("c_refl 1.73e-14", "c_rbl 1.73e-14", "c_rbl is given twice"),
     ("hold_one 4 0", "hold_one 5 0", "hold_one gives 8 values for a count of 5"),
-    ("hold_one 4 0 1.8567 5e-9", "hold_one 4 0 1.8567 0", "hold_one times must rise"),
+    ("hold_one 4 0 2.098 1e-9", "hold_one 4 0 2.098 0", "hold_one times must rise"),
     ("read_rbl 8 0 0.3", "read_rbl 8 0.3 0.3", "read_rbl must rise"),
     ("read_sn 5", "read_sn 5.5", "read_sn must start with its count"),
     ("latch_offset 16 0 0", "latch_offset 15 0", "latch_offset needs 16 values"),

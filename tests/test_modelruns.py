@@ -79,10 +79,10 @@ def test_hold_curve_without_a_write_fails():
 
 # wordline edges and strobe
 
-def read_run(cycles, q_turns=True, sae_late=True):
+def read_run(cycles, q_turns=True, strobe_inside=True):
     """Waveforms of a column run with every edge at a known delay: RWL 1.0 ns after the clock's rise and 0.8 ns
-    after its fall, SAE 1.2 ns after the fall, Q 0.7 ns after SAE, RBL at 1.83 V until the wordline is well up,
-    and REFL 2 mV above VREF."""
+    after its fall, SAE 2.6 ns after the rise (or 1.2 ns after the fall, once RWL is down), Q 0.7 ns after SAE,
+    RBL at 1.83 V until the wordline is well up, and REFL 2 mV above VREF."""
     time = numpy.arange(0, pattern.rises(cycles)[-1] + 5 * NS, 5e-12)
     clock, wordline, sae, q = [], [], [], []
     level = 0.0
@@ -91,8 +91,8 @@ def read_run(cycles, q_turns=True, sae_late=True):
         if cycle.read is None:
             continue
         wordline += [(start + 1.0 * NS, VDD), (start + pattern.HIGH + 0.8 * NS, 0.0)]
-        strobe = start + pattern.HIGH + (1.2 * NS if sae_late else 0.5 * NS)
-        sae += [(strobe, VDD), (strobe + 1.3 * NS, 0.0)]
+        strobe = start + 2.6 * NS if strobe_inside else start + pattern.HIGH + 1.2 * NS
+        sae += [(strobe, VDD), (strobe + 0.9 * NS, 0.0)]
         if q_turns:
             level = VDD - level
             q.append((strobe + 0.7 * NS, level))
@@ -111,108 +111,12 @@ READS = [Cycle(), Cycle(read=1, expect=0), Cycle(read=1, expect=1), Cycle()]
 def test_edges_of_known_delays():
     found = modelruns.read_edges(read_run(READS), READS, VDD)
     assert found["rwl_rise"] == pytest.approx(1.0 * NS, abs=2e-12)
-    assert found["rwl_fall"] == pytest.approx(0.8 * NS, abs=2e-12)
-    assert found["sae_rise"] == pytest.approx(1.2 * NS, abs=2e-12)
-    assert found["q_delay"] == pytest.approx(0.7 * NS, abs=2e-12)
+    # the strobe is SAE's crossing of a tenth of the supply, 0.4 of an edge ahead of its middle
+    assert found["sae_rise"] == pytest.approx(1.6 * NS - 0.4 * EDGE, abs=2e-12)
+    assert found["q_delay"] == pytest.approx(0.7 * NS + 0.4 * EDGE, abs=2e-12)
     assert found["release"] == pytest.approx(1.83, abs=1e-9)
-    assert "v_precharge" not in found
     assert found["refl_offset"] == pytest.approx(2e-3, abs=1e-9)
-
-
-def test_effective_start_takes_the_shared_charge():
-    # the wordline rises at 1 ns, shares 40 mV within 0.5 ns, and the cell then draws 10 uA from 45 fF
-    time = numpy.arange(0, 6 * NS, 1e-12)
-    wordline = steps(time, 0.0, [(1 * NS, VDD)])
-    slope = 10e-6 / 45e-15
-    rbl = 1.83 - 0.04 * numpy.clip((time - 1 * NS) / (0.5 * NS), 0, 1) - slope * numpy.clip(time - 1 * NS, 0, None)
-    level = modelruns.effective_start(time, rbl, wordline, VDD, lambda line: 10e-6, 45e-15)
-    assert level == pytest.approx(1.79, abs=1e-4)
-    # against twice the capacitance the slope no longer cancels
-    assert modelruns.effective_start(time, rbl, wordline, VDD, lambda line: 10e-6, 90e-15) < 1.75
-
-
-def test_effective_start_without_a_wordline_fails():
-    time = numpy.arange(0, 6 * NS, 1e-12)
-    with pytest.raises(MeasureError):
-        modelruns.effective_start(time, numpy.full_like(time, 1.8), numpy.zeros_like(time), VDD, lambda line: 1e-6,
-                                  45e-15)
-
-
-def discharged_run(cycles, currents, capacitance=45e-15):
-    """read_run with RBL falling at each read's constant current from 1.83 V, from the wordline's rising
-    half-swing crossing to its falling one, as the model integrates, and the read row's storage node at the
-    level that gives that current."""
-    data = read_run(cycles)
-    time = data["time"]
-    rbl = numpy.full_like(time, 1.83)
-    storage = numpy.full_like(time, 1.2)
-    for cycle, start in zip(cycles, pattern.rises(cycles)):
-        if cycle.read is None:
-            continue
-        current = currents[cycle.expect & 1]
-        begin, end = start + 1.0 * NS, start + pattern.HIGH + 0.8 * NS
-        inside = (time > start - 1 * NS) & (time < start + 10 * NS)
-        rbl = numpy.where(inside, 1.83 - current * numpy.clip(time - begin, 0, end - begin) / capacitance, rbl)
-        storage = numpy.where(inside, current / 5e-6, storage)
-    data["v(xcol0.rbl)"] = rbl
-    data["v(xcol0.sn1)"] = storage
-    return data
-
-
-def test_edges_fit_of_an_ideal_read():
-    # a cell that draws 5 uA a volt of storage node, straight from the wordline's crossings, needs no correction
-    found = modelruns.read_edges(discharged_run(READS, {0: 5e-6, 1: 11e-6}), READS, VDD,
-                              lambda storage, line: 5e-6 * storage, 45e-15)
-    assert found["v_precharge"] == pytest.approx(1.83, abs=2e-4)
-    assert found["rwl_rise"] == pytest.approx(1.0 * NS, abs=5e-12)
-    assert found["rwl_fall"] == pytest.approx(0.8 * NS, abs=5e-12)
-    assert found["rwl_rise_crossing"] == pytest.approx(1.0 * NS, abs=2e-12)
-    assert found["release"] == pytest.approx(1.83, abs=1e-9)
-
-
-def test_edges_fit_keeps_a_table_error():
-    # the fit sees only the wordline's edges, so a table 10% above the cell's current still reads 10% high
-    # through the 3.8 ns between them
-    found = modelruns.read_edges(discharged_run(READS, {0: 5e-6, 1: 11e-6}), READS, VDD,
-                              lambda storage, line: 5.5e-6 * storage, 45e-15)
-    window = pattern.HIGH - found["rwl_rise"] + found["rwl_fall"]
-    assert window == pytest.approx(3.8 * NS, rel=0.02)
-    assert found["v_precharge"] == pytest.approx(1.83, abs=0.01)
-
-
-def edge_reads(level=1.75, delay=0.1 * NS, fall=0.7 * NS, kick=3e-3, capacitance=45e-15):
-    """Reads made by a start at `level`, `delay` late in proportion to the current, a wordline that ends
-    `fall` after the clock, and a fixed `kick` down to the strobe."""
-    reads = []
-    for bit, current, begin in ((1, 11e-6, 0.5 * NS), (0, 5e-6, 0.45 * NS), (1, 11e-6, 0.5 * NS)):
-        reads.append({"bit": bit, "start": level + current * delay / capacitance, "start_current": current,
-                      "rise": 1.0 * NS, "fall_begin": begin, "drop": kick + current * (fall - begin) / capacitance,
-                      "end_current": current})
-    return reads
-
-
-def test_fit_edges_of_known_reads():
-    found = modelruns.fit_edges(edge_reads(), 45e-15)
-    assert found["v_precharge"] == pytest.approx(1.75 - 3e-3, abs=1e-9)
-    assert found["rwl_rise"] == pytest.approx(1.1 * NS, abs=1e-15)
-    assert found["rwl_fall"] == pytest.approx(0.7 * NS, abs=1e-15)
-    # an early start and a kick up come out with their signs
-    found = modelruns.fit_edges(edge_reads(delay=-0.05 * NS, kick=-2e-3), 45e-15)
-    assert found["v_precharge"] == pytest.approx(1.75 + 2e-3, abs=1e-9)
-    assert found["rwl_rise"] == pytest.approx(0.95 * NS, abs=1e-15)
-
-
-def test_fit_edges_needs_a_zero():
-    with pytest.raises(MeasureError):
-        modelruns.fit_edges([read for read in edge_reads() if read["bit"] == 1], 45e-15)
-
-
-def test_fit_edges_needs_a_one_that_draws_more():
-    reads = edge_reads()
-    for read in reads:
-        read["start_current"] = read["end_current"] = 5e-6
-    with pytest.raises(MeasureError):
-        modelruns.fit_edges(reads, 45e-15)
+    assert "rwl_fall" not in found and "v_precharge" not in found
 
 
 def test_edges_without_a_turn_of_q_fail():
@@ -220,9 +124,9 @@ def test_edges_without_a_turn_of_q_fail():
         modelruns.read_edges(read_run(READS, q_turns=False), READS, VDD)
 
 
-def test_edges_strobe_before_the_wordline_falls_fails():
-    with pytest.raises(MeasureError):
-        modelruns.read_edges(read_run(READS, sae_late=False), READS, VDD)
+def test_edges_strobe_after_the_wordline_falls_fails():
+    with pytest.raises(MeasureError, match="inside the wordline's pulse"):
+        modelruns.read_edges(read_run(READS, strobe_inside=False), READS, VDD)
 
 
 def test_edges_without_a_read_fail():
@@ -231,9 +135,77 @@ def test_edges_without_a_read_fail():
         modelruns.read_edges(read_run(cycles), cycles, VDD)
 
 
+def test_wordline_shape_around_its_crossing():
+    data = read_run(READS)
+    shape = modelruns.wordline_shape(data, READS, VDD)
+    times = [when for when, _ in shape]
+    assert times[0] == pytest.approx(-modelruns.SHAPE_LEAD) and times[-1] == pytest.approx(modelruns.SHAPE_SPAN)
+    assert dict((round(when * 1e12), share) for when, share in shape)[0] == pytest.approx(0.5, abs=1e-6)
+    assert shape[0][1] == 0.0 and shape[-1][1] == pytest.approx(1.0)
+    assert "1n {0.5*vdd}" in modelruns.wordline_points(shape)
+
+
+def test_wordline_shape_ahead_of_the_deck_fails():
+    with pytest.raises(MeasureError):
+        modelruns.wordline_points([(-1.2 * NS, 0.0), (0.0, 0.5), (0.5 * NS, 1.0)])
+
+
+# start of the model's read
+
+def lines_run(peaks, slopes, bottom=0.3, stop=8 * NS):
+    """Discharge lines that rise by 10 mV to their peak at 1.1 ns and then fall at a constant rate to `bottom`."""
+    time = numpy.arange(0, stop, 1e-12)
+    data = {"time": time}
+    for index, (peak, slope) in enumerate(zip(peaks, slopes)):
+        rising = peak - 0.01 * (1 - time / (1.1 * NS))
+        falling = numpy.maximum(peak - slope * (time - 1.1 * NS), bottom)
+        data[f"v(free{index})"] = numpy.where(time < 1.1 * NS, rising, falling)
+    return data
+
+
+def start_params(currents, write_one=2.0, capacitance=30e-15):
+    rbl = [round(0.05 * index, 6) for index in range(41)]
+    return {"read_sn": [1.0, 2.0], "read_rbl": rbl, "read_current": [[current] * len(rbl) for current in currents],
+            "leak_current": [0.0] * len(rbl), "c_rbl": capacitance, "write_one": write_one}
+
+
+def test_line_start_of_a_known_line():
+    level, peak, middle, reached = modelruns.line_start(lines_run([1.84], [1e9]), 0)
+    assert (level, peak) == (pytest.approx(1.84), pytest.approx(1.1 * NS, abs=1e-12))
+    assert middle == pytest.approx(1.07) and reached == pytest.approx(1.1 * NS + 0.77 * NS, abs=2e-12)
+
+
+def test_read_start_follows_the_line_of_a_fresh_one():
+    # a table that draws the line's own current starts the read at the line's peak
+    freed = lines_run([1.83, 1.84], [0.2e9, 1e9])
+    found = modelruns.read_start(start_params([6e-6, 30e-6]), freed)
+    assert found["v_precharge"] == pytest.approx(1.84)
+    assert found["read_delay"] == pytest.approx(1.1 * NS - modelruns.READ_RISE, abs=2e-12)
+    # one that draws twice as much takes half the time to the middle, so it starts that much later
+    found = modelruns.read_start(start_params([6e-6, 60e-6]), freed)
+    assert found["read_delay"] == pytest.approx(0.1 * NS + 0.77 * NS / 2, abs=2e-12)
+
+
+def test_read_start_between_two_levels():
+    freed = lines_run([1.82, 1.84], [1e9, 1e9])
+    found = modelruns.read_start(start_params([30e-6, 30e-6], write_one=1.5), freed)
+    assert found["v_precharge"] == pytest.approx(1.83)
+    assert found["read_delay"] == pytest.approx(0.1 * NS, abs=2e-12)
+
+
+def test_read_start_of_a_line_that_never_falls_fails():
+    with pytest.raises(MeasureError, match="falls by only"):
+        modelruns.read_start(start_params([6e-6, 30e-6]), lines_run([1.83, 1.84], [0.0, 0.0]))
+
+
+def test_read_start_of_a_table_without_current_fails():
+    with pytest.raises(MeasureError, match="draws no current"):
+        modelruns.read_start(start_params([0.0, 0.0]), lines_run([1.83, 1.84], [1e9, 1e9]))
+
+
 # levels of the transistor column
 
-def held_run(cycles, one=0.86, zero=1.32, rbl_name="v(xcol0.rbl)"):
+def held_run(cycles, one=0.86, zero=1.32, rbl_name="v(xcol0.rbl)", strobe=2.6 * NS):
     time = numpy.arange(0, pattern.rises(cycles)[-1] + 5 * NS, 5e-12)
     clock, sae = [], []
     wordlines = {row: [] for row in (0, 15)}
@@ -243,7 +215,7 @@ def held_run(cycles, one=0.86, zero=1.32, rbl_name="v(xcol0.rbl)"):
         if cycle.read is None:
             continue
         wordlines[cycle.read] += [(start + 1.0 * NS, VDD), (start + pattern.HIGH + 0.8 * NS, 0.0)]
-        sae += [(start + pattern.HIGH + 1.2 * NS, VDD), (start + pattern.HIGH + 2.5 * NS, 0.0)]
+        sae += [(start + strobe, VDD), (start + strobe + 0.9 * NS, 0.0)]
         level = one if cycle.expect & 1 else zero
         rbl = numpy.where((time > start + 1 * NS) & (time < start + 10 * NS), level, rbl)
     return {"time": time, "v(clk)": steps(time, 0.0, clock), "v(rwl0)": steps(time, 0.0, wordlines[0]),
@@ -256,12 +228,11 @@ def test_column_levels_before_the_strobe():
     assert found == {"column_one_v": pytest.approx(0.86), "column_zero_v": pytest.approx(1.32)}
 
 
-def test_column_levels_strobe_before_the_wordline_falls_fails():
+@pytest.mark.parametrize("strobe", [0.5 * NS, pattern.HIGH + 1.2 * NS])
+def test_column_levels_strobe_outside_the_wordline_fails(strobe):
     cycles = modelruns.reference_cycles(hold=100 * NS)
-    data = held_run(cycles)
-    data["v(sae)"] = numpy.roll(data["v(sae)"], -int(0.6 * NS / 5e-12))
-    with pytest.raises(MeasureError):
-        modelruns.column_levels(data, cycles, VDD)
+    with pytest.raises(MeasureError, match="inside the wordline's pulse"):
+        modelruns.column_levels(held_run(cycles, strobe=strobe), cycles, VDD)
 
 
 def test_column_levels_need_both_reads():
@@ -324,25 +295,36 @@ def test_settling_too_slow_fails():
 
 # read current table
 
+STAND_INS = {"cells": ("tests/cases/modelruns_linear_cell.spice",), "sources": ("tests/cases/modelruns_read_source.spice",)}
+# the stand-in read source holds vrs at a quarter of tap 17, which sits at two thirds of the supply
+VRS = VDD * 2 / 3 / 4
+# the wordline lifts each floating storage node by a fifth of the supply
+BOOST = VDD / 5
+
+
+def stand_in_run(folder, name, body):
+    (folder / f"{name}.sp").write_text(f"* {name}\n.param vdd={VDD}\n{body}\n.end\n")
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return raw.read(folder / f"{name}.raw")
+
+
 @pytest.fixture(scope="module")
 def sweep(tmp_path_factory):
-    """The read sweep on a stand-in cell whose currents are known."""
+    """The read sweep on a stand-in cell and read source whose currents and level are known."""
     folder = tmp_path_factory.mktemp("read")
     sn_grid, rbl_grid = modelruns.grid(0.4), modelruns.grid(0.3)
     with pytest.MonkeyPatch.context() as patch:
         patch.delenv("SIGNOFF_NETLIST", raising=False)
-        body = modelruns.read_deck(VDD, sn_grid, rbl_grid, cells=("tests/cases/modelruns_linear_cell.spice",))
-    (folder / "read.sp").write_text(f"* read sweep\n.param vdd={VDD}\n{body}\n.end\n")
-    done = subprocess.run(["ngspice", "-b", "read.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return raw.read(folder / "read.raw"), sn_grid, rbl_grid
+        body = modelruns.read_deck(VDD, sn_grid, rbl_grid, **STAND_INS)
+    return stand_in_run(folder, "read", body), sn_grid, rbl_grid
 
 
 def test_read_table_of_a_known_cell(sweep):
     data, sn_grid, rbl_grid = sweep
     current, leak = modelruns.read_table(data, sn_grid, rbl_grid)
-    # the wordline lifts each floating storage node by a fifth of the supply before the bitline steps
-    expected = [[1e-6 * (sn + VDD / 5) * VDD + 1e-9 * rbl for rbl in rbl_grid] for sn in sn_grid]
+    # the storage devices' sources sit at the read source's level
+    expected = [[1e-6 * (sn + BOOST - VRS) * VDD + 1e-9 * rbl for rbl in rbl_grid] for sn in sn_grid]
     assert len(current) == len(sn_grid) == 9 and len(current[0]) == len(rbl_grid) == 7
     assert numpy.array(current) == pytest.approx(numpy.array(expected), rel=1e-4, abs=1e-15)
     assert leak == pytest.approx([15e-9 * rbl for rbl in rbl_grid], rel=1e-4, abs=1e-15)
@@ -410,11 +392,44 @@ def test_cell_wiring_garbled_value_fails():
 
 
 def test_read_deck_wires_each_cell():
-    text = modelruns.read_deck(VDD, [0.0, 0.9], [0.0, 1.8], wiring={("sn", "rwl"): 3e-16, ("mid", "rbl"): 1e-16},
-                            capacitance=45e-15)
+    wiring = {("sn", "rwl"): 3e-16, ("mid", "rbl"): 1e-16, ("mid", "vrs"): 2e-16}
+    text = modelruns.read_deck(VDD, [0.0, 0.9], [0.0, 1.8], wiring=wiring)
     assert "Cwire1_sn_rwl sn1 rwl 0.3f" in text and "Cwire0_mid_rbl xsel0.mid rbl 0.1f" in text
-    assert "Cwirefree1_mid_rbl xfree1.mid free1 0.1f" in text
-    assert "Cfree1 free1 vss 45f" in text and ".ic v(snfree1)=0.9 v(free1)=1.8" in text
+    assert "Cwire0_mid_vrs xsel0.mid vrs 0.2f" in text
+    text = modelruns.discharge_deck(VDD, [0.0, 0.9], 45e-15, 1.83, 5 * NS, wiring=wiring)
+    assert "Cwirefree1_mid_rbl xfree1.mid free1 0.1f" in text and "Cwirefree1_mid_vrs xfree1.mid vrs1 0.2f" in text
+    assert "Cwireoff1_mid_vrs xoff1.mid off1 0.2f" in text
+    assert "Cfree1 free1 vss 45f" in text and ".ic v(sn1)=0.9 v(free1)=1.83" in text
+
+
+def test_discharge_deck_loads_each_read_source_as_the_macro():
+    text = modelruns.discharge_deck(VDD, [0.0, 0.9], 45e-15, 1.83, 5 * NS).splitlines()
+    # each line's read source carries 15 more selected cells and the 240 unselected ones of the macro
+    assert "fsource1 vss source1 vsource1 15" in text and "foff1 vss source1 voff1 239" in text
+    assert "Xsource1 vreadcopy source1 vdd vss saurel_readsource" in text and ".ic v(snoff1)=1.8" in text
+
+
+@pytest.fixture(scope="module")
+def lines(tmp_path_factory):
+    """The discharge run on the stand-in cell and read source."""
+    folder = tmp_path_factory.mktemp("discharge")
+    sn_grid = [1.0, 1.5]
+    with pytest.MonkeyPatch.context() as patch:
+        patch.delenv("SIGNOFF_NETLIST", raising=False)
+        body = modelruns.discharge_deck(VDD, sn_grid, 5e-15, 1.8, 4 * NS, **STAND_INS)
+    return stand_in_run(folder, "discharge", body), sn_grid
+
+
+def test_discharge_lines_of_a_known_cell(lines):
+    data, sn_grid = lines
+    grid = [round(0.1 * index, 6) for index in range(19)]
+    for index, sn in enumerate(sn_grid):
+        found = modelruns.discharge(data, index, grid, [math.nan] * len(grid))
+        # the line has left 1.7 V behind by the time the wordline is up
+        passed = [(level, value) for level, value in zip(grid, found) if level <= 1.6 and not math.isnan(value)]
+        assert len(passed) >= 3
+        for level, value in passed:
+            assert value == pytest.approx(1e-6 * (sn + BOOST - VRS) * VDD + 1e-9 * level, rel=1e-3), (sn, level)
 
 
 # a read that discharges its own line
@@ -434,8 +449,9 @@ def test_discharge_at_the_levels_it_passes():
     grid = [0.0, 0.5, 1.0, 1.5, 1.8, 1.9]
     static = [1.0] * len(grid)
     found = modelruns.discharge(free_run(), 0, grid, static)
-    # the line stops at 0.3 V and starts at the supply, so those ends keep the static sweep
-    assert found == pytest.approx([1.0, 5e-6, 10e-6, 15e-6, 1.0, 1.0], abs=1e-9)
+    # the line stops at 0.3 V, so 0 V keeps the static sweep, and the levels from its peak at the supply up take
+    # the current at the highest level that it passes
+    assert found == pytest.approx([1.0, 5e-6, 10e-6, 15e-6, 15e-6, 15e-6], abs=1e-9)
     # twice as fast and down to 0 V, the same current at each level
     assert modelruns.discharge(free_run(), 1, grid, static)[:4] == pytest.approx([0.0, 5e-6, 10e-6, 15e-6], abs=1e-9)
 
@@ -460,6 +476,12 @@ def test_column_deck_loads_and_sources():
     assert set(sources) == set(resistors)
     for name, node in sources.items():
         assert resistors[name] == (node, name, "300")
+    # the read source on the ladder's tap, with the absent columns drawing on it as column 0 does
+    lines = text.split("\n")
+    assert "Xladder trim0 trim1 trim2 trim3 trim4 vref vread vdd vss saurel_ladder" in lines
+    assert "Xread vread vrs vdd vss saurel_readsource" in lines
+    assert "vsource0 vrs0 vrs 0" in lines and "fabsent vss vrs vsource0 15" in lines
+    assert any(line.startswith("Xcol0 ") and line.endswith(" q0 vrs0 vdd vss saurel_column") for line in lines)
 
 
 def test_column_loads_are_the_decks():
@@ -494,7 +516,7 @@ def test_hold_deck_complement_after_the_write():
 
 def small():
     return {"vdd": 1.8, "c_rbl": 4.5e-14, "c_refl": 4.4e-14, "v_precharge": 1.83, "refl_offset": 0.0,
-            "rwl_rise": 1e-9, "rwl_fall": 0.8e-9, "sae_rise": 1.2e-9, "q_delay": 0.7e-9, "write_one": 1.85,
+            "rwl_rise": 1e-9, "read_delay": 0.2e-9, "sae_rise": 1.6e-9, "q_delay": 0.4e-9, "write_one": 1.85,
             "write_zero": 1.2, "hold_one": [(0, 1.85), (1e-6, 1.84)], "hold_zero": [(0, 1.2), (1e-6, 1.21)],
             "read_sn": [0, 1], "read_rbl": [0, 0.9, 1.8], "read_current": [[0, 1e-12, 2e-12], [0, 5e-6, 8e-6]],
             "leak_current": [0, 1e-12, 3e-12], "tap_ratio": [0.5 + code / 64 for code in range(32)], "vref_tau": 5e-8,

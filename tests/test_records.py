@@ -103,11 +103,12 @@ def test_unfinished_samples_are_left_out(tmp_path):
 
 
 def test_rule_matches_the_latch(tmp_path):
-    # a part of the typical file with a wide cell spread and latch offsets, read by the model's latches at the
-    # rule's lowest one-code and at the code below it
+    # a part of the typical file whose cells draw half the current, so that its ones lie inside the ladder, with a
+    # wide cell spread and latch offsets, read by the model's latches at the rule's lowest one-code and at the
+    # code below it
     base = modelparams.read(TYPICAL)
     gain, shift, offsets = records.draw(3, {"gain": 0.05, "shift": 0.002})
-    path = records.part_params(base, tmp_path / "part.txt", gain, shift, offsets)
+    path = records.part_params(base, tmp_path / "part.txt", gain / 2, shift, offsets)
     reads = modelsim.run(records.level_sequence(levels.ONES), tmp_path / "levels", path, trim.CODES - 1)
     ones = records.cell_levels(reads)
     thresholds = records.thresholds(base, offsets)

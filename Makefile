@@ -86,9 +86,10 @@ $(CURDIR)/build/extracted/saurel_column.spice: $(LAYOUT) cells/saurel_column.spi
 	signoff extract signoff/saurel_column.toml saurel_column
 
 # records too long for CI, on the real-number model (doc/records/)
-# each model file comes from block runs on the extracted column
+# each model file comes from block runs on RECORD_NETLIST, the schematic column until the redrawn column is
+# extracted, when RECORD_NETLIST=$(CURDIR)/build/extracted/saurel_column.spice runs them on the extraction
 RECORDS := build/records
-RECORD_NETLIST ?= $(CURDIR)/build/extracted/saurel_column.spice
+RECORD_NETLIST ?= $(CURDIR)/cells/saurel_column.spice
 RECORD_JOBS ?= 2
 # the margin bench's run folders of a whole signoff run, whose 20 samples give the cells' spread
 SAUREL_MARGIN_RUNS ?= build/signoff/saurel/spec/margin

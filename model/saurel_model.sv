@@ -192,8 +192,8 @@ module saurel_model #(
 
   // read port
 
-  // the read starts read_delay after the wordline's half-swing rise, a fitted delay that may be negative, and
-  // the strobe comes sae_rise after that rise, whatever the clock's high time
+  // the read starts read_delay after the wordline's half-swing rise, a delay that the block runs set and that may
+  // be negative, and the strobe comes sae_rise after that rise, whatever the clock's high time
   always @(posedge clk) if (loaded) begin
     if (open_row >= 0) closed_at[open_row] = now();
     open_row = -1;

@@ -35,7 +35,7 @@ def hold(path, png):
     axes.set_ylabel("mV")
     axes.set_ylim(bottom=0)
     axes.grid(True, which="both", alpha=0.3)
-    axes.legend(loc="center right")
+    axes.legend(loc="lower right")
     axes.set_title("model, ff_hot", fontsize=10)
     figure.tight_layout()
     figure.savefig(png)

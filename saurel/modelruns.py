@@ -342,8 +342,8 @@ def column_deck(cycles, stop, save, columns=1, code=pattern.NOMINAL_CODE, extra=
         text = " ".join(f"{time * 1e9:.6g}n {{{value}*vdd}}" for time, value in waves[name])
         lines += [f"vs_{name} s_{name} 0 pwl({text})", f"rs_{name} s_{name} {name} {pattern.SOURCE_OHMS}"]
     lines += ["", *trim_sources(code), "",
-              "Xtiming clk ck ckb sae preb pre wen wenb vdd vss saurel_timing",
-              f"Xrows ra0 ra1 ra2 ra3 re wa0 wa1 wa2 wa3 we ck ckb wen wenb {bus('rwl')} {bus('wwlb')} vdd vss saurel_rowdrv",
+              "Xtiming clk ck ckb rwinb sae preb pre wen wenb vdd vss saurel_timing",
+              f"Xrows ra0 ra1 ra2 ra3 re wa0 wa1 wa2 wa3 we ck ckb rwinb wen wenb {bus('rwl')} {bus('wwlb')} vdd vss saurel_rowdrv",
               "Xladder trim0 trim1 trim2 trim3 trim4 vref vread vdd vss saurel_ladder",
               "Xread vread vrs vdd vss saurel_readsource"]
     for column in range(columns):

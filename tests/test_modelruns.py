@@ -469,7 +469,7 @@ def test_column_deck_loads_and_sources():
     cycles = modelruns.edge_cycles()
     text = modelruns.column_deck(cycles, 100 * NS, ["v(clk)"])
     # the fifteen absent columns, as the decks include them
-    assert "Crwl0 rwl0 vss 53f" in text and "Cwwlb15 wwlb15 vss 78f" in text and "Csae sae vss 191f" in text
+    assert "Crwl0 rwl0 vss 32f" in text and "Cwwlb15 wwlb15 vss 64f" in text and "Csae sae vss 207f" in text
     inputs = [line.split() for line in text.split("\n") if line.startswith(("vs_", "rs_"))]
     sources = {words[0][3:]: words[1] for words in inputs if words[0].startswith("vs_")}
     resistors = {words[0][3:]: (words[1], words[2], words[3]) for words in inputs if words[0].startswith("rs_")}
@@ -493,10 +493,11 @@ def test_column_loads_are_the_decks():
 
 def test_column_loads_scale_but_the_top_wire():
     loads = {line.split()[0]: modelruns.farads(line.split()[3]) for line in modelruns.absent_loads(14)}
-    assert loads["Crwl3"] == pytest.approx(14 / 15 * 53e-15, rel=1e-3)
+    assert loads["Crwl3"] == pytest.approx(14 / 15 * 32e-15, rel=1e-3)
     assert loads["Cwenb"] == pytest.approx(14 / 15 * 11e-15, rel=1e-3)
-    assert loads["Cck"] == pytest.approx(20e-15 + 14 / 15 * 11e-15, rel=1e-3)
-    assert len(loads) == 2 * modelruns.ROWS + 8
+    assert loads["Cck"] == pytest.approx(10e-15 + 14 / 15 * 11e-15, rel=1e-3)
+    assert loads["Cvrs"] == pytest.approx(14 / 15 * 197e-15, rel=1e-3)
+    assert len(loads) == 2 * modelruns.ROWS + 9
 
 
 def test_column_loads_need_capacitors(tmp_path):

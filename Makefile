@@ -44,14 +44,13 @@ test: models macro $(LAYOUT)
 # each block's shortest bench once at the crossings of the specification's ranges, outside CI
 # access runs at the corner's own temperature in place of its row's 0 and 70 C, and the whole-macro
 # level runs go one at a time because each holds about 2 GB
-# the last runs hold read_access at the codes that a trim gives at the two slow crossings (ss_cold_low_rc's rule
-# code 12 and the two below it, ss_cold's rule code 14 and 17 above it), and take the latch's resolution
-# against its input common mode
+# the last runs hold read_access at the code that production trim programs at ss (22) and three codes either
+# side of it at the two slow crossings, and take the latch's resolution against its input common mode
 crossings: models macro $(LAYOUT)
 	@mkdir -p build/crossings; status=0; \
 	for corner in $(CROSSING_CORNERS); do \
 	  case $$corner in ss_*) temp=0 ;; *) temp=70 ;; esac; \
-	  for bench in ladder offset access trip levels; do \
+	  for bench in ladder readsource offset access trip levels; do \
 	    case $$bench in offset) extra="--samples 0" ;; access) extra="--at temp=$$temp" ;; *) extra="" ;; esac; \
 	    echo "signoff sim $(CROSSINGS) $$bench --corner $$corner $$extra -j 2 --out build/crossings/$$bench-$$corner"; \
 	    signoff sim $(CROSSINGS) $$bench --corner $$corner $$extra -j 2 --out build/crossings/$$bench-$$corner \
@@ -59,7 +58,7 @@ crossings: models macro $(LAYOUT)
 	    tail -n 12 build/crossings/$$bench-$$corner.log; \
 	  done; \
 	done; \
-	for run in "access --corner ss_cold_low_rc --at temp=0 --at code=10,11,12" "access --corner ss_cold --at temp=0 --at code=14,17" \
+	for run in "access --corner ss_cold_low_rc --at temp=0 --at code=19,22,25" "access --corner ss_cold --at temp=0 --at code=19,25" \
 	    "offset --corner ss_cold_low_rc --samples 0 --at rescm=0.95,1.05,1.3"; do \
 	  set -- $$run; name=$$1_$$(case $$1 in access) echo code ;; *) echo cm ;; esac)-$$3; \
 	  echo "signoff sim $(CROSSINGS) $$run -j 2 --out build/crossings/$$name"; \

@@ -31,12 +31,12 @@ OTHERS = 14
 # the strobe as it was before the read source: SAE from late1 falling until late2 falls, after RWL is down
 AFTER_WORDLINE = ("Xsae n11 n20 saen vdd vss saurel_nor2", "Xsae late1 late2b saen vdd vss saurel_nor2")
 
-# wiring of a bitline: fixed part and part a cell, from the drawn column's extraction (22 fF over 16 cells)
-# and, for the shorter cell, an estimate until it is drawn
+# wiring of a bitline, its fixed part and its part a cell, from the drawn columns' extractions: 22 fF over 16
+# cells for the old column and 11.55 fF for the 6.5 um one, with about 4.3 fF of it beside the latch
 TODAY = dict(storage="0.55 8", read="0.55", source="ground", strobe="after", refl="held", mim=2,
-             rbl_wire=(0.0, 1.375))
+             rbl_wire=(0.0, 1.375), wbl_wire=(0.0, 0.74), wordlines=(53, 78))
 SHORT = dict(storage="0.55 0.5", read="0.55", source="ground", strobe="early", refl="lumped", mim=0,
-             rbl_wire=(5.0, 0.6))
+             rbl_wire=(4.3, 0.45), wbl_wire=(1.0, 0.3), wordlines=(28, 64))
 CANDIDATES = {
     "today": TODAY,
     "short": SHORT,
@@ -143,16 +143,16 @@ def deck(name, hold=HOLD, rows=16, folder=None):
              f"vre sre 0 pwl(0 0 {ns(read_at - 8e-9)} 0 {ns(read_at - 7.8e-9)} {{vdd}})", "rre sre re 300",
              "Xlre re ckb ck ren renb vdd vss saurel_latch", f"Xrg {'ckb' if candidate['strobe'] == 'after' else 'rwinb'} renb rgate vdd vss saurel_nor2",
              "Xra0 vdd vdd rgate pa0b vdd vss saurel_nand3", "Xrwl0 pa0b vss rwl0 vdd vss saurel_rwlnor2",
-             "Crwl0 rwl0 vss 60f", "",
+             f"Crwl0 rwl0 vss {candidate['wordlines'][0]}f", "",
              "* write row 0 in the first cycle",
              f"vwe swe 0 pwl(0 0 {ns(WRITE_EDGE + 1e-9)} 0 {ns(WRITE_EDGE + 1.2e-9)} {{vdd}} {ns(WRITE_EDGE + 21e-9)} {{vdd}} {ns(WRITE_EDGE + 21.2e-9)} 0)",
              "rwe swe we 300", "Xlwe we ck ckb wel welb vdd vss saurel_latch", "Xwg wenb welb wgate vdd vss saurel_nor2",
-             "Xwwl0 wgate vdd wwlb0 vdd vss saurel_nand2", "Cwwlb0 wwlb0 vss 80f", "",
+             "Xwwl0 wgate vdd wwlb0 vdd vss saurel_nand2", f"Cwwlb0 wwlb0 vss {candidate['wordlines'][1]}f", "",
              "* column a writes a one and column b a zero, then each holds with its write bitline at the complement"]
     for side, (first, then) in (("a", ("{vdd}", "0")), ("b", ("0", "{vdd}"))):
         lines += [f"vd{side} sd{side} 0 pwl(0 {first} {ns(WRITE_EDGE + 21e-9)} {first} {ns(WRITE_EDGE + 21.2e-9)} {then})",
                   f"rd{side} sd{side} d{side} 300", f"Xwrite{side} d{side} ck ckb wen wenb wbl{side} vdd vss saurel_wbldrv",
-                  f"Cwbl{side} wbl{side} vss {3 + 0.6 * rows:.4g}f"]
+                  f"Cwbl{side} wbl{side} vss {candidate['wbl_wire'][0] + candidate['wbl_wire'][1] * rows:.4g}f"]
     lines += ["", "* the reference level, ideal here because the ladder is not under study", "vref vref 0 {0.85*vdd}", ""]
     if candidate["source"] == "ideal":
         lines += ["vrs vrs 0 0.45", ""]
@@ -186,8 +186,12 @@ def measures(read_at, vdd):
     start = ns(read_at - 1e-9)
     return [f"meas tran t_rwl when v(rwl0)={half:.6g} rise=1 td={start}",
             f"meas tran t_rwl_fall when v(rwl0)={half:.6g} fall=1 td={start}",
-            f"meas tran rbl_one_closed find v(rbla) when v(rwl0)={half:.6g} fall=1 td={start}",
-            f"meas tran rbl_zero_closed find v(rblb) when v(rwl0)={half:.6g} fall=1 td={start}",
+            f"meas tran t_top when v(rwl0)={0.9 * vdd:.6g} rise=1 td={start}",
+            f"meas tran t_top_end when v(rwl0)={0.9 * vdd:.6g} fall=1 td={start}",
+            f"meas tran rbl_one_top find v(rbla) at=t_top",
+            f"meas tran rbl_zero_top find v(rblb) at=t_top",
+            f"meas tran rbl_one_closed find v(rbla) at=t_top_end",
+            f"meas tran rbl_zero_closed find v(rblb) at=t_top_end",
             f"meas tran t_sae when v(sae)={tenth:.6g} rise=1 td={start}",
             f"meas tran sn_zero_written find v(snb_0) at={ns(SETTLE_EDGE + 5e-9)}",
             f"meas tran sn_one_written find v(sna_0) at={ns(SETTLE_EDGE + 5e-9)}",
@@ -218,15 +222,16 @@ def run(name, process, vdd, temp, hold=HOLD, rows=16, seed=None):
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
     found = {key: float(value) for key, value in re.findall(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)", log)}
-    needed = ("t_rwl", "t_rwl_fall", "t_sae", "rbl_one", "rbl_zero", "rbl_one_closed", "rbl_zero_closed",
-              "sn_zero_written", "sn_one_held", "sn_zero_held")
+    needed = ("t_rwl", "t_rwl_fall", "t_top", "t_top_end", "t_sae", "rbl_one", "rbl_zero", "rbl_one_top",
+              "rbl_zero_top", "rbl_one_closed", "rbl_zero_closed", "sn_zero_written", "sn_one_held", "sn_zero_held")
     if done.returncode or any(key not in found for key in needed):
         raise RuntimeError(f"{folder}/run.log: the run gave no {', '.join(k for k in needed if k not in found)}")
-    # a one and a zero separate while the wordline is up, (I1 - I0) / C_RBL
+    # a one and a zero separate at (I1 - I0) / C_RBL while the wordline is above 0.9 of the supply
     pulse = found["t_rwl_fall"] - found["t_rwl"]
+    top = found["t_top_end"] - found["t_top"]
+    gained = (found["rbl_zero_closed"] - found["rbl_one_closed"]) - (found["rbl_zero_top"] - found["rbl_one_top"])
     return found | {"vdd": vdd, "one_share": found["rbl_one"] / vdd, "zero_share": found["rbl_zero"] / vdd,
-                    "development_ns": pulse * 1e9,
-                    "separation_mv_ns": (found["rbl_zero_closed"] - found["rbl_one_closed"]) / pulse * 1e-6}
+                    "development_ns": pulse * 1e9, "separation_mv_ns": gained / top * 1e-6}
 
 
 def table(jobs=4, names=None):

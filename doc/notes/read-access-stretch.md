@@ -15,3 +15,7 @@ Each figure is the access bench on the extracted column at ss_cold (`signoff sim
 | Cross-coupled nfets at 3/0.15 (commit 685a25a, clean-clone run of 633fcad) | 5.142 ns at 0 C, 5.223 ns at 70 C, code 16 | yes |
 
 The row stays on `signoff/pending` as a stretch row, printed and gating nothing, with its best figure of 5.223 ns.
+
+## Met with the raised read source
+
+With a zero nearly off on the raised read source, the strobe no longer waits for the falling clock edge. The timing block closes the read wordline's window 7 delay stages after the rising edge and fires SAE 4 stages later (`doc/notes/read-path-study.md`), so access at ss_cold on the extraction of the generated column is 3.611 ns at 0 C and 3.600 ns at 70 C (`signoff sim signoff/saurel.toml access --corner ss_cold` on commit 254122d), and the stretch row is met. Because the strobe is timed by delay stages from the rising clock edge, access no longer depends on the clock's high time.

@@ -93,7 +93,7 @@ Xcol wbl rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl
 Xload q qn vdd vss saurel_inv
 Cload q vss 5f
 
-* step limits: 100 ps from each read's rising edge to its latched output, 400 ps through the rest of every
+* step limits: 25 ps from each read's rising edge to its latched output, 400 ps through the rest of every
 * cycle, none through the holds. A gated sine on a spare capacitor holds the step through the truncation
 * error without the breakpoints that would cut it tenfold
 vpacegate pacegate 0 pwl(0 0 5049n 0 5049.5n 1 5058n 1 5058.5n 0 5069n 0 5069.5n 1 5078n 1 5078.5n 0 5089n 0
@@ -103,7 +103,7 @@ vpacegate pacegate 0 pwl(0 0 5049n 0 5049.5n 1 5058n 1 5058.5n 0 5069n 0 5069.5n
 + 10249.5n 1 10258n 1 10258.5n 0 10269n 0 10269.5n 1 10278n 1 10278.5n 0 10289n 0 10289.5n 1 10298n 1 10298.5n 0
 + 10309n 0 10309.5n 1 10318n 1 10318.5n 0 10329n 0 10329.5n 1 10338n 1 10338.5n 0 10349n 0 10349.5n 1 10358n 1
 + 10358.5n 0 10369n 0 10369.5n 1 10378n 1 10378.5n 0 10389n 0 10389.5n 1 10398n 1 10398.5n 0)
-bpace pace 0 v = v(pacegate) * sin(9.42478e+09 * time)
+bpace pace 0 v = v(pacegate) * sin(3.76991e+10 * time)
 cpace pace 0 1p
 vcyclegate cyclegate 0 pwl(0 0 7.5n 0 8n 1 71n 1 71.5n 0 5047.5n 0 5048n 1 5271n 1 5271.5n 0 10247.5n 0 10248n 1)
 bcycle cycle 0 v = v(cyclegate) * sin(2.35619e+09 * time)

@@ -14,6 +14,8 @@ MARGIN_ROWS = (1, 14)
 HOLD = 5e-6
 LONG_HOLD = 20e-6
 EDGE_MARGIN = 0.5e-9
+# a wordline is down below this share of the supply
+WORDLINE_DOWN = 0.1
 # the clock stays low this long after a code change, so VREF and every REFL settle (ladder_settle)
 SETTLE = 600e-9
 
@@ -109,7 +111,7 @@ class Read:
     row: int
     value: int
     storage: list            # storage node of each column at the rising edge
-    at_wordline_fall: list   # rbl of each column
+    at_wordline_fall: list   # rbl of each column once the wordline is down
     before_strobe: list
     reference: list          # refl of each column just before the strobe
 
@@ -153,10 +155,12 @@ def measure_levels(data, cycles, vdd, high=HIGH):
         if cycle.read is None:
             continue
         wordline_rise = measure.crossing(time, data[f"v(xmacro.rwl{cycle.read})"], vdd / 2, "rise", after=start)
-        wordline_fall = measure.crossing(time, data[f"v(xmacro.rwl{cycle.read})"], vdd / 2, "fall", after=start)
+        # the wordline's own fall couples RBL down by a few mV, so RBL is taken once the wordline is down
+        wordline_fall = measure.crossing(time, data[f"v(xmacro.rwl{cycle.read})"], WORDLINE_DOWN * vdd, "fall",
+                                         after=start)
         strobe = measure.crossing(time, data["v(xmacro.sae)"], 0.1 * vdd, "rise", after=start)
         if not start < wordline_rise < wordline_fall < strobe < start + PERIOD:
-            raise measure.MeasureError(f"read at {start:.4g} s: the wordline falls at {wordline_fall:.4g} s, "
+            raise measure.MeasureError(f"read at {start:.4g} s: the wordline is down at {wordline_fall:.4g} s, "
                                        f"not before the strobe at {strobe:.4g} s")
         columns = range(COLUMNS)
         levels.reads.append(Read(

@@ -36,3 +36,17 @@ With the read source, a held zero sits 400 mV or more from the reference and the
 | reltol=2e-3 | 102.7 | 0.9096 | 1.7646 | 1.99 |
 
 The two cuts together save a quarter and move the levels by 1.3 mV at most, against a rule margin of 385 mV. A looser reltol moved the held one by 23 mV and was not taken.
+
+## Tolerances of the whole-macro runs
+
+The read wordline now closes seven delay stages after the rising edge, and a held one still falls at 0.5 to 1 V/ns when it does, so where the time steps land on the wordline's edges moves the one's level at the strobe. With the 100 ps pace through each read, a held one at tt read 1.2628 V with the strobe window from 0.2 ns after the rising edge and 1.2293 V with it from 0.5 ns before, and the same run with a 25 ps pace read 1.2414 V with either window. The level run at tt and ss_cold on the extraction of the generated column, with the settings below (`build/try/levelopt.py`, not committed, started in pairs on two cores of this machine):
+
+| Settings | tt one (V) | tt zero (V) | ss_cold one (V) | ss_cold zero (V) | CPU s at tt |
+|---|---|---|---|---|---|
+| 25 ps pace, the reference | 1.2414 | 1.7911 | 1.1325 | 1.5098 | 143.1 |
+| 50 ps pace | 1.2428 | 1.7883 | | | 107.6 |
+| 100 ps pace | 1.2628 | 1.7892 | | | 93.6 |
+| 100 ps pace, reltol=2e-3 | 1.2455 | 1.7881 | 1.1519 | 1.5107 | 81.7 |
+| 100 ps pace, reltol=2e-3, trtol=10 | 1.2566 | 1.7975 | | | 64.0 |
+
+The level runs, the margin samples and the pattern runs now take the last line's settings with bypass. A held one then reads up to 20 mV higher than the reference, which is the pessimistic side for the trim rule, and a held zero within 7 mV, against the rule's worst margin of 167 mV and read_margin's 116 mV. The trip bench keeps gear integration with trtol=1, and the short column benches keep the default tolerances.

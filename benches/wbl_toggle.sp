@@ -93,9 +93,10 @@ Xcol wbl rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl
 Xload q qn vdd vss saurel_inv
 Cload q vss 5f
 
-* step limits: 25 ps from each read's rising edge to its latched output, 400 ps through the rest of every
-* cycle, none through the holds. A gated sine on a spare capacitor holds the step through the truncation
-* error without the breakpoints that would cut it tenfold
+* step limits: 100 ps from each read's rising edge to its latched output and 25 ps from 0.2 to 4 ns after the
+* edge, over the wordline's pulse and the strobe, whose placement moved the shift by 0.27 of a step with 50 ps,
+* 400 ps through the rest of every cycle, none through the holds. A gated sine on a spare capacitor holds the
+* step through the truncation error without the breakpoints that would cut it tenfold
 vpacegate pacegate 0 pwl(0 0 5049n 0 5049.5n 1 5058n 1 5058.5n 0 5069n 0 5069.5n 1 5078n 1 5078.5n 0 5089n 0
 + 5089.5n 1 5098n 1 5098.5n 0 5109n 0 5109.5n 1 5118n 1 5118.5n 0 5129n 0 5129.5n 1 5138n 1 5138.5n 0 5149n 0
 + 5149.5n 1 5158n 1 5158.5n 0 5169n 0 5169.5n 1 5178n 1 5178.5n 0 5189n 0 5189.5n 1 5198n 1 5198.5n 0 5209n 0
@@ -103,8 +104,18 @@ vpacegate pacegate 0 pwl(0 0 5049n 0 5049.5n 1 5058n 1 5058.5n 0 5069n 0 5069.5n
 + 10249.5n 1 10258n 1 10258.5n 0 10269n 0 10269.5n 1 10278n 1 10278.5n 0 10289n 0 10289.5n 1 10298n 1 10298.5n 0
 + 10309n 0 10309.5n 1 10318n 1 10318.5n 0 10329n 0 10329.5n 1 10338n 1 10338.5n 0 10349n 0 10349.5n 1 10358n 1
 + 10358.5n 0 10369n 0 10369.5n 1 10378n 1 10378.5n 0 10389n 0 10389.5n 1 10398n 1 10398.5n 0)
-bpace pace 0 v = v(pacegate) * sin(3.76991e+10 * time)
+bpace pace 0 v = v(pacegate) * sin(9.42478e+09 * time)
 cpace pace 0 1p
+vfinegate finegate 0 pwl(0 0 5050.2n 0 5050.4n 1 5053.8n 1 5054n 0 5070.2n 0 5070.4n 1 5073.8n 1 5074n 0
++ 5090.2n 0 5090.4n 1 5093.8n 1 5094n 0 5110.2n 0 5110.4n 1 5113.8n 1 5114n 0 5130.2n 0 5130.4n 1 5133.8n 1
++ 5134n 0 5150.2n 0 5150.4n 1 5153.8n 1 5154n 0 5170.2n 0 5170.4n 1 5173.8n 1 5174n 0 5190.2n 0 5190.4n 1
++ 5193.8n 1 5194n 0 5210.2n 0 5210.4n 1 5213.8n 1 5214n 0 5230.2n 0 5230.4n 1 5233.8n 1 5234n 0 5250.2n 0
++ 5250.4n 1 5253.8n 1 5254n 0 10250.2n 0 10250.4n 1 10253.8n 1 10254n 0 10270.2n 0 10270.4n 1 10273.8n 1
++ 10274n 0 10290.2n 0 10290.4n 1 10293.8n 1 10294n 0 10310.2n 0 10310.4n 1 10313.8n 1 10314n 0 10330.2n 0
++ 10330.4n 1 10333.8n 1 10334n 0 10350.2n 0 10350.4n 1 10353.8n 1 10354n 0 10370.2n 0 10370.4n 1 10373.8n 1
++ 10374n 0 10390.2n 0 10390.4n 1 10393.8n 1 10394n 0)
+bfine fine 0 v = v(finegate) * sin(3.76991e+10 * time)
+cfine fine 0 1p
 vcyclegate cyclegate 0 pwl(0 0 7.5n 0 8n 1 71n 1 71.5n 0 5047.5n 0 5048n 1 5271n 1 5271.5n 0 10247.5n 0 10248n 1)
 bcycle cycle 0 v = v(cyclegate) * sin(2.35619e+09 * time)
 ccycle cycle 0 1p

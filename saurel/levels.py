@@ -38,8 +38,9 @@ def hold_sequence(holds=(HOLD,), highs=(None, None), zeros=True):
     rising edge of the first read, with the clock stopped low. The reads of ones and of zeros use the
     clock high times in `highs` (None is the bench's own). Without `zeros` the run ends after the ones.
     The zeros are written in the cycles that read the ones: a zero written in a cycle of its own, straight
-    over a fresh one, stores 5 mV higher and reads 15 mV lower (sf_hot, 1.62 V, 0 C)."""
-    cycles = [Cycle()]
+    over a fresh one, stores 5 mV higher and reads 15 mV lower (sf_hot, 1.62 V, 0 C). The first cycle writes
+    already, 10 ns after the operating point."""
+    cycles = []
     for value, name, high in ((ONES, "one", highs[0]), (ZEROS, "zero", highs[1]))[:2 if zeros else 1]:
         complement = value ^ 0xFFFF
         written(cycles, HELD_ROWS, value)
@@ -58,7 +59,7 @@ def margin_sequence(hold=HOLD):
     The code then changes while the clock is low, the margin rows' zeros are read and overwritten with ones,
     and the ones are held and read. Every margin read comes after at least the full hold with D at the
     complement. Returns the cycles and the number of them read at the first code."""
-    cycles = [Cycle()]
+    cycles = []
     for value, name, rows in ((ONES, "one", HELD_ROWS), (ZEROS, "zero", HELD_ROWS + MARGIN_ROWS)):
         complement = value ^ 0xFFFF
         written(cycles, rows, value)

@@ -48,5 +48,6 @@ The read wordline now closes seven delay stages after the rising edge, and a hel
 | 100 ps pace | 1.2628 | 1.7892 | | | 93.6 |
 | 100 ps pace, reltol=2e-3 | 1.2455 | 1.7881 | 1.1519 | 1.5107 | 81.7 |
 | 100 ps pace, reltol=2e-3, trtol=10 | 1.2566 | 1.7975 | | | 64.0 |
+| 50 ps pace, reltol=2e-3, trtol=10 | 1.2499 | 1.7972 | | | 67.7 |
 
-The level runs, the margin samples and the pattern runs now take the last line's settings with bypass. A held one then reads up to 20 mV higher than the reference, which is the pessimistic side for the trim rule, and a held zero within 7 mV, against the rule's worst margin of 167 mV and read_margin's 116 mV. The trip bench keeps gear integration with trtol=1, and the short column benches keep the default tolerances.
+The looser tolerances also loosen the pace, which works through the truncation error of a spare node: with a 100 ps pace the steps over the wordline's fall grew to 200 to 230 ps, and at sf_hot the wordline's crossing of a tenth of the supply was interpolated past the strobe. The level runs, the margin samples and the pattern runs now take the last line's settings with bypass, whose steps over the read are near 100 ps. A held one then reads 8.5 mV higher than the reference at tt, which is the pessimistic side for the trim rule, and a held zero 6 mV, against the rule's worst margin of 167 mV and read_margin's 116 mV. The trip bench keeps gear integration with trtol=1, and the short column benches keep the default tolerances.

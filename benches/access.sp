@@ -1,9 +1,9 @@
 saurel read access, one column with its drivers
 .options klu
 .param vdd=1.8
-* code 14 lies near the middle of the window between a fresh one and a fresh zero at ss_cold from 0 to 70 C,
-* the only corner of its rows
-.param code=14
+* code 22 is the code that production trim programs at ss on the extracted column (conditions bench), the
+* only process of its rows
+.param code=22
 .func bit(value, k) {floor(value/2**k) - 2*floor(value/2**(k+1))}
 
 vdd vdd 0 {vdd}

@@ -4,13 +4,13 @@ The drawn column of a4f5548 met every locked row, but a part trimmed by the prod
 
 ## Method
 
-`benches/study/readpath.py` types out one deck a run and runs it (`python3 benches/study/readpath.py table 4`, about 15 minutes on four cores, runs in `build/study/`). `python3 benches/study/readpath.py decks` writes each candidate's deck at tt into `benches/study/`. Each deck holds two columns of 16 or 64 cells of the candidate, column a writing a one and column b a zero into row 0 while the other cells hold the opposite value. Both then hold for 5 us with WBL at the complement and are read once. The clock, the row driver's gates for row 0, the write-bitline drivers, the precharge and the latch are the macro's own cells, and fourteen more columns of one cell each read ones into the same read source. The reference is an ideal level, because the ladder is not under study. RBL's wiring is the drawn column's 22 fF over 16 cells for the candidate "today" and an estimate of 5 fF plus 0.6 fF a cell for the shorter cell (the later drawing gave 11.6 fF over 16 cells).
+`benches/study/readpath.py` types out one deck a run and runs it (`python3 benches/study/readpath.py table 4`, about 15 minutes on four cores, runs in `build/study/`). `python3 benches/study/readpath.py decks` writes each candidate's deck at tt into `benches/study/`. Each deck holds two columns of 16 or 64 cells of the candidate, column a writing a one and column b a zero into row 0 while the other cells hold the opposite value. Both then hold for 5 us with WBL at the complement and are read once. The clock, the row driver's gates for row 0, the write-bitline drivers, the precharge and the latch are the macro's own cells, and fourteen more columns of one cell each read ones into the same read source. The reference is an ideal level, because the ladder is not under study. RBL's wiring and the wordlines' loads are those of the drawn columns' extractions, 22 fF over 16 cells for the candidate "today" and 4.3 fF plus 0.45 fF a cell (11.55 fF over 16 cells) for the shorter cell.
 
 The figures are:
 
 - the zero's storage node 5 ns after its write window has closed,
 - the one's and the zero's RBL as SAE passes a tenth of the supply, as a share of the supply, at ss, sf and fs, 1.62 and 1.98 V, 0 and 70 C, and the static window, the lowest zero less the highest one over those twelve conditions, which is what one trim code has to fit in,
-- the separation of a one and a zero, (I1 - I0) / C_RBL, taken as the two RBL levels' difference at RWL's fall over the time RWL is high, on 16 and on 64 cells at ss_cold and fs_hot, 1.62 V,
+- the separation of a one and a zero, (I1 - I0) / C_RBL, taken as the growth of the two RBL levels' difference while RWL is above 0.9 of the supply, over that time, on 16 and on 64 cells at ss_cold and fs_hot, 1.62 V,
 - the storage nodes after 20 us of hold at ff_hot,
 - the window (zero less one at the strobe) over 20 mismatch samples at fs_hot, 1.62 V and 70 C, where a held one is weakest and no locked row draws samples.
 
@@ -19,7 +19,7 @@ The figures are:
 | Candidate | Storage device and source | Timing | REFL |
 |---|---|---|---|
 | today | 0.55/8 at ground | strobe after RWL falls, past the falling clock edge | 16 held-off devices and a 2 x 2 um MIM, as RBL |
-| short | 0.55/0.5 at ground | RWL closed 9 and SAE rising 11 delay stages after the rising edge | lumped, as much as RBL's wire and drains |
+| short | 0.55/0.5 at ground | RWL closed 7 and SAE rising 11 delay stages after the rising edge | lumped, as much as RBL's wire and drains |
 | ideal_source | 0.55/0.5 on an ideal 0.45 V | as short | as short |
 | follower | 0.55/0.5 on saurel_readsource from ladder tap 18 (0.763 of the supply) | as short | as short |
 | follower_tap17, follower_tap20 | as follower, from taps 17 (0.748) and 20 (0.793) | as short | as short |
@@ -33,34 +33,36 @@ Run of the study script of commit 1bf3cb2 (schematic cells, figures of `build/st
 
 | Candidate | Highest one (of VDD) | Lowest zero (of VDD) | Static window (of VDD) | 16 cells, ss_cold / fs_hot (mV/ns) | 64 cells, ss_cold / fs_hot (mV/ns) | One and zero after 20 us at ff_hot (V) | Window at fs_hot over 20 samples, mean / sigma / lowest (mV) |
 |---|---|---|---|---|---|---|---|
-| today | 0.687 | 0.636 | -0.051 | 61 / 77 | 22 / 27 | 2.030 / 1.157 | 285 / 27 / 224 |
-| short | 0.051 | 0.040 | -0.011 | 196 / 601 | 243 / 336 | 2.149 / 1.011 | 900 / 67 / 783 |
-| ideal_source | 0.849 | 0.964 | 0.115 | 201 / 208 | 76 / 77 | 2.149 / 1.028 | 318 / 63 / 201 |
-| follower | 0.766 | 0.970 | 0.204 | 243 / 263 | 90 / 97 | 2.149 / 1.057 | 426 / 55 / 319 |
-| follower_tap17 | 0.740 | 0.959 | 0.219 | 267 / 289 | 100 / 107 | 2.149 / 1.052 | 467 / 58 / 355 |
-| follower_tap20 | 0.815 | 0.984 | 0.169 | 195 / 213 | 72 / 78 | 2.149 / 1.066 | 348 / 50 / 252 |
-| follower_mim | 0.796 | 0.981 | 0.185 | 207 / 234 | 76 / 86 | 2.126 / 1.033 | 380 / 47 / 288 |
+| today | 0.679 | 0.626 | -0.053 | 74 / 88 | 27 / 31 | 2.030 / 1.156 | 292 / 27 / 233 |
+| short | 0.036 | 0.016 | -0.019 | 46 / 863 | 447 / 574 | 2.150 / 1.010 | 926 / 62 / 814 |
+| ideal_source | 0.777 | 0.944 | 0.167 | 545 / 474 | 214 / 182 | 2.149 / 1.027 | 413 / 70 / 279 |
+| follower | 0.705 | 0.976 | 0.271 | 593 / 539 | 230 / 206 | 2.149 / 1.056 | 515 / 61 / 396 |
+| follower_tap17 | 0.678 | 0.964 | 0.286 | 632 / 580 | 246 / 223 | 2.149 / 1.051 | 558 / 62 / 439 |
+| follower_tap20 | 0.758 | 0.993 | 0.235 | 506 / 457 | 194 / 174 | 2.149 / 1.065 | 434 / 57 / 321 |
+| follower_mim | 0.741 | 0.991 | 0.250 | 490 / 473 | 186 / 180 | 2.132 / 1.033 | 455 / 51 / 360 |
+
+The separation of "short" on 16 cells at ss_cold is low only because both lines have reached ground by then.
 
 The chosen candidate at each condition, with today's cell beside it:
 
 | Corner | VDD | T | Zero's storage node (V), follower / today | One at the strobe (of VDD), follower / today | Zero at the strobe (of VDD), follower / today | RWL high (ns), follower / today |
 |---|---|---|---|---|---|---|
-| ss_cold | 1.62 | 0 | 1.111 / 1.235 | 0.739 / 0.643 | 1.001 / 0.774 | 1.74 / 3.51 |
-| ss_cold | 1.62 | 70 | 1.023 / 1.189 | 0.732 / 0.687 | 1.011 / 0.809 | 1.86 / 3.62 |
-| ss_cold | 1.98 | 0 | 1.180 / 1.276 | 0.735 / 0.441 | 1.002 / 0.750 | 1.15 / 3.73 |
-| ss_cold | 1.98 | 70 | 1.093 / 1.237 | 0.725 / 0.538 | 1.006 / 0.792 | 1.31 / 3.77 |
-| sf_hot | 1.62 | 0 | 1.144 / 1.255 | 0.688 / 0.484 | 0.970 / 0.658 | 1.51 / 3.48 |
-| sf_hot | 1.62 | 70 | 1.045 / 1.194 | 0.682 / 0.559 | 0.992 / 0.730 | 1.56 / 3.59 |
-| sf_hot | 1.98 | 0 | 1.199 / 1.300 | 0.725 / 0.299 | 1.003 / 0.636 | 0.97 / 3.71 |
-| sf_hot | 1.98 | 70 | 1.100 / 1.245 | 0.668 / 0.405 | 1.016 / 0.718 | 1.10 / 3.75 |
-| fs_hot | 1.62 | 0 | 1.038 / 1.146 | 0.761 / 0.591 | 1.007 / 0.790 | 1.44 / 3.70 |
-| fs_hot | 1.62 | 70 | 0.947 / 1.091 | 0.766 / 0.652 | 1.016 / 0.829 | 1.54 / 3.75 |
-| fs_hot | 1.98 | 0 | 1.120 / 1.191 | 0.762 / 0.384 | 1.021 / 0.779 | 1.00 / 3.82 |
-| fs_hot | 1.98 | 70 | 1.017 / 1.140 | 0.733 / 0.494 | 1.002 / 0.824 | 1.15 / 3.83 |
+| ss_cold | 1.62 | 0 | 1.110 / 1.235 | 0.626 / 0.630 | 1.001 / 0.768 | 1.49 / 3.57 |
+| ss_cold | 1.62 | 70 | 1.021 / 1.189 | 0.657 / 0.679 | 1.003 / 0.804 | 1.56 / 3.66 |
+| ss_cold | 1.98 | 0 | 1.179 / 1.276 | 0.638 / 0.432 | 1.005 / 0.746 | 0.97 / 3.76 |
+| ss_cold | 1.98 | 70 | 1.092 / 1.237 | 0.639 / 0.532 | 0.995 / 0.794 | 1.11 / 3.80 |
+| sf_hot | 1.62 | 0 | 1.143 / 1.254 | 0.539 / 0.471 | 0.976 / 0.652 | 1.33 / 3.53 |
+| sf_hot | 1.62 | 70 | 1.044 / 1.193 | 0.585 / 0.543 | 1.009 / 0.718 | 1.34 / 3.64 |
+| sf_hot | 1.98 | 0 | 1.199 / 1.300 | 0.544 / 0.289 | 1.002 / 0.626 | 0.89 / 3.75 |
+| sf_hot | 1.98 | 70 | 1.099 / 1.245 | 0.577 / 0.398 | 1.016 / 0.712 | 0.94 / 3.78 |
+| fs_hot | 1.62 | 0 | 1.037 / 1.146 | 0.687 / 0.579 | 1.013 / 0.783 | 1.19 / 3.73 |
+| fs_hot | 1.62 | 70 | 0.945 / 1.091 | 0.705 / 0.644 | 1.016 / 0.826 | 1.28 / 3.78 |
+| fs_hot | 1.98 | 0 | 1.119 / 1.191 | 0.662 / 0.374 | 1.005 / 0.769 | 0.84 / 3.84 |
+| fs_hot | 1.98 | 70 | 1.016 / 1.140 | 0.689 / 0.485 | 1.019 / 0.818 | 0.96 / 3.85 |
 
-A shorter storage device alone (short) makes the cell small and fast, but a zero then discharges RBL nearly as far as a one and no code fits. Raising the storage devices' source is what turns a zero off: its storage node, 0.95 to 1.2 V, then sits below the threshold with body effect, and its RBL stays within 3% of the precharge at every condition. A held source at a fixed 0.45 V does it too, but it leaves the ones weak at 1.62 V (0.85 of the supply at fs), where the follower's source sits near 0.38 V, and it has no driver. The follower from a ladder tap puts the source a threshold below a fixed share of the supply, so it falls where the nfets are slow and at low supply, where the ones are weakest, and rises where they are fast and at high supply, where the zeros are strongest. Its static window of 0.204 of the supply is 330 mV at 1.62 V, against 50 mV needed on each side and one code step of 24 mV. Tap 17 gives a slightly wider window and more separation, but holds a zero 11 mV lower at sf, 1.62 V, 0 C. A MIM capacitor on the storage node holds a one better through the hold but lowers the boost that the write wordline gives it, and it would need metal3 over every cell, so it was not taken.
+A shorter storage device alone (short) makes the cell small and fast, but a zero then discharges RBL nearly as far as a one and no code fits. Raising the storage devices' source is what turns a zero off: its storage node, 0.95 to 1.2 V, then sits below the threshold with body effect, and its RBL stays within 3% of the precharge at every condition. A held source at a fixed 0.45 V does it too, but it leaves the ones weak at 1.62 V, where the follower's source sits near 0.38 V, and it has no driver. The follower from a ladder tap puts the source a threshold below a fixed share of the supply, so it falls where the nfets are slow and at low supply, where the ones are weakest, and rises where they are fast and at high supply, where the zeros are strongest. Its static window of 0.271 of the supply is 440 mV at 1.62 V, against 50 mV needed on each side and one code step of 24 mV. Tap 17 gives a slightly wider window and more separation, but holds a zero 19 mV lower at sf, 1.62 V, 0 C. A MIM capacitor on the storage node holds a one better through the hold but lowers the boost that the write wordline gives it, and it would need metal3 over every cell, so it was not taken.
 
-The new RBL separates a one from a zero at 243 to 263 mV/ns on 16 cells and 90 to 97 mV/ns on 64 cells at ss_cold and fs_hot, 1.62 V, against the 78 mV/ns that the 64-row array needs (design review R1) and 22 to 27 mV/ns for today's cell. A held one falls from 2.32 to 2.15 V over 20 us at ff_hot, because the write wordline's rise boosts it above the supply and the boost leaks back through the write pfet, and a zero rises by 14 mV.
+The new RBL separates a one from a zero at 539 to 593 mV/ns on 16 cells and 206 to 230 mV/ns on 64 cells at ss_cold and fs_hot, 1.62 V, against the 78 mV/ns that the 64-row array needs (design review R1) and 27 to 31 mV/ns for today's cell. A held one falls from 2.35 to 2.15 V over 20 us at ff_hot, because the write wordline's rise boosts it above the supply and the boost leaks back through the write pfet, and a zero rises by 14 mV.
 
 ## Read source
 
@@ -82,7 +84,7 @@ The macro's own row is the closed-loop peaking of `benches/readsource.sp` (`read
 
 ## Timing
 
-With a zero nearly off, the strobe no longer has to wait for the falling clock edge. The timing block closes the read wordline's window 9 delay stages after the rising edge and fires SAE 2 stages later, so RBL is frozen when the latch decides (note "Latch deciding while the wordline was still high"). The delay stages slow with the cells at low supply and at the slow corner, and RWL is high for 1.0 ns at fs, 1.98 V and 1.9 ns at ss, 1.62 V, 70 C.
+With a zero nearly off, the strobe no longer has to wait for the falling clock edge. The timing block closes the read wordline's window 7 delay stages after the rising edge and fires SAE 4 stages later, so RBL is frozen when the latch decides (note "Latch deciding while the wordline was still high"). The delay stages slow with the cells at low supply and at the slow corner, and RWL is high for 0.84 ns at fs, 1.98 V, 0 C and 1.56 ns at ss, 1.62 V, 70 C. With two stages between the window's close and SAE, the extracted macro's wordline still stood at half swing when SAE rose at ss, 1.98 V, 0 C.
 
 ## Bitline load of 64 cells
 

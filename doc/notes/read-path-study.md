@@ -29,7 +29,7 @@ The write device is a pfet_01v8 of 0.42/1 um in every candidate, and every size 
 
 ## Results
 
-Run of the study script of commit 1bf3cb2 (schematic cells, figures of `build/study/table.json`):
+Run of the study script of commit 5868c4d (schematic cells, figures of `build/study/table.json`):
 
 | Candidate | Highest one (of VDD) | Lowest zero (of VDD) | Static window (of VDD) | 16 cells, ss_cold / fs_hot (mV/ns) | 64 cells, ss_cold / fs_hot (mV/ns) | One and zero after 20 us at ff_hot (V) | Window at fs_hot over 20 samples, mean / sigma / lowest (mV) |
 |---|---|---|---|---|---|---|---|

@@ -18,11 +18,11 @@ module saurel_model #(
   localparam int COLUMNS = 16;
   localparam int CODES = 32;
   localparam real MAX_STEP = 20e-12;
-  localparam string REQUIRED = "vdd c_rbl c_refl v_precharge refl_offset rwl_rise read_delay sae_rise q_delay write_one write_zero hold_one hold_zero read_sn read_rbl read_current tap_ratio vref_tau latch_offset";
+  localparam string REQUIRED = "vdd c_rbl c_refl v_precharge end_kick refl_offset rwl_rise read_delay read_end sae_rise q_delay write_one write_zero hold_one hold_zero read_sn read_rbl read_current tap_ratio vref_tau latch_offset";
 
   // file parameters, SI units
-  real vdd, c_rbl, c_refl, v_precharge, refl_offset;
-  real rwl_rise, read_delay, sae_rise, q_delay;
+  real vdd, c_rbl, c_refl, v_precharge, end_kick, refl_offset;
+  real rwl_rise, read_delay, read_end, sae_rise, q_delay;
   real write_one, write_zero, vref_tau;
   real hold_one_time[], hold_one_level[], hold_zero_time[], hold_zero_level[];
   real read_sn[], read_rbl[], read_current[], leak_current[];
@@ -50,7 +50,7 @@ module saurel_model #(
 
   // read and strobe timing, in ns
   logic [ROWS-1:0] rwl = '0;
-  real read_edge, strobe_at;
+  real read_edge, end_at, strobe_at;
   real vref_released;
   logic [15:0] decision;
   event strobe, latched;
@@ -157,14 +157,12 @@ module saurel_model #(
            * (drive[column * m + j + 1] - drive[column * m + j]);
   endfunction
 
-  // forward euler on c_rbl until the strobe, the last step cut to land on it. the wordline is still up when
-  // the latch decides
-  task automatic develop();
+  // forward euler on c_rbl up to `stop` (ns), the last step cut to land on it
+  task automatic integrate(input real stop);
     real step, started, dt;
-    tabulate_drive();
     forever begin
       step = MAX_STEP * 1e9;
-      if (strobe_at - $realtime < step) step = strobe_at - $realtime;
+      if (stop - $realtime < step) step = stop - $realtime;
       if (step < 1e-6) break;
       started = $realtime;
       #(step);
@@ -172,7 +170,17 @@ module saurel_model #(
       for (int column = 0; column < COLUMNS; column++)
         rbl[column] -= bitline_current(column, rbl[column]) * dt / c_rbl;
     end
+  endtask
+
+  // the cell's current until the read ends, where the wordline's fall steps rbl by end_kick, then the
+  // leakage of all 16 cells until the strobe
+  task automatic develop();
+    tabulate_drive();
+    integrate(end_at);
     rwl = '0;
+    foreach (rbl[column]) rbl[column] += end_kick;
+    tabulate_drive();
+    integrate(strobe_at);
   endtask
 
   // write port
@@ -192,14 +200,15 @@ module saurel_model #(
 
   // read port
 
-  // the read starts read_delay after the wordline's half-swing rise, a delay that the block runs set and that may
-  // be negative, and the strobe comes sae_rise after that rise, whatever the clock's high time
+  // the read starts read_delay and ends read_end after the wordline's half-swing rise, and the strobe comes
+  // sae_rise after that rise, whatever the clock's high time. read_delay may be negative
   always @(posedge clk) if (loaded) begin
     if (open_row >= 0) closed_at[open_row] = now();
     open_row = -1;
     read_row = ra;
     read_enable = re;
     read_edge = $realtime;
+    end_at = read_edge + (rwl_rise + read_end) * 1e9;
     strobe_at = read_edge + (rwl_rise + sae_rise) * 1e9;
 
     #((rwl_rise + read_delay) * 1e9);
@@ -336,9 +345,11 @@ module saurel_model #(
       else if (key == "c_rbl") c_rbl = values[0];
       else if (key == "c_refl") c_refl = values[0];
       else if (key == "v_precharge") v_precharge = values[0];
+      else if (key == "end_kick") end_kick = values[0];
       else if (key == "refl_offset") refl_offset = values[0];
       else if (key == "rwl_rise") rwl_rise = values[0];
       else if (key == "read_delay") read_delay = values[0];
+      else if (key == "read_end") read_end = values[0];
       else if (key == "sae_rise") sae_rise = values[0];
       else if (key == "q_delay") q_delay = values[0];
       else if (key == "write_one") write_one = values[0];
@@ -404,7 +415,8 @@ module saurel_model #(
     if (has("leak_current") && leak_current.size() != read_rbl.size())
       fail(path, leak_line, "leak_current must follow the read_rbl grid");
     if (rwl_rise + read_delay < 0.0) fail(path, line, "the read must start after the clock's rising edge");
-    if (sae_rise - read_delay < MAX_STEP) fail(path, line, "the strobe must come a 20 ps step or more after the read starts");
+    if (read_end - read_delay < MAX_STEP * (1 - 1e-9)) fail(path, line, "the read must last a 20 ps step or more");
+    if (sae_rise < read_end) fail(path, line, "the strobe must not come before the read ends");
   endtask
 
   initial begin

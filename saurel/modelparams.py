@@ -4,8 +4,8 @@ import math
 import re
 from pathlib import Path
 
-SCALARS = ("vdd", "c_rbl", "c_refl", "v_precharge", "refl_offset", "rwl_rise", "read_delay", "sae_rise", "q_delay",
-           "write_one", "write_zero")
+SCALARS = ("vdd", "c_rbl", "c_refl", "v_precharge", "end_kick", "refl_offset", "rwl_rise", "read_delay", "read_end",
+           "sae_rise", "q_delay", "write_one", "write_zero")
 CURVES = ("hold_one", "hold_zero")
 GRIDS = ("read_sn", "read_rbl")
 # the length that a counted list must have, None where another parameter sets it
@@ -16,6 +16,8 @@ ORDER = (*SCALARS, *CURVES, "read_sn", "read_rbl", "read_current", "leak_current
 OPTIONAL = ("leak_current", "cell_gain", "cell_shift")
 # what the model's own reader takes for a number
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+# the model's integration step, which a read must last at least
+STEP = 20e-12
 
 
 class ParamsError(ValueError):
@@ -90,6 +92,14 @@ def parse(text, name="<text>"):
     if "leak_current" in params and len(params["leak_current"]) != columns:
         raise ParamsError(f"{name}:{lines['leak_current']}: leak_current has {len(params['leak_current'])} values "
                           f"for a read_rbl grid of {columns}")
+
+    # read timing, as the model checks it
+    if params["rwl_rise"] + params["read_delay"] < 0:
+        raise ParamsError(f"{name}:{lines['read_delay']}: the read must start after the clock's rising edge")
+    if params["read_end"] - params["read_delay"] < STEP * (1 - 1e-9):
+        raise ParamsError(f"{name}:{lines['read_end']}: the read must last a 20 ps step or more")
+    if params["sae_rise"] < params["read_end"]:
+        raise ParamsError(f"{name}:{lines['sae_rise']}: the strobe must not come before the read ends")
     return params
 
 

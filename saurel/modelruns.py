@@ -25,29 +25,42 @@ LONG_HOLD_TIMES = [30e-6, 40e-6, 50e-6, 60e-6, 80e-6, 100e-6, 150e-6, 200e-6]
 HOLD_TMAX = 100e-9
 # the write window is shut once the write wordline is this far up, and the pfet is off for either level
 CLOSED = 0.9
-# effective capacitance over the swing of a read, from a precharged line down to below a held one
-CAP_TOP, CAP_BOTTOM = 0.9, 0.45
+# effective capacitance: RBL's over the swing of a read, from CAP_TOP of the supply down to the column's one at the
+# strobe, and REFL's between fixed shares of the supply below the top tap that it starts from
+CAP_TOP = 0.95
+REFL_TOP, REFL_BOTTOM = 0.9, 0.45
 CAP_CURRENT = 3e-6
+# one cell's share of RBL's capacitance, from a line of PROBE_CAP with an unselected cell on it, so that the
+# discharge run's lines, which carry a cell of their own, do not count it twice
+PROBE_CAP = 25e-15
+PROBE_RAMP = (1e-9, 13e-9)
 # the ramps start once the strobe, which fires inside the high phase, and the latch's reset are over, because
 # the latch's kick moves the lines by tenths of a volt
 CAP_RAMPS = {"rbl": (20e-9, 40e-9), "refl": (46e-9, 66e-9)}
 CAP_HIGH = 70e-9
 STROBE = 0.1
-# read table: the wordline rises, then the bitline steps down the grid, each level held long enough for the
-# displacement current of its edge to die away
+# read table: the wordline rises and stays at its top, then the bitline steps down the grid, each level held
+# long enough for the displacement current of its edge to die away
 READ_RISE = 1e-9
 WORDLINE_EDGE = 0.2e-9
 READ_START = 2e-9
 READ_STEP = 2e-9
 READ_SETTLE = 0.1e-9
-# the discharge run goes on this long past the strobe, and the model reads no level that a line passes later
+# the discharge run's lines under a wordline that stays up go on this long past the strobe, and the model reads no
+# level that such a line passes later
 DISCHARGE_PAST = 1e-9
 # the model's integration step
 MODEL_STEP = 20e-12
-# the read runs take the column's own rising wordline over this span around its half-swing crossing
+# the read runs take the column's own wordline pulse from SHAPE_LEAD before its half-swing rise to SHAPE_TAIL
+# after its half-swing fall
 SHAPE_LEAD = 0.8e-9
-SHAPE_SPAN = 3e-9
+SHAPE_TAIL = 0.6e-9
 SHAPE_STEP = 20e-12
+# the discharge run's lines are held at the column's RBL through this conductance until the wordline's half-swing
+# rise, and let go over HOLD_EDGE, because in the column the precharge's and the reference's edges still move RBL
+# while the wordline rises
+HOLD_CONDUCTANCE = 10e-3
+HOLD_EDGE = 20e-12
 LADDER_STEP = 1e-6
 OFFSETS = 16
 
@@ -105,8 +118,9 @@ def farads(word):
 
 
 def cell_wiring(text, rows=ROWS):
-    """The wiring capacitance on the storage and middle nodes of a cell of the extracted column, the mean over
-    its rows, as {(net, net): farads} in the cell's own net names. Nothing where the column is the schematic."""
+    """The wiring capacitance on the storage and middle nodes of a cell of the extracted column, and between its
+    own read wordline and RBL, the mean over its rows, as {(net, net): farads} in the cell's own net names.
+    Nothing where the column is the schematic."""
     found = re.search(r"(?ms)^\.subckt\s+saurel_column\b.*?^\.ends", text)
     if not found:
         raise measure.MeasureError("the netlist holds no saurel_column")
@@ -116,7 +130,7 @@ def cell_wiring(text, rows=ROWS):
     for row in range(rows):
         for first, second, value in capacitors:
             nets = sorted((cell_net(first, row), cell_net(second, row)), key=CELL_NETS.index)
-            if nets[0] not in ("sn", "mid") or nets[0] == nets[1]:
+            if (nets[0] not in ("sn", "mid") or nets[0] == nets[1]) and nets != ["rwl", "rbl"]:
                 continue
             wiring[tuple(nets)] = wiring.get(tuple(nets), 0.0) + farads(value) / rows
     return wiring
@@ -134,8 +148,8 @@ SOURCES = ("cells/saurel_ladder.spice", "cells/saurel_readsource.spice")
 
 
 def wordline_points(shape):
-    """PWL points of the read deck's wordline: `shape` is (time after the half-swing crossing, share of the
-    supply) pairs, placed so that the crossing falls at READ_RISE. Without a shape, a linear edge."""
+    """PWL points of a read deck's wordline: `shape` is (time after the half-swing rise, share of the supply)
+    pairs, placed so that the rise falls at READ_RISE. Without a shape, a linear edge that stays up."""
     shape = shape or [(-WORDLINE_EDGE / 2, 0.0), (WORDLINE_EDGE / 2, 1.0)]
     if READ_RISE + shape[0][0] <= 0:
         raise measure.MeasureError(f"the wordline shape starts {-shape[0][0]:.4g} s before its crossing, "
@@ -144,17 +158,25 @@ def wordline_points(shape):
     return " ".join(points)
 
 
+def rising(shape):
+    """The pulse up to its first point at its top, after which a deck's wordline stays there."""
+    if not shape:
+        return shape
+    top = max(range(len(shape)), key=lambda index: (shape[index][1], -index))
+    return shape[:top + 1]
+
+
 def read_deck(vdd, sn_grid, rbl_grid, cells=("cells/saurel_bitcell.spice",), wiring=None, wordline=None,
               sources=SOURCES):
     """One selected cell for each storage-node level, all on one bitline, with their storage nodes left floating
     from that level, so that each keeps the boost that the rising wordline gives it through the read device.
     The bitline then steps down the grid, and the unselected cells, holding ones, give the leakage. `wiring`
-    adds the drawn cell's capacitance to each selected cell, and `wordline` is the shape of the column's own
-    wordline (see wordline_points). The storage devices' sources sit at the idle level of the read source, fed
-    from the ladder's tap 17 at the corner, through a copy, because together the cells draw far more than a
-    column does."""
+    adds the drawn cell's capacitance to each selected cell. `wordline` is the column's own wordline pulse (see
+    wordline_points), whose rise the deck takes before it holds the wordline at the pulse's top. The storage
+    devices' sources sit at the idle level of the read source, fed from the ladder's tap 17 at the corner,
+    through a copy, because together the cells draw far more than a column does."""
     lines = [spice.netlist([*cells, *sources]).rstrip(), "", "vdd vdd 0 {vdd}", "vss vss 0 0", "vwwlb wwlb 0 {vdd}",
-             "vwbl wbl 0 0", "vheld held 0 {vdd}", f"vrwl rwl 0 pwl({wordline_points(wordline)})"]
+             "vwbl wbl 0 0", "vheld held 0 {vdd}", f"vrwl rwl 0 pwl({wordline_points(rising(wordline))})"]
     points = [f"0 {rbl_grid[-1]:.6g}"]
     for index, level in enumerate(reversed(rbl_grid)):
         begin = READ_START + index * READ_STEP
@@ -168,12 +190,26 @@ def read_deck(vdd, sn_grid, rbl_grid, cells=("cells/saurel_bitcell.spice",), wir
                   f".ic v(sn{index})={level:.6g}", *wires(wiring, index, {"sn": f"sn{index}", "mid": f"xsel{index}.mid"})]
     lines += ["vleak rbl rbl_leak 0"]
     lines += [f"Xoff{row} wbl wwlb rbl_leak vss held vrs vdd vss saurel_bitcell" for row in range(1, ROWS)]
+    begin, end = PROBE_RAMP
+    ramp = f"0 0 {begin * 1e9:.6g}n 0 {begin * 1e9 + 0.2:.6g}n {CAP_CURRENT:.6g} {end * 1e9:.6g}n {CAP_CURRENT:.6g} {end * 1e9 + 0.2:.6g}n 0"
+    lines += ["", "* a line with an unselected cell, discharged at a constant current", f"Cprobe probe vss {PROBE_CAP * 1e15:.6g}f",
+              "Xprobe wbl wwlb probe vss snprobe vrs vdd vss saurel_bitcell", f".ic v(probe)={vdd:.6g} v(snprobe)={vdd:.6g}",
+              f"iprobe probe vss pwl({ramp})",
+              *wires(wiring, "probe", {"sn": "snprobe", "mid": "xprobe.mid", "rwl": "vss", "rbl": "probe"})]
     stop = READ_START + len(rbl_grid) * READ_STEP
-    save = " ".join(["v(rbl)", "i(vleak)", *(f"i(vsel{index}) v(sn{index})" for index in range(len(sn_grid)))])
+    save = " ".join(["v(rbl)", "i(vleak)", "v(probe)", *(f"i(vsel{index}) v(sn{index})" for index in range(len(sn_grid)))])
     # gear integration, because the trapezoidal rule rings on the currents into the stepped bitline
     lines += ["", ".options klu method=gear", f".tran 10p {stop * 1e9:.6g}n 0 100p", f".save {save}",
               ".control", "run", "write read.raw", "rusage totalcputime", ".endc"]
     return "\n".join(lines)
+
+
+def cell_share(data, top, bottom):
+    """The capacitance that one unselected cell and its wiring add to RBL between `top` and `bottom` (volts),
+    from the read run's probe line."""
+    if "v(probe)" not in data:
+        raise measure.MeasureError("the read run holds no probe line")
+    return capacitance(data["time"], data["v(probe)"], CAP_CURRENT, *PROBE_RAMP, top, bottom) - PROBE_CAP
 
 
 def wires(wiring, name, nodes):
@@ -183,37 +219,53 @@ def wires(wiring, name, nodes):
 
 
 def discharge_deck(vdd, sn_grid, capacitance, start, stop, cells=("cells/saurel_bitcell.spice",), wiring=None,
-                   wordline=None, sources=SOURCES):
-    """For each storage-node level, a cell that discharges a line of RBL's `capacitance` from `start` until
-    `stop`, as a read does. A falling bitline pulls the middle node and, through the storage device's gate, the storage node down
-    with it, and that charge is drawn from the cell's current, so a static sweep reads high, most where the line
-    has fallen furthest.
+                   wordline=None, pulsed=None, load=(0.0, 0.0), sources=SOURCES):
+    """For each storage-node level, a line of RBL's `capacitance` held at `start` until the wordline's half-swing
+    rise, and then discharged by its cell until `stop`, as a read does, under the rise of the column's
+    `wordline` held at its top. A falling bitline pulls the middle node and, through the storage device's gate,
+    the storage node down with it, and that charge is drawn from the cell's current, so a static sweep reads
+    high, most where the line has fallen furthest. `pulsed` names further storage-node levels, each with a line
+    under the whole pulse, the wordline's fall included.
 
     Each line has a read source of its own on the ladder's tap, with the current of 15 more columns like its own
-    and of the 240 unselected cells of the macro, copied from one cell each. The read source then rises as it
-    does where all 16 columns read the same level, as in every sequence that the model is run with. The
-    followers take the tap through a buffer, because the macro's tap feeds one follower, not one a level."""
-    more_selected, more_unselected = pattern.COLUMNS - 1, pattern.COLUMNS * (ROWS - 1) - 1
+    and of the 240 unselected cells of the macro, copied from one cell each, and the wire and junction
+    capacitance on vrs of its own column and of the 15 others (`load`), placed on either side of the copies as
+    in the column runs. The read source then rises as it does where all 16 columns read the same level, as in
+    every sequence that the model is run with. The followers take the tap through a buffer, because the
+    macro's tap feeds one follower, not one a level."""
     lines = [spice.netlist([*cells, *sources]).rstrip(), "", "vdd vdd 0 {vdd}", "vss vss 0 0", "vwwlb wwlb 0 {vdd}",
-             "vwbl wbl 0 0", "vheld held 0 {vdd}", f"vrwl rwl 0 pwl({wordline_points(wordline)})", "",
-             "Xladder vss vss vss vss vss vref vread vdd vss saurel_ladder", "evread vreadcopy 0 vread 0 1"]
-    for index, level in enumerate(sn_grid):
-        lines += ["", f"Cfree{index} free{index} vss {capacitance * 1e15:.6g}f", f"vfree{index} free{index} cell{index} 0",
-                  f"Xfree{index} wbl wwlb cell{index} rwl sn{index} vrs{index} vdd vss saurel_bitcell",
-                  f".ic v(sn{index})={level:.6g} v(free{index})={start:.6g}",
-                  f"Xsource{index} vreadcopy source{index} vdd vss saurel_readsource",
-                  f"vsource{index} vrs{index} source{index} 0", f"fsource{index} vss source{index} vsource{index} {more_selected}",
-                  f"Xoff{index} wbl wwlb vdd vss snoff{index} off{index} vdd vss saurel_bitcell",
-                  f".ic v(snoff{index})={vdd:.6g}",
-                  f"voff{index} off{index} source{index} 0", f"foff{index} vss source{index} voff{index} {more_unselected}",
-                  *wires(wiring, f"free{index}", {"sn": f"sn{index}", "mid": f"xfree{index}.mid", "rbl": f"free{index}",
-                                                  "vrs": f"vrs{index}"}),
-                  *wires(wiring, f"off{index}", {"sn": f"snoff{index}", "mid": f"xoff{index}.mid", "rbl": "vdd", "rwl": "vss",
-                                                 "vrs": f"off{index}"})]
-    save = " ".join(f"v(free{index}) i(vfree{index})" for index in range(len(sn_grid)))
+             "vwbl wbl 0 0", "vheld held 0 {vdd}", f"vrwl rwl 0 pwl({wordline_points(rising(wordline))})"]
+    if pulsed:
+        lines += [f"vpulse pulse 0 pwl({wordline_points(wordline)})"]
+    lines += [f"vhold hold 0 pwl(0 1 {(READ_RISE - HOLD_EDGE) * 1e9:.6g}n 1 {READ_RISE * 1e9:.6g}n 0)"]
+    lines += ["", "Xladder vss vss vss vss vss vref vread vdd vss saurel_ladder", "evread vreadcopy 0 vread 0 1"]
+    names = [(str(index), level, "rwl") for index, level in enumerate(sn_grid)]
+    names += [(name, level, "pulse") for name, level in (pulsed or {}).items()]
+    for name, level, gate in names:
+        lines += ["", *discharge_line(name, level, gate, vdd, capacitance, start, wiring, load)]
+    save = " ".join(f"v(free{name}) i(vfree{name})" for name, _, _ in names)
     lines += ["", ".options klu method=gear", f".tran 10p {stop * 1e9:.6g}n 0 20p", f".save {save}",
               ".control", "run", "write discharge.raw", "rusage totalcputime", ".endc"]
     return "\n".join(lines)
+
+
+def discharge_line(name, level, gate, vdd, capacitance, start, wiring, load):
+    """One line of the discharge run, its cell on wordline `gate`, and its read source with the macro's load."""
+    more_selected, more_unselected = pattern.COLUMNS - 1, pattern.COLUMNS * (ROWS - 1) - 1
+    return [f"Cfree{name} free{name} vss {capacitance * 1e15:.6g}f", f"vfree{name} free{name} cell{name} 0",
+            f"Xfree{name} wbl wwlb cell{name} {gate} sn{name} vrs{name} vdd vss saurel_bitcell",
+            f".ic v(sn{name})={level:.6g} v(free{name})={start:.6g}",
+            f"Bhold{name} free{name} vss i={HOLD_CONDUCTANCE:g}*v(hold)*(v(free{name})-{start:.6g})",
+            f"Xsource{name} vreadcopy source{name} vdd vss saurel_readsource",
+            f"Cown{name} vrs{name} vss {load[0] * 1e15:.6g}f", f"Cload{name} source{name} vss {load[1] * 1e15:.6g}f",
+            f"vsource{name} vrs{name} source{name} 0", f"fsource{name} vss source{name} vsource{name} {more_selected}",
+            f"Xoff{name} wbl wwlb vdd vss snoff{name} off{name} vdd vss saurel_bitcell",
+            f".ic v(snoff{name})={vdd:.6g}",
+            f"voff{name} off{name} source{name} 0", f"foff{name} vss source{name} voff{name} {more_unselected}",
+            *wires(wiring, f"free{name}", {"sn": f"sn{name}", "mid": f"xfree{name}.mid", "rwl": gate,
+                                           "rbl": f"free{name}", "vrs": f"vrs{name}"}),
+            *wires(wiring, f"off{name}", {"sn": f"snoff{name}", "mid": f"xoff{name}.mid", "rbl": "vdd", "rwl": "vss",
+                                          "vrs": f"off{name}"})]
 
 
 def read_table(data, sn_grid, rbl_grid, freed=None):
@@ -267,21 +319,27 @@ def discharge(data, index, rbl_grid, static):
     return found
 
 
-def run_read(where, vdd, point=None, capacitance=None, wordline=None, release=None, strobe=None):
+def run_read(where, vdd, point=None, capacitance=None, wordline=None, release=None, strobe=None, pulsed=None,
+             one=None):
     """The read table and the unselected cells' leakage, and the discharge run (None without RBL's capacitance).
-    The discharge run's lines start from `release`, RBL's level as the wordline starts to rise, and run until
-    DISCHARGE_PAST after `strobe`, the strobe's time after the wordline's half-swing rise."""
+    The discharge run's lines are let go at `release`, the column's RBL at the wordline's half-swing rise, and
+    run until DISCHARGE_PAST after `strobe`, the strobe's time after the wordline's half-swing rise. `pulsed`
+    are the storage-node levels that also get a line under the whole wordline pulse. Each line carries RBL's
+    `capacitance`, measured from CAP_TOP of the supply down to `one`, less one cell's share over that swing."""
     sn_grid, rbl_grid = grid(vdd + SN_HEADROOM), grid(vdd + RBL_HEADROOM)
     wiring = netlist_wiring()
     log, seconds = simulate(read_deck(vdd, sn_grid, rbl_grid, wiring=wiring, wordline=wordline), where, "read", point)
+    data = raw.read(Path(where) / "read.raw")
     freed = None
     if capacitance:
+        line = capacitance - cell_share(data, CAP_TOP * vdd, one)
         stop = READ_RISE + strobe + DISCHARGE_PAST
-        text = discharge_deck(vdd, sn_grid, capacitance, release or vdd, stop, wiring=wiring, wordline=wordline)
+        text = discharge_deck(vdd, sn_grid, line, release or vdd, stop, wiring=wiring, wordline=wordline,
+                              pulsed=pulsed, load=vrs_load())
         log, more = simulate(text, where, "discharge", point)
         seconds += more
         freed = raw.read(Path(where) / "discharge.raw")
-    current, leak = read_table(raw.read(Path(where) / "read.raw"), sn_grid, rbl_grid, freed)
+    current, leak = read_table(data, sn_grid, rbl_grid, freed)
     return {"read_sn": sn_grid, "read_rbl": rbl_grid, "read_current": current, "leak_current": leak}, freed, seconds
 
 
@@ -297,6 +355,14 @@ def column_loads(path=LOADS):
     if not found:
         raise measure.MeasureError(f"{path} holds no capacitor")
     return found
+
+
+def vrs_load(path=LOADS):
+    """The wire and junction capacitance on vrs of one column and of the other 15, from the load file."""
+    found = [value for _, net, _, value in column_loads(path) if net == "vrs"]
+    if len(found) != 1:
+        raise measure.MeasureError(f"{path} holds {len(found)} capacitors on vrs, not one")
+    return found[0] / (pattern.COLUMNS - 1), found[0]
 
 
 def absent_loads(absent, path=LOADS):
@@ -408,14 +474,24 @@ def run_hold(where, vdd, point=None, hold=levels.LONG_HOLD):
 
 # effective bitline capacitance
 
-def capacitance(time, line, current, start, end, vdd):
-    """Charge drawn over the voltage it took, between CAP_TOP and CAP_BOTTOM of the supply, while a constant
-    current is drawn from the line between `start` and `end`."""
-    top = measure.crossing(time, line, CAP_TOP * vdd, "fall", after=start)
-    bottom = measure.crossing(time, line, CAP_BOTTOM * vdd, "fall", after=top)
-    if bottom > end:
-        raise measure.MeasureError(f"the line falls to {CAP_BOTTOM} of the supply only after the current stops")
-    return current * (bottom - top) / ((CAP_TOP - CAP_BOTTOM) * vdd)
+def capacitance(time, line, current, start, end, top, bottom):
+    """Charge drawn over the voltage it took, from `top` down to `bottom` (volts), while a constant current is
+    drawn from the line between `start` and `end`."""
+    if not top > bottom:
+        raise measure.MeasureError(f"the capacitance is asked for from {top:.4g} V up to {bottom:.4g} V")
+    upper = measure.crossing(time, line, top, "fall", after=start)
+    lower = measure.crossing(time, line, bottom, "fall", after=upper)
+    if lower > end:
+        raise measure.MeasureError(f"the line falls to {bottom:.4g} V only after the current stops")
+    return current * (lower - upper) / (top - bottom)
+
+
+def capacitances(data, vdd, one):
+    """RBL's capacitance from CAP_TOP of the supply down to `one`, a one's level at the strobe, and REFL's."""
+    time = data["time"]
+    rbl, refl = CAP_RAMPS["rbl"], CAP_RAMPS["refl"]
+    return {"c_rbl": capacitance(time, data["v(xcol0.rbl)"], CAP_CURRENT, *rbl, CAP_TOP * vdd, one),
+            "c_refl": capacitance(time, data["v(xcol0.refl)"], CAP_CURRENT, *refl, REFL_TOP * vdd, REFL_BOTTOM * vdd)}
 
 
 def run_capacitance(where, vdd, point=None):
@@ -431,20 +507,19 @@ def run_capacitance(where, vdd, point=None):
     text = column_deck(cycles, stop, ["v(clk)", "v(xcol0.rbl)", "v(xcol0.refl)"], code=trim.CODES - 1, extra=extra,
                        paced=False, tmax=50e-12, raw_name="capacitance.raw", high=CAP_HIGH)
     log, seconds = simulate(text, where, "capacitance", point)
-    data = raw.read(Path(where) / "capacitance.raw")
-    found = {}
-    for name, (begin, end) in CAP_RAMPS.items():
-        found[f"c_{name}"] = capacitance(data["time"], data[f"v(xcol0.{name})"], CAP_CURRENT, begin, end, vdd)
-    return found, seconds
+    return raw.read(Path(where) / "capacitance.raw"), seconds
 
 
 # wordline edges, strobe and release level
 
 def edge_cycles():
     """A one into row 1 and a zero into row 2, then reads of 1, 2 and 1. The ones are read at the top code and
-    the zero at the bottom code, so that every read turns Q over at any corner, and VREF settles in between."""
-    return [Cycle(), Cycle(write=1, data=1), Cycle(write=2, data=0), Cycle(read=1, expect=1, pause=levels.SETTLE),
-            Cycle(read=2, expect=0, pause=levels.SETTLE), Cycle(read=1, expect=1), Cycle()]
+    the zero at the bottom code, so that every read turns Q over at any corner, and VREF settles in between.
+    Every read follows a pause with the clock low, as the reads after a hold do: the first read's wordline
+    fell 17 ps early at tt straight after a write cycle."""
+    return [Cycle(), Cycle(write=1, data=1), Cycle(write=2, data=0), Cycle(pause=levels.SETTLE),
+            Cycle(read=1, expect=1, pause=levels.SETTLE), Cycle(read=2, expect=0, pause=levels.SETTLE),
+            Cycle(read=1, expect=1), Cycle()]
 
 
 def edge_codes(cycles):
@@ -469,6 +544,34 @@ def cell_current(found):
         row = [numpy.interp(line, rbl, values) for values in table]
         return numpy.interp(storage, sn, row) + numpy.interp(line, rbl, leak)
     return current
+
+
+def drive(found, storage, selected=True):
+    """The current on the read_rbl grid of a line whose cell holds `storage`, as the model sets it up for a read:
+    the cell's own with the leakage of the 15 beside it, or with the wordline down the leakage of all 16."""
+    table = numpy.asarray(found["read_current"])
+    leak = numpy.asarray(found["leak_current"])
+    if not selected:
+        return leak * ROWS / (ROWS - 1)
+    return numpy.array([numpy.interp(storage, found["read_sn"], column) for column in table.T]) + leak
+
+
+def integrate(line, currents, found, span):
+    """RBL after `span` of the model's forward Euler steps on `currents` (on the read_rbl grid), the last step
+    cut to land on the span's end."""
+    done = 0.0
+    while span - done > 1e-15:
+        step = min(MODEL_STEP, span - done)
+        line -= float(numpy.interp(line, found["read_rbl"], currents)) * step / found["c_rbl"]
+        done += step
+    return line
+
+
+def model_read(found, storage, end, kick):
+    """RBL at the strobe in the model's read of a cell at `storage`: from v_precharge at read_delay to `end` on
+    the cell's current, then the step `kick`, then the leakage alone until the strobe."""
+    line = integrate(found["v_precharge"], drive(found, storage), found, end - found["read_delay"])
+    return integrate(line + kick, drive(found, storage, selected=False), found, found["sae_rise"] - end)
 
 
 def line_start(data, index):
@@ -506,28 +609,65 @@ def read_start(found, freed):
     return {"v_precharge": level, "read_delay": reached - spent - READ_RISE}
 
 
+def read_end(found, freed):
+    """The end of the model's read after the wordline's half-swing rise, and RBL's step there, so that the
+    model's reads of a fresh one and a fresh zero reach, at the strobe, the levels of the discharge run's lines
+    under the whole wordline pulse. The table cannot follow the wordline's fall, during which the cell's current
+    dies away and the wordline pulls charge out of RBL. The end stands in for the first, and the step for the
+    second."""
+    strobe = READ_RISE + found["sae_rise"]
+    target = {}
+    for name in ("one", "zero"):
+        if f"v(free{name})" not in freed:
+            raise measure.MeasureError(f"the discharge run holds no pulsed {name}")
+        target[name] = at(freed, f"v(free{name})", strobe)
+        if not math.isfinite(target[name]):
+            raise measure.MeasureError(f"the pulsed {name}'s line is not finite at the strobe")
+
+    def miss(end):
+        # the step that puts the one on its line, and the zero's miss with that step
+        kick = 0.0
+        for _ in range(3):
+            kick += target["one"] - model_read(found, found["write_one"], end, kick)
+        return kick, model_read(found, found["write_zero"], end, kick) - target["zero"]
+
+    low, high = found["read_delay"] + MODEL_STEP, found["sae_rise"]
+    if not (low < high and miss(low)[1] < 0 < miss(high)[1]):
+        raise measure.MeasureError(f"no end of the model's read between {low:.4g} and {high:.4g} s brings a fresh "
+                                   f"one and zero to their lines at the strobe ({target['one']:.4g} and "
+                                   f"{target['zero']:.4g} V)")
+    while high - low > 1e-15:
+        middle = (low + high) / 2
+        if miss(middle)[1] < 0:
+            low = middle
+        else:
+            high = middle
+    return {"read_end": high, "end_kick": miss(high)[0]}
+
+
 def read_edges(data, cycles, vdd):
-    """Per read: RWL's rise against the clock, the strobe (SAE at STROBE of the supply) against RWL's rise, Q
-    against the strobe where Q turns over, RBL at release, and REFL less VREF at the strobe."""
+    """Per read: RWL's rise against the clock, its fall and the strobe (SAE at STROBE of the supply) against
+    RWL's rise, Q against the strobe where Q turns over, RBL at RWL's rise (`release`, where the read runs
+    release their lines) and, in the reads of a one, at the strobe (`one`), and REFL less VREF at the strobe."""
     time = data["time"]
     half = vdd / 2
-    names = ["rwl_rise", "sae_rise", "q_delay", "release", "refl_offset"]
+    names = ["rwl_rise", "rwl_fall", "sae_rise", "q_delay", "release", "one", "refl_offset"]
     figures = {name: [] for name in names}
     for cycle, start in zip(cycles, pattern.rises(cycles)):
         if cycle.read is None:
             continue
         wordline = data[f"v(rwl{cycle.read})"]
         clock_rise = measure.crossing(time, data["v(clk)"], half, "rise", after=start - 1e-9)
-        start_up = measure.crossing(time, wordline, STROBE * vdd, "rise", after=start - 1e-9)
-        wordline_rise = measure.crossing(time, wordline, half, "rise", after=start - 1e-9)
-        wordline_fall = measure.crossing(time, wordline, half, "fall", after=wordline_rise)
-        strobe = measure.crossing(time, data["v(sae)"], STROBE * vdd, "rise", after=wordline_rise)
-        if not clock_rise < wordline_rise < strobe < wordline_fall < start + PERIOD:
-            raise measure.MeasureError(f"read at {start:.4g} s: the strobe at {strobe:.4g} s does not fall inside "
-                                       f"the wordline's pulse ({wordline_rise:.4g} to {wordline_fall:.4g} s)")
+        wordline_rise, wordline_fall, strobe = read_window(time, wordline, data["v(sae)"], vdd, start - 1e-9)
+        if not clock_rise < wordline_rise < wordline_fall < strobe < start + PERIOD:
+            raise measure.MeasureError(f"read at {start:.4g} s: the wordline falls at {wordline_fall:.4g} s, "
+                                       f"not between its rise and the strobe at {strobe:.4g} s")
         figures["rwl_rise"].append(wordline_rise - clock_rise)
+        figures["rwl_fall"].append(wordline_fall - wordline_rise)
         figures["sae_rise"].append(strobe - wordline_rise)
-        figures["release"].append(at(data, "v(xcol0.rbl)", start_up))
+        figures["release"].append(at(data, "v(xcol0.rbl)", wordline_rise))
+        if cycle.expect & 1:
+            figures["one"].append(at(data, "v(xcol0.rbl)", strobe))
         figures["refl_offset"].append(at(data, "v(xcol0.refl)", strobe) - at(data, "v(vref)", strobe))
         before, after = at(data, "v(q0)", start), at(data, "v(q0)", start + PERIOD)
         if (before < half) != (after < half):
@@ -537,19 +677,41 @@ def read_edges(data, cycles, vdd):
         raise measure.MeasureError("the run holds no read")
     if not figures["q_delay"]:
         raise measure.MeasureError("Q turns over in no read")
+    if not figures["one"]:
+        raise measure.MeasureError("the run holds no read of a one")
     return {name: float(numpy.mean(values)) for name, values in figures.items()}
 
 
+def read_window(time, wordline, sae, vdd, after):
+    """RWL's half-swing rise and fall and the strobe, SAE's rise through STROBE of the supply, of the read that
+    starts after `after`. The strobe is looked for from the wordline's rise, so that one that comes too early is
+    caught."""
+    wordline_rise = measure.crossing(time, wordline, vdd / 2, "rise", after=after)
+    wordline_fall = measure.crossing(time, wordline, vdd / 2, "fall", after=wordline_rise)
+    strobe = measure.crossing(time, sae, STROBE * vdd, "rise", after=wordline_rise)
+    return wordline_rise, wordline_fall, strobe
+
+
 def wordline_shape(data, cycles, vdd):
-    """The rising read wordline of the first read, as (time after its half-swing crossing, share of the supply)
-    pairs from SHAPE_LEAD before the crossing to SHAPE_SPAN after it."""
+    """The read wordline's pulse, the mean over the reads, each placed on its own half-swing rise, as (time after
+    that rise, share of the supply) pairs from SHAPE_LEAD before it to SHAPE_TAIL after the latest half-swing fall,
+    in steps of SHAPE_STEP. The fall moves by some 20 ps from read to read at tt, and a cell still draws most of
+    its current as it starts."""
     time = data["time"]
-    cycle, start = next((cycle, start) for cycle, start in zip(cycles, pattern.rises(cycles)) if cycle.read is not None)
-    wordline = data[f"v(rwl{cycle.read})"]
-    crossing = measure.crossing(time, wordline, vdd / 2, "rise", after=start - 1e-9)
-    steps = int(round((SHAPE_LEAD + SHAPE_SPAN) / SHAPE_STEP))
-    return [(when, at(data, f"v(rwl{cycle.read})", crossing + when) / vdd)
-            for when in (-SHAPE_LEAD + index * SHAPE_STEP for index in range(steps + 1))]
+    reads = [(f"v(rwl{cycle.read})", start) for cycle, start in zip(cycles, pattern.rises(cycles)) if cycle.read is not None]
+    if not reads:
+        raise measure.MeasureError("the run holds no read")
+    edges = []
+    for name, start in reads:
+        rise = measure.crossing(time, data[name], vdd / 2, "rise", after=start - 1e-9)
+        edges.append((name, rise, measure.crossing(time, data[name], vdd / 2, "fall", after=rise)))
+    span = max(fall - rise for _, rise, fall in edges)
+    steps = int(math.ceil((SHAPE_LEAD + span + SHAPE_TAIL) / SHAPE_STEP - 1e-9))
+    shape = []
+    for index in range(steps + 1):
+        when = -SHAPE_LEAD + index * SHAPE_STEP
+        shape.append((when, float(numpy.mean([at(data, name, rise + when) for name, rise, _ in edges])) / vdd))
+    return shape
 
 
 def run_edges(where, vdd, point=None):
@@ -657,18 +819,17 @@ def reference_cycles(hold=levels.HOLD):
 
 
 def column_levels(data, cycles, vdd):
-    """RBL just before SAE rises in the read of the held one and of the held zero."""
+    """RBL at the strobe in the read of the held one and of the held zero, with the wordline down by then."""
     time = data["time"]
     found = {}
     for cycle, start in zip(cycles, pattern.rises(cycles)):
         if cycle.read is None:
             continue
-        wordline_rise = measure.crossing(time, data[f"v(rwl{cycle.read})"], vdd / 2, "rise", after=start)
-        wordline_fall = measure.crossing(time, data[f"v(rwl{cycle.read})"], vdd / 2, "fall", after=wordline_rise)
-        strobe = measure.crossing(time, data["v(sae)"], STROBE * vdd, "rise", after=start)
-        if not start < wordline_rise < strobe < wordline_fall < start + PERIOD:
-            raise measure.MeasureError(f"read at {start:.4g} s: the strobe at {strobe:.4g} s does not fall inside "
-                                       f"the wordline's pulse ({wordline_rise:.4g} to {wordline_fall:.4g} s)")
+        wordline_rise, wordline_fall, strobe = read_window(time, data[f"v(rwl{cycle.read})"], data["v(sae)"], vdd,
+                                                           start)
+        if not start < wordline_rise < wordline_fall < strobe < start + PERIOD:
+            raise measure.MeasureError(f"read at {start:.4g} s: the wordline falls at {wordline_fall:.4g} s, "
+                                       f"not between its rise and the strobe at {strobe:.4g} s")
         found[cycle.group] = at(data, "v(xcol0.rbl)", strobe)
     for group in ("one", "zero"):
         if group not in found:
@@ -688,27 +849,34 @@ def run_reference(where, vdd, point=None):
 
 def parameters(where=None, point=None, vdd=None, hold=levels.LONG_HOLD):
     """The model's parameters at one corner, from the block runs, each in its own folder under `where`, the CPU
-    seconds of each run, and RBL's level at release, which the parameters replace with its effective level.
-    `hold` is the length of the hold curves, past which the model holds a level flat."""
+    seconds of each run, and the figures of the column run that the parameters stand in for: RBL where the read
+    runs release their lines, and RWL's fall. `hold` is the length of the hold curves, past which the model holds
+    a level flat."""
     where = Path(where or folder())
     point = point or corner()
     vdd = levels.supply(vdd, point)
     found = {"vdd": vdd}
     seconds = {}
-    for name, step in (("capacitance", run_capacitance), ("hold", functools.partial(run_hold, hold=hold)),
-                       ("ladder", run_ladder)):
+    ramps, seconds["capacitance"] = run_capacitance(where / "capacitance", vdd, point)
+    for name, step in (("hold", functools.partial(run_hold, hold=hold)), ("ladder", run_ladder)):
         figures, seconds[name] = step(where / name, vdd, point)
         found.update(figures)
 
-    # the read runs take the column's own wordline, release level and strobe
+    # the read runs take the column's own wordline pulse, release level and strobe, and RBL's capacitance over
+    # the swing of its reads
     data, cycles, seconds["edges"] = run_edges(where / "edges", vdd, point)
     found.update(read_edges(data, cycles, vdd))
+    found.update(capacitances(ramps, vdd, found["one"]))
+    fresh = {"one": found["write_one"], "zero": found["write_zero"]}
     figures, freed, seconds["read"] = run_read(where / "read", vdd, point, found["c_rbl"],
-                                               wordline_shape(data, cycles, vdd), found["release"], found["sae_rise"])
+                                               wordline_shape(data, cycles, vdd), found["release"], found["sae_rise"],
+                                               fresh, found["one"])
     found.update(figures)
     found.update(read_start(found, freed))
+    found.update(read_end(found, freed))
     found["latch_offset"] = [0.0] * OFFSETS
-    return {name: found[name] for name in modelparams.ORDER if name in found}, seconds, {"rbl_release_v": found["release"]}
+    extra = {"rbl_release_v": found["release"], "rwl_fall_s": found["rwl_fall"]}
+    return {name: found[name] for name in modelparams.ORDER if name in found}, seconds, extra
 
 
 def characterise(where=None, point=None):

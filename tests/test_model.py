@@ -1,8 +1,9 @@
 """Known answers for the real-number model, run under Icarus.
 
 tests/cases/model_known.txt draws a constant 10 uA from the read cell and 1.5 uA from the 15 cells beside it
-into 50 fF. Its read starts 0.2 ns ahead of the wordline's rise and ends at the strobe 3.637 ns after that rise,
-so it lasts 3.837 ns and the last 20 ps step is cut to 17 ps."""
+into 50 fF. Its read starts 0.2 ns ahead of the wordline's rise and ends 3.227 ns after that rise, so it lasts
+3.427 ns and the last 20 ps step is cut to 7 ps. RBL then steps down 10 mV, and the 16 cells leak 1.6 uA until
+the strobe 3.637 ns after the rise, 0.41 ns later, where the last step is cut to 10 ps."""
 
 import math
 import shutil
@@ -28,8 +29,12 @@ def test_icarus_is_installed():
     assert shutil.which("iverilog") and shutil.which("vvp"), "the model tests need iverilog and vvp on the path"
 
 
-def window(params):
-    return params["sae_rise"] - params["read_delay"]
+def developed(params, current):
+    """RBL at the strobe of a read whose cell draws `current` on top of the constant leakage."""
+    leak = params["leak_current"][0]
+    read = (current + leak) * (params["read_end"] - params["read_delay"])
+    held = leak * pattern.ROWS / (pattern.ROWS - 1) * (params["sae_rise"] - params["read_end"])
+    return params["v_precharge"] - (read + held) / params["c_rbl"] + params["end_kick"]
 
 
 @pytest.mark.parametrize("high", [HIGH, 3.75e-9, 3e-9])
@@ -38,10 +43,9 @@ def test_constant_current_read(tmp_path, known, high):
     # falls before the strobe
     cycles = [Cycle(), Cycle(read=3, expect=0xAAAA, high=high), Cycle()]
     (read,) = modelsim.run(cycles, tmp_path, KNOWN, code=0)
-    current = known["read_current"][0][0] + known["leak_current"][0]
-    expected = known["v_precharge"] - current * window(known) / known["c_rbl"]
-    assert expected == pytest.approx(0.91749, abs=1e-9)
-    # a 17 ps step missed is 3.9 mV, so the bound is well inside it
+    expected = developed(known, known["read_current"][0][0])
+    assert expected == pytest.approx(0.98867, abs=1e-9)
+    # a 7 ps step of the read missed is 1.6 mV, and a 10 ps step of the leakage 0.3 mV
     assert read.rbl == pytest.approx([expected] * COLUMNS, abs=1e-6)
 
 
@@ -63,7 +67,7 @@ def test_strobe_decides_with_the_latch_offsets(tmp_path, known):
     tap = known["tap_ratio"][0] * known["vdd"]
     assert read.vref == pytest.approx(tap, abs=1e-12)
     assert read.refl == pytest.approx([tap + known["refl_offset"]] * COLUMNS, abs=1e-12)
-    # even columns sit 0.3 V low, odd ones 0.3 V high, around a reference about 25 mV under the bitline
+    # even columns sit 0.3 V low, odd ones 0.3 V high, around a reference about 95 mV under the bitline
     assert read.q == 0xAAAA
 
 
@@ -133,9 +137,11 @@ def test_bad_parameter_file_stops_the_model(tmp_path):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("sae_rise 3.637e-9", "sae_rise -0.19e-9", "the strobe must come a 20 ps step or more after the read starts"),
+    ("read_end 3.227e-9", "read_end -0.19e-9", "the read must last a 20 ps step or more"),
+    ("sae_rise 3.637e-9", "sae_rise 3.2e-9", "the strobe must not come before the read ends"),
     ("read_delay -0.2e-9", "read_delay -1.3e-9", "the read must start after the clock's rising edge"),
     ("read_delay -0.2e-9\n", "", "the file ends without read_delay"),
+    ("end_kick -0.01\n", "", "the file ends without end_kick"),
 ])
 def test_read_timing_out_of_order_stops_the_model(tmp_path, old, new, message):
     path = tmp_path / "params.txt"
@@ -195,12 +201,10 @@ def test_cell_gain_and_shift(tmp_path, known):
     path.write_text(cell_spread(gain, shift))
 
     (read,) = modelsim.run([Cycle(), Cycle(read=3, expect=0), Cycle()], tmp_path, path, code=0)
-    leak = known["leak_current"][0]
     for column in range(COLUMNS):
-        current = (1.0 + 0.05 * column) * 5e-6 * (read.storage[column] - 0.02 * column) + leak
-        expected = known["v_precharge"] - current * window(known) / known["c_rbl"]
-        assert read.rbl[column] == pytest.approx(expected, abs=1e-6), column
-    assert read.rbl[0] == pytest.approx(1.8 - (5e-6 * 1.2 + leak) * window(known) / known["c_rbl"], abs=1e-3)
+        current = (1.0 + 0.05 * column) * 5e-6 * (read.storage[column] - 0.02 * column)
+        assert read.rbl[column] == pytest.approx(developed(known, current), abs=1e-6), column
+    assert read.rbl[0] == pytest.approx(developed(known, 5e-6 * 1.2), abs=1e-3)
 
 
 def test_cells_default_to_no_spread(tmp_path):

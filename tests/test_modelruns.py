@@ -31,24 +31,50 @@ def ramp(capacitance, current=3e-6, begin=12 * NS, end=32 * NS):
     return time, VDD - charge / capacitance
 
 
+SWING = (0.9 * VDD, 0.45 * VDD)
+
+
 def test_capacitance_of_a_known_ramp():
     time, line = ramp(45e-15)
-    assert modelruns.capacitance(time, line, 3e-6, 12 * NS, 32 * NS, VDD) == pytest.approx(45e-15, rel=1e-3)
+    assert modelruns.capacitance(time, line, 3e-6, 12 * NS, 32 * NS, *SWING) == pytest.approx(45e-15, rel=1e-3)
     time, line = ramp(90e-15, current=6e-6)
-    assert modelruns.capacitance(time, line, 6e-6, 12 * NS, 32 * NS, VDD) == pytest.approx(90e-15, rel=1e-3)
+    assert modelruns.capacitance(time, line, 6e-6, 12 * NS, 32 * NS, *SWING) == pytest.approx(90e-15, rel=1e-3)
+
+
+def test_capacitance_over_a_swing_of_its_own():
+    # a line whose capacitance halves below 1.2 V, measured above that level and across it
+    time = numpy.linspace(0, 40 * NS, 40001)
+    charge = 3e-6 * numpy.clip(time - 12 * NS, 0, 20 * NS)
+    line = numpy.where(charge < 0.6 * 40e-15, VDD - charge / 40e-15, 1.2 - (charge - 0.6 * 40e-15) / 20e-15)
+    assert modelruns.capacitance(time, line, 3e-6, 12 * NS, 32 * NS, 1.71, 1.2) == pytest.approx(40e-15, rel=1e-3)
+    assert modelruns.capacitance(time, line, 3e-6, 12 * NS, 32 * NS, 1.4, 1.0) == pytest.approx(30e-15, rel=1e-3)
 
 
 def test_capacitance_of_a_rising_line_fails():
     time, line = ramp(45e-15)
     with pytest.raises(MeasureError):
-        modelruns.capacitance(time, 2 * VDD - line, 3e-6, 12 * NS, 32 * NS, VDD)
+        modelruns.capacitance(time, 2 * VDD - line, 3e-6, 12 * NS, 32 * NS, *SWING)
 
 
 def test_capacitance_past_the_current_fails():
     # the line is still above the lower level when the current stops
     time, line = ramp(200e-15)
     with pytest.raises(MeasureError):
-        modelruns.capacitance(time, line, 3e-6, 12 * NS, 32 * NS, VDD)
+        modelruns.capacitance(time, line, 3e-6, 12 * NS, 32 * NS, *SWING)
+
+
+def test_capacitance_of_a_swing_upside_down_fails():
+    time, line = ramp(45e-15)
+    with pytest.raises(MeasureError, match="up to"):
+        modelruns.capacitance(time, line, 3e-6, 12 * NS, 32 * NS, 1.0, 1.5)
+
+
+def test_capacitances_of_both_lines():
+    time = numpy.linspace(0, 70 * NS, 70001)
+    rbl = VDD - 3e-6 * numpy.clip(time - 20 * NS, 0, 20 * NS) / 30e-15
+    refl = 1.72 - 3e-6 * numpy.clip(time - 46 * NS, 0, 20 * NS) / 20e-15
+    found = modelruns.capacitances({"time": time, "v(xcol0.rbl)": rbl, "v(xcol0.refl)": refl}, VDD, 1.2)
+    assert found == {"c_rbl": pytest.approx(30e-15, rel=1e-3), "c_refl": pytest.approx(20e-15, rel=1e-3)}
 
 
 # hold curves
@@ -79,27 +105,27 @@ def test_hold_curve_without_a_write_fails():
 
 # wordline edges and strobe
 
-def read_run(cycles, q_turns=True, strobe_inside=True):
-    """Waveforms of a column run with every edge at a known delay: RWL 1.0 ns after the clock's rise and 0.8 ns
-    after its fall, SAE 2.6 ns after the rise (or 1.2 ns after the fall, once RWL is down), Q 0.7 ns after SAE,
-    RBL at 1.83 V until the wordline is well up, and REFL 2 mV above VREF."""
+def read_run(cycles, q_turns=True, strobe=2.6 * NS, falls=(2.2 * NS,)):
+    """Waveforms of a column run with every edge at a known delay: RWL 1.0 ns after the clock's rise and down
+    again `falls` after it (one a read, in turn), SAE at `strobe` after the rise, Q 0.7 ns after SAE, RBL at
+    1.83 V until the wordline is well up and then at 1.2 V in a read of a one and 1.78 V in a read of a zero, and
+    REFL 2 mV above VREF."""
     time = numpy.arange(0, pattern.rises(cycles)[-1] + 5 * NS, 5e-12)
     clock, wordline, sae, q = [], [], [], []
+    rbl = numpy.full_like(time, 1.83)
     level = 0.0
+    reads = 0
     for cycle, start in zip(cycles, pattern.rises(cycles)):
         clock += [(start, VDD), (start + pattern.HIGH, 0.0)]
         if cycle.read is None:
             continue
-        wordline += [(start + 1.0 * NS, VDD), (start + pattern.HIGH + 0.8 * NS, 0.0)]
-        strobe = start + 2.6 * NS if strobe_inside else start + pattern.HIGH + 1.2 * NS
-        sae += [(strobe, VDD), (strobe + 0.9 * NS, 0.0)]
+        wordline += [(start + 1.0 * NS, VDD), (start + falls[reads % len(falls)], 0.0)]
+        reads += 1
+        sae += [(start + strobe, VDD), (start + strobe + 0.9 * NS, 0.0)]
         if q_turns:
             level = VDD - level
-            q.append((strobe + 0.7 * NS, level))
-    rbl = numpy.full_like(time, 1.83)
-    for cycle, start in zip(cycles, pattern.rises(cycles)):
-        if cycle.read is not None:
-            rbl = numpy.where((time > start + 2 * NS) & (time < start + 10 * NS), 1.2, rbl)
+            q.append((start + strobe + 0.7 * NS, level))
+        rbl = numpy.where((time > start + 1.5 * NS) & (time < start + 10 * NS), 1.2 if cycle.expect & 1 else 1.78, rbl)
     return {"time": time, "v(clk)": steps(time, 0.0, clock), "v(rwl1)": steps(time, 0.0, wordline),
             "v(sae)": steps(time, 0.0, sae), "v(q0)": steps(time, 0.0, q), "v(xcol0.rbl)": rbl,
             "v(xcol0.refl)": numpy.full_like(time, 1.302), "v(vref)": numpy.full_like(time, 1.300)}
@@ -111,12 +137,14 @@ READS = [Cycle(), Cycle(read=1, expect=0), Cycle(read=1, expect=1), Cycle()]
 def test_edges_of_known_delays():
     found = modelruns.read_edges(read_run(READS), READS, VDD)
     assert found["rwl_rise"] == pytest.approx(1.0 * NS, abs=2e-12)
+    assert found["rwl_fall"] == pytest.approx(1.2 * NS, abs=2e-12)
     # the strobe is SAE's crossing of a tenth of the supply, 0.4 of an edge ahead of its middle
     assert found["sae_rise"] == pytest.approx(1.6 * NS - 0.4 * EDGE, abs=2e-12)
     assert found["q_delay"] == pytest.approx(0.7 * NS + 0.4 * EDGE, abs=2e-12)
     assert found["release"] == pytest.approx(1.83, abs=1e-9)
+    assert found["one"] == pytest.approx(1.2, abs=1e-9)
     assert found["refl_offset"] == pytest.approx(2e-3, abs=1e-9)
-    assert "rwl_fall" not in found and "v_precharge" not in found
+    assert "v_precharge" not in found
 
 
 def test_edges_without_a_turn_of_q_fail():
@@ -124,9 +152,15 @@ def test_edges_without_a_turn_of_q_fail():
         modelruns.read_edges(read_run(READS, q_turns=False), READS, VDD)
 
 
-def test_edges_strobe_after_the_wordline_falls_fails():
-    with pytest.raises(MeasureError, match="inside the wordline's pulse"):
-        modelruns.read_edges(read_run(READS, strobe_inside=False), READS, VDD)
+def test_edges_strobe_inside_the_wordline_fails():
+    with pytest.raises(MeasureError, match="not between its rise and the strobe"):
+        modelruns.read_edges(read_run(READS, strobe=2.0 * NS), READS, VDD)
+
+
+def test_edges_without_a_read_of_a_one_fail():
+    cycles = [Cycle(), Cycle(read=1, expect=0), Cycle()]
+    with pytest.raises(MeasureError, match="no read of a one"):
+        modelruns.read_edges(read_run(cycles), cycles, VDD)
 
 
 def test_edges_without_a_read_fail():
@@ -135,14 +169,28 @@ def test_edges_without_a_read_fail():
         modelruns.read_edges(read_run(cycles), cycles, VDD)
 
 
-def test_wordline_shape_around_its_crossing():
-    data = read_run(READS)
-    shape = modelruns.wordline_shape(data, READS, VDD)
+@pytest.mark.parametrize("falls", [(2.2 * NS, 2.3 * NS), (2.3 * NS, 2.2 * NS)])
+def test_wordline_shape_is_the_mean_pulse(falls):
+    shape = modelruns.wordline_shape(read_run(READS, falls=falls), READS, VDD)
     times = [when for when, _ in shape]
-    assert times[0] == pytest.approx(-modelruns.SHAPE_LEAD) and times[-1] == pytest.approx(modelruns.SHAPE_SPAN)
-    assert dict((round(when * 1e12), share) for when, share in shape)[0] == pytest.approx(0.5, abs=1e-6)
-    assert shape[0][1] == 0.0 and shape[-1][1] == pytest.approx(1.0)
+    assert times[0] == pytest.approx(-modelruns.SHAPE_LEAD)
+    assert numpy.diff(times) == pytest.approx(modelruns.SHAPE_STEP)
+    # to SHAPE_TAIL past the later fall, whichever read it is
+    assert 0 <= times[-1] - 1.3 * NS - modelruns.SHAPE_TAIL + 1e-15 < modelruns.SHAPE_STEP
+    found = dict((round(when * 1e12), share) for when, share in shape)
+    assert found[0] == pytest.approx(0.5, abs=1e-6)
+    # one read is half down and the other still up
+    assert found[1200] == pytest.approx(0.75, abs=1e-6)
+    assert found[1300] == pytest.approx(0.25, abs=1e-6)
+    assert shape[0][1] == 0.0 and shape[-1][1] == pytest.approx(0.0, abs=1e-9)
     assert "1n {0.5*vdd}" in modelruns.wordline_points(shape)
+
+
+def test_rising_part_of_a_pulse():
+    shape = [(-0.1 * NS, 0.0), (0.0, 0.5), (0.1 * NS, 0.99), (0.2 * NS, 1.0), (0.3 * NS, 1.0), (0.4 * NS, 0.4)]
+    assert modelruns.rising(shape) == shape[:4]
+    assert modelruns.rising(shape[:4]) == shape[:4]
+    assert modelruns.rising(None) is None
 
 
 def test_wordline_shape_ahead_of_the_deck_fails():
@@ -203,6 +251,75 @@ def test_read_start_of_a_table_without_current_fails():
         modelruns.read_start(start_params([0.0, 0.0]), lines_run([1.83, 1.84], [1e9, 1e9]))
 
 
+# end of the model's read
+
+def end_params(currents=(0.0, 30e-6), leak=0.0):
+    """A table of constant currents, a zero's cell at 1 V and a one's at 2 V, read from 1.84 V 0.1 ns after the
+    wordline's rise, with the strobe at 1.5 ns."""
+    rbl = [round(0.05 * index, 6) for index in range(41)]
+    return {"read_sn": [1.0, 2.0], "read_rbl": rbl, "read_current": [[current] * len(rbl) for current in currents],
+            "leak_current": [leak] * len(rbl), "c_rbl": 30e-15, "write_one": 2.0, "write_zero": 1.0,
+            "v_precharge": 1.84, "read_delay": 0.1 * NS, "sae_rise": 1.5 * NS}
+
+
+def pulsed_lines(one, zero, strobe=modelruns.READ_RISE + 1.5 * NS):
+    time = numpy.linspace(0, strobe + NS, 3001)
+    return {"time": time, "v(freeone)": numpy.full_like(time, one), "v(freezero)": numpy.full_like(time, zero)}
+
+
+def test_model_read_in_steps_that_land_on_the_edges():
+    # a current of 1 uA a volt of line: each step takes its share of the line, and the last step of each phase
+    # is cut to what is left of it
+    params = end_params()
+    params["read_current"] = [[1e-6 * level for level in params["read_rbl"]]] * 2
+    found = modelruns.model_read(params, 2.0, 0.167 * NS, -0.01)
+    share = 1e-6 * 20e-12 / 30e-15
+    # 67 ps: three full steps and one of 7 ps, then no current until the strobe
+    expected = 1.84 * (1 - share) ** 3 * (1 - share * 7 / 20) - 0.01
+    assert found == pytest.approx(expected, abs=1e-12)
+    assert modelruns.model_read(params, 2.0, 1.5 * NS, 0.0) < modelruns.model_read(params, 2.0, 1.49 * NS, 0.0)
+
+
+def test_model_read_leaks_all_sixteen_cells_once_the_wordline_is_down():
+    params = end_params(currents=(0.0, 0.0), leak=1.5e-6)
+    found = modelruns.model_read(params, 1.0, 0.6 * NS, 0.0)
+    expected = 1.84 - (1.5e-6 * 0.5 * NS + 1.6e-6 * 0.9 * NS) / 30e-15
+    assert found == pytest.approx(expected, abs=1e-12)
+
+
+def test_read_end_of_known_lines():
+    # the zero draws nothing, so the step is the zero line's offset, and the one then needs 0.6 V at 30 uA
+    # into 30 fF, 0.6 ns
+    found = modelruns.read_end(end_params(), pulsed_lines(1.23, 1.83))
+    assert found["end_kick"] == pytest.approx(-0.01, abs=1e-9)
+    assert found["read_end"] == pytest.approx(0.7 * NS, abs=1e-14)
+
+
+def test_read_end_with_a_zero_that_draws():
+    # 3 uA from the zero: the one's lead over it grows at 27 uA, and the step follows the one
+    found = modelruns.read_end(end_params(currents=(3e-6, 30e-6)), pulsed_lines(1.23, 1.77))
+    end = 0.1 * NS + 0.54 * 30e-15 / 27e-6
+    assert found["read_end"] == pytest.approx(end, abs=1e-14)
+    assert found["end_kick"] == pytest.approx(1.23 - 1.84 + 30e-6 * (end - 0.1 * NS) / 30e-15, abs=1e-9)
+
+
+@pytest.mark.parametrize("one, zero", [(1.83, 1.23), (0.3, 1.84), (1.83, 1.83)])
+def test_read_end_out_of_reach_fails(one, zero):
+    # a one above the zero, a one further than the wordline's whole time can take it, or no difference at all
+    with pytest.raises(MeasureError, match="no end of the model's read"):
+        modelruns.read_end(end_params(), pulsed_lines(one, zero))
+
+
+def test_read_end_of_a_garbled_line_fails():
+    lines = pulsed_lines(1.23, 1.83)
+    lines["v(freezero)"] = lines["v(freezero)"] * numpy.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        modelruns.read_end(end_params(), lines)
+    del lines["v(freezero)"]
+    with pytest.raises(MeasureError, match="no pulsed zero"):
+        modelruns.read_end(end_params(), lines)
+
+
 # levels of the transistor column
 
 def held_run(cycles, one=0.86, zero=1.32, rbl_name="v(xcol0.rbl)", strobe=2.6 * NS):
@@ -214,7 +331,7 @@ def held_run(cycles, one=0.86, zero=1.32, rbl_name="v(xcol0.rbl)", strobe=2.6 * 
         clock += [(start, VDD), (start + pattern.HIGH, 0.0)]
         if cycle.read is None:
             continue
-        wordlines[cycle.read] += [(start + 1.0 * NS, VDD), (start + pattern.HIGH + 0.8 * NS, 0.0)]
+        wordlines[cycle.read] += [(start + 1.0 * NS, VDD), (start + 2.2 * NS, 0.0)]
         sae += [(start + strobe, VDD), (start + strobe + 0.9 * NS, 0.0)]
         level = one if cycle.expect & 1 else zero
         rbl = numpy.where((time > start + 1 * NS) & (time < start + 10 * NS), level, rbl)
@@ -222,16 +339,17 @@ def held_run(cycles, one=0.86, zero=1.32, rbl_name="v(xcol0.rbl)", strobe=2.6 * 
             "v(rwl15)": steps(time, 0.0, wordlines[15]), "v(sae)": steps(time, 0.0, sae), rbl_name: rbl}
 
 
-def test_column_levels_before_the_strobe():
+def test_column_levels_at_the_strobe():
     cycles = modelruns.reference_cycles(hold=100 * NS)
     found = modelruns.column_levels(held_run(cycles), cycles, VDD)
     assert found == {"column_one_v": pytest.approx(0.86), "column_zero_v": pytest.approx(1.32)}
 
 
-@pytest.mark.parametrize("strobe", [0.5 * NS, pattern.HIGH + 1.2 * NS])
-def test_column_levels_strobe_outside_the_wordline_fails(strobe):
+@pytest.mark.parametrize("strobe", [0.5 * NS, 2.0 * NS, pattern.PERIOD + 0.5 * NS])
+def test_column_levels_strobe_before_the_wordline_falls_fails(strobe):
+    # ahead of the wordline, inside its pulse, or not in its own cycle at all
     cycles = modelruns.reference_cycles(hold=100 * NS)
-    with pytest.raises(MeasureError, match="inside the wordline's pulse"):
+    with pytest.raises(MeasureError, match="not between its rise and the strobe"):
         modelruns.column_levels(held_run(cycles, strobe=strobe), cycles, VDD)
 
 
@@ -363,6 +481,8 @@ Cw5 refl xc1_mid 0.4f
 Cw6 rbl
 + xc0_mid 2e-16
 Cw7 rbl refl 1.5e-16
+Cw8 rwl0 rbl 1.2e-16
+Cw9 rbl rwl1 0.8e-16
 .ends saurel_column
 """
 
@@ -374,7 +494,9 @@ def test_cell_wiring_of_a_known_column():
     assert wiring[("sn", "vss")] == pytest.approx((1e-15 + 3e-15 + 2 * 1e-16) / 2, rel=1e-9)
     assert wiring[("mid", "rbl")] == pytest.approx(1e-16, rel=1e-9)
     assert wiring[("mid", "vss")] == pytest.approx(0.2e-15, rel=1e-9)
-    assert set(wiring) == {("sn", "rwl"), ("sn", "vss"), ("mid", "rbl"), ("mid", "vss")}
+    # RBL's coupling to each cell's own wordline, whichever way round it is written
+    assert wiring[("rwl", "rbl")] == pytest.approx(1e-16, rel=1e-9)
+    assert set(wiring) == {("sn", "rwl"), ("sn", "vss"), ("mid", "rbl"), ("mid", "vss"), ("rwl", "rbl")}
 
 
 def test_cell_wiring_of_the_schematic_is_empty():
@@ -403,10 +525,57 @@ def test_read_deck_wires_each_cell():
 
 
 def test_discharge_deck_loads_each_read_source_as_the_macro():
-    text = modelruns.discharge_deck(VDD, [0.0, 0.9], 45e-15, 1.83, 5 * NS).splitlines()
-    # each line's read source carries 15 more selected cells and the 240 unselected ones of the macro
+    text = modelruns.discharge_deck(VDD, [0.0, 0.9], 45e-15, 1.83, 5 * NS, load=(13e-15, 197e-15)).splitlines()
+    # each line's read source carries 15 more selected cells and the 240 unselected ones of the macro, with its own
+    # column's vrs wiring ahead of the copies and the other columns' behind them
     assert "fsource1 vss source1 vsource1 15" in text and "foff1 vss source1 voff1 239" in text
     assert "Xsource1 vreadcopy source1 vdd vss saurel_readsource" in text and ".ic v(snoff1)=1.8" in text
+    assert "Cown1 vrs1 vss 13f" in text and "Cload1 source1 vss 197f" in text
+
+
+def test_discharge_deck_holds_each_line_until_the_wordline_is_half_up():
+    text = modelruns.discharge_deck(VDD, [0.0, 0.9], 45e-15, 1.83, 5 * NS).splitlines()
+    assert "vhold hold 0 pwl(0 1 0.98n 1 1n 0)" in text
+    assert "Bhold1 free1 vss i=0.01*v(hold)*(v(free1)-1.83)" in text
+
+
+def test_discharge_deck_pulses_the_fresh_levels():
+    shape = [(-0.2 * NS, 0.0), (0.0, 0.5), (0.2 * NS, 1.0), (1.0 * NS, 1.0), (1.2 * NS, 0.0)]
+    wiring = {("sn", "rwl"): 1.2e-16, ("rwl", "rbl"): 1e-16}
+    text = modelruns.discharge_deck(VDD, [0.0, 0.9], 45e-15, 1.83, 5 * NS, wiring=wiring, wordline=shape,
+                                    pulsed={"one": 2.1, "zero": 1.1}).splitlines()
+    # the table's lines under the rise alone, the fresh levels' under the whole pulse, wiring included
+    assert "vrwl rwl 0 pwl(0 0 0.8n {0*vdd} 1n {0.5*vdd} 1.2n {1*vdd})" in text
+    assert "vpulse pulse 0 pwl(0 0 0.8n {0*vdd} 1n {0.5*vdd} 1.2n {1*vdd} 2n {1*vdd} 2.2n {0*vdd})" in text
+    assert "Xfree1 wbl wwlb cell1 rwl sn1 vrs1 vdd vss saurel_bitcell" in text
+    assert "Xfreeone wbl wwlb cellone pulse snone vrsone vdd vss saurel_bitcell" in text
+    assert ".ic v(snzero)=1.1 v(freezero)=1.83" in text
+    assert "Cwirefreeone_sn_rwl snone pulse 0.12f" in text and "Cwirefreeone_rwl_rbl pulse freeone 0.1f" in text
+    assert any(line.startswith(".save ") and "v(freeone) i(vfreeone) v(freezero)" in line for line in text)
+
+
+def test_vrs_load_of_the_load_file(tmp_path):
+    own, others = modelruns.vrs_load()
+    assert others == pytest.approx(197e-15, rel=1e-3) and own == pytest.approx(197e-15 / 15, rel=1e-3)
+    path = tmp_path / "loads.spice"
+    path.write_text("Crwl0 rwl0 vss 32f\n")
+    with pytest.raises(MeasureError, match="0 capacitors on vrs"):
+        modelruns.vrs_load(path)
+
+
+def test_read_deck_probes_one_cells_share():
+    text = modelruns.read_deck(VDD, [0.0, 0.9], [0.0, 1.8], wiring={("mid", "rbl"): 1e-16}).splitlines()
+    assert "Xprobe wbl wwlb probe vss snprobe vrs vdd vss saurel_bitcell" in text
+    assert "Cprobe probe vss 25f" in text and "Cwireprobe_mid_rbl xprobe.mid probe 0.1f" in text
+
+
+def test_cell_share_of_a_known_probe():
+    time = numpy.linspace(0, 20 * NS, 20001)
+    line = VDD - 3e-6 * numpy.clip(time - 1 * NS, 0, 12 * NS) / (modelruns.PROBE_CAP + 0.6e-15)
+    share = modelruns.cell_share({"time": time, "v(probe)": line}, 1.71, 1.2)
+    assert share == pytest.approx(0.6e-15, rel=1e-3)
+    with pytest.raises(MeasureError, match="no probe line"):
+        modelruns.cell_share({"time": time}, 1.71, 1.2)
 
 
 @pytest.fixture(scope="module")
@@ -516,9 +685,9 @@ def test_hold_deck_complement_after_the_write():
 # the parameter file
 
 def small():
-    return {"vdd": 1.8, "c_rbl": 4.5e-14, "c_refl": 4.4e-14, "v_precharge": 1.83, "refl_offset": 0.0,
-            "rwl_rise": 1e-9, "read_delay": 0.2e-9, "sae_rise": 1.6e-9, "q_delay": 0.4e-9, "write_one": 1.85,
-            "write_zero": 1.2, "hold_one": [(0, 1.85), (1e-6, 1.84)], "hold_zero": [(0, 1.2), (1e-6, 1.21)],
+    return {"vdd": 1.8, "c_rbl": 4.5e-14, "c_refl": 4.4e-14, "v_precharge": 1.83, "end_kick": -0.008, "refl_offset": 0.0,
+            "rwl_rise": 1e-9, "read_delay": 0.2e-9, "read_end": 1.1e-9, "sae_rise": 1.6e-9, "q_delay": 0.4e-9,
+            "write_one": 1.85, "write_zero": 1.2, "hold_one": [(0, 1.85), (1e-6, 1.84)], "hold_zero": [(0, 1.2), (1e-6, 1.21)],
             "read_sn": [0, 1], "read_rbl": [0, 0.9, 1.8], "read_current": [[0, 1e-12, 2e-12], [0, 5e-6, 8e-6]],
             "leak_current": [0, 1e-12, 3e-12], "tap_ratio": [0.5 + code / 64 for code in range(32)], "vref_tau": 5e-8,
             "latch_offset": [0.0] * 16}

@@ -65,4 +65,4 @@ def test_failed_run_exits_non_zero(monkeypatch, capsys, tmp_path):
 def test_reference_cycles_read_in_the_model(tmp_path):
     # the model reads the held one and zero of the transistor reference, from the typical file
     found = modelbench.model_levels(modelsim.run(modelruns.reference_cycles(), tmp_path, TYPICAL))
-    assert 0.6 < found["model_one_v"] < 0.75 and 1.75 < found["model_zero_v"] < 1.9
+    assert 1.15 < found["model_one_v"] < 1.25 and 1.75 < found["model_zero_v"] < 1.85

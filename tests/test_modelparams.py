@@ -24,10 +24,10 @@ def line_of(word):
 def test_typical_file():
     params = modelparams.read(TYPICAL)
     assert params["vdd"] == 1.8
-    assert params["c_rbl"] == 2.7e-14
+    assert params["c_rbl"] == 2.75e-14
     assert len(params["tap_ratio"]) == 32
     assert len(params["latch_offset"]) == 16
-    assert params["hold_one"][0] == (0.0, 2.098)
+    assert params["hold_one"][0] == (0.0, 2.1068)
     assert len(params["read_current"]) == len(params["read_sn"])
     assert all(len(row) == len(params["read_rbl"]) for row in params["read_current"])
     assert "leak_current" not in params
@@ -47,7 +47,7 @@ def test_comments_and_blank_lines():
 
 
 def test_garbled_number_names_its_line(tmp_path):
-    path = edited(tmp_path, "c_refl 1.73e-14", "c_refl 1.73e-1x4")
+    path = edited(tmp_path, "c_refl 2.78e-14", "c_refl 2.78e-1x4")
     with pytest.raises(ParamsError, match=rf"params.txt:{line_of('c_refl')}: c_refl"):
         modelparams.read(path)
 
@@ -76,9 +76,9 @@ def test_file_cut_between_lines_names_its_last_line(tmp_path):
     ("vdd 1.8", "vdd 1.8_0", "'1.8_0' is not a number"),
     ("vdd 1.8", "vdd 1e999", "not finite"),
     ("vdd 1.8", "vdd_core 1.8", "unknown parameter vdd_core"),
-    ("c_refl 1.73e-14", "c_rbl 1.73e-14", "c_rbl is given twice"),
+    ("c_refl 2.78e-14", "c_rbl 2.78e-14", "c_rbl is given twice"),
     ("hold_one 4 0", "hold_one 5 0", "hold_one gives 8 values for a count of 5"),
-    ("hold_one 4 0 2.098 1e-9", "hold_one 4 0 2.098 0", "hold_one times must rise"),
+    ("hold_one 4 0 2.1068 1e-09", "hold_one 4 0 2.1068 0", "hold_one times must rise"),
     ("read_rbl 8 0 0.3", "read_rbl 8 0.3 0.3", "read_rbl must rise"),
     ("read_sn 5", "read_sn 5.5", "read_sn must start with its count"),
     ("latch_offset 16 0 0", "latch_offset 15 0", "latch_offset needs 16 values"),
@@ -88,6 +88,22 @@ def test_bad_line_is_named(tmp_path, old, new, message):
     word = old.split()[0] if "twice" not in message else "c_refl"
     with pytest.raises(ParamsError, match=rf"params.txt:{line_of(word)}: .*{message}"):
         modelparams.read(path)
+
+
+@pytest.mark.parametrize("old, new, word, message", [
+    ("read_delay 0.177e-9", "read_delay -0.9e-9", "read_delay", "the read must start after the clock's rising edge"),
+    ("read_end 0.969e-9", "read_end 0.19e-9", "read_end", "the read must last a 20 ps step or more"),
+    ("sae_rise 1.467e-9", "sae_rise 0.9e-9", "sae_rise", "the strobe must not come before the read ends"),
+])
+def test_read_timing_out_of_order_is_named(tmp_path, old, new, word, message):
+    path = edited(tmp_path, old, new)
+    with pytest.raises(ParamsError, match=rf"params.txt:{line_of(word)}: {message}"):
+        modelparams.read(path)
+
+
+def test_read_that_ends_at_the_strobe_is_kept(tmp_path):
+    params = modelparams.read(edited(tmp_path, "read_end 0.969e-9", "read_end 1.467e-9"))
+    assert params["read_end"] == params["sae_rise"]
 
 
 def test_table_that_misses_the_grid_names_its_line(tmp_path):

@@ -86,21 +86,20 @@ $(CURDIR)/build/extracted/saurel_column.spice: $(LAYOUT) cells/saurel_column.spi
 	signoff extract signoff/saurel_column.toml saurel_column
 
 # records too long for CI, on the real-number model (doc/records/)
-# each model file comes from block runs on RECORD_NETLIST, the schematic column until the redrawn column is
-# extracted, when RECORD_NETLIST=$(CURDIR)/build/extracted/saurel_column.spice runs them on the extraction
+# each model file comes from block runs on RECORD_NETLIST, the extracted column unless another is given
 RECORDS := build/records
-RECORD_NETLIST ?= $(CURDIR)/cells/saurel_column.spice
+RECORD_NETLIST ?= $(CURDIR)/build/extracted/saurel_column.spice
 RECORD_JOBS ?= 2
 # the margin bench's run folders of a whole signoff run, whose 20 samples give the cells' spread
 SAUREL_MARGIN_RUNS ?= build/signoff/saurel/spec/margin
 
 .PHONY: model-hold model-trim
 
-$(RECORDS)/params_ff_hot_100us.txt: saurel/modelruns.py $(RECORD_NETLIST)
+$(RECORDS)/params_ff_hot_100us.txt: saurel/modelruns.py $(RECORD_NETLIST) build/models/tt.spice
 	mkdir -p $(RECORDS)
 	SIGNOFF_NETLIST=$(RECORD_NETLIST) $(PYTHON) -m saurel.records params $@ ff_hot --hold 100e-6
 
-$(RECORDS)/params_trim_%.txt: saurel/modelruns.py $(RECORD_NETLIST)
+$(RECORDS)/params_trim_%.txt: saurel/modelruns.py $(RECORD_NETLIST) build/models/tt.spice
 	mkdir -p $(RECORDS)
 	SIGNOFF_NETLIST=$(RECORD_NETLIST) $(PYTHON) -m saurel.records params $@ trim_$*
 

@@ -173,7 +173,7 @@ def read_deck(vdd, sn_grid, rbl_grid, cells=("cells/saurel_bitcell.spice",), wir
     The bitline then steps down the grid, and the unselected cells, holding ones, give the leakage. `wiring`
     adds the drawn cell's capacitance to each selected cell. `wordline` is the column's own wordline pulse (see
     wordline_points), whose rise the deck takes before it holds the wordline at the pulse's top. The storage
-    devices' sources sit at the idle level of the read source, fed from the ladder's tap 17 at the corner,
+    devices' sources sit at the idle level of the read source, fed from the ladder's tap 18 at the corner,
     through a copy, because together the cells draw far more than a column does."""
     lines = [spice.netlist([*cells, *sources]).rstrip(), "", "vdd vdd 0 {vdd}", "vss vss 0 0", "vwwlb wwlb 0 {vdd}",
              "vwbl wbl 0 0", "vheld held 0 {vdd}", f"vrwl rwl 0 pwl({wordline_points(rising(wordline))})"]

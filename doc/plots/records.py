@@ -25,6 +25,14 @@ def read(path):
     return values, table
 
 
+def column(values):
+    """The column that the record's block runs simulated, in a few words."""
+    netlist = values.get("netlist", "")
+    if "extracted" in netlist:
+        return "extracted column"
+    return "schematic column" if "schematic" in netlist or netlist.startswith("cells/") else netlist
+
+
 def hold(path, png):
     values, table = read(path)
     holds = [row["hold_us"] for row in table]
@@ -36,7 +44,7 @@ def hold(path, png):
     axes.set_ylim(bottom=0)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(loc="lower right")
-    axes.set_title("model, ff_hot", fontsize=10)
+    axes.set_title(f"model, ff_hot, {column(values)}", fontsize=10)
     figure.tight_layout()
     figure.savefig(png)
 
@@ -53,7 +61,7 @@ def trim(path, png):
     axes.set_xlabel("programmed code")
     axes.set_ylabel("parts")
     axes.set_xlim(-0.5, 31.5)
-    axes.set_title(f"model, {values['passed']} of {values['parts']} parts trimmed", fontsize=10)
+    axes.set_title(f"model, {column(values)}: {values['passed']} of {values['parts']} parts trimmed", fontsize=10)
     figure.tight_layout()
     figure.savefig(png)
 

@@ -1,51 +1,76 @@
-# Model's read on the raised read source
+# Model's read with the wordline closed before the strobe
 
-The real-number model (`model/saurel_model.sv`) integrates each read on RBL's capacitance, by forward Euler in steps of at most 20 ps, from the start of the read to the strobe, and the last step is cut to land on the strobe. The current is the selected cell's, from a table against its storage node before the read and RBL, and the leakage of the 15 cells beside it. Each corner's parameter file comes from block runs on the column with its drivers (`saurel/modelruns.py`). The model bench compares the model's held one and zero at the strobe with the transistor column's after 5 us of hold, and model_agreement takes the larger error over the column's window between the two.
+The real-number model (`model/saurel_model.sv`) integrates each read on RBL's capacitance by forward Euler, in steps of at most 20 ps. The cell's current flows from the start of the read to its end, where RBL takes one step for the wordline's fall. From there to the strobe only the 16 cells' leakage moves RBL, and the latch compares RBL with REFL at the strobe. The last step of each phase is cut to land on its edge. The current is the selected cell's, from a table against its storage node before the read and RBL, and the leakage of the 15 cells beside it. Each corner's parameter file comes from block runs on the column with its drivers (`saurel/modelruns.py`). The model bench compares the model's held one and zero at the strobe with the transistor column's after 5 us of hold, and model_agreement takes the larger error over the column's window between the two.
 
 ## Timing
 
-The strobe is SAE's rise, 13 delay stages after the clock's rising edge and inside the read wordline's pulse, so the model times it from RWL's rise and not from the clock's fall. A read lasts `sae_rise - read_delay` whatever the clock's high time, and RWL is still up when the latch decides.
+RWL rises as the clock rises and falls about 7 delay stages later, when the timing block's read window (`rwinb`) closes. SAE rises 11 stages after the clock's edge, so RBL is frozen when the latch decides. The model times every edge from RWL's rise and not from the clock's fall, so a read does not depend on the clock's high time.
 
-| Parameter | Source |
-|---|---|
-| `rwl_rise` | RWL's half-swing rise after the clock's rising edge, column run |
-| `sae_rise` | SAE's crossing of a tenth of the supply after RWL's rise, column run. The level runs read RBL there |
-| `q_delay` | Q's half-swing edge after that crossing, column run |
-| `v_precharge`, `read_delay` | the start of a fresh one's read in the discharge run (below) |
+| Parameter | Meaning | Source |
+|---|---|---|
+| `rwl_rise` | RWL's half-swing rise after the clock's rising edge | edge run |
+| `sae_rise` | the strobe, SAE's crossing of a tenth of the supply, after RWL's rise | edge run |
+| `q_delay` | Q's half-swing edge after the strobe | edge run |
+| `v_precharge`, `read_delay` | RBL at the start of the read, and that start after RWL's rise | discharge run, line of a fresh one under a wordline that stays up |
+| `read_end`, `end_kick` | the end of the read after RWL's rise, and RBL's step there | discharge run, lines of a fresh one and a fresh zero under the whole pulse |
+| `c_rbl` | RBL's capacitance from 0.95 of the supply down to the edge run's one at the strobe | capacitance run |
+
+The edge run reads a one, a zero and the one again, each after a 600 ns pause, and its figures are the means over the three reads. The bench prints RWL's half-swing fall after its rise as `rwl_fall_s` for comparison with `read_end`, which the file does not need.
 
 ## Read source
 
-The storage devices' sources sit on `vrs`, which the read source holds a threshold below ladder tap 17. It rises while bitlines holding ones discharge into it, and the more columns read a one, the more it rises. In column runs of the reference sequence at tt on the schematic, with the draw of the absent columns set by hand to none, 7 and 15 columns (tree of 7ae9517), `vrs` rose from 0.466 V by 15, 67 and 105 mV, and the held one stood at 0.562, 0.588 and 0.672 V at the strobe.
-
-The model has no `vrs` node. Its table is taken as the macro sees it when all 16 columns read the same level:
+The storage devices' sources sit on `vrs`, which the read source holds a threshold below ladder tap 18. It rises while bitlines holding ones discharge into it, and the more columns read a one, the more it rises. The model has no `vrs` node. Its table is taken as the macro sees it when all 16 columns read the same level:
 
 - The column runs carry the read source on the ladder's tap, and an F source copies column 0's current into `vrs` once for each absent column.
 - The read table's stepped bitline sits at a copy of the idle read source's level, because its cells, one a storage-node level, together draw far more than a column does.
-- In the discharge run, each storage-node level has a cell that discharges a line of `c_rbl` from the column's release level under the column's own wordline. Each line has a read source of its own, loaded by copies of 15 more such cells and of the macro's 240 unselected cells. The table takes the line's current as it passes each grid level, so a one's row carries the rise of `vrs` as it comes in a read where every column reads a one.
+- In the discharge run, each line has a read source of its own, loaded by copies of 15 more such cells and of the macro's 240 unselected cells, and by the vrs wiring of the load file. One column's share of that wiring sits ahead of the copies and the other 15 columns' share behind them, as in the column runs.
 
 The model is therefore right for words in which every column holds the same value, which are the words of the level runs, the model bench, the records and the controller bench's probes. With fewer ones in the word, `vrs` rises less, a one discharges further and a zero droops no more, so for a mixed word the model reads both levels on the pessimistic side.
 
-## Start of a read
+## Start and end of a read
 
-The table is a function of the storage node and RBL, but for the first few hundred picoseconds the cell's current grows with time while RWL rises (0.7 ns from half swing to 0.95 of the supply at tt), and RBL hardly moves. A fresh one's line in the discharge run first rises with the wordline's kick, peaks and then falls. The model's read starts at that peak level (`v_precharge`), and `read_delay` places the start so that the model's own integration of the table, in its 20 ps steps, reaches the line's halfway level when the line does. The levels above a line's peak take the current at the highest level that the line passes, because the stepped sweep's current there, with the wordline long up, is many times what the cell draws at the start.
+The table is a function of the storage node and RBL, but the cell's current grows with time while RWL rises and dies away while it falls, with RBL nearly still. Both edges are therefore fitted to lines of the discharge run, each a cell of the schematic with the drawn cell's wiring, that discharges a line of RBL's capacitance under the column's own wordline. The wordline is the mean pulse of the edge run's reads, each placed on its own half-swing rise, because the fall moves by some 20 ps from read to read while the cell still draws most of its current. Each line is held at the column's RBL at RWL's half-swing rise and let go there. The column's precharge and reference edges still move RBL while the wordline rises, so a line let go earlier started about 8 mV high.
 
-Two errors were found on the way, both in trial runs of `python3 -m saurel.modelbench` on the schematic:
+- The table's lines take the pulse's rise and stay at its top. A fresh one's line first rises with the wordline's kick, peaks and then falls. The model's read starts at that peak (`v_precharge`), and `read_delay` places the start so that the model's own integration of the table, in its 20 ps steps, reaches the line's halfway level when the line does. The levels above a line's peak take the current at the highest level that the line passes.
+- Two more lines, a fresh one and a fresh zero, take the whole pulse. `read_end` and `end_kick` are set so that the model's read of each, started as above, reaches that line's level at the strobe. The end stands in for the current's decay and the step for the charge that the falling wordline pulls out of RBL, through the read device and RBL's wiring to its own wordline.
 
-- The capacitance run drew its test current through the strobe, whose kick moves RBL by about 0.5 V at tt, and gave `c_rbl` 31.4 fF in place of 27.0 fF. The model's one then read 66 mV high at tt. The ramps now start 10 ns after the rising edge, after the strobe and the latch's reset.
-- With the stepped sweep's current above a line's peak, the model's read of a one started at 5 uA where the column drew almost none, and the one read 79 mV low at ss_cold (7.6% of the window). The rule above replaced it.
+The line's capacitor is `c_rbl` less one cell's share, which a probe line with an unselected cell gives in the read run (0.51 fF at tt), because the line's own cell adds that share back. `c_rbl` is taken over the swing of a read, 27.50 fF at tt against 27.90 fF between 0.9 and 0.45 of the supply, where the junctions are wider.
 
 ## Results
 
-`taskset -c 4,5 signoff sim signoff/saurel.toml model --corner CORNER --schematic --out build/sim-model-CORNER`, one corner a run, on the tree of 7ae9517. The column is the schematic, with its estimated wiring, until the redrawn column is extracted.
+`taskset -c 4,5 signoff sim signoff/saurel.toml model --corner CORNER --out build/sim-model-CORNER`, one corner a run, on the tree of d188884. The column is the extraction of the drawn column (`build/extracted/saurel_column.spice`, made by `make layout` and `signoff extract signoff/saurel_column.toml saurel_column`), and the other blocks are schematics. The CPU time is the ngspice time of the bench's seven runs. Two corners ran side by side on cores 4 and 5 while other jobs loaded the machine, so the CPU seconds compare only roughly (86 s at tt in a trial run on a quieter machine).
 
-| Corner | Column one / zero (V) | Model one / zero (V) | Window (mV) | rbl_error_pct | Bench CPU (s) |
-|---|---|---|---|---|---|
-| tt | 0.6723 / 1.8218 | 0.6810 / 1.8308 | 1149.5 | 0.79 | 107 |
-| ss_cold | 0.5279 / 1.5721 | 0.5405 / 1.5712 | 1044.1 | 1.20 | 113 |
-| ff_hot | 0.8494 / 2.0141 | 0.8452 / 2.0213 | 1164.7 | 0.62 | 111 |
-| sf_hot | 0.7505 / 2.0028 | 0.7518 / 2.0096 | 1252.4 | 0.54 | 89 |
-| fs_hot | 0.7860 / 1.6421 | 0.8058 / 1.6481 | 856.2 | 2.31 | 82 |
+| Corner | Column one / zero (V) | Model one / zero (V) | Window (mV) | rbl_error_pct | RWL high (ns) | Bench CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 1.2022 / 1.7898 | 1.2088 / 1.7902 | 587.6 | 1.13 | 1.088 | 135 |
+| ss_cold | 1.0746 / 1.5151 | 1.0874 / 1.5193 | 440.4 | 2.89 | 1.598 | 140 |
+| ff_hot | 1.2634 / 1.9947 | 1.2561 / 1.9889 | 731.3 | 1.00 | 0.850 | 147 |
+| sf_hot | 1.1808 / 1.9544 | 1.1723 / 1.9495 | 773.6 | 1.11 | 0.992 | 139 |
+| fs_hot | 1.1798 / 1.6246 | 1.1932 / 1.6236 | 444.8 | 3.02 | 1.360 | 151 |
 
-The worst corner is fs_hot, where the one reads 19.8 mV high. The zero reads up to 9 mV high at every corner but ss_cold, because the discharge run's lines peak a few millivolts above the column's RBL (6 mV at tt). The two corner pairs ran side by side on cores 4 and 5, so the CPU seconds compare only roughly.
+The worst corner is fs_hot, where the one reads 13.4 mV high. The one reads 13 mV high where the nfets are slow (ss_cold, fs_hot), 7 mV high at tt and 7 to 9 mV low where they are fast (ff_hot, sf_hot), and the zero lies within 6 mV everywhere. Two small effects of the column are not modelled. SAE's rising edge lifts RBL by 2 to 3 mV before the strobe at tt. The column runs' time step moves the wordline's fall, which a trial edge run at tt with a tenfold finer step placed 9 to 17 ps earlier, and RBL at the strobe by up to 7 mV.
 
-The model of the previous read path (storage nfet 0.55/8 on VSS, strobe after RWL had fallen) agreed within 2.90% at ss_cold on the extracted column, in the pinned whole run of 978be5c. Its fit of both wordline edges went with that read path.
+## Planted fault
+
+`tests/faults/bitcell_storage_narrow.patch` makes the schematic cell's storage nfet 0.42 um wide while the drawn column keeps 0.55 um. The read and discharge runs use the schematic cell, so the model's cell draws less current than the column's. Run on a scratch worktree of d188884 with the patch applied (`signoff sim signoff/saurel.toml model --corner CORNER --out build/sim-fault-CORNER`):
+
+| Corner | Model one / zero (V) | One error (mV) | rbl_error_pct |
+|---|---|---|---|
+| tt | 1.2733 / 1.7950 | 71.2 | 12.11 |
+| ss_cold | 1.1447 / 1.5445 | 70.0 | 15.90 |
+| ff_hot | 1.3373 / 1.9902 | 73.9 | 10.10 |
+| sf_hot | 1.2676 / 1.9531 | 86.8 | 11.22 |
+| fs_hot | 1.2459 / 1.6293 | 66.0 | 14.85 |
+
+The column's own levels are those of the table above, and the row misses its 10% limit at every corner. The margin is thin where the window is widest, at ff_hot (0.10 points) and sf_hot (1.22 points), because there the model's own error on the one (-7.3 and -8.6 mV) runs against the fault's.
+
+## History
+
+The first model of the drawn column (storage nfet 0.55/8 on VSS, strobe after RWL had fallen) agreed within 2.90% at ss_cold in the pinned whole run of 978be5c. Its wordline edges were fitted to the column's own reads. The model of the raised read source with the strobe inside the wordline's pulse (tree of 7ae9517) agreed within 2.31% at fs_hot on the schematic, which then carried no wiring.
+
+Trial runs of the bench at tt on the extracted column found four errors in the discharge run on the way to the present model:
+
+- Lines let go at the precharge's release, with no vrs wiring on their read sources and the wordline of the first read, which came straight after a write and fell 17 ps early, left the one 73 mV high (12.4%).
+- The vrs wiring of the load file and RBL's coupling to its own wordline brought that to 7.9%.
+- Lines held until RWL's half-swing rise, the mean pulse and `c_rbl` over a read's swing gave 4.7%.
+- The line's own cell was counted twice in its capacitance, and the copies of the other columns' current had all of the vrs wiring behind them. With both mended the error fell to 1.1%.

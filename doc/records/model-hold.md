@@ -4,7 +4,7 @@ A held one and a held zero must read right at the trimmed code after any hold th
 
 ## Run
 
-The model's parameter file comes from the block runs on the schematic column (`cells/saurel_column.spice`, with its estimated wiring) at ff_hot, with the hold run extended from the bench's 20 us to 100 us. Past the last point of a hold curve the model holds a level flat, so without the longer run every hold beyond 20 us would read as 20 us. The record then runs the model twice with the level runs' sequence (ones and then zeros written into rows 0 and 15, held with D at the complement and read after each hold). The first run, at code 9, gives RBL at the strobe after each hold, and the trim rule on the 5 us levels gives the code. The second run reads the same holds at that code.
+The model's parameter file comes from the block runs on the extracted column (`build/extracted/saurel_column.spice`, made by `make layout` and `signoff extract signoff/saurel_column.toml saurel_column`) at ff_hot, with the hold run extended from the bench's 20 us to 100 us. Past the last point of a hold curve the model holds a level flat, so without the longer run every hold beyond 20 us would read as 20 us. The record then runs the model twice with the level runs' sequence (ones and then zeros written into rows 0 and 15, held with D at the complement and read after each hold). The first run, at code 9, gives RBL at the strobe after each hold, which does not depend on the code, and the trim rule on the 5 us levels gives the code. The second run reads the same holds at that code.
 
 ```
 make model-hold
@@ -13,28 +13,28 @@ make model-hold
 This target of the Makefile runs:
 
 ```
-SIGNOFF_NETLIST=$PWD/cells/saurel_column.spice python3 -m saurel.records params build/records/params_ff_hot_100us.txt ff_hot --hold 100e-6
+SIGNOFF_NETLIST=$PWD/build/extracted/saurel_column.spice python3 -m saurel.records params build/records/params_ff_hot_100us.txt ff_hot --hold 100e-6
 python3 -m saurel.records hold build/records/params_ff_hot_100us.txt build/records/model_hold.txt
 python3 doc/plots/records.py hold build/records/model_hold.txt doc/plots/model_hold.png
 ```
 
-The figures below come from the tree of 5aad901. The block runs took 116.4 s of ngspice CPU time, and the two model runs 8.0 s of wall time under Icarus. No random draw is made.
+The figures below come from the tree of 35fbf27, whose model follows the read wordline closing before the strobe (`doc/notes/model-agreement.md`). The block runs took 101.2 s of ngspice CPU time, and the two model runs 3.9 s of wall time under Icarus. No random draw is made.
 
 ## Results
 
-The window is the lowest zero less the highest one at the strobe, each bounded by the end taps (VREF0 0.9827 V and VREF31 1.8920 V), as level_window defines it. The margin is the worst distance from RBL to the column's own REFL at the strobe of the trimmed run, in the sense that reads right. The held one lies below VREF0 and the held zero above VREF31 after every hold, so the trim rule gives code 15 at 5 us (lowest one-code 0, highest zero-code 31), and the window is the ladder's whole span.
+The window is the lowest zero less the highest one at the strobe, each bounded by the end taps (VREF0 0.9827 V and VREF31 1.8920 V), as level_window defines it. The margin is the worst distance from RBL to the column's own REFL at the strobe of the trimmed run, in the sense that reads right. The held zero lies above VREF31 after every hold, so the highest zero-code is 31. The held one lies above VREF0, and at 5 us it reads right from code 10 up, so the rule gives code 20.
 
-| Hold (us) | Held one (V) | Held zero (V) | Window (mV) | Margin at code 15 (mV) | Bits wrong |
+| Hold (us) | Held one (V) | Held zero (V) | Window (mV) | Margin at code 20 (mV) | Bits wrong |
 |---|---|---|---|---|---|
-| 1 | 0.8324 | 2.0214 | 909.3 | 592.7 | 0 of 64 |
-| 2 | 0.8376 | 2.0213 | 909.3 | 587.5 | 0 of 64 |
-| 5 | 0.8453 | 2.0213 | 909.3 | 579.9 | 0 of 64 |
-| 10 | 0.8522 | 2.0211 | 909.3 | 573.0 | 0 of 64 |
-| 20 | 0.8593 | 2.0208 | 909.3 | 565.8 | 0 of 64 |
-| 50 | 0.8702 | 2.0188 | 909.3 | 555.0 | 0 of 64 |
-| 100 | 0.8792 | 2.0156 | 909.3 | 546.0 | 0 of 64 |
+| 1 | 1.2458 | 1.9894 | 646.2 | 324.8 | 0 of 64 |
+| 2 | 1.2499 | 1.9893 | 642.1 | 320.7 | 0 of 64 |
+| 5 | 1.2561 | 1.9889 | 635.9 | 314.5 | 0 of 64 |
+| 10 | 1.2614 | 1.9883 | 630.6 | 309.2 | 0 of 64 |
+| 20 | 1.2670 | 1.9871 | 625.0 | 303.6 | 0 of 64 |
+| 50 | 1.2753 | 1.9834 | 616.6 | 295.2 | 0 of 64 |
+| 100 | 1.2820 | 1.9768 | 610.0 | 288.5 | 0 of 64 |
 
-Every read of the trimmed run is right, and the margin loses 46.7 mV from 1 to 100 us, all of it on the one's side. The one's storage node falls from 2.257 V at 1 us to 2.201 V at 5 us and 2.086 V at 100 us, and RBL of the one rises by 46.8 mV with it. The zero's node rises from 1.038 V to 1.101 V with the write bitline held at the complement, but a zero is held below the storage device's threshold over the read source, so its RBL falls by only 5.8 mV.
+Every read of the trimmed run is right, and the margin loses 36.3 mV from 1 to 100 us, all of it on the one's side. The one's storage node falls from 2.263 V at 1 us to 2.209 V at 5 us and 2.095 V at 100 us, and RBL of the one rises by 36.2 mV with it. The zero's node rises from 1.115 V to 1.153 V with the write bitline held at the complement, and its RBL falls by 12.6 mV, but it stays above VREF31 and costs neither the window nor the margin.
 
 ![window and margin against hold time](../plots/model_hold.png)
 
@@ -42,4 +42,4 @@ Every read of the trimmed run is right, and the margin loses 46.7 mV from 1 to 1
 
 The cells are nominal, so the figures carry no mismatch. The hold curves come from one transistor run with the clock stopped and D at the complement. Row and column activity during the hold, which the pattern runs do include, is not part of the model's leakage.
 
-The block runs load the read wordlines with the wiring of the 15 absent columns as the extracted column gave it (`benches/column_loads.spice`), while the schematic column carries none, so the model's reads follow a slower wordline than the schematic macro's. In the level runs of the margin bench's 20 samples at ff_hot on the schematic (`doc/records/model-trim.md`), RWL's half-swing rise came 0.50 to 0.54 ns after the clock's edge against 0.76 ns in the block runs, and the highest held one of a sample read 0.602 to 0.691 V against the model's 0.845 V. The model's levels therefore stand for the column with its drawn wordlines, and no whole-macro run of the new read path yet checks them.
+The model follows the column runs of its block runs, in which the 15 absent columns draw on the read source as column 0 does. The level runs of the margin bench's 20 samples at ff_hot on the extracted macro (`doc/records/model-trim.md`) keep the same wordline timing: RWL's half-swing rise came 0.571 to 0.602 ns after the clock's edge against 0.580 ns in the block runs, and the strobe 1.076 to 1.146 ns after that rise against 1.117 ns. Their held ones, with mismatch, averaged 1.321 V, 65 mV above the nominal model's 1.256 V at 5 us, while the model's own ones with the fitted spread average 1.256 V. The margins above are therefore those of a nominal column, and the whole macro's mean one lies that much closer to the code.

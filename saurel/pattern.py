@@ -21,17 +21,14 @@ NOMINAL_CODE = 20
 # time steps: fine from each read's rising edge to its latched output and long through a hold, and the
 # truncation error in between. the pattern only counts errors on fresh data, so its decks keep the fine step
 # from ahead of the strobe to the latched output
-# with the looser tolerances below, a 50 ps pace holds the step near 100 ps
-PACE = 50e-12
+PACE = 100e-12
 CYCLE_PACE = 400e-12
 TMAX = 100e-9
-# bypass keeps the linearised currents of a device whose terminals moved less than the Newton tolerance, and the
-# looser tolerances let the truncation error take longer steps between the strobe windows. against 25 ps steps
-# through the read, a held one reads 8.5 mV high and a held zero 6 mV at tt (doc/notes/solver.md,
-# "Tolerances of the whole-macro runs")
-LOOSE = "bypass=1 reltol=2e-3 trtol=10"
-PATTERN_STEPS = {"cycle_pace": None, "development": False, "options": LOOSE}
-LEVEL_STEPS = {"cycle_pace": None, "options": LOOSE}
+# bypass keeps the linearised currents of a device whose terminals moved less than the Newton tolerance. the
+# steps over a read stay near 120 ps, and against 25 ps steps a held one reads up to 22 mV high and a held zero
+# within 3 mV (doc/notes/solver.md, "Tolerances of the whole-macro runs")
+PATTERN_STEPS = {"cycle_pace": None, "development": False, "options": "bypass=1"}
+LEVEL_STEPS = {"cycle_pace": None, "options": "bypass=1"}
 
 
 @dataclass

@@ -58,9 +58,8 @@ def test_pattern_without_row_words_reads_the_same_checkerboard_and_inverse():
     assert sum(cycle.read is not None for cycle in short) == 2 * pattern.ROWS
 
 
-def test_pattern_and_level_decks_take_the_loose_tolerances():
+def test_pattern_and_level_decks_bypass_quiet_devices():
     cycles = pattern.sequence(rows=False)
-    loose = ".options klu bypass=1 reltol=2e-3 trtol=10"
-    assert loose in pattern.deck(cycles, **pattern.PATTERN_STEPS).split("\n")
-    assert loose in pattern.deck(cycles, **pattern.LEVEL_STEPS).split("\n")
+    assert ".options klu bypass=1" in pattern.deck(cycles, **pattern.PATTERN_STEPS).split("\n")
+    assert ".options klu bypass=1" in pattern.deck(cycles, **pattern.LEVEL_STEPS).split("\n")
     assert ".options klu" in pattern.deck(cycles).split("\n")

@@ -39,15 +39,14 @@ The two cuts together save a quarter and move the levels by 1.3 mV at most, agai
 
 ## Tolerances of the whole-macro runs
 
-The read wordline now closes seven delay stages after the rising edge, and a held one still falls at 0.5 to 1 V/ns when it does, so where the time steps land on the wordline's edges moves the one's level at the strobe. With the 100 ps pace through each read, a held one at tt read 1.2628 V with the strobe window from 0.2 ns after the rising edge and 1.2293 V with it from 0.5 ns before, and the same run with a 25 ps pace read 1.2414 V with either window. The level run at tt and ss_cold on the extraction of the generated column, with the settings below (`build/try/levelopt.py`, not committed, started in pairs on two cores of this machine):
+The read wordline now closes seven delay stages after the rising edge, and a held one still falls at 0.5 to 1 V/ns when it does, so where the time steps land on the wordline's edges moves the one's level at the strobe. The level run at tt on the extraction of the generated column, with the settings below (`build/try/levelopt.py` and `build/try/levely.py`, not committed, started in pairs on cores of this machine with other runs beside them, so the seconds compare only roughly):
 
-| Settings | tt one (V) | tt zero (V) | ss_cold one (V) | ss_cold zero (V) | CPU s at tt |
-|---|---|---|---|---|---|
-| 25 ps pace, the reference | 1.2414 | 1.7911 | 1.1325 | 1.5098 | 143.1 |
-| 50 ps pace | 1.2428 | 1.7883 | | | 107.6 |
-| 100 ps pace | 1.2628 | 1.7892 | | | 93.6 |
-| 100 ps pace, reltol=2e-3 | 1.2455 | 1.7881 | 1.1519 | 1.5107 | 81.7 |
-| 100 ps pace, reltol=2e-3, trtol=10 | 1.2566 | 1.7975 | | | 64.0 |
-| 50 ps pace, reltol=2e-3, trtol=10 | 1.2499 | 1.7972 | | | 67.7 |
+| Settings, with bypass | Longest step over a read (ps) | tt one (V) | tt zero (V) | CPU s at tt |
+|---|---|---|---|---|
+| 25 ps pace, the reference | 28 | 1.2414 | 1.7911 | 143.1 |
+| 50 ps pace | | 1.2428 | 1.7883 | 107.6 |
+| 100 ps pace | 111 to 125 | 1.2633 | 1.7891 | 96.7 |
+| 50 ps pace, reltol=2e-3, trtol=10 | 122 to 397 | 1.2499 | 1.7972 | 67.7 |
+| 50 ps pace, trtol=10 | 66 to 72 | 1.2526 | 1.7872 | 95.4 |
 
-The looser tolerances also loosen the pace, which works through the truncation error of a spare node: with a 100 ps pace the steps over the wordline's fall grew to 200 to 230 ps, and at sf_hot the wordline's crossing of a tenth of the supply was interpolated past the strobe. The level runs, the margin samples and the pattern runs now take the last line's settings with bypass, whose steps over the read are near 100 ps. A held one then reads 8.5 mV higher than the reference at tt, which is the pessimistic side for the trim rule, and a held zero 6 mV, against the rule's worst margin of 167 mV and read_margin's 116 mV. The trip bench keeps gear integration with trtol=1, and the short column benches keep the default tolerances.
+The looser reltol took a third off the run, but only because the pace, which works through the truncation error of a spare node, then lost its hold on the step: steps over the reads grew to 400 ps, and at ff, 1.62 V, 70 C the wordline's crossing of a tenth of the supply was interpolated past the strobe, so that setting was not kept. trtol=10 alone kept the pace and saved nothing that the machine's own spread shows. The level runs, the margin samples and the pattern runs therefore keep the 100 ps pace with bypass. A held one then reads up to 22 mV higher than the reference, which is the pessimistic side for the trim rule, and a held zero within 3 mV, against the rule's worst margin of 167 mV and read_margin's 116 mV.

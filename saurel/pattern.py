@@ -28,7 +28,8 @@ TMAX = 100e-9
 # steps over a read stay near 120 ps, and against 25 ps steps a held one reads up to 22 mV high and a held zero
 # within 3 mV (doc/notes/solver.md, "Tolerances of the whole-macro runs")
 PATTERN_STEPS = {"cycle_pace": None, "development": False, "options": "bypass=1"}
-LEVEL_STEPS = {"cycle_pace": None, "options": "bypass=1"}
+# a hold takes steps of up to 1 us, which moved a held storage node by 0.7 mV at ff_hot
+LEVEL_STEPS = {"cycle_pace": None, "options": "bypass=1", "tmax": 1e-6}
 
 
 @dataclass

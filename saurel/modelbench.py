@@ -1,8 +1,9 @@
 """The model command bench: the block runs at signoff's corner, the parameter file, and the held one and zero on
-the transistor column against the model."""
+the transistor column against the model, in words of one level and in the mixed words."""
 
 import math
 import sys
+from pathlib import Path
 
 from . import levels, measure, modelparams, modelruns, modelsim, spice
 
@@ -35,6 +36,35 @@ def agreement(column, model):
             "rbl_error_pct": max(abs(one), abs(zero)) / window * 100}
 
 
+def mixed_levels(folder, params):
+    """RBL at the strobe of column 0, which reads a one, and of column 1, which reads a zero, in the model's read
+    of each mixed word."""
+    found = {}
+    for group, (word, _) in modelruns.MIXED.items():
+        reads = [read for read in modelsim.run(modelruns.mixed_cycles(word, group), Path(folder) / group, params)
+                 if read.group == group]
+        if len(reads) != 1:
+            raise modelsim.ModelError(f"the model run holds {len(reads)} reads of the {group} word, not one")
+        found[f"model_{group}_one_v"], found[f"model_{group}_zero_v"] = reads[0].rbl[0], reads[0].rbl[1]
+    return found
+
+
+def mixed_agreement(column, model):
+    """The model's largest RBL error at the strobe over the mixed words' ones and zeros, as a share of the
+    transistor column's window in the checkerboard, its zero less its one, in percent."""
+    names = [f"{group}_{level}" for group in modelruns.MIXED for level in ("one", "zero")]
+    values = [column[f"column_{name}_v"] for name in names] + [model[f"model_{name}_v"] for name in names]
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise measure.MeasureError(f"a level is not a finite number: {values}")
+    window = column["column_checker_zero_v"] - column["column_checker_one_v"]
+    if window <= 0:
+        raise measure.MeasureError(f"the column's checkerboard zero ({column['column_checker_zero_v']:.4g} V) is "
+                                   f"not above its one ({column['column_checker_one_v']:.4g} V)")
+    errors = {name: model[f"model_{name}_v"] - column[f"column_{name}_v"] for name in names}
+    return {"mixed_window_mv": window * 1e3, **{f"{name}_error_mv": error * 1e3 for name, error in errors.items()},
+            "mixed_error_pct": max(abs(error) for error in errors.values()) / window * 100}
+
+
 def main(argv):
     if argv:
         print("usage: python3 -m saurel.modelbench", file=sys.stderr)
@@ -47,7 +77,8 @@ def main(argv):
         params = where / "params.txt"
         modelruns.write_parameters(params, found, "python3 -m saurel.modelbench", label)
         model = model_levels(modelsim.run(modelruns.reference_cycles(), where / "model", params))
-        figures = column | model | agreement(column, model)
+        model |= mixed_levels(where / "model", params)
+        figures = column | model | agreement(column, model) | mixed_agreement(column, model)
     except (spice.SimulationFailed, measure.MeasureError, modelsim.ModelError, modelparams.ParamsError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1

@@ -395,7 +395,15 @@ def trim_sources(code):
 
 
 def column_deck(cycles, stop, save, columns=1, code=pattern.NOMINAL_CODE, extra=(), paced=True, tmax=pattern.TMAX,
-                raw_name="column.raw", high=HIGH):
+                raw_name="column.raw", high=HIGH, copies=None):
+    """`columns` columns with their write drivers, timing, row drivers, ladder and read source. The columns that
+    the deck leaves out draw on the read source through `copies`, (columns, count): count more copies of the
+    current that those columns together draw from vrs. Without it, column 0 stands for every column left out.
+    One copying source a deck: two of them held the hold's steps at some 3 ns, against 100 ns with one."""
+    absent = pattern.COLUMNS - columns
+    copied, count = copies or ((0,), absent)
+    if count * len(copied) != absent or not set(copied) <= set(range(columns)):
+        raise ValueError(f"{count} copies of columns {copied} cannot stand for the {absent} columns left out")
     waves = pattern.stimulus(cycles, high)
     names = ["clk", "re", "we", *(f"ra{bit}" for bit in range(4)), *(f"wa{bit}" for bit in range(4)),
              *(f"d{column}" for column in range(columns))]
@@ -413,17 +421,17 @@ def column_deck(cycles, stop, save, columns=1, code=pattern.NOMINAL_CODE, extra=
               "Xladder trim0 trim1 trim2 trim3 trim4 vref vread vdd vss saurel_ladder",
               "Xread vread vrs vdd vss saurel_readsource"]
     for column in range(columns):
-        source = "vrs0" if column == 0 else "vrs"
+        source = "vrscopy" if column in copied else "vrs"
         lines += [f"Xwrite{column} d{column} ck ckb wen wenb wbl{column} vdd vss saurel_wbldrv",
                   f"Xcol{column} wbl{column} {bus('rwl')} {bus('wwlb')} preb pre vref sae q{column} {source} vdd vss saurel_column",
                   f"Xload{column} q{column} qn{column} vdd vss saurel_inv", f"Cload{column} q{column} vss 5f"]
 
-    absent = pattern.COLUMNS - columns
     lines += ["", f"* loads of the other {absent} columns and write drivers, and the clock wire of the macro top",
-              *absent_loads(absent), "",
-              f"* the other {absent} columns draw on the read source as column 0 does, as where every column reads the",
-              "* same word (the level runs)",
-              "vsource0 vrs0 vrs 0", f"fabsent vss vrs vsource0 {absent}"]
+              *absent_loads(absent)]
+    names = " and ".join(str(column) for column in copied)
+    lines += ["", f"* the other {absent} columns draw on the read source as column{'s' if len(copied) > 1 else ''} {names} "
+              f"{'do' if len(copied) > 1 else 'does'}, {count} times over", "vsource0 vrscopy vrs 0",
+              f"fabsent vss vrs vsource0 {count}"]
     if paced:
         lines += ["", "* step limits around the strobes and through the cycles",
                   pattern.pacer(pattern.strobe_windows(cycles, high), pattern.PACE),
@@ -845,6 +853,54 @@ def run_reference(where, vdd, point=None):
     return column_levels(raw.read(Path(where) / "reference.raw"), cycles, vdd), seconds
 
 
+# words in which the columns read different levels
+
+# a single one, and the checkerboard, each with a one in column 0 and a zero in column 1. Each run simulates
+# those two columns, and copies the current of column 1 alone, or of both, for the other fourteen
+MIXED = {"single": (0x0001, ((1,), 14)), "checker": (0x5555, ((0, 1), 7))}
+
+
+def mixed_cycles(word, group, hold=levels.HOLD):
+    """`word` into row 0, held with D at its complement and read, as reference_cycles holds the uniform words."""
+    return [Cycle(), Cycle(write=0, data=word), Cycle(data=word ^ 0xFFFF, pause=hold - PERIOD),
+            Cycle(read=0, expect=word, data=word ^ 0xFFFF, group=group), Cycle()]
+
+
+def mixed_levels(data, cycles, vdd):
+    """RBL at the strobe of column 0, which reads a one, and of column 1, which reads a zero, and the read
+    source's peak over the read, keyed by the read's group."""
+    time = data["time"]
+    found = {}
+    for cycle, start in zip(cycles, pattern.rises(cycles)):
+        if cycle.read is None:
+            continue
+        wordline_rise, _, strobe = read_window(time, data[f"v(rwl{cycle.read})"], data["v(sae)"], vdd, start)
+        if not start < wordline_rise < strobe < start + PERIOD:
+            raise measure.MeasureError(f"read at {start:.4g} s: no strobe within the cycle after the wordline's "
+                                       f"rise at {wordline_rise:.4g} s")
+        found[f"column_{cycle.group}_one_v"] = at(data, "v(xcol0.rbl)", strobe)
+        found[f"column_{cycle.group}_zero_v"] = at(data, "v(xcol1.rbl)", strobe)
+        inside = (time >= start) & (time <= strobe)
+        found[f"column_{cycle.group}_vrs_peak_v"] = float(numpy.max(data["v(vrs)"][inside]))
+    if not found:
+        raise measure.MeasureError("the run holds no read")
+    return found
+
+
+def run_mixed(where, vdd, point=None):
+    """The transistor column's levels at the strobe in the read of each mixed word, and the CPU seconds."""
+    found, seconds = {}, 0.0
+    for group, (word, copies) in MIXED.items():
+        cycles = mixed_cycles(word, group)
+        save = ["v(clk)", "v(sae)", "v(rwl0)", "v(vrs)", "v(xcol0.rbl)", "v(xcol1.rbl)"]
+        text = column_deck(cycles, pattern.last_strobe(cycles), save, columns=2, raw_name=f"{group}.raw",
+                           copies=copies)
+        log, more = simulate(text, where, group, point)
+        seconds += more
+        found.update(mixed_levels(raw.read(Path(where) / f"{group}.raw"), cycles, vdd))
+    return found, seconds
+
+
 # the parameter file
 
 def parameters(where=None, point=None, vdd=None, hold=levels.LONG_HOLD):
@@ -880,12 +936,14 @@ def parameters(where=None, point=None, vdd=None, hold=levels.LONG_HOLD):
 
 
 def characterise(where=None, point=None):
-    """The parameters, and the held one's and zero's RBL levels on the transistor column at the same corner."""
+    """The parameters, and the RBL levels on the transistor column at the same corner of the held one and zero of
+    the uniform words and of the mixed words."""
     where = Path(where or folder())
     point = point or corner()
     found, seconds, extra = parameters(where, point)
     held, seconds["reference"] = run_reference(where / "reference", found["vdd"], point)
-    return found, held | extra, seconds
+    mixed, seconds["mixed"] = run_mixed(where / "mixed", found["vdd"], point)
+    return found, held | mixed | extra, seconds
 
 
 def source():

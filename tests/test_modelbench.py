@@ -66,3 +66,30 @@ def test_reference_cycles_read_in_the_model(tmp_path):
     # the model reads the held one and zero of the transistor reference, from the typical file
     found = modelbench.model_levels(modelsim.run(modelruns.reference_cycles(), tmp_path, TYPICAL))
     assert 1.15 < found["model_one_v"] < 1.25 and 1.75 < found["model_zero_v"] < 1.85
+
+
+MIXED_COLUMN = {"column_single_one_v": 1.01, "column_single_zero_v": 1.79, "column_checker_one_v": 1.10,
+                "column_checker_zero_v": 1.80}
+
+
+def test_mixed_agreement_over_the_checkerboard_window():
+    model = {"model_single_one_v": 1.20, "model_single_zero_v": 1.79, "model_checker_one_v": 1.20,
+             "model_checker_zero_v": 1.79}
+    found = modelbench.mixed_agreement(MIXED_COLUMN, model)
+    assert found["mixed_window_mv"] == pytest.approx(700, abs=1e-9)
+    assert found["single_one_error_mv"] == pytest.approx(190, abs=1e-9)
+    assert found["checker_zero_error_mv"] == pytest.approx(-10, abs=1e-9)
+    assert found["mixed_error_pct"] == pytest.approx(100 * 190 / 700, abs=1e-9)
+
+
+def test_mixed_agreement_of_swapped_levels_fails():
+    column = MIXED_COLUMN | {"column_checker_one_v": 1.80, "column_checker_zero_v": 1.10}
+    model = {name.replace("column", "model"): value for name, value in column.items()}
+    with pytest.raises(MeasureError):
+        modelbench.mixed_agreement(column, model)
+
+
+def test_mixed_cycles_read_in_the_model(tmp_path):
+    found = modelbench.mixed_levels(tmp_path, TYPICAL)
+    assert set(found) == {"model_single_one_v", "model_single_zero_v", "model_checker_one_v", "model_checker_zero_v"}
+    assert found["model_single_one_v"] < 1.5 < found["model_single_zero_v"]

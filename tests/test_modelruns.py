@@ -649,8 +649,27 @@ def test_column_deck_loads_and_sources():
     lines = text.split("\n")
     assert "Xladder trim0 trim1 trim2 trim3 trim4 vref vread vdd vss saurel_ladder" in lines
     assert "Xread vread vrs vdd vss saurel_readsource" in lines
-    assert "vsource0 vrs0 vrs 0" in lines and "fabsent vss vrs vsource0 15" in lines
-    assert any(line.startswith("Xcol0 ") and line.endswith(" q0 vrs0 vdd vss saurel_column") for line in lines)
+    assert "vsource0 vrscopy vrs 0" in lines and "fabsent vss vrs vsource0 15" in lines
+    assert any(line.startswith("Xcol0 ") and line.endswith(" q0 vrscopy vdd vss saurel_column") for line in lines)
+
+
+def test_mixed_decks_copy_their_columns():
+    # the single one: column 1's zero stands for the other fourteen; the checkerboard: both columns, seven times
+    for group, copied, count in (("single", ["Xcol1"], 14), ("checker", ["Xcol0", "Xcol1"], 7)):
+        word, copies = modelruns.MIXED[group]
+        lines = modelruns.column_deck(modelruns.mixed_cycles(word, group), 100 * NS, ["v(clk)"], columns=2,
+                                      copies=copies).split("\n")
+        assert f"fabsent vss vrs vsource0 {count}" in lines
+        for name in ("Xcol0", "Xcol1"):
+            line = next(line for line in lines if line.startswith(name + " "))
+            assert line.split()[-4] == ("vrscopy" if name in copied else "vrs")
+
+
+def test_copies_must_stand_for_the_absent_columns():
+    with pytest.raises(ValueError):
+        modelruns.column_deck(modelruns.edge_cycles(), 100 * NS, ["v(clk)"], columns=2, copies=((0, 1), 8))
+    with pytest.raises(ValueError):
+        modelruns.column_deck(modelruns.edge_cycles(), 100 * NS, ["v(clk)"], columns=2, copies=((2,), 14))
 
 
 def test_column_loads_are_the_decks():

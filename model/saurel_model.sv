@@ -18,14 +18,17 @@ module saurel_model #(
   localparam int COLUMNS = 16;
   localparam int CODES = 32;
   localparam real MAX_STEP = 20e-12;
-  localparam string REQUIRED = "vdd c_rbl c_refl v_precharge end_kick refl_offset rwl_rise read_delay read_end sae_rise q_delay write_one write_zero hold_one hold_zero read_sn read_rbl read_current tap_ratio vref_tau latch_offset";
+  localparam int SOURCE_STEPS = 4;
+  localparam string REQUIRED = "vdd c_rbl c_refl v_precharge end_kick refl_offset rwl_rise read_delay read_end sae_rise q_delay write_one write_zero hold_one hold_zero read_vrs read_sn read_rbl read_current vrs_rest gate_rest source_vrs source_gate source_current gate_current c_vrs c_gate r_zero c_decap tap_ratio vref_tau latch_offset";
 
   // file parameters, SI units
   real vdd, c_rbl, c_refl, v_precharge, end_kick, refl_offset;
   real rwl_rise, read_delay, read_end, sae_rise, q_delay;
   real write_one, write_zero, vref_tau;
   real hold_one_time[], hold_one_level[], hold_zero_time[], hold_zero_level[];
-  real read_sn[], read_rbl[], read_current[], leak_current[];
+  real read_vrs[], read_sn[], read_rbl[], read_current[], leak_current[];
+  real vrs_rest, gate_rest, c_vrs, c_gate, r_zero, c_decap;
+  real source_vrs[], source_gate[], source_current[], gate_current[];
   real drive[];
   real tap_ratio[], latch_offset[];
   real cell_gain[], cell_shift[];
@@ -37,6 +40,10 @@ module saurel_model #(
   real refl [0:COLUMNS-1];
   real vref;
   real sensed [0:COLUMNS-1];
+
+  // read source: vrs, the sink's gate and the decoupling node, at rest before every read
+  real vrs, gate, decap;
+  real vrs_at;
 
   // cell contents and write windows
   bit stored [0:ROWS-1][0:COLUMNS-1];
@@ -90,19 +97,33 @@ module saurel_model #(
     return values[i] + (p - i) * (values[i + 1] - values[i]);
   endfunction
 
-  // bilinear in storage node and bitline voltage
-  function automatic real cell_current(input real storage, input real bitline);
+  // linear in the storage node at one level of vrs and one of the bitline on their grids
+  function automatic real cell_current(input real storage, input int level, input int line);
+    real p;
+    int i, i1, base;
+    base = level * read_sn.size() * read_rbl.size() + line;
+    p = position(storage, read_sn);
+    i = $rtoi(p);
+    i1 = i < read_sn.size() - 1 ? i + 1 : i;
+    return (1.0 - (p - i)) * read_current[base + i * read_rbl.size()] + (p - i) * read_current[base + i1 * read_rbl.size()];
+  endfunction
+
+  // bilinear in vrs and the sink's gate, on the source's grids
+  function automatic real source_table(input bit into_gate, input real level, input real control);
     real p, r;
     int i, j, i1, j1, m;
-    m = read_rbl.size();
-    p = position(storage, read_sn);
-    r = position(bitline, read_rbl);
+    m = source_gate.size();
+    p = position(level, source_vrs);
+    r = position(control, source_gate);
     i = $rtoi(p);
     j = $rtoi(r);
-    i1 = i < read_sn.size() - 1 ? i + 1 : i;
+    i1 = i < source_vrs.size() - 1 ? i + 1 : i;
     j1 = j < m - 1 ? j + 1 : j;
-    return (1.0 - (p - i)) * ((1.0 - (r - j)) * read_current[i * m + j] + (r - j) * read_current[i * m + j1])
-         + (p - i) * ((1.0 - (r - j)) * read_current[i1 * m + j] + (r - j) * read_current[i1 * m + j1]);
+    if (into_gate)
+      return (1.0 - (p - i)) * ((1.0 - (r - j)) * gate_current[i * m + j] + (r - j) * gate_current[i * m + j1])
+           + (p - i) * ((1.0 - (r - j)) * gate_current[i1 * m + j] + (r - j) * gate_current[i1 * m + j1]);
+    return (1.0 - (p - i)) * ((1.0 - (r - j)) * source_current[i * m + j] + (r - j) * source_current[i * m + j1])
+         + (p - i) * ((1.0 - (r - j)) * source_current[i1 * m + j] + (r - j) * source_current[i1 * m + j1]);
   endfunction
 
   function automatic real held_level(input bit one, input real since);
@@ -127,39 +148,65 @@ module saurel_model #(
 
   // read integration
 
-  // the bitline current of every column on the read_rbl grid, the selected cell's and the leakage of the
-  // others, set up once a read. the leak table is that of the 15 cells beside a selected one
+  // the bitline current of every column on the read_vrs and read_rbl grids, the selected cell's and the
+  // leakage of the others, set up once a read. the leak table is that of the 15 cells beside a selected one
   task automatic tabulate_drive();
-    int m, index;
+    int m, n, index;
     real cells, gain, shift;
     m = read_rbl.size();
+    n = read_vrs.size();
     cells = rwl != '0 ? ROWS - 1.0 : ROWS;
     for (int column = 0; column < COLUMNS; column++)
-      for (int j = 0; j < m; j++) begin
-        // a cell's own spread: its read current scaled, and its storage node shifted as its read device sees it
-        index = read_row * COLUMNS + column;
-        gain = cell_gain.size() > 0 ? cell_gain[index] : 1.0;
-        shift = cell_shift.size() > 0 ? cell_shift[index] : 0.0;
-        drive[column * m + j] = rwl != '0 ? gain * cell_current(sensed[column] - shift, read_rbl[j]) : 0.0;
-        if (leak_current.size() > 0) drive[column * m + j] += leak_current[j] * cells / (ROWS - 1.0);
-      end
+      for (int k = 0; k < n; k++)
+        for (int j = 0; j < m; j++) begin
+          // a cell's own spread: its read current scaled, and its storage node shifted as its read device sees it
+          index = read_row * COLUMNS + column;
+          gain = cell_gain.size() > 0 ? cell_gain[index] : 1.0;
+          shift = cell_shift.size() > 0 ? cell_shift[index] : 0.0;
+          drive[(column * n + k) * m + j] = rwl != '0 ? gain * cell_current(sensed[column] - shift, k, j) : 0.0;
+          if (leak_current.size() > 0) drive[(column * n + k) * m + j] += leak_current[j] * cells / (ROWS - 1.0);
+        end
   endtask
 
-  // reads the module's arrays in place, as icarus copies an array passed to a function
+  // reads the module's arrays in place, as icarus copies an array passed to a function. vrs_at is vrs's
+  // fractional index on read_vrs for the step
   function automatic real bitline_current(input int column, input real bitline);
-    int m, j;
+    int m, n, j, j1, k, k1;
+    real r, base, next;
     m = read_rbl.size();
-    if (bitline <= read_rbl[0]) return drive[column * m];
-    if (bitline >= read_rbl[m - 1]) return drive[column * m + m - 1];
-    j = 0;
-    while (bitline >= read_rbl[j + 1]) j++;
-    return drive[column * m + j] + (bitline - read_rbl[j]) / (read_rbl[j + 1] - read_rbl[j])
-           * (drive[column * m + j + 1] - drive[column * m + j]);
+    n = read_vrs.size();
+    r = position(bitline, read_rbl);
+    j = $rtoi(r);
+    j1 = j < m - 1 ? j + 1 : j;
+    k = $rtoi(vrs_at);
+    k1 = k < n - 1 ? k + 1 : k;
+    base = drive[(column * n + k) * m + j] + (r - j) * (drive[(column * n + k) * m + j1] - drive[(column * n + k) * m + j]);
+    next = drive[(column * n + k1) * m + j] + (r - j) * (drive[(column * n + k1) * m + j1] - drive[(column * n + k1) * m + j]);
+    return base + (vrs_at - k) * (next - base);
   endfunction
 
-  // forward euler on c_rbl up to `stop` (ns), the last step cut to land on it
+  // the read source's three nodes by forward euler, in SOURCE_STEPS steps of `dt`, with `current` flowing
+  // in from the bitlines:
+  //   c_gate dgate/dt = gate_current(vrs, gate)
+  //   c_vrs dvrs/dt = current + source_current(vrs, gate) - (vrs - decap) / r_zero
+  //   c_decap ddecap/dt = (vrs - decap) / r_zero
+  task automatic advance_source(input real current, input real dt);
+    real h, into_vrs, into_gate, through;
+    h = dt / SOURCE_STEPS;
+    repeat (SOURCE_STEPS) begin
+      into_vrs = source_table(0, vrs, gate);
+      into_gate = source_table(1, vrs, gate);
+      through = (vrs - decap) / r_zero;
+      vrs += (current + into_vrs - through) * h / c_vrs;
+      gate += into_gate * h / c_gate;
+      decap += through * h / c_decap;
+    end
+  endtask
+
+  // forward euler on c_rbl up to `stop` (ns), the last step cut to land on it. every bitline's current flows
+  // into vrs
   task automatic integrate(input real stop);
-    real step, started, dt;
+    real step, started, dt, current, drawn;
     forever begin
       step = MAX_STEP * 1e9;
       if (stop - $realtime < step) step = stop - $realtime;
@@ -167,8 +214,14 @@ module saurel_model #(
       started = $realtime;
       #(step);
       dt = ($realtime - started) * 1e-9;
-      for (int column = 0; column < COLUMNS; column++)
-        rbl[column] -= bitline_current(column, rbl[column]) * dt / c_rbl;
+      vrs_at = position(vrs, read_vrs);
+      current = 0.0;
+      for (int column = 0; column < COLUMNS; column++) begin
+        drawn = bitline_current(column, rbl[column]);
+        rbl[column] -= drawn * dt / c_rbl;
+        current += drawn;
+      end
+      advance_source(current, dt);
     end
   endtask
 
@@ -213,6 +266,9 @@ module saurel_model #(
 
     #((rwl_rise + read_delay) * 1e9);
     update_storage();
+    vrs = vrs_rest;
+    gate = gate_rest;
+    decap = vrs_rest;
     vref = vref_at(now());
     vref_released = vref;
     for (int column = 0; column < COLUMNS; column++) begin
@@ -272,6 +328,14 @@ module saurel_model #(
     return key == "hold_one" || key == "hold_zero";
   endfunction
 
+  function automatic bit is_grid(input string key);
+    return key == "read_vrs" || key == "read_sn" || key == "read_rbl" || key == "source_vrs" || key == "source_gate";
+  endfunction
+
+  function automatic bit is_table(input string key);
+    return key == "read_current" || key == "source_current" || key == "gate_current";
+  endfunction
+
   function automatic bit has(input string key);
     foreach (seen[i]) if (seen[i] == key) return 1;
     return 0;
@@ -299,7 +363,7 @@ module saurel_model #(
   endtask
 
   task automatic load(input string path);
-    int fd, line, count, given, table_line, leak_line;
+    int fd, line, count, given, table_line, leak_line, source_line, gate_line;
     string text, key;
     real values[];
     real value;
@@ -325,7 +389,7 @@ module saurel_model #(
 
       // counted lists lose their count here
       count = -1;
-      if (is_curve(key) || key == "read_sn" || key == "read_rbl" || key == "leak_current" || key == "tap_ratio"
+      if (is_curve(key) || is_grid(key) || key == "leak_current" || key == "tap_ratio"
           || key == "latch_offset" || key == "cell_gain" || key == "cell_shift") begin
         count = $rtoi(numbers[0]);
         if (count < 1 || count != numbers[0]) fail(path, line, {key, " must start with its count"});
@@ -334,7 +398,7 @@ module saurel_model #(
         if (given != (is_curve(key) ? 2 * count : count))
           fail(path, line, $sformatf("%s gives %0d values for a count of %0d", key, given, count));
       end
-      else if (key != "read_current" && numbers.size() != 1)
+      else if (!is_table(key) && numbers.size() != 1)
         fail(path, line, {key, " takes one value"});
 
       values = new[numbers.size()];
@@ -355,6 +419,12 @@ module saurel_model #(
       else if (key == "write_one") write_one = values[0];
       else if (key == "write_zero") write_zero = values[0];
       else if (key == "vref_tau") vref_tau = values[0];
+      else if (key == "vrs_rest") vrs_rest = values[0];
+      else if (key == "gate_rest") gate_rest = values[0];
+      else if (key == "c_vrs") c_vrs = values[0];
+      else if (key == "c_gate") c_gate = values[0];
+      else if (key == "r_zero") r_zero = values[0];
+      else if (key == "c_decap") c_decap = values[0];
       else if (is_curve(key)) begin
         real times[], levels[];
         times = new[count];
@@ -373,15 +443,26 @@ module saurel_model #(
           hold_zero_level = levels;
         end
       end
-      else if (key == "read_sn" || key == "read_rbl") begin
+      else if (is_grid(key)) begin
         for (int i = 1; i < count; i++)
           if (values[i] <= values[i - 1]) fail(path, line, {key, " must rise"});
-        if (key == "read_sn") read_sn = values;
-        else read_rbl = values;
+        if (key == "read_vrs") read_vrs = values;
+        else if (key == "read_sn") read_sn = values;
+        else if (key == "read_rbl") read_rbl = values;
+        else if (key == "source_vrs") source_vrs = values;
+        else source_gate = values;
       end
       else if (key == "read_current") begin
         read_current = values;
         table_line = line;
+      end
+      else if (key == "source_current") begin
+        source_current = values;
+        source_line = line;
+      end
+      else if (key == "gate_current") begin
+        gate_current = values;
+        gate_line = line;
       end
       else if (key == "leak_current") begin
         leak_current = values;
@@ -409,9 +490,17 @@ module saurel_model #(
     foreach (words[i])
       if (!has(words[i])) fail(path, line, {"the file ends without ", words[i]});
     given = read_current.size();
-    if (given != read_sn.size() * read_rbl.size())
-      fail(path, table_line, $sformatf("read_current has %0d values, not %0d by %0d", given, read_sn.size(),
-                                       read_rbl.size()));
+    if (given != read_vrs.size() * read_sn.size() * read_rbl.size())
+      fail(path, table_line, $sformatf("read_current has %0d values, not %0d by %0d by %0d", given, read_vrs.size(),
+                                       read_sn.size(), read_rbl.size()));
+    if (source_current.size() != source_vrs.size() * source_gate.size())
+      fail(path, source_line, $sformatf("source_current has %0d values, not %0d by %0d", source_current.size(),
+                                        source_vrs.size(), source_gate.size()));
+    if (gate_current.size() != source_vrs.size() * source_gate.size())
+      fail(path, gate_line, $sformatf("gate_current has %0d values, not %0d by %0d", gate_current.size(),
+                                      source_vrs.size(), source_gate.size()));
+    if (c_vrs <= 0.0 || c_gate <= 0.0 || r_zero <= 0.0 || c_decap <= 0.0)
+      fail(path, line, "the read source's capacitances and resistor must be positive");
     if (has("leak_current") && leak_current.size() != read_rbl.size())
       fail(path, leak_line, "leak_current must follow the read_rbl grid");
     if (rwl_rise + read_delay < 0.0) fail(path, line, "the read must start after the clock's rising edge");
@@ -426,7 +515,10 @@ module saurel_model #(
     trace = $test$plusargs("saurel_model_trace");
     load(path);
 
-    drive = new[COLUMNS * read_rbl.size()];
+    drive = new[COLUMNS * read_vrs.size() * read_rbl.size()];
+    vrs = vrs_rest;
+    gate = gate_rest;
+    decap = vrs_rest;
 
     // unwritten cells hold a zero from time zero
     foreach (closed_at[row]) closed_at[row] = 0.0;

@@ -60,8 +60,11 @@ def pattern_trim():
     cycles = pattern.sequence(rows=False)
     text = pattern.deck(cycles, code, include="MACRO", **pattern.PATTERN_STEPS)
     spice.run(levels.body(text), where / "pattern", "pattern", point(), seed())
-    result = pattern.check(raw.read(where / "pattern" / "pattern.raw"), cycles, levels.supply(point=point()))
-    show({"errors": result.errors.get("pattern", 0), "bits_read": sum(result.reads.values())})
+    data, vdd = raw.read(where / "pattern" / "pattern.raw"), levels.supply(point=point())
+    result = pattern.check(data, cycles, vdd)
+    valid, held = pattern.output_timing(data, cycles, vdd)
+    show({"errors": result.errors.get("pattern", 0), "bits_read": sum(result.reads.values()),
+          "q_valid_ns": valid * 1e9, "q_hold_ns": held * 1e9})
 
 
 def held(where, code, holds, **given):

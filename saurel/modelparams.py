@@ -4,15 +4,22 @@ import math
 import re
 from pathlib import Path
 
+import numpy
+
 SCALARS = ("vdd", "c_rbl", "c_refl", "v_precharge", "end_kick", "refl_offset", "rwl_rise", "read_delay", "read_end",
-           "sae_rise", "q_delay", "write_one", "write_zero")
+           "sae_rise", "q_delay", "write_one", "write_zero", "vrs_rest", "gate_rest", "c_vrs", "c_gate", "r_zero",
+           "c_decap")
 CURVES = ("hold_one", "hold_zero")
-GRIDS = ("read_sn", "read_rbl")
+GRIDS = ("read_vrs", "read_sn", "read_rbl", "source_vrs", "source_gate")
+# uncounted tables, each row-major over its grids
+TABLES = {"read_current": ("read_vrs", "read_sn", "read_rbl"), "source_current": ("source_vrs", "source_gate"),
+          "gate_current": ("source_vrs", "source_gate")}
 # the length that a counted list must have, None where another parameter sets it
-LISTS = {"read_sn": None, "read_rbl": None, "leak_current": None, "tap_ratio": 32, "latch_offset": 16,
+LISTS = {**{grid: None for grid in GRIDS}, "leak_current": None, "tap_ratio": 32, "latch_offset": 16,
          "cell_gain": 256, "cell_shift": 256}
-ORDER = (*SCALARS, *CURVES, "read_sn", "read_rbl", "read_current", "leak_current", "tap_ratio", "vref_tau",
-         "latch_offset", "cell_gain", "cell_shift")
+ORDER = (*SCALARS[:13], *CURVES, "read_vrs", "read_sn", "read_rbl", "read_current", "leak_current", *SCALARS[13:],
+         "source_vrs", "source_gate", "source_current", "gate_current", "tap_ratio", "vref_tau", "latch_offset",
+         "cell_gain", "cell_shift")
 OPTIONAL = ("leak_current", "cell_gain", "cell_shift")
 # what the model's own reader takes for a number
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
@@ -26,7 +33,8 @@ class ParamsError(ValueError):
 
 def parse(text, name="<text>"):
     """A dict of floats for the scalars, (time, level) pairs for the hold curves, lists for the other
-    counted parameters and one list a storage-node voltage for read_current."""
+    counted parameters, read_current as lists by vrs level and storage-node level, and the source's tables as
+    lists by vrs level."""
     params = {}
     lines = {}
     number = 0
@@ -58,7 +66,7 @@ def parse(text, name="<text>"):
                 fail(f"{key} takes one value, not {len(values)}")
             params[key] = values[0]
             continue
-        if key == "read_current":
+        if key in TABLES:
             params[key] = values
             continue
 
@@ -83,12 +91,16 @@ def parse(text, name="<text>"):
     missing = [key for key in ORDER if key not in params and key not in OPTIONAL]
     if missing:
         raise ParamsError(f"{name}:{number}: the file ends without {', '.join(missing)}")
+    for key, grids in TABLES.items():
+        sizes = [len(params[grid]) for grid in grids]
+        table = params[key]
+        if len(table) != math.prod(sizes):
+            raise ParamsError(f"{name}:{lines[key]}: {key} has {len(table)} values, not "
+                              f"{' by '.join(str(size) for size in sizes)}")
+        for size in reversed(sizes[1:]):
+            table = [table[start:start + size] for start in range(0, len(table), size)]
+        params[key] = table
     columns = len(params["read_rbl"])
-    table = params["read_current"]
-    if len(table) != len(params["read_sn"]) * columns:
-        raise ParamsError(f"{name}:{lines['read_current']}: read_current has {len(table)} values, "
-                          f"not {len(params['read_sn'])} by {columns}")
-    params["read_current"] = [table[start:start + columns] for start in range(0, len(table), columns)]
     if "leak_current" in params and len(params["leak_current"]) != columns:
         raise ParamsError(f"{name}:{lines['leak_current']}: leak_current has {len(params['leak_current'])} values "
                           f"for a read_rbl grid of {columns}")
@@ -100,6 +112,9 @@ def parse(text, name="<text>"):
         raise ParamsError(f"{name}:{lines['read_end']}: the read must last a 20 ps step or more")
     if params["sae_rise"] < params["read_end"]:
         raise ParamsError(f"{name}:{lines['sae_rise']}: the strobe must not come before the read ends")
+    for key in ("c_vrs", "c_gate", "r_zero", "c_decap"):
+        if not params[key] > 0:
+            raise ParamsError(f"{name}:{lines[key]}: {key} must be positive")
     return params
 
 
@@ -123,8 +138,8 @@ def format_params(params, generator):
             words = [number(value)]
         elif key in CURVES:
             words = [str(len(value))] + [number(part) for point in value for part in point]
-        elif key == "read_current":
-            words = [number(current) for row in value for current in row]
+        elif key in TABLES:
+            words = [number(current) for current in numpy.ravel(value)]
         else:
             words = [str(len(value))] + [number(item) for item in value]
         lines.append(" ".join([key, *words]))

@@ -141,6 +141,208 @@ def netlist_wiring():
     return cell_wiring(Path(given).read_text()) if given else {}
 
 
+# the read source
+
+# the source's device currents at dc, on a grid through its rest point, so that the model's interpolation finds
+# no current there: vrs from 0.1 V below rest to 0.4 V above it, and the sink's gate across the supply
+SOURCE_VRS_STEP = 0.025
+SOURCE_VRS_SPAN = (-0.1, 0.4)
+SOURCE_GATE_STEP = 0.05
+# current pulses into vrs, each as long as a read's discharge, from one column's read to more than sixteen at
+# the fast corner, 12 ns apart, by when vrs is back within 0.1 mV of rest: (start, amplitude)
+SOURCE_PULSES = ((5e-9, 20e-6), (17e-9, 80e-6), (29e-9, 160e-6), (41e-9, 320e-6), (53e-9, 480e-6))
+SOURCE_EDGES = (0.2e-9, 1e-9, 0.5e-9)   # rise, flat top, fall
+SOURCE_STOP = 65e-9
+SOURCE_TMAX = 10e-12
+# the model's steps for the read source to each of its bitline steps
+SOURCE_STEPS = 4
+# the sink's gate and the decoupling node inside the read source
+GATE, DECAP = "xread.x", "xread.decap"
+# the read table's levels of vrs about its rest, which the model holds at the ends
+READ_VRS = (-0.05, 0.0, 0.05, 0.1, 0.15, 0.2, 0.25)
+# below this a discharge line's current shifts the static sweep's rather than scaling it
+SCALED_CURRENT = 1e-9
+
+
+def source_header(vdd, tap=None):
+    """The read source on the ladder's tap 18, or on a source at the tap's level `tap`, which draws no current at
+    dc and spares the ladder's network at every point of a sweep."""
+    feed = f"vtap vread 0 {tap:.9g}" if tap else "Xladder vss vss vss vss vss vref vread vdd vss saurel_ladder"
+    return [spice.netlist(list(SOURCES)).rstrip(), "", ".options klu", "vdd vdd 0 {vdd}", "vss vss 0 0", feed,
+            "Xread vread vrs vdd vss saurel_readsource"]
+
+
+def source_rest_deck(vdd):
+    return "\n".join([*source_header(vdd), "", ".control", "op", "let vrs_rest = v(vrs)", f"let gate_rest = v({GATE})",
+                      "let tap_rest = v(vread)", "print vrs_rest gate_rest tap_rest", "rusage totalcputime", ".endc"])
+
+
+def source_grids(vdd, rest, gate):
+    """The dc grids through the rest point: vrs over SOURCE_VRS_SPAN around it, and the gate from the lowest step
+    above 0 V to the highest below the supply."""
+    low, high = (round(span / SOURCE_VRS_STEP) for span in SOURCE_VRS_SPAN)
+    vrs = [rest + index * SOURCE_VRS_STEP for index in range(low, high + 1)]
+    below, above = int(gate / SOURCE_GATE_STEP + 1e-9), int((vdd - gate) / SOURCE_GATE_STEP + 1e-9)
+    return vrs, [gate + index * SOURCE_GATE_STEP for index in range(-below, above + 1)]
+
+
+def source_table_deck(vdd, vrs, gate, tap):
+    """Both nodes forced at every point of the grids: the currents that the source's devices drive into vrs and
+    into the sink's gate."""
+    return "\n".join([*source_header(vdd, tap), f"vforce vrs 0 {vrs[0]:.9g}", f"vgate {GATE} 0 {gate[0]:.9g}", "",
+                      ".control",
+                      f"dc vgate {gate[0]:.9g} {gate[-1] + SOURCE_GATE_STEP / 2:.9g} {SOURCE_GATE_STEP:g} "
+                      f"vforce {vrs[0]:.9g} {vrs[-1] + SOURCE_VRS_STEP / 2:.9g} {SOURCE_VRS_STEP:g}",
+                      "wrdata source_table.txt v(vrs) v({GATE}) i(vforce) i(vgate)".replace("{GATE}", GATE),
+                      "rusage totalcputime", ".endc"])
+
+
+def source_pulses():
+    """PWL points of the current pulses into vrs."""
+    rise, top, fall = SOURCE_EDGES
+    points = [(0.0, 0.0)]
+    for start, amplitude in SOURCE_PULSES:
+        points += [(start, 0.0), (start + rise, amplitude), (start + rise + top, amplitude),
+                   (start + rise + top + fall, 0.0)]
+    return points
+
+
+def source_step_deck(vdd, load):
+    """The source with the macro's load on vrs, driven by the current pulses."""
+    points = " ".join(f"{time * 1e9:.6g}n {current:.6g}" for time, current in source_pulses())
+    return "\n".join([*source_header(vdd), f"Cload vrs vss {load * 1e15:.6g}f", f"iread vss vrs pwl({points})", "",
+                      ".options klu method=gear", f".tran 1p {SOURCE_STOP * 1e9:.6g}n 0 {SOURCE_TMAX * 1e12:.6g}p",
+                      f".save v(vrs) v({GATE}) v({DECAP})", ".control", "run", "write source.raw",
+                      "rusage totalcputime", ".endc"])
+
+
+def source_tables(path, vrs, gate):
+    """The dc currents into vrs and into the gate, vrs-major, from the table run's output."""
+    rows = numpy.loadtxt(path, ndmin=2)
+    if rows.shape != (len(vrs) * len(gate), 8):
+        raise measure.MeasureError(f"{path} holds {rows.shape[0]} points of {rows.shape[1]} values, not "
+                                   f"{len(vrs) * len(gate)} of 8")
+    if not (numpy.allclose(rows[:, 1], numpy.repeat(vrs, len(gate)), atol=1e-6)
+            and numpy.allclose(rows[:, 3], numpy.tile(gate, len(vrs)), atol=1e-6)):
+        raise measure.MeasureError(f"{path} does not follow the grids")
+    if not numpy.all(numpy.isfinite(rows)):
+        raise measure.MeasureError(f"{path} holds a current that is not finite")
+    # ngspice gives a source's current into its positive node, which is the current that the devices drive
+    # into the node that the source holds
+    return [float(value) for value in rows[:, 5]], [float(value) for value in rows[:, 7]]
+
+
+def source_fit(found, time, vrs, gate, decap, current):
+    """The capacitance of vrs and of the sink's gate, the resistor to the decoupling and its capacitance, by
+    least squares on the source's node equations along the pulse run, each term weighed by its largest value:
+
+        c_gate dgate/dt = gate_current(vrs, gate)
+        c_vrs dvrs/dt = current + source_current(vrs, gate) - (vrs - decap) / r_zero
+        c_decap ddecap/dt = (vrs - decap) / r_zero"""
+    slope = [numpy.gradient(values, time) for values in (vrs, gate, decap)]
+    into_vrs = table_at(found, "source_current", vrs, gate)
+    into_gate = table_at(found, "gate_current", vrs, gate)
+    zero = numpy.zeros_like(time)
+    # unknowns: c_gate, c_vrs, 1 / r_zero, c_decap
+    terms = numpy.vstack([numpy.column_stack([slope[1], zero, zero, zero]),
+                          numpy.column_stack([zero, slope[0], vrs - decap, zero]),
+                          numpy.column_stack([zero, zero, -(vrs - decap), slope[2]])])
+    wanted = numpy.concatenate([into_gate, current + into_vrs, zero])
+    scale = numpy.abs(terms).max(axis=0)
+    if not numpy.all(scale > 0):
+        raise measure.MeasureError("a node of the read source does not move in the pulse run")
+    solved = numpy.linalg.lstsq(terms / scale, wanted, rcond=None)[0] / scale
+    if not numpy.all(solved > 0):
+        raise measure.MeasureError(f"the read source's fit gives a value that is not positive: {solved}")
+    c_gate, c_vrs, conductance, c_decap = (float(value) for value in solved)
+    return {"c_vrs": c_vrs, "c_gate": c_gate, "r_zero": 1 / conductance, "c_decap": c_decap}
+
+
+def table_at(found, name, vrs, gate):
+    """Bilinear interpolation of a source table at arrays of vrs and gate, held at the grids' ends."""
+    grid_vrs, grid_gate = numpy.asarray(found["source_vrs"]), numpy.asarray(found["source_gate"])
+    table = numpy.asarray(found[name]).reshape(len(grid_vrs), len(grid_gate))
+    p = numpy.interp(vrs, grid_vrs, numpy.arange(len(grid_vrs)))
+    q = numpy.interp(gate, grid_gate, numpy.arange(len(grid_gate)))
+    i = numpy.minimum(numpy.floor(p).astype(int), len(grid_vrs) - 2)
+    j = numpy.minimum(numpy.floor(q).astype(int), len(grid_gate) - 2)
+    a, b = p - i, q - j
+    return ((1 - a) * ((1 - b) * table[i, j] + b * table[i, j + 1])
+            + a * ((1 - b) * table[i + 1, j] + b * table[i + 1, j + 1]))
+
+
+class Source:
+    """The model's read source: vrs, the sink's gate and the decoupling node, from rest, stepped by forward
+    Euler in SOURCE_STEPS steps to each of the model's steps, as the model steps them."""
+
+    def __init__(self, found):
+        self.r_zero, self.c_vrs, self.c_gate, self.c_decap = (found[name] for name in ("r_zero", "c_vrs", "c_gate", "c_decap"))
+        self.grid_vrs, self.grid_gate = numpy.asarray(found["source_vrs"]), numpy.asarray(found["source_gate"])
+        shape = (len(self.grid_vrs), len(self.grid_gate))
+        self.into_vrs = numpy.asarray(found["source_current"], dtype=float).reshape(shape)
+        self.into_gate = numpy.asarray(found["gate_current"], dtype=float).reshape(shape)
+        self.vrs, self.gate, self.decap = found["vrs_rest"], found["gate_rest"], found["vrs_rest"]
+
+    def currents(self):
+        p = float(numpy.interp(self.vrs, self.grid_vrs, numpy.arange(len(self.grid_vrs))))
+        q = float(numpy.interp(self.gate, self.grid_gate, numpy.arange(len(self.grid_gate))))
+        i, j = min(int(p), len(self.grid_vrs) - 2), min(int(q), len(self.grid_gate) - 2)
+        a, b = p - i, q - j
+        return [(1 - a) * ((1 - b) * table[i, j] + b * table[i, j + 1]) + a * ((1 - b) * table[i + 1, j] + b * table[i + 1, j + 1])
+                for table in (self.into_vrs, self.into_gate)]
+
+    def advance(self, current, span):
+        step = span / SOURCE_STEPS
+        for _ in range(SOURCE_STEPS):
+            into_vrs, into_gate = self.currents()
+            through = (self.vrs - self.decap) / self.r_zero
+            self.vrs, self.gate, self.decap = (self.vrs + (current + into_vrs - through) * step / self.c_vrs,
+                                               self.gate + into_gate * step / self.c_gate,
+                                               self.decap + through * step / self.c_decap)
+
+
+def source_error(found, time, vrs):
+    """The model's source driven by the pulses, in 20 ps steps of the pulses' current, against the pulse run:
+    the largest difference of vrs while a pulse or its first 2 ns after it lasts."""
+    points = source_pulses()
+    model = Source(found)
+    worst, now = 0.0, 0.0
+    rise, top, fall = SOURCE_EDGES
+    while now < SOURCE_STOP - MODEL_STEP:
+        current = float(numpy.interp(now, *zip(*points)))
+        model.advance(current, MODEL_STEP)
+        now += MODEL_STEP
+        if any(start <= now <= start + rise + top + fall + 2e-9 for start, _ in SOURCE_PULSES):
+            worst = max(worst, abs(model.vrs - float(numpy.interp(now, time, vrs))))
+    return worst
+
+
+def run_source(where, vdd, point=None):
+    """The read source's rest, its dc tables, and the capacitances and resistor fitted to the pulse run with the
+    macro's load on vrs, with the fit's largest error of vrs over the pulses."""
+    where = Path(where)
+    log, seconds = simulate(source_rest_deck(vdd), where, "rest", point)
+    rest = spice.values(log)
+    if not {"vrs_rest", "gate_rest", "tap_rest"} <= set(rest):
+        raise measure.MeasureError("the read source's rest run printed no vrs, gate or tap level")
+    found = {"vrs_rest": rest["vrs_rest"], "gate_rest": rest["gate_rest"]}
+    found["source_vrs"], found["source_gate"] = source_grids(vdd, found["vrs_rest"], found["gate_rest"])
+    text = source_table_deck(vdd, found["source_vrs"], found["source_gate"], rest["tap_rest"])
+    log, more = simulate(text, where, "table", point)
+    seconds += more
+    found["source_current"], found["gate_current"] = source_tables(where / "source_table.txt", found["source_vrs"],
+                                                                    found["source_gate"])
+    log, more = simulate(source_step_deck(vdd, sum(vrs_load())), where, "pulses", point)
+    seconds += more
+    data = raw.read(where / "source.raw")
+    time = data["time"]
+    even = numpy.arange(time[0], time[-1], 1e-12)
+    nodes = [numpy.interp(even, time, data[f"v({name})"]) for name in ("vrs", GATE, DECAP)]
+    current = numpy.interp(even, *zip(*source_pulses()))
+    found.update(source_fit(found, even, *nodes, current))
+    return found, source_error(found, time, data["v(vrs)"]), seconds
+
+
 # read current table
 
 # the read source and the ladder tap that feeds it, as the read deck includes them
@@ -166,28 +368,31 @@ def rising(shape):
     return shape[:top + 1]
 
 
-def read_deck(vdd, sn_grid, rbl_grid, cells=("cells/saurel_bitcell.spice",), wiring=None, wordline=None,
-              sources=SOURCES):
-    """One selected cell for each storage-node level, all on one bitline, with their storage nodes left floating
-    from that level, so that each keeps the boost that the rising wordline gives it through the read device.
-    The bitline then steps down the grid, and the unselected cells, holding ones, give the leakage. `wiring`
-    adds the drawn cell's capacitance to each selected cell. `wordline` is the column's own wordline pulse (see
-    wordline_points), whose rise the deck takes before it holds the wordline at the pulse's top. The storage
-    devices' sources sit at the idle level of the read source, fed from the ladder's tap 18 at the corner,
-    through a copy, because together the cells draw far more than a column does."""
-    lines = [spice.netlist([*cells, *sources]).rstrip(), "", "vdd vdd 0 {vdd}", "vss vss 0 0", "vwwlb wwlb 0 {vdd}",
+def read_deck(vdd, sn_grid, rbl_grid, vrs_grid, cells=("cells/saurel_bitcell.spice",), wiring=None, wordline=None):
+    """For each level of vrs, one selected cell for each storage-node level, all on one bitline, with their
+    storage nodes left floating from that level, so that each keeps the boost that the rising wordline gives it
+    through the read device. The bitline then steps down the grid, and the unselected cells, holding ones with
+    vrs at its first level above the lowest (rest), give the leakage. `wiring` adds the drawn cell's capacitance
+    to each selected cell. `wordline` is the column's own wordline pulse (see wordline_points), whose rise the
+    deck takes before it holds the wordline at the pulse's top. The storage devices' sources sit on ideal
+    sources, because together the cells draw far more than a column does."""
+    lines = [spice.netlist(list(cells)).rstrip(), "", "vdd vdd 0 {vdd}", "vss vss 0 0", "vwwlb wwlb 0 {vdd}",
              "vwbl wbl 0 0", "vheld held 0 {vdd}", f"vrwl rwl 0 pwl({wordline_points(rising(wordline))})"]
     points = [f"0 {rbl_grid[-1]:.6g}"]
     for index, level in enumerate(reversed(rbl_grid)):
         begin = READ_START + index * READ_STEP
         points += [f"{begin * 1e9:.6g}n {points[-1].split()[1]}", f"{(begin + 20e-12) * 1e9:.6g}n {level:.6g}"]
-    lines += [f"vrbl rbl 0 pwl({' '.join(points)})", "", "* idle read source and a copy of its level",
-              "Xladder vss vss vss vss vss vref vread vdd vss saurel_ladder",
-              "Xsource vread vrest vdd vss saurel_readsource", "erest vrs 0 vrest 0 1", "",
+    lines += [f"vrbl rbl 0 pwl({' '.join(points)})", "", "* the levels of vrs",
+              *(f"vsource{step} vrs{step} 0 {level:.9g}" for step, level in enumerate(vrs_grid)), "",
               "* an ammeter to each selected cell and one to the unselected"]
-    for index, level in enumerate(sn_grid):
-        lines += [f"vsel{index} rbl rbl{index} 0", f"Xsel{index} wbl wwlb rbl{index} rwl sn{index} vrs vdd vss saurel_bitcell",
-                  f".ic v(sn{index})={level:.6g}", *wires(wiring, index, {"sn": f"sn{index}", "mid": f"xsel{index}.mid"})]
+    lines += [f"vrs vrs 0 {vrs_grid[READ_VRS.index(0.0)]:.9g}"]
+    for step in range(len(vrs_grid)):
+        for index, level in enumerate(sn_grid):
+            name = f"{step}_{index}"
+            lines += [f"vsel{name} rbl rbl{name} 0",
+                      f"Xsel{name} wbl wwlb rbl{name} rwl sn{name} vrs{step} vdd vss saurel_bitcell",
+                      f".ic v(sn{name})={level:.6g}",
+                      *wires(wiring, name, {"sn": f"sn{name}", "mid": f"xsel{name}.mid", "vrs": f"vrs{step}"})]
     lines += ["vleak rbl rbl_leak 0"]
     lines += [f"Xoff{row} wbl wwlb rbl_leak vss held vrs vdd vss saurel_bitcell" for row in range(1, ROWS)]
     begin, end = PROBE_RAMP
@@ -197,7 +402,8 @@ def read_deck(vdd, sn_grid, rbl_grid, cells=("cells/saurel_bitcell.spice",), wir
               f"iprobe probe vss pwl({ramp})",
               *wires(wiring, "probe", {"sn": "snprobe", "mid": "xprobe.mid", "rwl": "vss", "rbl": "probe"})]
     stop = READ_START + len(rbl_grid) * READ_STEP
-    save = " ".join(["v(rbl)", "i(vleak)", "v(probe)", *(f"i(vsel{index}) v(sn{index})" for index in range(len(sn_grid)))])
+    save = " ".join(["v(rbl)", "i(vleak)", "v(probe)", *(f"i(vsel{step}_{index})" for step in range(len(vrs_grid))
+                                                         for index in range(len(sn_grid)))])
     # gear integration, because the trapezoidal rule rings on the currents into the stepped bitline
     lines += ["", ".options klu method=gear", f".tran 10p {stop * 1e9:.6g}n 0 100p", f".save {save}",
               ".control", "run", "write read.raw", "rusage totalcputime", ".endc"]
@@ -243,7 +449,7 @@ def discharge_deck(vdd, sn_grid, capacitance, start, stop, cells=("cells/saurel_
     names += [(name, level, "pulse") for name, level in (pulsed or {}).items()]
     for name, level, gate in names:
         lines += ["", *discharge_line(name, level, gate, vdd, capacitance, start, wiring, load)]
-    save = " ".join(f"v(free{name}) i(vfree{name})" for name, _, _ in names)
+    save = " ".join(f"v(free{name}) i(vfree{name}) v(vrs{name})" for name, _, _ in names)
     lines += ["", ".options klu method=gear", f".tran 10p {stop * 1e9:.6g}n 0 20p", f".save {save}",
               ".control", "run", "write discharge.raw", "rusage totalcputime", ".endc"]
     return "\n".join(lines)
@@ -268,16 +474,20 @@ def discharge_line(name, level, gate, vdd, capacitance, start, wiring, load):
                                           "vrs": f"off{name}"})]
 
 
-def read_table(data, sn_grid, rbl_grid, freed=None):
-    """Read current row-major by the storage node's level before the read, sampled at the end of each bitline
-    step, and the unselected cells' leakage against RBL. `freed` is the discharge run, whose lines give the
-    current at the levels they pass."""
-    names = ["time", "v(rbl)", "i(vleak)", *(f"i(vsel{index})" for index in range(len(sn_grid)))]
+def read_table(data, sn_grid, rbl_grid, vrs_grid, freed=None):
+    """Read current by the level of vrs, by the storage node's level before the read and by RBL, sampled at the
+    end of each bitline step, and the unselected cells' leakage against RBL. `freed` is the discharge run, whose
+    lines give the current at the levels they pass, with vrs where they pass them. The charge that the falling
+    line pulls out of the cell grows with the cell's current, so the static sweep's currents at every level of
+    vrs are scaled by the line's share of the static current there, or shifted where that is below
+    SCALED_CURRENT."""
+    names = ["time", "v(rbl)", "i(vleak)", *(f"i(vsel{step}_{index})" for step in range(len(vrs_grid))
+                                             for index in range(len(sn_grid)))]
     for name in names:
         if name not in data:
             raise measure.MeasureError(f"the read run holds no {name}")
-    if f"i(vsel{len(sn_grid)})" in data:
-        raise measure.MeasureError("the read run holds more storage-node levels than the grid")
+    if f"i(vsel0_{len(sn_grid)})" in data or f"i(vsel{len(vrs_grid)}_0)" in data:
+        raise measure.MeasureError("the read run holds more levels than the grids")
     stop = READ_START + len(rbl_grid) * READ_STEP
     if data["time"][-1] < stop - 1e-12:
         raise measure.MeasureError(f"the read run ends at {data['time'][-1]:.4g} s, before the last step at {stop:.4g} s")
@@ -285,42 +495,56 @@ def read_table(data, sn_grid, rbl_grid, freed=None):
     sample = lambda name: [float(numpy.interp(when, data["time"], data[name])) for when in times]
     if not numpy.allclose(sample("v(rbl)"), rbl_grid, atol=1e-6):
         raise measure.MeasureError("the bitline's steps are not the grid")
-    current = [sample(f"i(vsel{index})") for index in range(len(sn_grid))]
+    current = numpy.array([[sample(f"i(vsel{step}_{index})") for index in range(len(sn_grid))]
+                           for step in range(len(vrs_grid))])
     leak = sample("i(vleak)")
     if freed is not None:
-        current = [discharge(freed, index, rbl_grid, row) for index, row in enumerate(current)]
+        for index in range(len(sn_grid)):
+            for spot, passed in enumerate(discharge(freed, index, rbl_grid)):
+                if passed is None:
+                    continue
+                drawn, vrs = passed
+                static = float(numpy.interp(vrs, vrs_grid, current[:, index, spot]))
+                if abs(static) > SCALED_CURRENT:
+                    current[:, index, spot] *= drawn / static
+                else:
+                    current[:, index, spot] += drawn - static
     if not numpy.all(numpy.isfinite(current)) or not numpy.all(numpy.isfinite(leak)):
         raise measure.MeasureError("a current of the read run is not finite")
-    return current, leak
+    return current.tolist(), leak
 
 
-def discharge(data, index, rbl_grid, static):
-    """The current of the cell that discharges its own line as the line falls through each level of the grid,
-    the static sweep's where the line never gets there. The rising wordline kicks the line up first, and the
-    levels above that peak take the current at the highest level that the line passes, because the static
-    sweep's current, with the wordline long up, is many times what the cell draws at the start of a read."""
+def discharge(data, index, rbl_grid):
+    """The current of the cell that discharges its own line, and vrs, as the line falls through each level of
+    the grid, None where the line never gets there. The rising wordline kicks the line up first, and the levels
+    above that peak take the current at the highest level that the line passes, because the static sweep's
+    current, with the wordline long up, is many times what the cell draws at the start of a read."""
     time, line, current = data["time"], data[f"v(free{index})"], data[f"i(vfree{index})"]
-    if not (numpy.all(numpy.isfinite(line)) and numpy.all(numpy.isfinite(current))):
+    vrs = data.get(f"v(vrs{index})")
+    if vrs is None:
+        raise measure.MeasureError(f"line {index} of the discharge run holds no vrs")
+    if not (numpy.all(numpy.isfinite(line)) and numpy.all(numpy.isfinite(current)) and numpy.all(numpy.isfinite(vrs))):
         raise measure.MeasureError(f"line {index} of the read run is not finite")
     peak = int(numpy.argmax(line))
-    time, line, current = time[peak:], line[peak:], current[peak:]
+    time, line, current, vrs = time[peak:], line[peak:], current[peak:], vrs[peak:]
     found = []
-    for level, fallback in zip(rbl_grid, static):
+    for level in rbl_grid:
         below = numpy.flatnonzero(line <= level)
         if line[0] <= level or len(below) == 0:
-            found.append(fallback)
+            found.append(None)
             continue
         last = below[0]
         share = (line[last - 1] - level) / (line[last - 1] - line[last])
-        found.append(float(current[last - 1] + share * (current[last] - current[last - 1])))
+        found.append(tuple(float(values[last - 1] + share * (values[last] - values[last - 1]))
+                           for values in (current, vrs)))
     passed = [spot for spot, level in enumerate(rbl_grid) if level < line[0] and numpy.any(line <= level)]
     if passed:
         found = [found[passed[-1]] if level >= line[0] else value for level, value in zip(rbl_grid, found)]
     return found
 
 
-def run_read(where, vdd, point=None, capacitance=None, wordline=None, release=None, strobe=None, pulsed=None,
-             one=None):
+def run_read(where, vdd, vrs_grid, point=None, capacitance=None, wordline=None, release=None, strobe=None,
+             pulsed=None, one=None):
     """The read table and the unselected cells' leakage, and the discharge run (None without RBL's capacitance).
     The discharge run's lines are let go at `release`, the column's RBL at the wordline's half-swing rise, and
     run until DISCHARGE_PAST after `strobe`, the strobe's time after the wordline's half-swing rise. `pulsed`
@@ -328,7 +552,8 @@ def run_read(where, vdd, point=None, capacitance=None, wordline=None, release=No
     `capacitance`, measured from CAP_TOP of the supply down to `one`, less one cell's share over that swing."""
     sn_grid, rbl_grid = grid(vdd + SN_HEADROOM), grid(vdd + RBL_HEADROOM)
     wiring = netlist_wiring()
-    log, seconds = simulate(read_deck(vdd, sn_grid, rbl_grid, wiring=wiring, wordline=wordline), where, "read", point)
+    text = read_deck(vdd, sn_grid, rbl_grid, vrs_grid, wiring=wiring, wordline=wordline)
+    log, seconds = simulate(text, where, "read", point)
     data = raw.read(Path(where) / "read.raw")
     freed = None
     if capacitance:
@@ -339,8 +564,9 @@ def run_read(where, vdd, point=None, capacitance=None, wordline=None, release=No
         log, more = simulate(text, where, "discharge", point)
         seconds += more
         freed = raw.read(Path(where) / "discharge.raw")
-    current, leak = read_table(data, sn_grid, rbl_grid, freed)
-    return {"read_sn": sn_grid, "read_rbl": rbl_grid, "read_current": current, "leak_current": leak}, freed, seconds
+    current, leak = read_table(data, sn_grid, rbl_grid, vrs_grid, freed)
+    return ({"read_vrs": list(vrs_grid), "read_sn": sn_grid, "read_rbl": rbl_grid, "read_current": current,
+             "leak_current": leak}, freed, seconds)
 
 
 # a column with its drivers
@@ -377,6 +603,13 @@ def absent_loads(absent, path=LOADS):
         fixed = wire if net in TOP_WIRED else 0.0
         lines.append(f"{name} {net} {other} {(fixed + (value - fixed) * share) * 1e15:.4g}f")
     return lines
+
+
+def top_wire(path=LOADS):
+    """The load file's wire of the macro top, Cck less Cwenb, on each net that carries it."""
+    total = {net: value for _, net, _, value in column_loads(path)}
+    wire = total["ck"] - total["wenb"]
+    return [f"Cwire_{net} {net} vss {wire * 1e15:.4g}f" for net in TOP_WIRED]
 
 
 def trim_sources(code):
@@ -420,18 +653,21 @@ def column_deck(cycles, stop, save, columns=1, code=pattern.NOMINAL_CODE, extra=
               f"Xrows ra0 ra1 ra2 ra3 re wa0 wa1 wa2 wa3 we ck ckb rwinb wen wenb {bus('rwl')} {bus('wwlb')} vdd vss saurel_rowdrv",
               "Xladder trim0 trim1 trim2 trim3 trim4 vref vread vdd vss saurel_ladder",
               "Xread vread vrs vdd vss saurel_readsource"]
+    clocks = ["ck", "ckb", "wen", "wenb"]
+    shared = [f"rwl{row}" for row in range(ROWS)] + [f"wwlb{row}" for row in range(ROWS)] + ["preb", "pre", "vref", "sae"]
     for column in range(columns):
-        source = "vrscopy" if column in copied else "vrs"
-        lines += [f"Xwrite{column} d{column} ck ckb wen wenb wbl{column} vdd vss saurel_wbldrv",
-                  f"Xcol{column} wbl{column} {bus('rwl')} {bus('wwlb')} preb pre vref sae q{column} {source} vdd vss saurel_column",
+        name = lambda net: f"{net}copy" if column in copied else net
+        lines += [f"Xwrite{column} d{column} {' '.join(map(name, clocks))} wbl{column} vdd vss saurel_wbldrv",
+                  f"Xcol{column} wbl{column} {' '.join(map(name, shared))} q{column} {name('vrs')} vdd vss saurel_column",
                   f"Xload{column} q{column} qn{column} vdd vss saurel_inv", f"Cload{column} q{column} vss 5f"]
 
-    lines += ["", f"* loads of the other {absent} columns and write drivers, and the clock wire of the macro top",
-              *absent_loads(absent)]
+    lines += ["", "* the clock wire of the macro top", *top_wire()]
     names = " and ".join(str(column) for column in copied)
-    lines += ["", f"* the other {absent} columns draw on the read source as column{'s' if len(copied) > 1 else ''} {names} "
-              f"{'do' if len(copied) > 1 else 'does'}, {count} times over", "vsource0 vrscopy vrs 0",
-              f"fabsent vss vrs vsource0 {count}"]
+    lines += ["", f"* the other {absent} columns draw on every shared net as column{'s' if len(copied) > 1 else ''} "
+              f"{names} {'do' if len(copied) > 1 else 'does'}, {count} times over",
+              "vsource0 vrscopy vrs 0", f"fabsent vss vrs vsource0 {count}"]
+    for net in clocks + shared:
+        lines += [f"vcopy_{net} {net} {net}copy 0", f"fcopy_{net} {net} vss vcopy_{net} {count}"]
     if paced:
         lines += ["", "* step limits around the strobes and through the cycles",
                   pattern.pacer(pattern.strobe_windows(cycles, high), pattern.PACE),
@@ -543,43 +779,44 @@ def edge_codes(cycles):
     return codes
 
 
-def cell_current(found):
-    """The read current from the table, and the leakage, as a function of the held storage node and RBL."""
-    sn, rbl, table = found["read_sn"], found["read_rbl"], numpy.asarray(found["read_current"])
-    leak = found["leak_current"]
-
-    def current(storage, line):
-        row = [numpy.interp(line, rbl, values) for values in table]
-        return numpy.interp(storage, sn, row) + numpy.interp(line, rbl, leak)
-    return current
-
-
 def drive(found, storage, selected=True):
-    """The current on the read_rbl grid of a line whose cell holds `storage`, as the model sets it up for a read:
-    the cell's own with the leakage of the 15 beside it, or with the wordline down the leakage of all 16."""
+    """The current of a line whose cell holds `storage` on the read_vrs and read_rbl grids, as the model sets it
+    up for a read: the cell's own with the leakage of the 15 beside it, or with the wordline down the leakage of
+    all 16."""
     table = numpy.asarray(found["read_current"])
     leak = numpy.asarray(found["leak_current"])
     if not selected:
-        return leak * ROWS / (ROWS - 1)
-    return numpy.array([numpy.interp(storage, found["read_sn"], column) for column in table.T]) + leak
+        return numpy.tile(leak * ROWS / (ROWS - 1), (len(found["read_vrs"]), 1))
+    return numpy.array([[numpy.interp(storage, found["read_sn"], table[step, :, spot])
+                         for spot in range(len(found["read_rbl"]))] for step in range(len(found["read_vrs"]))]) + leak
 
 
-def integrate(line, currents, found, span):
-    """RBL after `span` of the model's forward Euler steps on `currents` (on the read_rbl grid), the last step
-    cut to land on the span's end."""
+def bitline(found, currents, line, vrs):
+    """A line's current from its `currents` of drive, at RBL `line` and at `vrs`."""
+    row = [numpy.interp(line, found["read_rbl"], values) for values in currents]
+    return float(numpy.interp(vrs, found["read_vrs"], row))
+
+
+def integrate(line, currents, found, span, source):
+    """RBL after `span` of the model's forward Euler steps on `currents` (see drive), the last step cut to land
+    on the span's end. Every column of the macro draws the same current into the read `source`."""
     done = 0.0
     while span - done > 1e-15:
         step = min(MODEL_STEP, span - done)
-        line -= float(numpy.interp(line, found["read_rbl"], currents)) * step / found["c_rbl"]
+        drawn = bitline(found, currents, line, source.vrs)
+        line -= drawn * step / found["c_rbl"]
+        source.advance(pattern.COLUMNS * drawn, step)
         done += step
     return line
 
 
 def model_read(found, storage, end, kick):
-    """RBL at the strobe in the model's read of a cell at `storage`: from v_precharge at read_delay to `end` on
-    the cell's current, then the step `kick`, then the leakage alone until the strobe."""
-    line = integrate(found["v_precharge"], drive(found, storage), found, end - found["read_delay"])
-    return integrate(line + kick, drive(found, storage, selected=False), found, found["sae_rise"] - end)
+    """RBL at the strobe in the model's read of a cell at `storage` in every column: from v_precharge at
+    read_delay, with the read source at rest, to `end` on the cell's current, then the step `kick`, then the
+    leakage alone until the strobe."""
+    source = Source(found)
+    line = integrate(found["v_precharge"], drive(found, storage), found, end - found["read_delay"], source)
+    return integrate(line + kick, drive(found, storage, selected=False), found, found["sae_rise"] - end, source)
 
 
 def line_start(data, index):
@@ -597,22 +834,24 @@ def read_start(found, freed):
     """The model's starting level and the delay of its start after the wordline's half-swing rise, from the
     discharge run's line of a fresh one (interpolated at write_one): the read starts at the line's peak, and at
     the time that brings the model's integration of the table, in 20 ps steps as the model takes them, to the
-    line's halfway level when the line gets there. The table cannot follow the wordline's rise, when the cell's
-    current grows with time at a nearly constant RBL, and the delay stands in for it."""
+    line's halfway level when the line gets there, with the read source drawn on by all 16 columns. The table
+    cannot follow the wordline's rise, when the cell's current grows with time at a nearly constant RBL, and the
+    delay stands in for it."""
     sn = found["read_sn"]
     lower = int(numpy.clip(numpy.searchsorted(sn, found["write_one"]) - 1, 0, len(sn) - 2))
     share = (found["write_one"] - sn[lower]) / (sn[lower + 1] - sn[lower])
     below, above = line_start(freed, lower), line_start(freed, lower + 1)
     level, middle, reached = (below[index] + share * (above[index] - below[index]) for index in (0, 2, 3))
 
-    drawn, capacitance = cell_current(found), found["c_rbl"]
+    currents, capacitance, source = drive(found, found["write_one"]), found["c_rbl"], Source(found)
     line, spent = level, 0.0
     while line > middle:
-        current = drawn(found["write_one"], line)
+        current = bitline(found, currents, line, source.vrs)
         if not current > 0:
             raise measure.MeasureError(f"the table draws no current from a fresh one at {line:.4g} V")
         step = min(MODEL_STEP, (line - middle) * capacitance / current)
         line -= current * step / capacitance
+        source.advance(pattern.COLUMNS * current, step)
         spent += step
     return {"v_precharge": level, "read_delay": reached - spent - READ_RISE}
 
@@ -906,8 +1145,8 @@ def run_mixed(where, vdd, point=None):
 def parameters(where=None, point=None, vdd=None, hold=levels.LONG_HOLD):
     """The model's parameters at one corner, from the block runs, each in its own folder under `where`, the CPU
     seconds of each run, and the figures of the column run that the parameters stand in for: RBL where the read
-    runs release their lines, and RWL's fall. `hold` is the length of the hold curves, past which the model holds
-    a level flat."""
+    runs release their lines, RWL's fall, and the read source's largest miss of vrs over its pulses. `hold` is
+    the length of the hold curves, past which the model holds a level flat."""
     where = Path(where or folder())
     point = point or corner()
     vdd = levels.supply(vdd, point)
@@ -917,6 +1156,8 @@ def parameters(where=None, point=None, vdd=None, hold=levels.LONG_HOLD):
     for name, step in (("hold", functools.partial(run_hold, hold=hold)), ("ladder", run_ladder)):
         figures, seconds[name] = step(where / name, vdd, point)
         found.update(figures)
+    figures, source_miss, seconds["source"] = run_source(where / "source", vdd, point)
+    found.update(figures)
 
     # the read runs take the column's own wordline pulse, release level and strobe, and RBL's capacitance over
     # the swing of its reads
@@ -924,14 +1165,15 @@ def parameters(where=None, point=None, vdd=None, hold=levels.LONG_HOLD):
     found.update(read_edges(data, cycles, vdd))
     found.update(capacitances(ramps, vdd, found["one"]))
     fresh = {"one": found["write_one"], "zero": found["write_zero"]}
-    figures, freed, seconds["read"] = run_read(where / "read", vdd, point, found["c_rbl"],
+    vrs_grid = [found["vrs_rest"] + offset for offset in READ_VRS]
+    figures, freed, seconds["read"] = run_read(where / "read", vdd, vrs_grid, point, found["c_rbl"],
                                                wordline_shape(data, cycles, vdd), found["release"], found["sae_rise"],
                                                fresh, found["one"])
     found.update(figures)
     found.update(read_start(found, freed))
     found.update(read_end(found, freed))
     found["latch_offset"] = [0.0] * OFFSETS
-    extra = {"rbl_release_v": found["release"], "rwl_fall_s": found["rwl_fall"]}
+    extra = {"rbl_release_v": found["release"], "rwl_fall_s": found["rwl_fall"], "source_fit_mv": source_miss * 1e3}
     return {name: found[name] for name in modelparams.ORDER if name in found}, seconds, extra
 
 

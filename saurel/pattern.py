@@ -214,6 +214,42 @@ def check(raw, cycles, vdd, high=HIGH):
     return result
 
 
+def output_timing(raw, cycles, vdd):
+    """When Q is valid and how long it holds, from the reads' rising edges, over every read whose word turns Q
+    over. Q is valid once every bit is within 20% of its new rail, and holds until the first bit of the next read
+    leaves 20% of its old rail: (latest valid time, earliest end of hold) after the reading edge."""
+    time = raw["time"]
+    starts = rises(cycles)
+    valid, held = [], []
+    reads = [(index, cycle) for index, cycle in enumerate(cycles) if cycle.read is not None]
+    for (index, cycle), (after, later) in zip(reads, reads[1:]):
+        changed = cycle.expect ^ later.expect
+        for column in range(COLUMNS):
+            if not changed >> column & 1:
+                continue
+            wave = raw[f"v(q{column})"]
+            rising = later.expect >> column & 1
+            settle = (0.8 if rising else 0.2) * vdd
+            leave = (0.2 if rising else 0.8) * vdd
+            edge = "rise" if rising else "fall"
+            valid.append(crossing(time, wave, settle, edge, starts[after]) - starts[after])
+            held.append(crossing(time, wave, leave, edge, starts[after]) - starts[index])
+    if not valid:
+        raise ValueError("no read turns Q over")
+    return max(valid), min(held)
+
+
+def crossing(time, wave, level, edge, after):
+    """The first crossing of `level` on `edge` after `after`, interpolated."""
+    time, wave = numpy.asarray(time), numpy.asarray(wave)
+    inside = numpy.flatnonzero(time > after)
+    for spot in inside[1:]:
+        before, now = wave[spot - 1], wave[spot]
+        if (before < level <= now) if edge == "rise" else (before > level >= now):
+            return float(time[spot - 1] + (level - before) / (now - before) * (time[spot] - time[spot - 1]))
+    raise ValueError(f"no {edge} through {level:.4g} V after {after:.4g} s")
+
+
 def main(argv):
     if argv[:1] == ["deck"]:
         Path(argv[1]).write_text(deck(sequence(), **PATTERN_STEPS))

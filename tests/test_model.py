@@ -45,7 +45,7 @@ def test_constant_current_read(tmp_path, known, high):
     # falls before the strobe
     cycles = [Cycle(), Cycle(read=3, expect=0xAAAA, high=high), Cycle()]
     (read,) = modelsim.run(cycles, tmp_path, KNOWN, code=0)
-    expected = developed(known, known["read_current"][0][0])
+    expected = developed(known, known["read_current"][0][0][0])
     assert expected == pytest.approx(0.98867, abs=1e-9)
     # a 7 ps step of the read missed is 1.6 mV, and a 10 ps step of the leakage 0.3 mV
     assert read.rbl == pytest.approx([expected] * COLUMNS, abs=1e-6)
@@ -134,7 +134,7 @@ def test_pattern_reads_back(tmp_path):
 def test_bad_parameter_file_stops_the_model(tmp_path):
     path = tmp_path / "params.txt"
     path.write_text(KNOWN.read_text().replace("c_refl 5e-14", "c_refl 5e-1x4"))
-    with pytest.raises(modelsim.ModelError, match=r"params.txt:6: '5e-1x4' is not a number"):
+    with pytest.raises(modelsim.ModelError, match=r"params.txt:7: '5e-1x4' is not a number"):
         modelsim.run([Cycle(), Cycle(read=0)], tmp_path, path)
 
 

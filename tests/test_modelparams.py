@@ -1,5 +1,6 @@
 from pathlib import Path
 
+import numpy
 import pytest
 
 from saurel import modelparams
@@ -28,8 +29,10 @@ def test_typical_file():
     assert len(params["tap_ratio"]) == 32
     assert len(params["latch_offset"]) == 16
     assert params["hold_one"][0] == (0.0, 2.1068)
-    assert len(params["read_current"]) == len(params["read_sn"])
-    assert all(len(row) == len(params["read_rbl"]) for row in params["read_current"])
+    assert len(params["read_current"]) == len(params["read_vrs"]) == 1
+    assert len(params["read_current"][0]) == len(params["read_sn"])
+    assert all(len(row) == len(params["read_rbl"]) for row in params["read_current"][0])
+    assert numpy.shape(params["source_current"]) == (len(params["source_vrs"]), len(params["source_gate"]))
     assert "leak_current" not in params
 
 
@@ -65,7 +68,7 @@ def test_file_cut_between_lines_names_its_last_line(tmp_path):
     lines = TYPICAL.read_text().splitlines()
     path = tmp_path / "params.txt"
     path.write_text("\n".join(lines[:line_of("read_rbl")]) + "\n")
-    with pytest.raises(ParamsError, match=rf":{line_of('read_rbl')}: the file ends without read_current, tap_ratio"):
+    with pytest.raises(ParamsError, match=rf":{line_of('read_rbl')}: the file ends without read_current, vrs_rest"):
         modelparams.read(path)
 
 
@@ -108,7 +111,16 @@ def test_read_that_ends_at_the_strobe_is_kept(tmp_path):
 
 def test_table_that_misses_the_grid_names_its_line(tmp_path):
     path = edited(tmp_path, "read_current 0 ", "read_current ")
-    with pytest.raises(ParamsError, match=rf":{line_of('read_current')}: read_current has 39 values, not 5 by 8"):
+    with pytest.raises(ParamsError, match=rf":{line_of('read_current')}: read_current has 39 values, not 1 by 5 by 8"):
+        modelparams.read(path)
+    path = edited(tmp_path, "gate_current 0 ", "gate_current ")
+    with pytest.raises(ParamsError, match=rf":{line_of('gate_current')}: gate_current has 3 values, not 2 by 2"):
+        modelparams.read(path)
+
+
+def test_read_source_must_be_positive(tmp_path):
+    path = edited(tmp_path, "c_gate 1", "c_gate 0")
+    with pytest.raises(ParamsError, match=rf":{line_of('c_gate')}: c_gate must be positive"):
         modelparams.read(path)
 
 

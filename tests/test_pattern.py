@@ -1,8 +1,11 @@
 import itertools
 
+import numpy
+
 import pytest
 
 from saurel import pattern
+from saurel.pattern import Cycle
 
 
 def run(cycles, read_fault=None, write_fault=None):
@@ -63,3 +66,24 @@ def test_pattern_and_level_decks_bypass_quiet_devices():
     assert ".options klu bypass=1" in pattern.deck(cycles, **pattern.PATTERN_STEPS).split("\n")
     assert ".options klu bypass=1" in pattern.deck(cycles, **pattern.LEVEL_STEPS).split("\n")
     assert ".options klu" in pattern.deck(cycles).split("\n")
+
+
+def test_output_timing_of_known_edges():
+    # the second read turns column 0 over: Q falls from 1 to 2 ns after its edge
+    cycles = [Cycle(), Cycle(read=0, expect=0x0001), Cycle(read=1, expect=0x0000), Cycle()]
+    first, second = pattern.rises(cycles)[1:3]
+    time = numpy.array([0, first + 2e-9, first + 3e-9, second + 1e-9, second + 2e-9, second + 5e-9])
+    raw = {"time": time, **{f"v(q{column})": numpy.zeros(len(time)) for column in range(pattern.COLUMNS)}}
+    raw["v(q0)"] = numpy.array([0, 0, 1.8, 1.8, 0, 0])
+    valid, held = pattern.output_timing(raw, cycles, 1.8)
+    # within a fifth of the supply 1.8 ns after the edge, and the first read's one left 1.2 ns after it
+    assert valid == pytest.approx(1.8e-9, abs=1e-15)
+    assert held == pytest.approx(pattern.PERIOD + 1.2e-9, abs=1e-15)
+
+
+def test_output_timing_needs_a_change():
+    cycles = [Cycle(), Cycle(read=0, expect=0x0001), Cycle(read=1, expect=0x0001), Cycle()]
+    time = numpy.array([0.0, 1e-6])
+    raw = {"time": time, **{f"v(q{column})": numpy.zeros(2) for column in range(pattern.COLUMNS)}}
+    with pytest.raises(ValueError):
+        pattern.output_timing(raw, cycles, 1.8)

@@ -38,7 +38,7 @@ Every figure below comes from {{RUN}}, one whole `.ci/run` in a clean clone pinn
 | retention_20us (stretch) | 0 bits | {{retention.errors_20us ff_hot}} errors | ff_hot | extracted column | `retention` |
 | read_access | 6 ns | {{access.access_ns ss_cold temp=0}} ns (0 C), {{access.access_ns ss_cold temp=70}} ns (70 C) | ss_cold | extracted column | `access` |
 | read_access_fast (stretch) | 4 ns | as read_access | ss_cold | extracted column | `access` |
-| sa_offset | 30 mV, 3 sigma | {{offset.offset_mv tt 3sigma}} mV over 30 samples | tt | schematic latch | `offset` |
+| sa_offset | 30 mV, 3 sigma | {{offset.offset_mv tt mean-3sigma}} to {{offset.offset_mv tt mean+3sigma}} mV, mean and 3 sigma over 30 samples | tt | schematic latch | `offset` |
 | read_margin | 50 mV, 20 samples | {{margin.margin_mv ff_hot min}} mV (worst sample) | ff_hot | extracted column | `margin` |
 | ladder_current | 40 uA | {{ladder.current_ua max}} uA | all five | schematic | `ladder` |
 | ladder_bottom | 50% | {{ladder.bottom_pct max}}% | all five | schematic | `ladder` |
@@ -73,8 +73,8 @@ The project's own rows, at every corner unless named (the wbl_toggle rows run at
 | vref_release | 0.1 step | {{trip.vref_release_steps max}} step | extracted column | `trip` |
 | vref_reconnect | 0.1 step | {{trip.vref_kick_steps max}} step | extracted column | `trip` |
 | window_lead | 0.45 ns | {{trip.late3_lead_ns min}} ns | extracted column | `trip` |
-| sa_offset_refl_low, inputs at 0.585 of the supply | 30 mV, 3 sigma | {{offset.offset_mv tt cmshare=0.5852 3sigma}} mV over 30 samples (tt) | schematic latch | `offset` |
-| sa_offset_refl_high, inputs at 0.748 of the supply | 30 mV, 3 sigma | {{offset.offset_mv tt cmshare=0.7481 3sigma}} mV over 30 samples (tt) | schematic latch | `offset` |
+| sa_offset_refl_low, inputs at 0.585 of the supply | 30 mV, 3 sigma | {{offset.offset_mv tt cmshare=0.5852 mean-3sigma}} to {{offset.offset_mv tt cmshare=0.5852 mean+3sigma}} mV, mean and 3 sigma over 30 samples (tt) | schematic latch | `offset` |
+| sa_offset_refl_high, inputs at 0.748 of the supply | 30 mV, 3 sigma | {{offset.offset_mv tt cmshare=0.7481 mean-3sigma}} to {{offset.offset_mv tt cmshare=0.7481 mean+3sigma}} mV, mean and 3 sigma over 30 samples (tt) | schematic latch | `offset` |
 | wbl_toggle_shift, REFL less RBL with WBL toggling against WBL still | 0.333 step | {{wbl_toggle.wbl_shift_steps max}} step | extracted column | `wbl_toggle` |
 | wbl_toggle_errors, reads with WBL toggling | 0 bits | {{wbl_toggle.wbl_errors max}} errors | extracted column | `wbl_toggle` |
 | readsource_peaking, the follower's closed-loop peaking with no read current | 1 dB | {{readsource.peaking_db max}} dB | schematic | `readsource` |

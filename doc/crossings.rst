@@ -4,9 +4,13 @@ Crossings
 The corners of the limits file pair each process with the supply, temperature and passives that usually go
 with it. The specification's ranges also allow the crossings below, where a slow or fast process meets a supply,
 temperature or passive corner that works against it. Each block's shortest bench was run once at each crossing,
-outside CI, by ``make crossings`` on the design of commit 685a25a. Every bench that contains the column simulates
-the Magic extraction of the drawn column. The ladder, the timing chain, the row drivers, the write bitline drivers
-and the separate sense amplifiers of the offset and trip benches are schematics.
+outside CI, by ``make crossings`` on the design of commit 685a25a. That design predates the read source and the
+present cell: its 0.55/8 um storage devices had their sources at ground in a 13.5 um column, and its strobe
+followed the read wordline's fall after the falling clock edge. The runs below were not repeated on the read
+source, the 0.55/0.5 um storage device, the 6.5 um column or the strobe inside the wordline pulse, so none of
+their figures describes the present circuit. Every bench that contains the column simulated the Magic
+extraction of the column drawn then. The ladder, the timing chain, the row drivers, the write bitline drivers
+and the separate sense amplifiers of the offset and trip benches were schematics.
 
 .. list-table::
    :header-rows: 1
@@ -46,10 +50,12 @@ netlist in each run folder is the extraction.
 Behaviour
 ---------
 
-Every block works at every crossing. In the runs of the results table, every row holds at every crossing, and the
-stretch row on read access (4 ns) is missed at all four, as it is at ss_cold in CI. In that run ``make crossings``
-still took access at ss_cold_low_rc at the nominal code 9, where read_access is missed, and exited with an error.
-The target now takes codes 10 to 12 there instead, and was not rerun whole after that change (see below).
+On the read path of 685a25a every block worked at every crossing. This is not a statement about the present
+circuit. In the runs of the results table every row held at every crossing, and the stretch row on read access
+(4 ns) was missed at all four. In that run ``make crossings`` still took access at ss_cold_low_rc at the nominal
+code 9 of that design, where read_access was missed, and exited with an error. The target now also runs the read
+source's bench at each crossing and takes access at codes 19, 22 and 25 at the slow crossings, and it has not
+been run on the present circuit.
 
 The ladder's taps are ratios of identical units, so code 0 stays at 49.63% and code 31 at 95.56% of the supply at
 every crossing. Its current is highest with low resistance (25.1 uA at ss_cold_low_rc), and its settling is slowest
@@ -109,7 +115,8 @@ program at the crossings are not known, and the codes above are the level runs' 
 Results
 -------
 
-Figures are from the run on commit 685a25a, with the column extracted and the other blocks as schematics. Limits
+Figures are from the run on commit 685a25a, before the read source and the present cell, with the column
+extracted and the other blocks as schematics. The commands are those of the target at that commit. Limits
 are given on the first line of each bench. The specification's rows are read_access, the stretch row
 read_access_fast, ladder_current, ladder_bottom and ladder_top. The project's are ladder_settle, trip_error,
 vref_release, vref_reconnect, window_lead, level_window, level_one, level_zero and level_zero_drift. The commands

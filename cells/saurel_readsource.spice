@@ -9,8 +9,9 @@ Xfollow x vread vrs vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 * sink: narrow, so that x sits well above vrs and the follower stays saturated. its gate swings up to the
 * supply while sixteen bitlines discharge into vrs
 Xsink vrs x vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* decoupling, about 2.7 pF of gate behind one ladder unit (1.1 kOhm). the resistor's zero keeps 65 degrees of
-* phase margin at every corner, where the bare capacitor left 14 at ss_cold
+* decoupling, about 2.7 pF of gate behind one ladder unit (1.1 kOhm). with no read current the resistor's zero
+* keeps 65 degrees of phase margin at every corner, where the bare capacitor left 14 at ss_cold. while the
+* bitlines discharge into vrs the margin is lower and the response peaks above 1 dB, but the loop stays stable
 Xzero vrs decap vss sky130_fd_pr__res_high_po w=0.69 l=1.3
 Xdecap1 vdd decap vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xdecap2 vdd decap vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58

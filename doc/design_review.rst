@@ -3,8 +3,8 @@ Design review
 
 This table follows each finding of the architecture's design review and of the second review of the plan
 through the circuit. A run named here is one of the signoff benches of ``signoff/saurel.toml``, and its
-figures are in the README's results table. A finding whose test needs a part that is not built yet is on
-``signoff/pending``.
+figures are in the README's results table. A finding that belongs to the 64-row array, which is not built,
+has no test yet.
 
 Architecture review
 -------------------
@@ -23,8 +23,9 @@ Architecture review
        125 mV of margin reads as a one.
      - serious
      - Each column compares RBL with its own REFL, sampled from VREF through a transmission gate during
-       precharge. REFL is a short line beside the latch with a MIM capacitor (2.7 by 2.7 um) that lumps the
-       load RBL takes from the array, so the two lines carry 28.8 and 28.2 fF at tt (extracted). RBL
+       precharge. REFL is a short line beside the latch with a MIM capacitor (2.65 by 2.65 um) that lumps the
+       load RBL takes from the array, so the two lines carry 27.88 and 27.77 fF at tt (extracted, document
+       "Column layout"). RBL
        carries a dummy of the REFL sampling gate, so it takes the same kick from it when the lines are
        released. REFL carries no dummy of the precharge pfet, because the trim rule reads RBL
        against the taps and REFL must stay at its tap (``doc/notes/refl-release-offset.md``).
@@ -34,8 +35,8 @@ Architecture review
      - WBL swings rail to rail while RBL floats and couples 70 to 190 mV onto it.
      - serious
      - The write-bitline driver has a launch latch opened by WEN, which rises only after SAE has fallen, so
-       WBL moves with the precharge. In the drawn column a VSS track shields WBL from RBL and REFL, and
-       the extraction gives 0.04 fF of WBL-to-RBL and 0.04 fF of WBL-to-REFL coupling.
+       WBL moves with the precharge. In the drawn column WBL runs along the edge, beyond the cells' VDD track
+       and vrs, and REFL runs only beside the latch.
      - ``wbl_toggle`` (extracted column at ss_cold and sf_hot, a held one and a held zero read at the
        production code with WBL rising, falling and held at each level, rows ``wbl_toggle_shift`` and
        ``wbl_toggle_errors``). WBL stays within 0.3 mV of its rail until SAE has fallen. ``pattern`` and
@@ -63,8 +64,9 @@ Architecture review
      - The skewed corners were swapped, so no corner held the worst zero.
      - serious
      - The limits put sf at 1.98 V and 70 C and fs at 1.62 V and 70 C.
-     - Level run of ``pattern_trim``: the written zero is highest at sf_hot (1.282 V, against 1.194 V at
-       ff_hot and 1.121 V at fs_hot, extracted column), and its RBL is the lower of the two 1.98 V corners.
+     - Level run of ``pattern_trim``, which prints the highest written zero at each corner
+       ({{pattern_trim.sn_zero_max_v sf_hot}} V at sf_hot, {{pattern_trim.sn_zero_max_v ff_hot}} V at ff_hot
+       and {{pattern_trim.sn_zero_max_v fs_hot}} V at fs_hot, extracted column).
    * - S6
      - A binary search cannot report a row with no valid code and programs code 31 on a failed part.
      - serious
@@ -78,7 +80,7 @@ Architecture review
      - A trim made at one clock high time or with WBL at the written data does not hold for another.
      - serious
      - The strobe fires 11 delay stages after the rising clock edge and the read wordline's window closes
-       two stages earlier, so the clock's high time no longer sets a read. CLK is high for 4.0 ns in every
+       7 stages after it, so the clock's high time no longer sets a read. CLK is high for 4.0 ns in every
        bench. Every hold drives D, and so every WBL, to the complement of the stored data, and D is captured
        at every falling edge, also with WE low.
      - ``conditions`` trims with ones read at 3.75 ns and zeros at 4.25 ns and reads with that code after
@@ -87,8 +89,8 @@ Architecture review
    * - M1
      - RBL was sampled at the CLK edge while RWL was still high, and a zero kept falling 25 to 70 mV.
      - moderate
-     - RWL falls first, at the close of the timing's read window 9 delay stages after the rising edge, SAE
-       rises two stages later, and the rule samples RBL when SAE crosses 10% of the supply. A first cut of
+     - RWL falls first, at the close of the timing's read window 7 delay stages after the rising edge, SAE
+       rises four stages later, and the rule samples RBL when SAE crosses 10% of the supply. A first cut of
        the raised read source strobed with RWL still high, and the trip bench found the one's flip four
        codes from the rule (``doc/notes/strobe-inside-wordline.md``).
      - Level run of ``pattern_trim`` prints RBL at RWL fall and before SAE. The project's row
@@ -98,20 +100,19 @@ Architecture review
      - The CPU budget did not follow from its own rates, and a hold without TMAX takes half a million
        points.
      - moderate
-     - Holds run with the clock stopped and a 100 ns TMAX. A gated sine on a spare node keeps the step near
-       100 ps from each read's rising edge to its latched output, because a coarse step let the latch
-       resolve a 49 mV input the wrong way, and a second one near 400 ps through the rest of every cycle,
-       which holds the written levels within 1 mV of the fine step (README, "CI time").
+     - Holds run with the clock stopped, with steps of up to 1 us in the level runs and margin samples. A
+       gated sine on a spare node keeps the step near 100 ps around each read's strobe and latched output,
+       because a coarse step let the latch resolve a 49 mV input the wrong way (README, "CI time").
      - CPU seconds of each bench in the README, read from the logs of the whole run pinned to two cores,
        and the review of the CI time below (C1).
    * - M3
      - No VREF capacitor both held the kicks of 16 latches and settled in 500 ns.
      - moderate
      - The kick stays on REFL (S1). The ladder has 2 pF of MIM decoupling, and its Thevenin resistance is
-       17.6 to 31.6 kOhm. The lines reconnect 22 delay stages after the falling edge, once the latch reset
-       (drains and tail) has returned the charge that the strobe drew. The dip when they reconnect is 0.098
-       of a step at ff_hot on the extracted column (the whole run of 978be5c), just within a tenth
-       (``doc/notes/reference-reconnect-dip.md``). VREF is back within a tenth of a step when the lines are released for the read.
+       {{ladder.thevenin_kohm min}} to {{ladder.thevenin_kohm max}} kOhm. The lines reconnect 22 delay stages after the falling edge, once the latch reset
+       (drains and tail) has returned the charge that the strobe drew. The largest dip when they reconnect is
+       {{trip.vref_kick_steps max}} of a step on the extracted column ({{RUN}}, note "VREF dip when the
+       reference lines reconnect"). VREF is back within a tenth of a step when the lines are released for the read.
      - ``ladder`` with the project's row ``ladder_settle`` (a quarter step within 500 ns), and ``trip``
        with the rows ``vref_reconnect`` and ``vref_release``.
 
@@ -137,16 +138,15 @@ Second review of the plan
        (``doc/notes/production-trim.md``).
      - ``conditions``: trimmed so at the ss, sf and fs processes, then held 5 us and read with the same
        code at 1.62 V and 1.98 V, 0 C and 70 C, rows ``static_trim_errors`` and ``static_trim_margin``.
-       On the extracted column the reads are right, and the margin misses at 1.98 V and 0 C at sf and ss
-       and is on ``signoff/pending`` (``doc/notes/static-trim-window.md``).
+       On the extracted column both rows are met with the raised read source (note "One trim code over
+       supply on the drawn column").
    * - R2
      - The trim controller searched and verified one row, but the code serves all 16.
      - serious
-     - The controller is not built. Its description on ``signoff/pending`` requires the search over all 16
-       rows (the highest of the lowest one-codes and the lowest of the highest zero-codes) and a final
-       check of every row with held ones and zeros. The transistor rule already takes the worst level of
-       every cell it simulates.
-     - Pending with the controller.
+     - The controller reads all 16 rows at every probe of both searches, and its final check writes, holds
+       and reads every row with ones and with zeros at the programmed code. The transistor rule takes the
+       worst level of every cell it simulates.
+     - ``controller_bench``, whose stuck cells lie in one row.
    * - R3
      - A checkerboard has two row words, so a stuck read or write address bit still gives zero errors.
      - serious
@@ -159,7 +159,7 @@ Second review of the plan
        ladder taps.
      - serious
      - REFL no longer runs along the array. Where it meets RBL beside the latch a VSS track lies between
-       them, which leaves 0.197 fF of coupling (extracted). The ``margin`` and ``retention`` benches measure
+       them, which leaves 0.223 fF of coupling (extracted). The ``margin`` and ``retention`` benches measure
        margin as REFL less RBL at the latch just before SAE rises, so any coupling shows.
      - ``margin`` and ``conditions`` on the extracted column, and the column's own row ``refl_coupling``
        with the layout fault ``column_shield_half`` (L4).
@@ -189,8 +189,8 @@ Review of the layout, model and controller plan
      - The first whole run took 16,077 CPU seconds, about 134 minutes on the standard two cores, past
        the 120 minute cut-off of CI.
      - serious
-     - Fine steps only from each read's rising edge to its latched output, 400 ps steps through the rest
-       of a cycle and 100 ns in holds, runs that end after the last strobe, the zeros written in the
+     - Fine steps only around each read's strobe and latched output, steps of up to 1 us in the holds of
+       the level runs and margin samples, runs that end after the last strobe, the zeros written in the
        cycles that read the held ones, and each margin sample read at its trimmed code inside the
        transient that found the code. No row, corner, sample or read was dropped. The run of 70b63be took
        91.9 minutes, but the faster latch and the ``wbl_toggle`` bench added 1,479 CPU s, and the run of
@@ -212,7 +212,8 @@ Review of the layout, model and controller plan
      - None in CI. The margin bench reads rows 1 and 14 at the trimmed code, so the read_margin row sees
        another 32 cells, and the other 192 cells of a sample are neither trimmed on nor read after a
        hold. Each further pair of rows costs a whole-macro hold per sample.
-     - Not covered. The model's trim of a thousand parts with every cell drawn is pending with the model.
+     - Not covered on transistors. The model's record of a thousand trimmed parts draws every cell of each
+       part (``make model-trim``).
    * - L1
      - Extraction renames the nets that the benches probe, and renumbers the devices that the power
        deck read.
@@ -226,9 +227,9 @@ Review of the layout, model and controller plan
      - The model's RBL capacitance misses the junctions and gates on the node.
      - serious
      - The model takes RBL's and REFL's effective capacitance from a 3 uA current step into the extracted
-       column at the same corner (47.4 and 42.6 fF at tt, against the 20 fF MIM capacitor and 21.8 fF of
-       wiring), so the junctions and gates on the lines are in it.
-     - ``model`` (model_agreement at every corner, worst 2.90% at ss_cold, ``doc/notes/model-agreement.md``).
+       column at the same corner, so the junctions and gates on the lines are in it.
+     - ``model`` (model_agreement at every corner, note "Model's read with the wordline closed before the
+       strobe").
    * - L3
      - The listed savings could not bring the CPU budget within the planned 8,000 seconds.
      - serious
@@ -237,7 +238,7 @@ Review of the layout, model and controller plan
    * - L4
      - 0.3 fF of RBL-to-REFL coupling moves REFL by over a third of a code step at ff_hot.
      - serious
-     - The drawn column has 0.197 fF, all of it beside the latch, where REFL meets RBL with a VSS track
+     - The drawn column has 0.223 fF, all of it beside the latch, where REFL meets RBL with a VSS track
        between them (``doc/notes/pair-refl-coupling.md``).
      - The column's row ``refl_coupling`` at tt, ss_cold and ff_hot, and the layout fault
        ``column_shield_half``, which cuts the VSS track short and is caught.
@@ -271,8 +272,8 @@ Review of the read path and the 64-row plan
    * - R2
      - The 64-row column on the old cell is larger than the latch register file.
      - serious
-     - The cell is 6.5 by 1.655 um (10.8 um\ :sup:`2`) and the column 22.7 um\ :sup:`2` a bit (lvs
-       area of ``signoff/saurel_column.toml``). With 64 rows the column would be about 13.7 um\ :sup:`2`
+     - The cell is 6.5 by 1.655 um (10.76 um\ :sup:`2`) and the column 23.31 um\ :sup:`2` a bit (lvs
+       area of ``signoff/saurel_column.toml``). With 64 rows the column would be about 13.9 um\ :sup:`2`
        a bit before the replica column.
      - The column's configuration, lvs figure ``saurel_column.area_um2``.
    * - R3
@@ -280,22 +281,21 @@ Review of the read path and the 64-row plan
      - serious
      - The new RBL has no MIM capacitor and a 1.655 um cell pitch, so 64 cells carry about 1.3 times the
        old 16-cell line's capacitance, and WBL about 1.4 times (estimates from the drawn cell's pitch in
-       ``doc/notes/read-path-study.md``). The 16-row macro's power row fell from 0.526 to the figure in the
-       README.
+       ``doc/notes/read-path-study.md``). The 16-row macro's power is in the README.
      - ``power`` (the 16-row macro). The 64-row power table waits for the array.
    * - R4
      - Refresh writes the host's D into the refreshed row and overwrites Q.
      - serious
      - Belongs to the 64-row array, which is not built.
-     - ``signoff/pending``.
+     - None yet.
    * - R5
      - CI cannot carry both macros as first planned.
      - serious
      - Belongs to the 64-row array. The 16-row run's time is in the README.
-     - ``signoff/pending``.
+     - None yet.
    * - R6
      - The scheduler had no reset, refresh could run during trim, and refresh writes back a misread.
      - lesser
      - Belongs to the 64-row array. A refresh is only as good as the read margin, so static_trim_margin,
        met by the raised read source, is a condition of refresh.
-     - ``conditions`` (static_trim_margin) and ``signoff/pending``.
+     - ``conditions`` (static_trim_margin). The rest waits for the 64-row array.

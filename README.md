@@ -28,7 +28,7 @@ The supply range is 1.62 to 1.98 V and the temperature range 0 to 70 C.
 
 ## Results
 
-Every figure below comes from {{RUN}}, one whole `.ci/run` in a clean clone pinned to two cores (`taskset -c 0,1`) with an empty HOME, unless a line names another run. The column is drawn, so every bench that includes it simulates its Magic extraction (capacitance only), while the ladder, the read source, the row and write-bitline drivers, the timing and the latch alone of the offset rows are schematics. The Netlist column says which. `signoff sim signoff/saurel.toml BENCH --corner CORNER` repeats a bench at one corner. `signoff/pending` is empty, so every locked row and every planted fault is judged. The run ended with {{RUN.verdict}} for the macro and {{RUN.verdict_column}} for the column's own configuration.
+Every figure below comes from {{RUN}}, one whole `.ci/run` in a clean clone pinned to two cores (`taskset -c 0,1`) with an empty HOME, unless a line names another run. The column is drawn, so every bench that includes it simulates its Magic extraction (capacitance only), while the ladder, the read source, the row and write-bitline drivers, the timing and the latch alone of the offset rows are schematics. The Netlist column says which. `signoff sim signoff/saurel.toml BENCH --corner CORNER` repeats a bench at one corner. `signoff/pending` is empty, so a missed row or an uncaught planted fault fails the run. The run ended with {{RUN.verdict}} for the macro and {{RUN.verdict_column}} for the column's own configuration.
 
 | Row | Limit | Figure | Corners | Netlist | Bench |
 |---|---|---|---|---|---|

@@ -194,7 +194,7 @@ Q changes before the falling edge at tt and just after it at ss_cold, so Q must 
 edge of the cycle that reads. It becomes valid and stays valid as below, counted from the rising edge of that
 cycle, until the strobe of the next cycle, which fires whether or not RE is set.
 
-.. list-table:: Q window from the rising edge of the cycle that reads
+.. list-table:: Q window from the rising edge of the cycle that reads, extracted column, {{RUN}}
    :header-rows: 1
 
    * - Corner
@@ -226,11 +226,11 @@ shut after the falling edge until the 22-stage tap has risen. That gate has at l
 3.75 ns high time takes 0.25 ns of it.
 
 The figures of a read below come from the access runs on the extracted column at ss_cold (1.62 V) with a
-4.0 ns high time and code 22, the code that production trim programs at ss. RWL, SAE and Q are timed at half
-the supply. The first and third lines are the larger of the two reads' figures, and the second and fourth are
+4.0 ns high time and code 22, the deck's code for the ss process, where the conditions runs program code
+{{conditions.code ss_cold}}. RWL, SAE and Q are timed at half the supply. The first and third lines are the larger of the two reads' figures, and the second and fourth are
 those of the slower read.
 
-.. list-table:: Read timing, extracted column, access runs
+.. list-table:: Read timing, extracted column, access runs of {{RUN}}
    :header-rows: 1
 
    * - Interval

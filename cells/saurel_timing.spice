@@ -25,8 +25,8 @@ Xd13 late2 late2b vdd vss saurel_delayinv
 Xd14 late2b n14 vdd vss saurel_delayinv
 Xd15 n14 n15 vdd vss saurel_delayinv
 Xd16 n15 n16 vdd vss saurel_delayinv
-* six stages more, so that the reference lines reconnect after the latch reset has given back the charge
-* that the strobe drew from them (about 1.5 ns after SAE falls at ss_cold)
+* six stages more, so that the reference lines reconnect only after the latch reset has given back the
+* charge that the strobe drew from them
 Xd17 n16 n17 vdd vss saurel_delayinv
 Xd18 n17 n18 vdd vss saurel_delayinv
 Xd19 n18 n19 vdd vss saurel_delayinv
@@ -40,8 +40,9 @@ Xd22 n21 late3 vdd vss saurel_delayinv
 * stages: two left the extracted macro's wordline at half swing as sae rose at ss, 1.98 V
 Xrwin ck n7 rwinb vdd vss saurel_nand2
 
-* strobe from 11 to 20 stages after the rising clock edge, four stages after the wordline's window closes,
-* long before the clock falls. the stages slow with the cells at low supply and at the slow corner
+* strobe from 11 to 20 stages after the rising clock edge, four stages after the wordline's window closes.
+* the stages slow with the cells at low supply and at the slow corner, so sae fires before the clock falls
+* where the high time covers 11 stages
 Xsae n11 n20 saen vdd vss saurel_nor2
 * sae drives 16 latch tails and their drawn line. Three drivers give it an edge of about 0.4 ns at ss_cold,
 * so the tails turn on together soon after the read wordline is down

@@ -77,6 +77,40 @@ module saurel_model #(
   // interpolation
 
   // fractional index of x on an ascending grid, clamped to the grid's ends
+  // grids of evenly spaced levels, which every generated file has, are placed without a search, as icarus
+  // copies an array passed to a function at every call
+  localparam int SN = 0, RBL = 1, VRS = 2, SOURCE_VRS = 3, SOURCE_GATE = 4;
+  real grid_start [0:4], grid_step [0:4];
+  int grid_last [0:4];
+  bit grid_even [0:4];
+
+  function automatic real place(input real x, input int which);
+    real p;
+    if (!grid_even[which]) begin
+      if (which == SN) return position(x, read_sn);
+      if (which == RBL) return position(x, read_rbl);
+      if (which == VRS) return position(x, read_vrs);
+      if (which == SOURCE_VRS) return position(x, source_vrs);
+      return position(x, source_gate);
+    end
+    p = (x - grid_start[which]) / grid_step[which];
+    if (p <= 0.0) return 0.0;
+    if (p >= grid_last[which]) return grid_last[which];
+    return p;
+  endfunction
+
+  task automatic measure_grid(input int which, input real grid[]);
+    int last;
+    last = grid.size() - 1;
+    grid_start[which] = grid[0];
+    grid_last[which] = last;
+    grid_step[which] = last > 0 ? (grid[last] - grid[0]) / last : 1.0;
+    grid_even[which] = 1;
+    for (int i = 1; i <= last; i++)
+      if ((grid[i] - grid[i - 1] - grid_step[which]) > 1e-9 * grid_step[which]
+          || (grid[i] - grid[i - 1] - grid_step[which]) < -1e-9 * grid_step[which]) grid_even[which] = 0;
+  endtask
+
   function automatic real position(input real x, input real grid[]);
     int i;
     int last;
@@ -97,34 +131,22 @@ module saurel_model #(
     return values[i] + (p - i) * (values[i + 1] - values[i]);
   endfunction
 
-  // linear in the storage node at one level of vrs and one of the bitline on their grids
-  function automatic real cell_current(input real storage, input int level, input int line);
-    real p;
-    int i, i1, base;
-    base = level * read_sn.size() * read_rbl.size() + line;
-    p = position(storage, read_sn);
-    i = $rtoi(p);
-    i1 = i < read_sn.size() - 1 ? i + 1 : i;
-    return (1.0 - (p - i)) * read_current[base + i * read_rbl.size()] + (p - i) * read_current[base + i1 * read_rbl.size()];
-  endfunction
-
-  // bilinear in vrs and the sink's gate, on the source's grids
-  function automatic real source_table(input bit into_gate, input real level, input real control);
+  // bilinear in vrs and the sink's gate, on the source's grids: the devices' current into vrs and into the gate
+  task automatic source_currents(output real into_vrs, output real into_gate);
     real p, r;
     int i, j, i1, j1, m;
     m = source_gate.size();
-    p = position(level, source_vrs);
-    r = position(control, source_gate);
+    p = place(vrs, SOURCE_VRS);
+    r = place(gate, SOURCE_GATE);
     i = $rtoi(p);
     j = $rtoi(r);
     i1 = i < source_vrs.size() - 1 ? i + 1 : i;
     j1 = j < m - 1 ? j + 1 : j;
-    if (into_gate)
-      return (1.0 - (p - i)) * ((1.0 - (r - j)) * gate_current[i * m + j] + (r - j) * gate_current[i * m + j1])
-           + (p - i) * ((1.0 - (r - j)) * gate_current[i1 * m + j] + (r - j) * gate_current[i1 * m + j1]);
-    return (1.0 - (p - i)) * ((1.0 - (r - j)) * source_current[i * m + j] + (r - j) * source_current[i * m + j1])
-         + (p - i) * ((1.0 - (r - j)) * source_current[i1 * m + j] + (r - j) * source_current[i1 * m + j1]);
-  endfunction
+    into_vrs = (1.0 - (p - i)) * ((1.0 - (r - j)) * source_current[i * m + j] + (r - j) * source_current[i * m + j1])
+             + (p - i) * ((1.0 - (r - j)) * source_current[i1 * m + j] + (r - j) * source_current[i1 * m + j1]);
+    into_gate = (1.0 - (p - i)) * ((1.0 - (r - j)) * gate_current[i * m + j] + (r - j) * gate_current[i * m + j1])
+              + (p - i) * ((1.0 - (r - j)) * gate_current[i1 * m + j] + (r - j) * gate_current[i1 * m + j1]);
+  endtask
 
   function automatic real held_level(input bit one, input real since);
     if (one) return lookup(since, hold_one_time, hold_one_level);
@@ -151,21 +173,28 @@ module saurel_model #(
   // the bitline current of every column on the read_vrs and read_rbl grids, the selected cell's and the
   // leakage of the others, set up once a read. the leak table is that of the 15 cells beside a selected one
   task automatic tabulate_drive();
-    int m, n, index;
-    real cells, gain, shift;
+    int m, n, index, i, i1, below, above;
+    real cells, gain, shift, p, leak;
     m = read_rbl.size();
     n = read_vrs.size();
     cells = rwl != '0 ? ROWS - 1.0 : ROWS;
-    for (int column = 0; column < COLUMNS; column++)
+    for (int column = 0; column < COLUMNS; column++) begin
+      // a cell's own spread: its read current scaled, and its storage node shifted as its read device sees it
+      index = read_row * COLUMNS + column;
+      gain = cell_gain.size() > 0 ? cell_gain[index] : 1.0;
+      shift = cell_shift.size() > 0 ? cell_shift[index] : 0.0;
+      p = place(sensed[column] - shift, SN);
+      i = $rtoi(p);
+      i1 = i < read_sn.size() - 1 ? i + 1 : i;
       for (int k = 0; k < n; k++)
         for (int j = 0; j < m; j++) begin
-          // a cell's own spread: its read current scaled, and its storage node shifted as its read device sees it
-          index = read_row * COLUMNS + column;
-          gain = cell_gain.size() > 0 ? cell_gain[index] : 1.0;
-          shift = cell_shift.size() > 0 ? cell_shift[index] : 0.0;
-          drive[(column * n + k) * m + j] = rwl != '0 ? gain * cell_current(sensed[column] - shift, k, j) : 0.0;
-          if (leak_current.size() > 0) drive[(column * n + k) * m + j] += leak_current[j] * cells / (ROWS - 1.0);
+          below = (k * read_sn.size() + i) * m + j;
+          above = (k * read_sn.size() + i1) * m + j;
+          leak = leak_current.size() > 0 ? leak_current[j] * cells / (ROWS - 1.0) : 0.0;
+          drive[(column * n + k) * m + j] = leak + (rwl != '0
+              ? gain * ((1.0 - (p - i)) * read_current[below] + (p - i) * read_current[above]) : 0.0);
         end
+    end
   endtask
 
   // reads the module's arrays in place, as icarus copies an array passed to a function. vrs_at is vrs's
@@ -175,7 +204,7 @@ module saurel_model #(
     real r, base, next;
     m = read_rbl.size();
     n = read_vrs.size();
-    r = position(bitline, read_rbl);
+    r = place(bitline, RBL);
     j = $rtoi(r);
     j1 = j < m - 1 ? j + 1 : j;
     k = $rtoi(vrs_at);
@@ -194,8 +223,7 @@ module saurel_model #(
     real h, into_vrs, into_gate, through;
     h = dt / SOURCE_STEPS;
     repeat (SOURCE_STEPS) begin
-      into_vrs = source_table(0, vrs, gate);
-      into_gate = source_table(1, vrs, gate);
+      source_currents(into_vrs, into_gate);
       through = (vrs - decap) / r_zero;
       vrs += (current + into_vrs - through) * h / c_vrs;
       gate += into_gate * h / c_gate;
@@ -214,7 +242,7 @@ module saurel_model #(
       started = $realtime;
       #(step);
       dt = ($realtime - started) * 1e-9;
-      vrs_at = position(vrs, read_vrs);
+      vrs_at = place(vrs, VRS);
       current = 0.0;
       for (int column = 0; column < COLUMNS; column++) begin
         drawn = bitline_current(column, rbl[column]);
@@ -516,6 +544,11 @@ module saurel_model #(
     load(path);
 
     drive = new[COLUMNS * read_vrs.size() * read_rbl.size()];
+    measure_grid(SN, read_sn);
+    measure_grid(RBL, read_rbl);
+    measure_grid(VRS, read_vrs);
+    measure_grid(SOURCE_VRS, source_vrs);
+    measure_grid(SOURCE_GATE, source_gate);
     vrs = vrs_rest;
     gate = gate_rest;
     decap = vrs_rest;

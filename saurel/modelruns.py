@@ -156,6 +156,8 @@ SOURCE_STOP = 65e-9
 SOURCE_TMAX = 10e-12
 # the model's steps for the read source to each of its bitline steps
 SOURCE_STEPS = 4
+# a node of the pulse run that moves less than this is taken as still
+STILL = 1e-6
 # the sink's gate and the decoupling node inside the read source
 GATE, DECAP = "xread.x", "xread.decap"
 # the read table's levels of vrs about its rest, which the model holds at the ends
@@ -239,6 +241,8 @@ def source_fit(found, time, vrs, gate, decap, current):
         c_gate dgate/dt = gate_current(vrs, gate)
         c_vrs dvrs/dt = current + source_current(vrs, gate) - (vrs - decap) / r_zero
         c_decap ddecap/dt = (vrs - decap) / r_zero"""
+    if min(numpy.ptp(values) for values in (vrs, gate, decap)) < STILL:
+        raise measure.MeasureError("a node of the read source does not move in the pulse run")
     slope = [numpy.gradient(values, time) for values in (vrs, gate, decap)]
     into_vrs = table_at(found, "source_current", vrs, gate)
     into_gate = table_at(found, "gate_current", vrs, gate)
@@ -249,8 +253,6 @@ def source_fit(found, time, vrs, gate, decap, current):
                           numpy.column_stack([zero, zero, -(vrs - decap), slope[2]])])
     wanted = numpy.concatenate([into_gate, current + into_vrs, zero])
     scale = numpy.abs(terms).max(axis=0)
-    if not numpy.all(scale > 0):
-        raise measure.MeasureError("a node of the read source does not move in the pulse run")
     solved = numpy.linalg.lstsq(terms / scale, wanted, rcond=None)[0] / scale
     if not numpy.all(solved > 0):
         raise measure.MeasureError(f"the read source's fit gives a value that is not positive: {solved}")

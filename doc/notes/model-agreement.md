@@ -1,6 +1,6 @@
 # Model's read with the wordline closed before the strobe
 
-The real-number model (`model/saurel_model.sv`) integrates each read on RBL's capacitance by forward Euler, in steps of at most 20 ps. The cell's current flows from the start of the read to its end, where RBL takes one step for the wordline's fall. From there to the strobe only the 16 cells' leakage moves RBL, and the latch compares RBL with REFL at the strobe. The last step of each phase is cut to land on its edge. The current is the selected cell's, from a table against its storage node before the read and RBL, and the leakage of the 15 cells beside it. Each corner's parameter file comes from block runs on the column with its drivers (`saurel/modelruns.py`). The model bench compares the model's held one and zero at the strobe with the transistor column's after 5 us of hold, and model_agreement takes the larger error over the column's window between the two.
+The real-number model (`model/saurel_model.sv`) integrates each read on RBL's capacitance by forward Euler, in steps of at most 20 ps. The cell's current flows from the start of the read to its end, where RBL takes one step for the wordline's fall. From there to the strobe only the 16 cells' leakage moves RBL, and the latch compares RBL with REFL at the strobe. The last step of each phase is cut to land on its edge. The current is the selected cell's, from a table against its storage node before the read, `vrs` and RBL, and the leakage of the 15 cells beside it, and every bitline's current flows into the model's read source. Each corner's parameter file comes from block runs on the column with its drivers (`saurel/modelruns.py`). The model bench compares the model's held one and zero at the strobe with the transistor column's after 5 us of hold, and model_agreement takes the larger error over the column's window between the two. It also reads a one and a zero in two words of mixed levels, and model_agreement_mixed takes the largest error there over the checkerboard's window.
 
 ## Timing
 
@@ -19,19 +19,32 @@ The edge run reads a one, a zero and the one again, each after a 600 ns pause, a
 
 ## Read source
 
-The storage devices' sources sit on `vrs`, which the read source holds a threshold below ladder tap 18. It rises while bitlines holding ones discharge into it, and the more columns read a one, the more it rises. The model has no `vrs` node. Its table is taken as the macro sees it when all 16 columns read the same level:
+The storage devices' sources sit on `vrs`, which the read source holds a threshold below ladder tap 18. It rises while bitlines holding ones discharge into it, the more the more columns read a one, and each one then draws less. The model steps the source with the bitlines, four source steps to each bitline step, from rest at the start of every read:
 
-- The column runs carry the read source on the ladder's tap, and an F source copies column 0's current into `vrs` once for each absent column.
-- The read table's stepped bitline sits at a copy of the idle read source's level, because its cells, one a storage-node level, together draw far more than a column does.
-- In the discharge run, each line has a read source of its own, loaded by copies of 15 more such cells and of the macro's 240 unselected cells, and by the vrs wiring of the load file. One column's share of that wiring sits ahead of the copies and the other 15 columns' share behind them, as in the column runs.
+    c_gate dgate/dt = gate_current(vrs, gate)
+    c_vrs dvrs/dt = current + source_current(vrs, gate) - (vrs - decap) / r_zero
+    c_decap ddecap/dt = (vrs - decap) / r_zero
 
-The model is therefore right for words in which every column holds the same value, which are the words of the level runs, the model bench, the records and the controller bench's probes. With fewer ones in the word, `vrs` rises less, a one discharges further and a zero droops no more, so for a mixed word the model reads both levels on the pessimistic side.
+Here `current` is the sum of the 16 bitlines' currents, and `gate` is the sink's gate.
+
+| Parameter | Meaning | Source |
+|---|---|---|
+| `vrs_rest`, `gate_rest` | the source's operating point | source run, dc |
+| `source_vrs`, `source_gate`, `source_current`, `gate_current` | the devices' current into `vrs` and into the gate, on grids through the rest point | source run, dc with both nodes forced |
+| `c_vrs`, `c_gate`, `r_zero`, `c_decap` | the nodes' capacitances with the macro's load on `vrs`, and the decoupling's resistor and capacitance | source run, least squares on current pulses of 20 to 480 uA into `vrs` |
+| `read_vrs` | the levels of `vrs` of the read table, 50 mV below rest to 250 mV above it | read run |
+
+The source is back within 0.1 mV of rest 12 ns after the largest pulse, so the model starts every read at rest. The bench prints the model's largest miss of `vrs` over the pulses as `source_fit_mv`. It comes from the ringing after the pulses' sharp edges, and the peaks agree to a few millivolts.
+
+The column runs simulate one or two columns and copy their currents into every net that the macro's columns share, `vrs`, both wordline buses, the precharge, reference and strobe lines, and the write drivers' clocks, for the columns that they leave out. The read table takes its levels of `vrs` from ideal sources. In the discharge run, each line has a read source of its own, loaded by copies of 15 more such cells and of the macro's 240 unselected cells, and by the vrs wiring of the load file. Its lines therefore fit the start and end of a read to a word of ones.
+
+The mixed words of the bench are a single one in column 0 and the checkerboard with a one in column 0. Their runs simulate columns 0 and 1 and copy column 1 fourteen times, or both columns seven times.
 
 ## Start and end of a read
 
-The table is a function of the storage node and RBL, but the cell's current grows with time while RWL rises and dies away while it falls, with RBL nearly still. Both edges are therefore fitted to lines of the discharge run, each a cell of the schematic with the drawn cell's wiring, that discharges a line of RBL's capacitance under the column's own wordline. The wordline is the mean pulse of the edge run's reads, each placed on its own half-swing rise, because the fall moves by some 20 ps from read to read while the cell still draws most of its current. Each line is held at the column's RBL at RWL's half-swing rise and let go there. The column's precharge and reference edges still move RBL while the wordline rises, so a line let go earlier started about 8 mV high.
+The table is a function of the storage node, `vrs` and RBL, but the cell's current grows with time while RWL rises and dies away while it falls, with RBL nearly still. Both edges are therefore fitted to lines of the discharge run, each a cell of the schematic with the drawn cell's wiring, that discharges a line of RBL's capacitance under the column's own wordline. The wordline is the mean pulse of the edge run's reads, each placed on its own half-swing rise, because the fall moves by some 20 ps from read to read while the cell still draws most of its current. Each line is held at the column's RBL at RWL's half-swing rise and let go there. The column's precharge and reference edges still move RBL while the wordline rises, so a line let go earlier started about 8 mV high.
 
-- The table's lines take the pulse's rise and stay at its top. A fresh one's line first rises with the wordline's kick, peaks and then falls. The model's read starts at that peak (`v_precharge`), and `read_delay` places the start so that the model's own integration of the table, in its 20 ps steps, reaches the line's halfway level when the line does. The levels above a line's peak take the current at the highest level that the line passes.
+- The table's lines take the pulse's rise and stay at its top. A fresh one's line first rises with the wordline's kick, peaks and then falls. The model's read starts at that peak (`v_precharge`), and `read_delay` places the start so that the model's own integration of the table, in its 20 ps steps, reaches the line's halfway level when the line does. Where a line passes a level of RBL, the table's current at that storage node and RBL is scaled at every level of `vrs` by the line's current over the static one at the line's `vrs`, because the charge that the falling line pulls out of the cell grows with the cell's current. The levels above a line's peak take the current at the highest level that the line passes.
 - Two more lines, a fresh one and a fresh zero, take the whole pulse. `read_end` and `end_kick` are set so that the model's read of each, started as above, reaches that line's level at the strobe. The end stands in for the current's decay and the step for the charge that the falling wordline pulls out of RBL, through the read device and RBL's wiring to its own wordline.
 
 The line's capacitor is `c_rbl` less one cell's share, which a probe line with an unselected cell gives in the read run (0.51 fF at tt), because the line's own cell adds that share back. `c_rbl` is taken over the swing of a read, 27.50 fF at tt against 27.90 fF between 0.9 and 0.45 of the supply, where the junctions are wider.
@@ -74,3 +87,5 @@ Trial runs of the bench at tt on the extracted column found four errors in the d
 - The vrs wiring of the load file and RBL's coupling to its own wordline brought that to 7.9%.
 - Lines held until RWL's half-swing rise, the mean pulse and `c_rbl` over a read's swing gave 4.7%.
 - The line's own cell was counted twice in its capacitance, and the copies of the other columns' current had all of the vrs wiring behind them. With both mended the error fell to 1.1%.
+
+The model without a read source of its own missed the mixed words by up to 26.4% at tt, and the column runs' fixed loads had closed the wordline 19 ps late (note "Model's one in a word of mixed levels").

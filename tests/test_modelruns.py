@@ -211,10 +211,18 @@ def lines_run(peaks, slopes, bottom=0.3, stop=8 * NS):
     return data
 
 
+def still_source(rest=0.5):
+    """A read source of a farad on each node with no device current, which stays at rest through a read."""
+    return {"vrs_rest": rest, "gate_rest": 0.7, "c_vrs": 1.0, "c_gate": 1.0, "r_zero": 1e3, "c_decap": 1.0,
+            "source_vrs": [0.0, 2.0], "source_gate": [0.0, 2.0], "source_current": [[0.0, 0.0], [0.0, 0.0]],
+            "gate_current": [[0.0, 0.0], [0.0, 0.0]]}
+
+
 def start_params(currents, write_one=2.0, capacitance=30e-15):
     rbl = [round(0.05 * index, 6) for index in range(41)]
-    return {"read_sn": [1.0, 2.0], "read_rbl": rbl, "read_current": [[current] * len(rbl) for current in currents],
-            "leak_current": [0.0] * len(rbl), "c_rbl": capacitance, "write_one": write_one}
+    return {"read_vrs": [0.5], "read_sn": [1.0, 2.0], "read_rbl": rbl,
+            "read_current": [[[current] * len(rbl) for current in currents]], "leak_current": [0.0] * len(rbl),
+            "c_rbl": capacitance, "write_one": write_one, **still_source()}
 
 
 def test_line_start_of_a_known_line():
@@ -257,9 +265,10 @@ def end_params(currents=(0.0, 30e-6), leak=0.0):
     """A table of constant currents, a zero's cell at 1 V and a one's at 2 V, read from 1.84 V 0.1 ns after the
     wordline's rise, with the strobe at 1.5 ns."""
     rbl = [round(0.05 * index, 6) for index in range(41)]
-    return {"read_sn": [1.0, 2.0], "read_rbl": rbl, "read_current": [[current] * len(rbl) for current in currents],
-            "leak_current": [leak] * len(rbl), "c_rbl": 30e-15, "write_one": 2.0, "write_zero": 1.0,
-            "v_precharge": 1.84, "read_delay": 0.1 * NS, "sae_rise": 1.5 * NS}
+    return {"read_vrs": [0.5], "read_sn": [1.0, 2.0], "read_rbl": rbl,
+            "read_current": [[[current] * len(rbl) for current in currents]], "leak_current": [leak] * len(rbl),
+            "c_rbl": 30e-15, "write_one": 2.0, "write_zero": 1.0, "v_precharge": 1.84, "read_delay": 0.1 * NS,
+            "sae_rise": 1.5 * NS, **still_source()}
 
 
 def pulsed_lines(one, zero, strobe=modelruns.READ_RISE + 1.5 * NS):
@@ -271,7 +280,7 @@ def test_model_read_in_steps_that_land_on_the_edges():
     # a current of 1 uA a volt of line: each step takes its share of the line, and the last step of each phase
     # is cut to what is left of it
     params = end_params()
-    params["read_current"] = [[1e-6 * level for level in params["read_rbl"]]] * 2
+    params["read_current"] = [[[1e-6 * level for level in params["read_rbl"]]] * 2]
     found = modelruns.model_read(params, 2.0, 0.167 * NS, -0.01)
     share = 1e-6 * 20e-12 / 30e-15
     # 67 ps: three full steps and one of 7 ps, then no current until the strobe
@@ -413,9 +422,12 @@ def test_settling_too_slow_fails():
 
 # read current table
 
-STAND_INS = {"cells": ("tests/cases/modelruns_linear_cell.spice",), "sources": ("tests/cases/modelruns_read_source.spice",)}
+STAND_IN_CELL = ("tests/cases/modelruns_linear_cell.spice",)
+STAND_INS = {"cells": STAND_IN_CELL, "sources": ("tests/cases/modelruns_read_source.spice",)}
 # the stand-in read source holds vrs at a quarter of tap 17, which sits at two thirds of the supply
 VRS = VDD * 2 / 3 / 4
+# the read deck's levels of vrs about that rest
+LEVELS = [VRS + offset for offset in modelruns.READ_VRS]
 # the wordline lifts each floating storage node by a fifth of the supply
 BOOST = VDD / 5
 
@@ -429,21 +441,21 @@ def stand_in_run(folder, name, body):
 
 @pytest.fixture(scope="module")
 def sweep(tmp_path_factory):
-    """The read sweep on a stand-in cell and read source whose currents and level are known."""
+    """The read sweep on a stand-in cell whose currents are known, at every level of vrs."""
     folder = tmp_path_factory.mktemp("read")
     sn_grid, rbl_grid = modelruns.grid(0.4), modelruns.grid(0.3)
     with pytest.MonkeyPatch.context() as patch:
         patch.delenv("SIGNOFF_NETLIST", raising=False)
-        body = modelruns.read_deck(VDD, sn_grid, rbl_grid, **STAND_INS)
+        body = modelruns.read_deck(VDD, sn_grid, rbl_grid, LEVELS, cells=STAND_IN_CELL)
     return stand_in_run(folder, "read", body), sn_grid, rbl_grid
 
 
 def test_read_table_of_a_known_cell(sweep):
     data, sn_grid, rbl_grid = sweep
-    current, leak = modelruns.read_table(data, sn_grid, rbl_grid)
-    # the storage devices' sources sit at the read source's level
-    expected = [[1e-6 * (sn + BOOST - VRS) * VDD + 1e-9 * rbl for rbl in rbl_grid] for sn in sn_grid]
-    assert len(current) == len(sn_grid) == 9 and len(current[0]) == len(rbl_grid) == 7
+    current, leak = modelruns.read_table(data, sn_grid, rbl_grid, LEVELS)
+    # each group's storage devices have their sources on its own level of vrs
+    expected = [[[1e-6 * (sn + BOOST - vrs) * VDD + 1e-9 * rbl for rbl in rbl_grid] for sn in sn_grid] for vrs in LEVELS]
+    assert numpy.shape(current) == (len(LEVELS), len(sn_grid), len(rbl_grid)) == (7, 9, 7)
     assert numpy.array(current) == pytest.approx(numpy.array(expected), rel=1e-4, abs=1e-15)
     assert leak == pytest.approx([15e-9 * rbl for rbl in rbl_grid], rel=1e-4, abs=1e-15)
 
@@ -452,19 +464,68 @@ def test_read_table_short_sweep_fails(sweep):
     data, sn_grid, rbl_grid = sweep
     cut = {name: values[:-1] for name, values in data.items()}
     with pytest.raises(MeasureError):
-        modelruns.read_table(cut, sn_grid, rbl_grid)
+        modelruns.read_table(cut, sn_grid, rbl_grid, LEVELS)
 
 
 def test_read_table_swapped_grids_fail(sweep):
     data, sn_grid, rbl_grid = sweep
     with pytest.raises(MeasureError):
-        modelruns.read_table(data, rbl_grid, sn_grid)
+        modelruns.read_table(data, rbl_grid, sn_grid, LEVELS)
+
+
+@pytest.mark.parametrize("cut", ["sn", "vrs"])
+def test_read_table_grid_short_of_the_run_fails(sweep, cut):
+    data, sn_grid, rbl_grid = sweep
+    grids = {"sn": sn_grid, "vrs": LEVELS}
+    grids[cut] = grids[cut][:-1]
+    with pytest.raises(MeasureError, match="more levels than the grids"):
+        modelruns.read_table(data, grids["sn"], rbl_grid, grids["vrs"])
 
 
 def test_read_table_missing_current_fails(sweep):
     data, sn_grid, rbl_grid = sweep
     with pytest.raises(MeasureError):
-        modelruns.read_table({name: values for name, values in data.items() if name != "i(vleak)"}, sn_grid, rbl_grid)
+        modelruns.read_table({name: values for name, values in data.items() if name != "i(vleak)"}, sn_grid, rbl_grid,
+                             LEVELS)
+    with pytest.raises(MeasureError, match=r"no i\(vsel7_0\)"):
+        modelruns.read_table(data, sn_grid, rbl_grid, LEVELS + [VRS + 0.3])
+
+
+def static_run(table, rbl_grid):
+    """A read run whose bitline steps down `rbl_grid` as the read deck's does, each cell drawing its value of
+    `table` ([vrs][sn][rbl]) through the step at that level, and no leakage."""
+    stop = modelruns.READ_START + len(rbl_grid) * modelruns.READ_STEP
+    time = numpy.arange(0, stop + 1e-12, 10e-12)
+    step = numpy.clip(((time - modelruns.READ_START) // modelruns.READ_STEP).astype(int), 0, len(rbl_grid) - 1)
+    spot = len(rbl_grid) - 1 - step
+    data = {"time": time, "v(rbl)": numpy.asarray(rbl_grid)[spot], "i(vleak)": numpy.zeros_like(time)}
+    for level, rows in enumerate(table):
+        for index, row in enumerate(rows):
+            data[f"i(vsel{level}_{index})"] = numpy.asarray(row)[spot]
+    return data
+
+
+def test_read_table_follows_the_discharge_lines():
+    sn_grid, vrs_grid, rbl_grid = [1.0, 2.0], [0.3, 0.4], [0.0, 0.5, 1.0, 1.5, 1.8, 1.9]
+    rise = numpy.array(rbl_grid) + 1
+    # the first level's cell draws 20 uA at 0.3 V of vrs and 10 uA at 0.4 V, both growing with RBL, and the
+    # second's next to nothing
+    table = [[20e-6 * rise, [1e-10] * 6], [10e-6 * rise, [3e-10] * 6]]
+    freed = free_run(vrs=lambda line: numpy.full_like(line, 0.35))
+    current, _ = modelruns.read_table(static_run(table, rbl_grid), sn_grid, rbl_grid, vrs_grid, freed)
+    current = numpy.array(current)
+
+    # the first line draws 5, 10 and 15 uA at 0.5, 1 and 1.5 V, and 15 uA above, with vrs at 0.35 V, where the
+    # static current is 15 uA times the rise with RBL: the table keeps its shape in vrs, 4/3 and 2/3 of what the
+    # line draws. The line stops at 0.3 V, so 0 V keeps the static sweep
+    drawn = numpy.array([5e-6, 10e-6, 15e-6, 15e-6, 15e-6])
+    assert current[:, 0, 0] == pytest.approx([20e-6, 10e-6], rel=1e-9)
+    assert current[0, 0, 1:] == pytest.approx(4 / 3 * drawn, rel=1e-6)
+    assert current[1, 0, 1:] == pytest.approx(2 / 3 * drawn, rel=1e-6)
+    # the second line draws its 10 uA a volt down to 0 V, and the static 0.2 nA there is shifted, not scaled
+    drawn = numpy.array([0.0, 5e-6, 10e-6, 15e-6, 15e-6, 15e-6])
+    assert current[0, 1] == pytest.approx(drawn - 1e-10, abs=1e-15)
+    assert current[1, 1] == pytest.approx(drawn + 1e-10, abs=1e-15)
 
 
 # wiring of the drawn cell
@@ -515,9 +576,9 @@ def test_cell_wiring_garbled_value_fails():
 
 def test_read_deck_wires_each_cell():
     wiring = {("sn", "rwl"): 3e-16, ("mid", "rbl"): 1e-16, ("mid", "vrs"): 2e-16}
-    text = modelruns.read_deck(VDD, [0.0, 0.9], [0.0, 1.8], wiring=wiring)
-    assert "Cwire1_sn_rwl sn1 rwl 0.3f" in text and "Cwire0_mid_rbl xsel0.mid rbl 0.1f" in text
-    assert "Cwire0_mid_vrs xsel0.mid vrs 0.2f" in text
+    text = modelruns.read_deck(VDD, [0.0, 0.9], [0.0, 1.8], LEVELS, wiring=wiring)
+    assert "Cwire2_1_sn_rwl sn2_1 rwl 0.3f" in text and "Cwire0_0_mid_rbl xsel0_0.mid rbl 0.1f" in text
+    assert "Cwire3_0_mid_vrs xsel3_0.mid vrs3 0.2f" in text
     text = modelruns.discharge_deck(VDD, [0.0, 0.9], 45e-15, 1.83, 5 * NS, wiring=wiring)
     assert "Cwirefree1_mid_rbl xfree1.mid free1 0.1f" in text and "Cwirefree1_mid_vrs xfree1.mid vrs1 0.2f" in text
     assert "Cwireoff1_mid_vrs xoff1.mid off1 0.2f" in text
@@ -551,7 +612,13 @@ def test_discharge_deck_pulses_the_fresh_levels():
     assert "Xfreeone wbl wwlb cellone pulse snone vrsone vdd vss saurel_bitcell" in text
     assert ".ic v(snzero)=1.1 v(freezero)=1.83" in text
     assert "Cwirefreeone_sn_rwl snone pulse 0.12f" in text and "Cwirefreeone_rwl_rbl pulse freeone 0.1f" in text
-    assert any(line.startswith(".save ") and "v(freeone) i(vfreeone) v(freezero)" in line for line in text)
+    assert any(line.startswith(".save ") and "v(freeone) i(vfreeone) v(vrsone) v(freezero)" in line for line in text)
+
+
+def test_discharge_deck_saves_each_lines_vrs():
+    text = modelruns.discharge_deck(VDD, [0.0, 0.9], 45e-15, 1.83, 5 * NS).splitlines()
+    save = next(line for line in text if line.startswith(".save ")).split()[1:]
+    assert save == ["v(free0)", "i(vfree0)", "v(vrs0)", "v(free1)", "i(vfree1)", "v(vrs1)"]
 
 
 def test_vrs_load_of_the_load_file(tmp_path):
@@ -563,8 +630,26 @@ def test_vrs_load_of_the_load_file(tmp_path):
         modelruns.vrs_load(path)
 
 
+def test_read_deck_steps_vrs_for_each_group_of_cells():
+    text = modelruns.read_deck(VDD, [0.0, 0.9], [0.0, 1.8], LEVELS).splitlines()
+    # a group of selected cells on an ideal source at each level of vrs, each cell with its own ammeter
+    for step, level in enumerate(LEVELS):
+        assert f"vsource{step} vrs{step} 0 {level:.9g}" in text
+        for index, storage in enumerate([0.0, 0.9]):
+            name = f"{step}_{index}"
+            assert f"vsel{name} rbl rbl{name} 0" in text and f".ic v(sn{name})={storage:g}" in text
+            assert f"Xsel{name} wbl wwlb rbl{name} rwl sn{name} vrs{step} vdd vss saurel_bitcell" in text
+    assert not any(line.startswith("Xsel7_") for line in text)
+    # the unselected cells and the probe line sit at rest, the second level, and the read source is left out
+    assert f"vrs vrs 0 {VRS:.9g}" in text
+    assert "Xoff15 wbl wwlb rbl_leak vss held vrs vdd vss saurel_bitcell" in text
+    assert not any("saurel_readsource" in line or "saurel_ladder" in line for line in text)
+    save = next(line for line in text if line.startswith(".save ")).split()
+    assert save[1:4] == ["v(rbl)", "i(vleak)", "v(probe)"] and "i(vsel6_1)" in save and len(save) == 4 + 2 * len(LEVELS)
+
+
 def test_read_deck_probes_one_cells_share():
-    text = modelruns.read_deck(VDD, [0.0, 0.9], [0.0, 1.8], wiring={("mid", "rbl"): 1e-16}).splitlines()
+    text = modelruns.read_deck(VDD, [0.0, 0.9], [0.0, 1.8], LEVELS, wiring={("mid", "rbl"): 1e-16}).splitlines()
     assert "Xprobe wbl wwlb probe vss snprobe vrs vdd vss saurel_bitcell" in text
     assert "Cprobe probe vss 25f" in text and "Cwireprobe_mid_rbl xprobe.mid probe 0.1f" in text
 
@@ -593,52 +678,85 @@ def test_discharge_lines_of_a_known_cell(lines):
     data, sn_grid = lines
     grid = [round(0.1 * index, 6) for index in range(19)]
     for index, sn in enumerate(sn_grid):
-        found = modelruns.discharge(data, index, grid, [math.nan] * len(grid))
-        # the line has left 1.7 V behind by the time the wordline is up
-        passed = [(level, value) for level, value in zip(grid, found) if level <= 1.6 and not math.isnan(value)]
+        found = modelruns.discharge(data, index, grid)
+        # the line has left 1.7 V behind by the time the wordline is up, and the stand-in holds vrs still
+        passed = [(level, pair) for level, pair in zip(grid, found) if level <= 1.6 and pair is not None]
         assert len(passed) >= 3
-        for level, value in passed:
-            assert value == pytest.approx(1e-6 * (sn + BOOST - VRS) * VDD + 1e-9 * level, rel=1e-3), (sn, level)
+        for level, (current, vrs) in passed:
+            assert current == pytest.approx(1e-6 * (sn + BOOST - VRS) * VDD + 1e-9 * level, rel=1e-3), (sn, level)
+            assert vrs == pytest.approx(VRS, abs=1e-6)
 
 
 # a read that discharges its own line
 
-def free_run(levels=2, stop=20 * NS):
-    """Lines that fall from the supply at 0.2 V/ns from 2 ns on, and a current of 10 uA a volt of line."""
+def free_run(levels=2, stop=20 * NS, vrs=lambda line: 0.5 + 0.1 * (VDD - line)):
+    """Lines that fall from the supply at 0.2 V/ns from 2 ns on, a current of 10 uA a volt of line, and vrs
+    as `vrs` of the line, by default rising 0.1 V a volt that the line falls."""
     time = numpy.arange(0, stop, 10e-12)
     data = {"time": time}
     for index in range(levels):
         line = VDD - 0.2e9 * numpy.clip(time - 2 * NS, 0, None) * (index + 1)
         data[f"v(free{index})"] = numpy.maximum(line, 0.3 * (1 - index))
         data[f"i(vfree{index})"] = 10e-6 * data[f"v(free{index})"]
+        data[f"v(vrs{index})"] = vrs(data[f"v(free{index})"])
     return data
 
 
 def test_discharge_at_the_levels_it_passes():
     grid = [0.0, 0.5, 1.0, 1.5, 1.8, 1.9]
-    static = [1.0] * len(grid)
-    found = modelruns.discharge(free_run(), 0, grid, static)
-    # the line stops at 0.3 V, so 0 V keeps the static sweep, and the levels from its peak at the supply up take
-    # the current at the highest level that it passes
-    assert found == pytest.approx([1.0, 5e-6, 10e-6, 15e-6, 15e-6, 15e-6], abs=1e-9)
-    # twice as fast and down to 0 V, the same current at each level
-    assert modelruns.discharge(free_run(), 1, grid, static)[:4] == pytest.approx([0.0, 5e-6, 10e-6, 15e-6], abs=1e-9)
+    found = modelruns.discharge(free_run(), 0, grid)
+    # the line stops at 0.3 V, so it gives nothing at 0 V, and the levels from its peak at the supply up take the
+    # current and vrs at the highest level that it passes
+    assert found[0] is None
+    assert [current for current, _ in found[1:]] == pytest.approx([5e-6, 10e-6, 15e-6, 15e-6, 15e-6], abs=1e-12)
+    assert [vrs for _, vrs in found[1:]] == pytest.approx([0.63, 0.58, 0.53, 0.53, 0.53], abs=1e-9)
+    # twice as fast and down to 0 V, the same current and vrs at each level
+    found = modelruns.discharge(free_run(), 1, grid)
+    assert [current for current, _ in found[:4]] == pytest.approx([0.0, 5e-6, 10e-6, 15e-6], abs=1e-12)
+    assert [vrs for _, vrs in found[:4]] == pytest.approx([0.68, 0.63, 0.58, 0.53], abs=1e-9)
 
 
-def test_discharge_not_finite_fails():
+def test_discharge_of_a_line_that_never_falls():
+    data = free_run(stop=2 * NS)
+    assert modelruns.discharge(data, 0, [0.0, 1.0, 1.9]) == [None, None, None]
+
+
+@pytest.mark.parametrize("name", ["i(vfree0)", "v(vrs0)"])
+def test_discharge_not_finite_fails(name):
     data = free_run()
-    data["i(vfree0)"] = data["i(vfree0)"] * numpy.nan
-    with pytest.raises(MeasureError):
-        modelruns.discharge(data, 0, [0.0, 1.0], [0.0, 0.0])
+    data[name] = data[name] * numpy.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        modelruns.discharge(data, 0, [0.0, 1.0])
+
+
+def test_discharge_without_vrs_fails():
+    data = free_run()
+    del data["v(vrs0)"]
+    with pytest.raises(MeasureError, match="holds no vrs"):
+        modelruns.discharge(data, 0, [0.0, 1.0])
 
 
 # column decks
 
+# the nets that every column and write driver share
+CLOCKS = ["ck", "ckb", "wen", "wenb"]
+SHARED = [f"rwl{row}" for row in range(16)] + [f"wwlb{row}" for row in range(16)] + ["preb", "pre", "vref", "sae"]
+
+
 def test_column_deck_loads_and_sources():
     cycles = modelruns.edge_cycles()
     text = modelruns.column_deck(cycles, 100 * NS, ["v(clk)"])
-    # the fifteen absent columns, as the decks include them
-    assert "Crwl0 rwl0 vss 32f" in text and "Cwwlb15 wwlb15 vss 64f" in text and "Csae sae vss 207f" in text
+    lines = text.split("\n")
+    # the fifteen absent columns draw on every shared net as column 0 does, and only the top's wire is lumped
+    for net in CLOCKS + SHARED:
+        assert f"vcopy_{net} {net} {net}copy 0" in lines and f"fcopy_{net} {net} vss vcopy_{net} 15" in lines
+    assert [line for line in lines if line.startswith("C") and not line.startswith("Cload")] == [
+        "Cwire_ck ck vss 10f", "Cwire_ckb ckb vss 10f", "Cwire_wen wen vss 10f"]
+    assert f"Xcol0 wbl0 {' '.join(net + 'copy' for net in SHARED)} q0 vrscopy vdd vss saurel_column" in lines
+    assert "Xwrite0 d0 ckcopy ckbcopy wencopy wenbcopy wbl0 vdd vss saurel_wbldrv" in lines
+    # the drivers sit on the shared nets themselves
+    rows = next(line for line in lines if line.startswith("Xrows ")).split()
+    assert "rwl0" in rows and "wwlb15" in rows and not any(word.endswith("copy") for word in rows)
     inputs = [line.split() for line in text.split("\n") if line.startswith(("vs_", "rs_"))]
     sources = {words[0][3:]: words[1] for words in inputs if words[0].startswith("vs_")}
     resistors = {words[0][3:]: (words[1], words[2], words[3]) for words in inputs if words[0].startswith("rs_")}
@@ -646,7 +764,6 @@ def test_column_deck_loads_and_sources():
     for name, node in sources.items():
         assert resistors[name] == (node, name, "300")
     # the read source on the ladder's tap, with the absent columns drawing on it as column 0 does
-    lines = text.split("\n")
     assert "Xladder trim0 trim1 trim2 trim3 trim4 vref vread vdd vss saurel_ladder" in lines
     assert "Xread vread vrs vdd vss saurel_readsource" in lines
     assert "vsource0 vrscopy vrs 0" in lines and "fabsent vss vrs vsource0 15" in lines
@@ -660,9 +777,13 @@ def test_mixed_decks_copy_their_columns():
         lines = modelruns.column_deck(modelruns.mixed_cycles(word, group), 100 * NS, ["v(clk)"], columns=2,
                                       copies=copies).split("\n")
         assert f"fabsent vss vrs vsource0 {count}" in lines
-        for name in ("Xcol0", "Xcol1"):
-            line = next(line for line in lines if line.startswith(name + " "))
-            assert line.split()[-4] == ("vrscopy" if name in copied else "vrs")
+        assert all(f"fcopy_{net} {net} vss vcopy_{net} {count}" in lines for net in CLOCKS + SHARED)
+        for column in (0, 1):
+            name = lambda net: net + "copy" if f"Xcol{column}" in copied else net
+            line = next(line for line in lines if line.startswith(f"Xcol{column} "))
+            assert line.split()[2:-5] == [name(net) for net in SHARED] and line.split()[-4] == name("vrs")
+            line = next(line for line in lines if line.startswith(f"Xwrite{column} "))
+            assert line.split()[2:6] == [name(net) for net in CLOCKS]
 
 
 def test_copies_must_stand_for_the_absent_columns():
@@ -688,6 +809,14 @@ def test_column_loads_scale_but_the_top_wire():
     assert len(loads) == 2 * modelruns.ROWS + 9
 
 
+def test_top_wire_of_the_load_file(tmp_path):
+    assert modelruns.top_wire() == ["Cwire_ck ck vss 10f", "Cwire_ckb ckb vss 10f", "Cwire_wen wen vss 10f"]
+    # Cck less Cwenb, whatever the other nets carry
+    path = tmp_path / "loads.spice"
+    path.write_text("Cck ck vss 30f\nCwenb wenb vss 12f\nCvrs vrs vss 197f\n")
+    assert modelruns.top_wire(path) == ["Cwire_ck ck vss 18f", "Cwire_ckb ckb vss 18f", "Cwire_wen wen vss 18f"]
+
+
 def test_column_loads_need_capacitors(tmp_path):
     path = tmp_path / "loads.spice"
     path.write_text("* nothing\n")
@@ -707,9 +836,13 @@ def small():
     return {"vdd": 1.8, "c_rbl": 4.5e-14, "c_refl": 4.4e-14, "v_precharge": 1.83, "end_kick": -0.008, "refl_offset": 0.0,
             "rwl_rise": 1e-9, "read_delay": 0.2e-9, "read_end": 1.1e-9, "sae_rise": 1.6e-9, "q_delay": 0.4e-9,
             "write_one": 1.85, "write_zero": 1.2, "hold_one": [(0, 1.85), (1e-6, 1.84)], "hold_zero": [(0, 1.2), (1e-6, 1.21)],
-            "read_sn": [0, 1], "read_rbl": [0, 0.9, 1.8], "read_current": [[0, 1e-12, 2e-12], [0, 5e-6, 8e-6]],
-            "leak_current": [0, 1e-12, 3e-12], "tap_ratio": [0.5 + code / 64 for code in range(32)], "vref_tau": 5e-8,
-            "latch_offset": [0.0] * 16}
+            "read_vrs": [0.45, 0.5], "read_sn": [0, 1], "read_rbl": [0, 0.9, 1.8],
+            "read_current": [[[0, 1e-12, 2e-12], [0, 5e-6, 8e-6]], [[0, 1e-12, 2e-12], [0, 4e-6, 7e-6]]],
+            "leak_current": [0, 1e-12, 3e-12], "vrs_rest": 0.45, "gate_rest": 0.7, "c_vrs": 3e-13, "c_gate": 5e-14,
+            "r_zero": 1150.0, "c_decap": 2.7e-12, "source_vrs": [0.35, 0.45, 0.85], "source_gate": [0.0, 1.8],
+            "source_current": [[2e-4, 5e-4], [0.0, 3e-4], [-4e-4, -1e-4]],
+            "gate_current": [[1e-5, -2e-5], [0.0, -3e-5], [4e-5, -4e-5]],
+            "tap_ratio": [0.5 + code / 64 for code in range(32)], "vref_tau": 5e-8, "latch_offset": [0.0] * 16}
 
 
 def test_parameter_file_reads_back(tmp_path):
@@ -719,7 +852,9 @@ def test_parameter_file_reads_back(tmp_path):
     assert first.startswith("# generated by python3 -m saurel.modelruns params params.txt at corner tt")
     found = modelparams.read(path)
     assert found["hold_one"] == [(0, 1.85), (1e-6, 1.84)]
-    assert found["read_current"] == [[0, 1e-12, 2e-12], [0, 5e-6, 8e-6]]
+    assert found["read_current"] == small()["read_current"]
+    assert found["source_current"] == small()["source_current"] and found["gate_current"][2] == [4e-5, -4e-5]
+    assert found["r_zero"] == 1150.0
     assert found["tap_ratio"][31] == pytest.approx(0.5 + 31 / 64)
     assert found["c_rbl"] == 4.5e-14
 
@@ -727,6 +862,10 @@ def test_parameter_file_reads_back(tmp_path):
 def test_parameter_file_refuses_a_bad_table(tmp_path):
     found = small()
     found["read_current"] = [[0, 1e-12], [0, 5e-6]]
+    with pytest.raises(ValueError):
+        modelruns.write_parameters(tmp_path / "params.txt", found, "command", "tt")
+    found = small()
+    found["source_current"] = found["source_current"][:2]
     with pytest.raises(ValueError):
         modelruns.write_parameters(tmp_path / "params.txt", found, "command", "tt")
     found = small()

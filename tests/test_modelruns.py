@@ -1,11 +1,13 @@
+import functools
 import math
 import subprocess
+import types
 from pathlib import Path
 
 import numpy
 import pytest
 
-from saurel import levels, modelparams, modelruns, pattern, raw
+from saurel import corners, levels, modelparams, modelruns, pattern, raw
 from saurel.measure import MeasureError
 from saurel.pattern import Cycle
 
@@ -249,6 +251,23 @@ def test_read_start_between_two_levels():
     assert found["read_delay"] == pytest.approx(0.1 * NS, abs=2e-12)
 
 
+def drawn_up(params, upper, c_vrs):
+    """`params` with a second level of vrs 0.1 V above rest, at which the cells draw `upper`, and a read source
+    of `c_vrs` on vrs alone, with no device current and no path to its decoupling."""
+    params["read_vrs"] = [0.5, 0.6]
+    params["read_current"] = [params["read_current"][0], [[current] * len(params["read_rbl"]) for current in upper]]
+    return params | {"c_vrs": c_vrs, "r_zero": 1e30}
+
+
+def test_read_start_with_the_read_source_drawn_up():
+    # the first 20 ps step of the sixteen columns at 60 uA lifts vrs by 0.2 V, past the table's top level, where
+    # the cell draws 30 uA: 40 mV in that step, and 1 V/ns for the 0.73 V left to the middle
+    freed = lines_run([1.83, 1.84], [0.2e9, 1e9])
+    found = modelruns.read_start(drawn_up(start_params([6e-6, 60e-6]), (3e-6, 30e-6), 96e-15), freed)
+    assert found["v_precharge"] == pytest.approx(1.84)
+    assert found["read_delay"] == pytest.approx(1.1 * NS + 0.77 * NS - 0.75 * NS - modelruns.READ_RISE, abs=2e-12)
+
+
 def test_read_start_of_a_line_that_never_falls_fails():
     with pytest.raises(MeasureError, match="falls by only"):
         modelruns.read_start(start_params([6e-6, 30e-6]), lines_run([1.83, 1.84], [0.0, 0.0]))
@@ -294,6 +313,46 @@ def test_model_read_leaks_all_sixteen_cells_once_the_wordline_is_down():
     found = modelruns.model_read(params, 1.0, 0.6 * NS, 0.0)
     expected = 1.84 - (1.5e-6 * 0.5 * NS + 1.6e-6 * 0.9 * NS) / 30e-15
     assert found == pytest.approx(expected, abs=1e-12)
+
+
+def test_integrate_draws_the_read_source_up_with_sixteen_columns():
+    # the one draws 30 uA at rest and nothing 0.1 V above it, so each 20 ps step of sixteen such columns into
+    # 1 pF takes a share of 0.096 of what is left of that 0.1 V, and the cell's current falls with it
+    params = drawn_up(end_params(), (0.0, 0.0), 1e-12)
+    source = modelruns.Source(params)
+    line = modelruns.integrate(1.84, modelruns.drive(params, 2.0), params, 0.4 * NS, source)
+    share = 16 * 30e-6 * 20e-12 / (0.1 * 1e-12)
+    left = (1 - share) ** 20
+    assert source.vrs == pytest.approx(0.5 + 0.1 * (1 - left), rel=1e-9)
+    assert line == pytest.approx(1.84 - 30e-6 * 20e-12 / 30e-15 * (1 - left) / share, rel=1e-9)
+    assert (source.gate, source.decap) == (0.7, pytest.approx(0.5, abs=1e-12))
+
+
+def test_model_read_starts_the_read_source_at_rest():
+    # every read starts from rest, whatever the one before left behind, and with the leakage at nothing the line
+    # holds from the end of the read to the strobe
+    params = drawn_up(end_params(), (0.0, 0.0), 1e-12)
+    share = 16 * 30e-6 * 20e-12 / (0.1 * 1e-12)
+    expected = 1.84 - 30e-6 * 20e-12 / 30e-15 * (1 - (1 - share) ** 20) / share
+    assert modelruns.model_read(params, 2.0, 0.5 * NS, 0.0) == pytest.approx(expected, rel=1e-9)
+    assert modelruns.model_read(params, 2.0, 0.5 * NS, 0.0) == pytest.approx(expected, rel=1e-9)
+    # a still source leaves the cell its 30 uA throughout
+    params["c_vrs"] = 1.0
+    assert modelruns.model_read(params, 2.0, 0.5 * NS, 0.0) == pytest.approx(1.84 - 0.4, rel=1e-9)
+
+
+def test_drive_of_a_table_by_vrs():
+    params = end_params(leak=1.5e-6)
+    params["read_vrs"] = [0.5, 0.6]
+    params["read_current"] = [[[0.0] * 41, [30e-6] * 41], [[0.0] * 41, [10e-6] * 41]]
+    # the cell between its table's levels at each level of vrs, with the leakage of the 15 beside it
+    currents = modelruns.drive(params, 1.5)
+    assert currents.shape == (2, 41)
+    assert currents[:, 7] == pytest.approx([16.5e-6, 6.5e-6])
+    assert modelruns.drive(params, 1.5, selected=False) == pytest.approx(numpy.full((2, 41), 1.6e-6))
+    # between the levels of vrs, and held beyond them
+    assert modelruns.bitline(params, currents, 1.23, 0.525) == pytest.approx(14e-6)
+    assert modelruns.bitline(params, currents, 1.23, 0.9) == pytest.approx(6.5e-6)
 
 
 def test_read_end_of_known_lines():
@@ -387,6 +446,88 @@ def test_reference_holds_each_level_the_full_time():
         assert cycles[written + 1].data == cycles[read].data
 
 
+# words in which the columns read different levels
+
+def test_mixed_cycles_hold_each_word_with_its_complement():
+    for group, (word, _) in modelruns.MIXED.items():
+        cycles = modelruns.mixed_cycles(word, group)
+        rises = pattern.rises(cycles)
+        assert cycles[1].write == 0 and cycles[1].data == word and cycles[2].data == word ^ 0xFFFF
+        assert cycles[3].read == 0 and cycles[3].expect == word and cycles[3].group == group
+        assert cycles[3].data == word ^ 0xFFFF and cycles[3].write is None
+        assert rises[3] - rises[2] == pytest.approx(levels.HOLD)
+        # a one in column 0 and a zero in column 1
+        assert word & 0b11 == 0b01
+
+
+def mixed_run(cycles, one=1.2, zero=1.78, strobe=2.6 * NS):
+    """A mixed word's run: RWL 0 from 1.0 to 2.2 ns after the read's clock rise and SAE from `strobe`, RBL of
+    columns 0 and 1 at `one` and `zero` through the read, and vrs at 0.3 V but for 60 mV up 2 ns into the read
+    and 90 mV up 5 ns into it, after the strobe."""
+    time = numpy.arange(0, pattern.rises(cycles)[-1] + 5 * NS, 5e-12)
+    wordline, sae = [], []
+    first, second, vrs = numpy.full_like(time, 1.83), numpy.full_like(time, 1.83), numpy.full_like(time, 0.3)
+    for cycle, start in zip(cycles, pattern.rises(cycles)):
+        if cycle.read is None:
+            continue
+        wordline += [(start + 1.0 * NS, VDD), (start + 2.2 * NS, 0.0)]
+        sae += [(start + strobe, VDD), (start + strobe + 0.9 * NS, 0.0)]
+        inside = (time > start + 1 * NS) & (time < start + 10 * NS)
+        first, second = numpy.where(inside, one, first), numpy.where(inside, zero, second)
+        bump = lambda after: numpy.abs(time - start - after) < 0.1 * NS
+        vrs = vrs + 0.06 * bump(2 * NS) + 0.09 * bump(5 * NS)
+    return {"time": time, "v(rwl0)": steps(time, 0.0, wordline), "v(sae)": steps(time, 0.0, sae),
+            "v(xcol0.rbl)": first, "v(xcol1.rbl)": second, "v(vrs)": vrs}
+
+
+def test_mixed_levels_at_the_strobe():
+    cycles = modelruns.mixed_cycles(0x5555, "checker", hold=100 * NS)
+    found = modelruns.mixed_levels(mixed_run(cycles), cycles, VDD)
+    assert found == {"column_checker_one_v": pytest.approx(1.2), "column_checker_zero_v": pytest.approx(1.78),
+                     "column_checker_vrs_peak_v": pytest.approx(0.36)}
+
+
+def test_mixed_levels_strobe_outside_the_cycle_fails():
+    cycles = modelruns.mixed_cycles(0x0001, "single", hold=100 * NS)
+    with pytest.raises(MeasureError, match="no strobe within the cycle"):
+        modelruns.mixed_levels(mixed_run(cycles, strobe=pattern.PERIOD + 0.5 * NS), cycles, VDD)
+
+
+def test_mixed_levels_need_a_read():
+    cycles = modelruns.mixed_cycles(0x0001, "single", hold=100 * NS)
+    unread = cycles[:3] + [Cycle()]
+    with pytest.raises(MeasureError, match="no read"):
+        modelruns.mixed_levels(mixed_run(cycles), unread, VDD)
+
+
+def test_run_mixed_reads_each_word(tmp_path, monkeypatch):
+    decks = {}
+    levels_of = {"single": (1.1, 1.75), "checker": (1.2, 1.78)}
+
+    def simulate(text, where, name, point=None):
+        decks[name] = text.splitlines()
+        return "", 2.0
+
+    def read(path):
+        group = Path(path).stem
+        return mixed_run(modelruns.mixed_cycles(modelruns.MIXED[group][0], group), *levels_of[group])
+
+    monkeypatch.setattr(modelruns, "simulate", simulate)
+    monkeypatch.setattr(modelruns, "raw", types.SimpleNamespace(read=read))
+    found, seconds = modelruns.run_mixed(tmp_path, VDD)
+    assert seconds == 4.0
+    for group, (one, zero) in levels_of.items():
+        assert found[f"column_{group}_one_v"] == pytest.approx(one)
+        assert found[f"column_{group}_zero_v"] == pytest.approx(zero)
+        assert found[f"column_{group}_vrs_peak_v"] == pytest.approx(0.36)
+    assert len(found) == 6
+    # column 1's zero stands for fourteen columns in the single one, and both columns for seven each in the
+    # checkerboard
+    assert "fabsent vss vrs vsource0 14" in decks["single"] and "fabsent vss vrs vsource0 7" in decks["checker"]
+    column = next(line for line in decks["single"] if line.startswith("Xcol1 "))
+    assert column.endswith(" q1 vrscopy vdd vss saurel_column")
+
+
 # ladder settling
 
 def test_settling_of_a_known_time_constant():
@@ -418,6 +559,263 @@ def test_settling_too_slow_fails():
     line = numpy.where(time > 1e-6, 1.2 + 0.5 * (1 - numpy.exp(-numpy.clip(time - 1e-6, 0, None) / 400e-9)), 1.2)
     with pytest.raises(MeasureError):
         modelruns.settling(time, line, [1e-6], 6.7e-3)
+
+
+# the read source
+
+# the stand-in read source of tests/cases/modelruns_linear_source.spice on a tap of 1.2 V
+LINEAR = {"vrs_rest": 0.3, "gate_rest": 0.72, "c_vrs": 100e-15, "c_gate": 50e-15, "r_zero": 200.0, "c_decap": 10e-12}
+
+
+def linear_currents(vrs, gate):
+    """The stand-in's currents into vrs and into the sink's gate."""
+    into_vrs = 100e-6 * (0.3 - vrs) - 200e-6 * (gate - 0.72)
+    into_gate = 50e-6 * (vrs - 0.3) - 100e-6 * (gate - 0.72)
+    return into_vrs, into_gate
+
+
+def linear_source(**changes):
+    """The stand-in as the model's parameters, with its tables on the grids through its rest."""
+    found = LINEAR | changes
+    vrs, gate = modelruns.source_grids(VDD, found["vrs_rest"], found["gate_rest"])
+    grid_vrs, grid_gate = numpy.meshgrid(vrs, gate, indexing="ij")
+    into_vrs, into_gate = linear_currents(grid_vrs, grid_gate)
+    return found | {"source_vrs": vrs, "source_gate": gate, "source_current": into_vrs.ravel().tolist(),
+                    "gate_current": into_gate.ravel().tolist()}
+
+
+def test_source_grids_through_the_rest_point():
+    vrs, gate = modelruns.source_grids(VDD, 0.5, 0.72)
+    # vrs from 0.1 V below rest to 0.4 V above it, and the gate inside the supply, each through its rest exactly
+    assert len(vrs) == 21 and vrs[4] == 0.5 and vrs[0] == pytest.approx(0.4) and vrs[-1] == pytest.approx(0.9)
+    assert numpy.diff(vrs) == pytest.approx(0.025)
+    assert len(gate) == 36 and gate[14] == 0.72 and gate[0] == pytest.approx(0.02) and gate[-1] == pytest.approx(1.77)
+    assert numpy.diff(gate) == pytest.approx(0.05)
+
+
+def test_source_decks():
+    rest = modelruns.source_rest_deck(VDD).splitlines()
+    assert "Xladder vss vss vss vss vss vref vread vdd vss saurel_ladder" in rest
+    assert "Xread vread vrs vdd vss saurel_readsource" in rest
+    assert "let gate_rest = v(xread.x)" in rest and "print vrs_rest gate_rest tap_rest" in rest
+
+    # the tables hold the tap on an ideal source and force both nodes, the gate swept inside vrs
+    table = modelruns.source_table_deck(VDD, *modelruns.source_grids(VDD, 0.5, 0.72), 1.37).splitlines()
+    assert "vtap vread 0 1.37" in table and not any(line.startswith("Xladder") for line in table)
+    assert "vforce vrs 0 0.4" in table and "vgate xread.x 0 0.02" in table
+    assert "dc vgate 0.02 1.795 0.05 vforce 0.4 0.9125 0.025" in table
+    assert "wrdata source_table.txt v(vrs) v(xread.x) i(vforce) i(vgate)" in table
+
+    pulses = modelruns.source_step_deck(VDD, 210e-15).splitlines()
+    assert "Cload vrs vss 210f" in pulses and ".save v(vrs) v(xread.x) v(xread.decap)" in pulses
+    current = next(line for line in pulses if line.startswith("iread vss vrs pwl("))
+    assert "17n 0 17.2n 8e-05 18.2n 8e-05 18.7n 0 " in current and current.endswith(" 54.7n 0)")
+
+
+def test_source_pulses_of_known_edges():
+    points = modelruns.source_pulses()
+    assert points[0] == (0.0, 0.0) and len(points) == 1 + 4 * len(modelruns.SOURCE_PULSES)
+    assert all(later[0] >= earlier[0] for earlier, later in zip(points, points[1:]))
+    # the fifth pulse rises over 0.2 ns to 480 uA, holds 1 ns and falls over 0.5 ns
+    assert numpy.array(points[-4:]) == pytest.approx(
+        numpy.array([(53e-9, 0.0), (53.2e-9, 480e-6), (54.2e-9, 480e-6), (54.7e-9, 0.0)]), rel=1e-9, abs=1e-18)
+
+
+def table_file(path, vrs, gate, currents=linear_currents):
+    """A table run's output as wrdata writes it: each vector after the swept gate."""
+    rows = []
+    for level in vrs:
+        for control in gate:
+            rows.append([control, level, control, control, control, *currents(level, control)[:1], control,
+                         *currents(level, control)[1:]])
+    numpy.savetxt(path, rows)
+    return path
+
+
+def test_source_tables_vrs_major(tmp_path):
+    vrs, gate = [0.2, 0.3, 0.4], [0.5, 0.72]
+    into_vrs, into_gate = modelruns.source_tables(table_file(tmp_path / "table.txt", vrs, gate), vrs, gate)
+    assert into_vrs == pytest.approx([linear_currents(level, control)[0] for level in vrs for control in gate])
+    assert into_gate == pytest.approx([linear_currents(level, control)[1] for level in vrs for control in gate])
+    assert into_vrs[2] == pytest.approx(44e-6) and into_gate[5] == pytest.approx(5e-6)
+
+
+def test_source_tables_off_their_grids_fail(tmp_path):
+    vrs, gate = [0.2, 0.3, 0.4], [0.5, 0.72]
+    path = table_file(tmp_path / "table.txt", vrs, gate)
+    with pytest.raises(MeasureError, match="holds 6 points of 8 values, not 8 of 8"):
+        modelruns.source_tables(path, vrs + [0.5], gate)
+    with pytest.raises(MeasureError, match="does not follow the grids"):
+        modelruns.source_tables(path, vrs, [0.5, 0.7])
+    with pytest.raises(MeasureError, match="does not follow the grids"):
+        modelruns.source_tables(table_file(tmp_path / "swapped.txt", gate, vrs[:2]), vrs[:2], gate)
+    path = table_file(tmp_path / "lost.txt", vrs, gate, lambda level, control: (math.nan, 0.0))
+    with pytest.raises(MeasureError, match="not finite"):
+        modelruns.source_tables(path, vrs, gate)
+
+
+def test_table_at_a_bilinear_table():
+    found = {"source_vrs": [0.0, 0.5, 1.0], "source_gate": [0.0, 1.0, 2.0]}
+    value = lambda vrs, gate: 1 + 2 * vrs + 3 * gate + 4 * vrs * gate
+    grid_vrs, grid_gate = numpy.meshgrid(found["source_vrs"], found["source_gate"], indexing="ij")
+    found["source_current"] = value(grid_vrs, grid_gate).ravel().tolist()
+    # exact inside each square, and held at the grids' ends
+    inside = modelruns.table_at(found, "source_current", numpy.array([0.3, 0.75, 1.0]), numpy.array([1.7, 0.2, 2.0]))
+    assert inside == pytest.approx([value(0.3, 1.7), value(0.75, 0.2), value(1.0, 2.0)], rel=1e-12)
+    outside = modelruns.table_at(found, "source_current", numpy.array([-1.0, 2.0]), numpy.array([5.0, -1.0]))
+    assert outside == pytest.approx([value(0.0, 2.0), value(1.0, 0.0)], rel=1e-12)
+
+
+def test_model_source_interpolates_as_the_fit_does():
+    found = linear_source()
+    source = modelruns.Source(found)
+    points = [(0.3, 0.72), (0.41, 0.93), (0.19, 1.9), (0.75, 0.01), (0.05, 0.5)]
+    for vrs, gate in points:
+        source.vrs, source.gate = vrs, gate
+        into_vrs, into_gate = source.currents()
+        assert into_vrs == pytest.approx(float(modelruns.table_at(found, "source_current", vrs, gate)), rel=1e-12)
+        assert into_gate == pytest.approx(float(modelruns.table_at(found, "gate_current", vrs, gate)), rel=1e-12)
+    # inside the grids, the stand-in's own currents
+    source.vrs, source.gate = 0.41, 0.93
+    assert source.currents() == pytest.approx(list(linear_currents(0.41, 0.93)), rel=1e-9)
+
+
+def test_model_source_starts_at_rest_and_stays_there():
+    source = modelruns.Source(linear_source())
+    assert (source.vrs, source.gate, source.decap) == (0.3, 0.72, 0.3)
+    for _ in range(50):
+        source.advance(0.0, modelruns.MODEL_STEP)
+    assert (source.vrs, source.gate, source.decap) == pytest.approx((0.3, 0.72, 0.3), abs=1e-12)
+
+
+def test_model_source_shares_its_charge_with_the_decoupling():
+    # no device current: the 480 fC of a 1 ns pulse stays on vrs and the decoupling, and settles across both
+    found = still_source() | {"c_vrs": 1e-12, "r_zero": 1e3, "c_decap": 3e-12}
+    source = modelruns.Source(found)
+    for _ in range(50):
+        source.advance(480e-6, modelruns.MODEL_STEP)
+    charge = 1e-12 * (source.vrs - 0.5) + 3e-12 * (source.decap - 0.5)
+    assert charge == pytest.approx(480e-15, rel=1e-9)
+    assert source.vrs > source.decap > 0.5
+    for _ in range(5000):
+        source.advance(0.0, modelruns.MODEL_STEP)
+    assert (source.vrs, source.decap) == pytest.approx((0.62, 0.62), abs=1e-9)
+    assert source.gate == 0.7
+
+
+def test_model_source_pulls_vrs_back_in_quarter_steps():
+    # 100 uS back to rest on vrs alone: each of the four steps to a model step takes 5e-4 of the distance, and the
+    # gate takes 20 uS of vrs's rise
+    found = still_source() | {"c_vrs": 1e-12, "r_zero": 1e30, "source_vrs": [0.4, 0.9],
+                              "source_current": [[10e-6, 10e-6], [-40e-6, -40e-6]],
+                              "gate_current": [[-2e-6, -2e-6], [8e-6, 8e-6]]}
+    source = modelruns.Source(found)
+    source.vrs = 0.6
+    for _ in range(50):
+        source.advance(0.0, modelruns.MODEL_STEP)
+    share = 100e-6 * modelruns.MODEL_STEP / modelruns.SOURCE_STEPS / 1e-12
+    steps = 50 * modelruns.SOURCE_STEPS
+    assert source.vrs == pytest.approx(0.5 + 0.1 * (1 - share) ** steps, rel=1e-9)
+    rise = 0.1 * (1 - (1 - share) ** steps) / share * 20e-6 * modelruns.MODEL_STEP / modelruns.SOURCE_STEPS
+    assert source.gate == pytest.approx(0.7 + rise, rel=1e-9)
+
+
+def linear_run(found, time, current):
+    """The stand-in's three nodes under `current` into vrs, by fourth-order Runge-Kutta on `time`."""
+    def slope(state, flowing):
+        vrs, gate, decap = state
+        into_vrs, into_gate = linear_currents(vrs, gate)
+        through = (vrs - decap) / found["r_zero"]
+        return numpy.array([(flowing + into_vrs - through) / found["c_vrs"], into_gate / found["c_gate"],
+                            through / found["c_decap"]])
+
+    states = [numpy.array([found["vrs_rest"], found["gate_rest"], found["vrs_rest"]])]
+    for index in range(len(time) - 1):
+        step, state = time[index + 1] - time[index], states[-1]
+        middle = (current[index] + current[index + 1]) / 2
+        first = slope(state, current[index])
+        second = slope(state + step / 2 * first, middle)
+        third = slope(state + step / 2 * second, middle)
+        fourth = slope(state + step * third, current[index + 1])
+        states.append(state + step / 6 * (first + 2 * second + 2 * third + fourth))
+    return numpy.array(states).T
+
+
+@pytest.fixture(scope="module")
+def pulsed():
+    """The stand-in with 300 fF on vrs under two pulses of the pulse run's shape, at 1 ps."""
+    found = linear_source(c_vrs=300e-15)
+    time = numpy.arange(0, 16e-9, 1e-12)
+    points = [(0.0, 0.0), (2e-9, 0.0), (2.2e-9, 100e-6), (3.2e-9, 100e-6), (3.7e-9, 0.0), (9e-9, 0.0),
+              (9.2e-9, 400e-6), (10.2e-9, 400e-6), (10.7e-9, 0.0)]
+    current = numpy.interp(time, *zip(*points))
+    return found, time, linear_run(found, time, current), current
+
+
+def test_source_fit_of_a_linear_source(pulsed):
+    found, time, nodes, current = pulsed
+    fitted = modelruns.source_fit(found, time, *nodes, current)
+    assert fitted == {"c_vrs": pytest.approx(300e-15, rel=1e-3), "c_gate": pytest.approx(50e-15, rel=1e-3),
+                      "r_zero": pytest.approx(200, rel=1e-3), "c_decap": pytest.approx(10e-12, rel=1e-3)}
+
+
+def test_source_fit_of_a_still_node_fails(pulsed):
+    found, time, (vrs, gate, decap), current = pulsed
+    with pytest.raises(MeasureError, match="does not move"):
+        modelruns.source_fit(found, time, vrs, numpy.full_like(gate, 0.72), decap, current)
+
+
+def test_source_fit_against_the_current_fails(pulsed):
+    # the pulses drawn out of vrs rather than into it leave no positive capacitance of vrs
+    found, time, nodes, current = pulsed
+    with pytest.raises(MeasureError, match="not positive"):
+        modelruns.source_fit(found, time, *nodes, -current)
+
+
+def test_source_error_counts_the_pulses_alone():
+    # a source that never moves against a run 1 mV above its rest, which strays by 0.1 V between the first pulse's
+    # window, 2 ns past its fall, and the second pulse
+    found = still_source(rest=0.3)
+    time = numpy.arange(0, modelruns.SOURCE_STOP + 1e-12, 1e-12)
+    vrs = numpy.where((time > 9.5e-9) & (time < 16.5e-9), 0.401, 0.301)
+    assert modelruns.source_error(found, time, vrs) == pytest.approx(1e-3, abs=1e-9)
+    vrs = numpy.where((time > 7.5e-9) & (time < 16.5e-9), 0.401, 0.301)
+    assert modelruns.source_error(found, time, vrs) == pytest.approx(0.101, abs=1e-9)
+
+
+@pytest.fixture(scope="module")
+def source_run(tmp_path_factory):
+    """The read source's runs on the linear stand-in, through ngspice."""
+    folder = tmp_path_factory.mktemp("source")
+    (folder / "header.spice").write_text(f".param vdd={VDD}\n")
+    with pytest.MonkeyPatch.context() as patch:
+        patch.delenv("SIGNOFF_NETLIST", raising=False)
+        patch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
+        patch.setattr(modelruns, "SOURCES", ("tests/cases/modelruns_linear_source.spice",))
+        found, miss, _ = modelruns.run_source(folder / "run", VDD)
+    return found, miss, raw.read(folder / "run" / "source.raw")
+
+
+def test_run_source_of_a_linear_source(source_run):
+    found, miss, data = source_run
+    assert (found["vrs_rest"], found["gate_rest"]) == (pytest.approx(0.3, abs=1e-6), pytest.approx(0.72, abs=1e-6))
+    assert (found["source_vrs"], found["source_gate"]) == modelruns.source_grids(VDD, found["vrs_rest"],
+                                                                                  found["gate_rest"])
+    # the tables are the stand-in's currents, vrs-major
+    grid_vrs, grid_gate = numpy.meshgrid(found["source_vrs"], found["source_gate"], indexing="ij")
+    into_vrs, into_gate = linear_currents(grid_vrs, grid_gate)
+    assert found["source_current"] == pytest.approx(into_vrs.ravel(), rel=1e-6, abs=1e-12)
+    assert found["gate_current"] == pytest.approx(into_gate.ravel(), rel=1e-6, abs=1e-12)
+    # vrs carries the macro's load as well as its own 100 fF
+    assert found["c_vrs"] == pytest.approx(100e-15 + sum(modelruns.vrs_load()), rel=1e-2)
+    assert (found["c_gate"], found["r_zero"], found["c_decap"]) == (
+        pytest.approx(50e-15, rel=1e-2), pytest.approx(200, rel=1e-2), pytest.approx(10e-12, rel=1e-2))
+    # the fitted source misses the run by what the model's 20 ps steps of the exact one miss it
+    exact = found | {"c_vrs": 100e-15 + sum(modelruns.vrs_load()), "c_gate": 50e-15, "r_zero": 200.0,
+                     "c_decap": 10e-12}
+    assert miss < 5e-3
+    assert miss == pytest.approx(modelruns.source_error(exact, data["time"], data["v(vrs)"]), abs=0.2e-3)
+    assert modelruns.source_error(exact | {"c_decap": 20e-12}, data["time"], data["v(vrs)"]) > 20e-3
 
 
 # read current table
@@ -454,7 +852,8 @@ def test_read_table_of_a_known_cell(sweep):
     data, sn_grid, rbl_grid = sweep
     current, leak = modelruns.read_table(data, sn_grid, rbl_grid, LEVELS)
     # each group's storage devices have their sources on its own level of vrs
-    expected = [[[1e-6 * (sn + BOOST - vrs) * VDD + 1e-9 * rbl for rbl in rbl_grid] for sn in sn_grid] for vrs in LEVELS]
+    expected = [[[1e-6 * (sn + BOOST - vrs) * VDD + 1e-9 * rbl for rbl in rbl_grid] for sn in sn_grid]
+                for vrs in LEVELS]
     assert numpy.shape(current) == (len(LEVELS), len(sn_grid), len(rbl_grid)) == (7, 9, 7)
     assert numpy.array(current) == pytest.approx(numpy.array(expected), rel=1e-4, abs=1e-15)
     assert leak == pytest.approx([15e-9 * rbl for rbl in rbl_grid], rel=1e-4, abs=1e-15)
@@ -526,6 +925,23 @@ def test_read_table_follows_the_discharge_lines():
     drawn = numpy.array([0.0, 5e-6, 10e-6, 15e-6, 15e-6, 15e-6])
     assert current[0, 1] == pytest.approx(drawn - 1e-10, abs=1e-15)
     assert current[1, 1] == pytest.approx(drawn + 1e-10, abs=1e-15)
+
+
+def test_run_read_of_a_known_cell(tmp_path, monkeypatch):
+    # at 0.6 V, for a short sweep: a fifth of the supply lifts each storage node by 0.12 V
+    (tmp_path / "header.spice").write_text(".param vdd=0.6\n")
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setattr(modelruns, "read_deck", functools.partial(modelruns.read_deck, cells=STAND_IN_CELL))
+    grid_vrs = [0.1 + offset for offset in modelruns.READ_VRS]
+    found, freed, _ = modelruns.run_read(tmp_path / "read", 0.6, grid_vrs)
+    assert freed is None
+    assert found["read_vrs"] == grid_vrs and found["read_sn"] == modelruns.grid(0.9)
+    assert found["read_rbl"] == modelruns.grid(0.7)
+    expected = [[[1e-6 * (sn + 0.12 - vrs) * 0.6 + 1e-9 * rbl for rbl in found["read_rbl"]] for sn in found["read_sn"]]
+                for vrs in grid_vrs]
+    assert numpy.array(found["read_current"]) == pytest.approx(numpy.array(expected), rel=1e-4, abs=1e-15)
+    assert found["leak_current"] == pytest.approx([15e-9 * rbl for rbl in found["read_rbl"]], rel=1e-4, abs=1e-15)
 
 
 # wiring of the drawn cell
@@ -831,6 +1247,46 @@ def test_hold_deck_complement_after_the_write():
 
 
 # the parameter file
+
+def test_parameters_take_the_read_source_into_the_read_runs(tmp_path, monkeypatch):
+    source = linear_source(vrs_rest=0.48)
+    taken = {}
+
+    def run_read(where, vdd, vrs_grid, *given):
+        taken["read"] = (vrs_grid, given)
+        found = small()
+        grids = {"read_vrs": list(vrs_grid), "read_sn": found["read_sn"], "read_rbl": found["read_rbl"]}
+        return grids | {"read_current": [found["read_current"][0]] * len(vrs_grid),
+                        "leak_current": found["leak_current"]}, "freed", 4.0
+
+    edges = {"rwl_rise": 1e-9, "rwl_fall": 1.2e-9, "sae_rise": 1.6e-9, "q_delay": 0.4e-9, "release": 1.83,
+             "one": 1.2, "refl_offset": 0.0}
+    written = {name: small()[name] for name in ("write_one", "write_zero", "hold_one", "hold_zero")}
+    ladder = {"tap_ratio": small()["tap_ratio"], "vref_tau": 5e-8}
+    runs = {"run_capacitance": lambda where, vdd, point: ("ramps", 1.0),
+            "run_hold": lambda where, vdd, point, hold: (written, 1.0),
+            "run_ladder": lambda where, vdd, point: (ladder, 1.0),
+            "run_source": lambda where, vdd, point: (source, 2.5e-3, 3.0),
+            "run_edges": lambda where, vdd, point: ("edges", "cycles", 1.0),
+            "read_edges": lambda data, cycles, vdd: edges,
+            "capacitances": lambda ramps, vdd, one: {"c_rbl": 4.5e-14, "c_refl": 4.4e-14},
+            "wordline_shape": lambda data, cycles, vdd: "shape", "run_read": run_read,
+            "read_start": lambda found, freed: {"v_precharge": 1.83, "read_delay": 0.2e-9},
+            "read_end": lambda found, freed: {"read_end": 1.1e-9, "end_kick": -0.008}}
+    for name, run in runs.items():
+        monkeypatch.setattr(modelruns, name, run)
+    found, seconds, extra = modelruns.parameters(tmp_path, corners.corner("tt"), VDD)
+
+    # the read table spans the read source's rest, and the fit's miss is a figure in mV
+    grid = [0.48 + offset for offset in modelruns.READ_VRS]
+    assert taken["read"][0] == grid and found["read_vrs"] == grid
+    assert taken["read"][1][1:] == (4.5e-14, "shape", 1.83, 1.6e-9, {"one": 1.85, "zero": 1.2}, 1.2)
+    assert extra == {"rbl_release_v": 1.83, "rwl_fall_s": 1.2e-9, "source_fit_mv": pytest.approx(2.5)}
+    assert seconds["source"] == 3.0
+    assert {name: found[name] for name in source} == source
+    modelruns.write_parameters(tmp_path / "params.txt", found, "command", "tt")
+    assert modelparams.read(tmp_path / "params.txt")["read_vrs"] == pytest.approx(grid)
+
 
 def small():
     return {"vdd": 1.8, "c_rbl": 4.5e-14, "c_refl": 4.4e-14, "v_precharge": 1.83, "end_kick": -0.008, "refl_offset": 0.0,

@@ -299,3 +299,8 @@ Review of the read path and the 64-row plan
      - Belongs to the 64-row array. A refresh is only as good as the read margin, so static_trim_margin,
        met by the raised read source, is a condition of refresh.
      - ``conditions`` (static_trim_margin). The rest waits for the 64-row array.
+   * - R7
+     - The model ignored vrs, so a one read as in a word of ones whatever the word (26.8% off at tt).
+     - serious
+     - The model steps the read source, and its table follows vrs.
+     - ``model`` (model_agreement_mixed at every corner).

@@ -3,8 +3,8 @@
 * 2.27 and 2.0 fF on a write wordline, 4.7 and 9.1 fF on sae, 1.77 and 2.8 fF on preb, 1.75 and 0.6 fF on pre, 2.35 fF
 * of wire on vref, 7.8 and 5.3 fF on vrs; per write driver 0.74 fF on each of ck, ckb, wen and wenb, and 10 fF of top
 * wire on ck, ckb and wen along the 104 um of sixteen 6.5 um columns
-* saurel/modelruns.py scales these to the columns that its runs leave out and takes the top wire as Cck less Cwenb,
-* so wenb must carry the write drivers alone
+* saurel/modelruns.py takes the top wire as Cck less Cwenb, so wenb must carry the write drivers alone, and the load
+* on vrs for its read source runs
 Crwl0 rwl0 vss 32f
 Crwl1 rwl1 vss 32f
 Crwl2 rwl2 vss 32f

@@ -9,8 +9,8 @@ in production so that the reference lies between a held one and a held zero afte
 
 Every figure in this document names its source and the run that made it. The source is the extracted column
 (the Magic extraction of the drawn column, capacitance only, with the rest of the macro as schematics), the
-schematic, or the real-number model. Unless a figure names another run, it comes from {{RUN}}, the whole
-``.ci/run`` in a clean clone pinned to two cores (README, "Results").
+schematic, or the real-number model. Unless a figure names another run, it comes from the whole sign-off run
+of commit 1b4c64c (README, "Results").
 
 Design
 ------
@@ -21,8 +21,8 @@ low, an nfet_01v8 storage device (0.55/0.5 um) whose gate is the storage node, a
 the threshold of the write pfet. The sources of all 256 storage devices sit on vrs, which the read source, a
 flipped voltage follower from ladder tap 18 (0.763 of the supply), holds a threshold below that tap. The
 storage device of a held zero is therefore nearly off, while that of a held one conducts. After 5 us of hold
-the lowest storage node of a one is {{pattern_trim.sn_one_min_v min}} V and the highest of a zero
-{{pattern_trim.sn_zero_max_v max}} V over the five corners (extracted column, level runs of ``pattern_trim``).
+the lowest storage node of a one is 1.8293 V and the highest of a zero
+1.1756 V over the five corners (extracted column, level runs of ``pattern_trim``).
 
 A column holds 16 cells on one read bitline (RBL) and one write bitline (WBL), the RBL precharge pfet, a
 reference line (REFL), a StrongARM latch and an output latch. REFL runs only beside the latch, and a MIM
@@ -33,7 +33,7 @@ gate, so that both lines take the same kick when they are released.
 
 The ladder is a string of identical res_high_po units with a 32-to-1 transmission-gate tree selected by TRIM
 and 2 pF of MIM decoupling on VREF. Because its taps are ratios of identical units, code 0 lies at
-{{ladder.bottom_pct max}}% of the supply or below and code 31 at {{ladder.top_pct min}}% or above at every
+49.63% of the supply or below and code 31 at 95.56% or above at every
 corner (schematic, ladder runs). One code step is 1/67.5 of the supply, which is 24.0 mV at 1.62 V and 29.3 mV at
 1.98 V.
 
@@ -165,7 +165,7 @@ Pins
        write window.
    * - Q[15:0]
      - output
-     - Read data, valid {{new.q_valid_s max}} after the rising edge at the latest and held until the strobe
+     - Read data, valid 4.417 ns after the rising edge at the latest and held until the strobe
        of the next cycle (see "Timing of a cycle").
    * - TRIM[4:0]
      - input
@@ -175,7 +175,7 @@ Pins
      - 1.62 to 1.98 V. The cells' n-well is VDD.
 
 An untrimmed part reads at whatever code its pins hold. The benches read at code 20 before trim, and the trim
-rule gives code {{pattern_trim.code tt}} at tt (extracted column, level run of ``pattern_trim``). A part must
+rule gives code 22 at tt (extracted column, level run of ``pattern_trim``). A part must
 be trimmed before use.
 
 Timing of a cycle
@@ -194,27 +194,27 @@ Q changes before the falling edge at tt and just after it at ss_cold, so Q must 
 edge of the cycle that reads. It becomes valid and stays valid as below, counted from the rising edge of that
 cycle, until the strobe of the next cycle, which fires whether or not RE is set.
 
-.. list-table:: Q window from the rising edge of the cycle that reads, extracted column, {{RUN}}
+.. list-table:: Q window from the rising edge of the cycle that reads, extracted column, the whole run of 1b4c64c
    :header-rows: 1
 
    * - Corner
-     - Q valid after
-     - Q held until
+     - Q valid after (ns)
+     - Q held until (ns)
    * - tt
-     - {{new.q_valid_s tt}}
-     - {{new.q_hold_s tt}}
+     - 2.966
+     - 22.70
    * - ss_cold
-     - {{new.q_valid_s ss_cold}}
-     - {{new.q_hold_s ss_cold}}
+     - 4.417
+     - 24.05
    * - ff_hot
-     - {{new.q_valid_s ff_hot}}
-     - {{new.q_hold_s ff_hot}}
+     - 2.278
+     - 22.05
    * - sf_hot
-     - {{new.q_valid_s sf_hot}}
-     - {{new.q_hold_s sf_hot}}
+     - 2.648
+     - 22.43
    * - fs_hot
-     - {{new.q_valid_s fs_hot}}
-     - {{new.q_hold_s fs_hot}}
+     - 3.625
+     - 23.31
 
 The write window opens 22 stages after the falling edge. RBL is precharged, REFL is reconnected to VREF, WBL
 takes the data captured at the falling edge and the selected write wordline stays open until the next rising
@@ -222,41 +222,41 @@ edge. WBL therefore never moves while RBL floats. A row can be read and written 
 pattern does when it reads a row and overwrites it with the inverse. The window is also gated by a tap of the
 delay line 12 stages after the rising edge, which is still high at the falling edge, so that the window stays
 shut after the falling edge until the 22-stage tap has risen. That gate has at least
-{{trip.late3_lead_ns min}} ns to spare with a 4.0 ns high time (window_lead, extracted column, trip runs), and a
+1.479 ns to spare with a 4.0 ns high time (window_lead, extracted column, trip runs), and a
 3.75 ns high time takes 0.25 ns of it.
 
 The figures of a read below come from the access runs on the extracted column at ss_cold (1.62 V) with a
 4.0 ns high time and code 22, the deck's code for the ss process, where the conditions runs program code
-{{conditions.code ss_cold}}. RWL, SAE and Q are timed at half the supply. The first and third lines are the larger of the two reads' figures, and the second and fourth are
+22. RWL, SAE and Q are timed at half the supply. The first and third lines are the larger of the two reads' figures, and the second and fourth are
 those of the slower read.
 
-.. list-table:: Read timing, extracted column, access runs of {{RUN}}
+.. list-table:: Read timing, extracted column, access runs of the whole run of 1b4c64c
    :header-rows: 1
 
    * - Interval
      - 0 C
      - 70 C
    * - CLK rise to RWL rise
-     - {{access.clk_to_rwl_ns ss_cold temp=0}} ns
-     - {{access.clk_to_rwl_ns ss_cold temp=70}} ns
+     - 1.142 ns
+     - 1.081 ns
    * - RWL high time
-     - {{access.rwl_high_ns ss_cold temp=0}} ns
-     - {{access.rwl_high_ns ss_cold temp=70}} ns
+     - 1.589 ns
+     - 1.652 ns
    * - RWL rise to SAE rise
-     - {{access.rwl_to_sae_ns ss_cold temp=0}} ns
-     - {{access.rwl_to_sae_ns ss_cold temp=70}} ns
+     - 2.363 ns
+     - 2.391 ns
    * - SAE rise to Q
-     - {{access.sae_to_q_ns ss_cold temp=0}} ns
-     - {{access.sae_to_q_ns ss_cold temp=70}} ns
+     - 0.7706 ns
+     - 0.7811 ns
    * - RWL rise to Q, one
-     - {{access.access_one_ns ss_cold temp=0}} ns
-     - {{access.access_one_ns ss_cold temp=70}} ns
+     - 3.128 ns
+     - 3.169 ns
    * - RWL rise to Q, zero
-     - {{access.access_zero_ns ss_cold temp=0}} ns
-     - {{access.access_zero_ns ss_cold temp=70}} ns
+     - 2.962 ns
+     - 2.981 ns
    * - Read access, the slower read
-     - {{access.access_ns ss_cold temp=0}} ns
-     - {{access.access_ns ss_cold temp=70}} ns
+     - 3.128 ns
+     - 3.169 ns
 
 The access bench requires Q to turn over in both reads and to hold the new value at a late sample of the
 cycle (19.5 ns after the rising edge in the read of the one), and the pattern checks Q 3 ns after the falling
@@ -273,8 +273,8 @@ The model bench measures the same edges on the extracted column at every corner 
 
    Reads of row 0 after 5 us of hold with D at the complement, a held one and a held zero, column 0, at
    ss_cold, at the untrimmed code 20, with the tap of the code that the rule gives there
-   ({{pattern_trim.code ss_cold}}) dashed. The clock drawn is the one's read. Extracted column, level run of
-   ``pattern_trim`` at ss_cold in {{RUN}}.
+   (21) dashed. The clock drawn is the one's read. Extracted column, level run of
+   ``pattern_trim`` at ss_cold in the whole run of 1b4c64c.
 
 Electrical characteristics
 --------------------------
@@ -283,7 +283,7 @@ Typ is the figure at tt. Min and max are the extremes over the corners or sample
 every row holds at every one of them. The limits marked "spec." are the specification's, and the others are the
 project's own.
 
-.. list-table:: Specification's rows, extracted column, {{RUN}}
+.. list-table:: Specification's rows, extracted column, the whole run of 1b4c64c
    :header-rows: 1
    :widths: 18 30 13 13 13 13
 
@@ -296,53 +296,53 @@ project's own.
    * - pattern_typical
      - Checkerboard, inverse and a word of its own in every row, code 20, tt
      -
-     - {{pattern.errors tt}} errors in {{pattern.bits_read tt}} bits
+     - 0 errors in 768 bits
      -
      - 0 bits (spec.)
    * - pattern_trimmed
      - Checkerboard and inverse at the trimmed code, five corners
      -
-     - {{pattern_trim.errors tt}} errors in {{pattern_trim.bits_read tt}} bits
-     - {{pattern_trim.errors max}} errors
+     - 0 errors in 512 bits
+     - 0 errors
      - 0 bits (spec.)
    * - retention_5us
      - Ones and zeros after 5 us of hold, after trim, ff_hot
-     - {{retention.errors ff_hot}} errors, margin {{retention.margin_mv ff_hot}} mV
+     - 0 errors, margin 268.7 mV
      -
      -
      - 0 bits (spec.)
    * - retention_20us (stretch)
      - As above, 20 us of hold
-     - {{retention.errors_20us ff_hot}} errors
+     - 0 errors
      -
      -
      - 0 bits (spec.)
    * - read_access
      - RWL rise to Q, ss_cold at 0 and 70 C, code 22
-     - {{access.access_ns ss_cold min}} ns
+     - 3.128 ns
      -
-     - {{access.access_ns ss_cold max}} ns
+     - 3.169 ns
      - at most 6 ns (spec.)
    * - read_access_fast (stretch)
      - As above
-     - {{access.access_ns ss_cold min}} ns
+     - 3.128 ns
      -
-     - {{access.access_ns ss_cold max}} ns
+     - 3.169 ns
      - at most 4 ns (spec.)
    * - read_margin
      - REFL less RBL at the latch after 5 us of hold, after trim, ff_hot, 20 mismatch samples
-     - {{margin.margin_mv ff_hot min}} mV
+     - 104.1 mV
      -
-     - {{margin.margin_mv ff_hot max}} mV
+     - 247.4 mV
      - at least 50 mV (spec.)
    * - power
      - One full-row write and one read every 20 ns, tt
      -
-     - {{power.power_mw tt}} mW
+     - 0.4913 mW
      -
      - at most 0.6 mW (spec.)
 
-.. list-table:: Specification's rows, schematic, {{RUN}}
+.. list-table:: Specification's rows, schematic, the whole run of 1b4c64c
    :header-rows: 1
    :widths: 18 30 13 13 13 13
 
@@ -354,30 +354,30 @@ project's own.
      - Limit
    * - sa_offset
      - Latch alone, inputs at 0.8 of the supply, 30 mismatch samples, tt, mean and 3 sigma
-     - {{offset.offset_mv tt mean-3sigma}} mV
+     - -21.76 mV
      -
-     - {{offset.offset_mv tt mean+3sigma}} mV
+     - 24.20 mV
      - at most 30 mV (spec.)
    * - ladder_current
      - Worst code, five corners
-     - {{ladder.current_ua min}} uA
-     - {{ladder.current_ua tt}} uA
-     - {{ladder.current_ua max}} uA
+     - 19.04 uA
+     - 23.43 uA
+     - 29.17 uA
      - at most 40 uA (spec.)
    * - ladder_bottom
      - Code 0 as a share of the supply, five corners
      -
-     - {{ladder.bottom_pct tt}}%
-     - {{ladder.bottom_pct max}}%
+     - 49.63%
+     - 49.63%
      - at most 50% (spec.)
    * - ladder_top
      - Code 31 as a share of the supply, five corners
-     - {{ladder.top_pct min}}%
-     - {{ladder.top_pct tt}}%
+     - 95.56%
+     - 95.56%
      -
      - at least 95% (spec.)
 
-.. list-table:: Project's rows, extracted column, {{RUN}}
+.. list-table:: Project's rows, extracted column, the whole run of 1b4c64c
    :header-rows: 1
    :widths: 18 30 13 13 13 13
 
@@ -390,89 +390,89 @@ project's own.
    * - pattern_rows
      - A word of its own in every row, tt
      -
-     - {{pattern.row_errors tt}} errors
+     - 0 errors
      -
      - 0 bits
    * - level_window
      - min(V0, VREF31) less max(V1, VREF0) after 5 us of hold, just before SAE
-     - {{pattern_trim.window_mv min}} mV
-     - {{pattern_trim.window_mv tt}} mV
-     - {{pattern_trim.window_mv max}} mV
+     - 330.3 mV
+     - 455.3 mV
+     - 668.8 mV
      - at least 160 mV
    * - level_one
      - Code-31 tap less the highest held one
-     - {{pattern_trim.one_below_top_mv min}} mV
-     - {{pattern_trim.one_below_top_mv tt}} mV
-     - {{pattern_trim.one_below_top_mv max}} mV
+     - 330.3 mV
+     - 455.3 mV
+     - 668.8 mV
      - at least 160 mV
    * - level_zero
      - Lowest held zero less the code-0 tap
-     - {{pattern_trim.zero_above_bottom_mv min}} mV
-     - {{pattern_trim.zero_above_bottom_mv tt}} mV
-     - {{pattern_trim.zero_above_bottom_mv max}} mV
+     - 710.1 mV
+     - 896.3 mV
+     - 1010.7 mV
      - at least 160 mV
    * - level_zero_drift
      - A held zero's RBL change from RWL falling to a tenth of the supply to SAE rising
-     - {{pattern_trim.zero_drift_mv min}} mV
-     - {{pattern_trim.zero_drift_mv tt}} mV
-     - {{pattern_trim.zero_drift_mv max}} mV
+     - 0.5516 mV
+     - 0.7944 mV
+     - 1.054 mV
      - at most 5 mV
    * - static_trim_errors
      - Production code read at 1.62 and 1.98 V, 0 and 70 C, at the ss, sf and fs processes (see "Trim")
      -
      -
-     - {{conditions.errors max}} errors
+     - 0 errors
      - 0 bits
    * - static_trim_margin
      - REFL less RBL at the latch for the same reads
-     - {{conditions.margin_mv min}} mV
+     - 166.9 mV
      -
      -
      - at least 50 mV
    * - trip_error
      - The rule's codes against the codes at which the latch in place flips
-     - {{trip.trip_error_codes min}} codes
-     - {{trip.trip_error_codes tt}} codes
-     - {{trip.trip_error_codes max}} codes
+     - 0 codes
+     - 0 codes
+     - 1 codes
      - at most 1 code
    * - vref_release
      - VREF less its tap when the lines are released for the read
-     - {{trip.vref_release_steps min}} step
-     - {{trip.vref_release_steps tt}} step
-     - {{trip.vref_release_steps max}} step
+     - 0.0035 step
+     - 0.0038 step
+     - 0.0078 step
      - at most 0.1 step
    * - vref_reconnect
      - Largest VREF excursion when the 16 reference lines reconnect
-     - {{trip.vref_kick_steps min}} step
-     - {{trip.vref_kick_steps tt}} step
-     - {{trip.vref_kick_steps max}} step
+     - 0.063 step
+     - 0.077 step
+     - 0.091 step
      - at most 0.1 step
    * - window_lead
      - Delay-line tap late2 falling less late3 rising, 4.0 ns high time
-     - {{trip.late3_lead_ns min}} ns
-     - {{trip.late3_lead_ns tt}} ns
-     - {{trip.late3_lead_ns max}} ns
+     - 1.479 ns
+     - 2.355 ns
+     - 2.77 ns
      - at least 0.45 ns
    * - wbl_toggle_shift
      - REFL less RBL with WBL toggling against WBL still, ss_cold and sf_hot
-     - {{wbl_toggle.wbl_shift_steps min}} step
+     - 0.044 step
      -
-     - {{wbl_toggle.wbl_shift_steps max}} step
+     - 0.1213 step
      - at most 0.333 step
    * - wbl_toggle_errors
      - Reads with WBL toggling, ss_cold and sf_hot
      -
      -
-     - {{wbl_toggle.wbl_errors max}} errors
+     - 0 errors
      - 0 bits
    * - refl_coupling
      - REFL's change while RBL discharges with a one, column alone, tt, ss_cold and ff_hot
-     - {{coupling.refl_step_steps min}} step
-     - {{coupling.refl_step_steps tt}} step
-     - {{coupling.refl_step_steps max}} step
+     - 0.118 step
+     - 0.126 step
+     - 0.141 step
      - at most 0.333 step
 
-.. list-table:: Project's rows, schematic, {{RUN}}
+.. list-table:: Project's rows, schematic, the whole run of 1b4c64c
    :header-rows: 1
    :widths: 18 30 13 13 13 13
 
@@ -484,27 +484,27 @@ project's own.
      - Limit
    * - ladder_settle
      - VREF within a quarter step of its new tap after a code change
-     - {{ladder.settle_ns min}} ns
-     - {{ladder.settle_ns tt}} ns
-     - {{ladder.settle_ns max}} ns
+     - 261.2 ns
+     - 305.2 ns
+     - 422.2 ns
      - at most 500 ns
    * - sa_offset_refl_low
      - Latch alone, inputs at 0.585 of the supply (code 6), 30 mismatch samples, tt, mean and 3 sigma
-     - {{offset.offset_mv tt cmshare=0.5852 mean-3sigma}} mV
+     - -17.93 mV
      -
-     - {{offset.offset_mv tt cmshare=0.5852 mean+3sigma}} mV
+     - 19.16 mV
      - at most 30 mV
    * - sa_offset_refl_high
      - Latch alone, inputs at 0.748 of the supply (code 17), 30 mismatch samples, tt, mean and 3 sigma
-     - {{offset.offset_mv tt cmshare=0.7481 mean-3sigma}} mV
+     - -20.28 mV
      -
-     - {{offset.offset_mv tt cmshare=0.7481 mean+3sigma}} mV
+     - 22.63 mV
      - at most 30 mV
    * - readsource_peaking
      - Read source's closed-loop response from tap 18 with no read current, peak above its low-frequency gain
-     - {{readsource.peaking_db min}} dB
-     - {{readsource.peaking_db tt}} dB
-     - {{readsource.peaking_db max}} dB
+     - 0 dB
+     - 0 dB
+     - 0.238 dB
      - at most 1 dB
 
 The row readsource_peaking holds the follower with no read current, as its bench runs it. While the bitlines
@@ -545,7 +545,7 @@ then reads held ones (3.75 ns high time) and held zeros (4.25 ns) with the progr
 1.62 and 1.98 V, 0 and 70 C. The margins are REFL less RBL at the latch just before SAE, in the reading's
 sense.
 
-.. list-table:: Production trim, extracted column, conditions runs of {{RUN}}
+.. list-table:: Production trim, extracted column, conditions runs of the whole run of 1b4c64c
    :header-rows: 1
 
    * - Process
@@ -558,32 +558,32 @@ sense.
      - 1.98 V, 70 C
      - Wrong bits
    * - ss
-     - {{conditions.code ss_cold}}
-     - {{conditions.lowest_one_code ss_cold}}
-     - {{conditions.highest_zero_code ss_cold}}
-     - {{conditions.margin_1p62v_0c_mv ss_cold}} mV
-     - {{conditions.margin_1p62v_70c_mv ss_cold}} mV
-     - {{conditions.margin_1p98v_0c_mv ss_cold}} mV
-     - {{conditions.margin_1p98v_70c_mv ss_cold}} mV
-     - {{conditions.errors ss_cold}}
+     - 22
+     - 15
+     - 29
+     - 179.6 mV
+     - 178.1 mV
+     - 260.4 mV
+     - 236.3 mV
+     - 0
    * - sf
-     - {{conditions.code sf_hot}}
-     - {{conditions.lowest_one_code sf_hot}}
-     - {{conditions.highest_zero_code sf_hot}}
-     - {{conditions.margin_1p62v_0c_mv sf_hot}} mV
-     - {{conditions.margin_1p62v_70c_mv sf_hot}} mV
-     - {{conditions.margin_1p98v_0c_mv sf_hot}} mV
-     - {{conditions.margin_1p98v_70c_mv sf_hot}} mV
-     - {{conditions.errors sf_hot}}
+     - 18
+     - 10
+     - 26
+     - 198.0 mV
+     - 183.5 mV
+     - 248.8 mV
+     - 287.0 mV
+     - 0
    * - fs
-     - {{conditions.code fs_hot}}
-     - {{conditions.lowest_one_code fs_hot}}
-     - {{conditions.highest_zero_code fs_hot}}
-     - {{conditions.margin_1p62v_0c_mv fs_hot}} mV
-     - {{conditions.margin_1p62v_70c_mv fs_hot}} mV
-     - {{conditions.margin_1p98v_0c_mv fs_hot}} mV
-     - {{conditions.margin_1p98v_70c_mv fs_hot}} mV
-     - {{conditions.errors fs_hot}}
+     - 24
+     - 18
+     - 31
+     - 184.5 mV
+     - 166.9 mV
+     - 265.6 mV
+     - 235.8 mV
+     - 0
 
 One code serves the whole supply and temperature range because the storage device of a held zero, with its
 source on vrs, is nearly off, so the zero's RBL stays near the precharge, which is a share of the supply like
@@ -599,7 +599,7 @@ that the rule gives. The held one is the highest RBL of a one and the held zero 
 just before SAE, against the same run's taps. The rule margin is the smaller distance from the programmed tap to
 the two levels.
 
-.. list-table:: Level runs, extracted column, pattern_trim of {{RUN}}
+.. list-table:: Level runs, extracted column, pattern_trim of the whole run of 1b4c64c
    :header-rows: 1
 
    * - Corner
@@ -611,67 +611,71 @@ the two levels.
      - Code
      - Rule margin
    * - tt
-     - {{pattern_trim.one_v tt}} V
-     - {{pattern_trim.zero_v tt}} V
-     - {{pattern_trim.vref0_v tt}} V
-     - {{pattern_trim.vref31_v tt}} V
-     - {{pattern_trim.window_mv tt}} mV
-     - {{pattern_trim.code tt}}
-     - {{pattern_trim.rule_margin_mv tt}} mV
+     - 1.2643 V
+     - 1.7891 V
+     - 0.8928 V
+     - 1.7196 V
+     - 455.3 mV
+     - 22
+     - 213.1 mV
    * - ss_cold
-     - {{pattern_trim.one_v ss_cold}} V
-     - {{pattern_trim.zero_v ss_cold}} V
-     - {{pattern_trim.vref0_v ss_cold}} V
-     - {{pattern_trim.vref31_v ss_cold}} V
-     - {{pattern_trim.window_mv ss_cold}} mV
-     - {{pattern_trim.code ss_cold}}
-     - {{pattern_trim.rule_margin_mv ss_cold}} mV
+     - 1.1250 V
+     - 1.5133 V
+     - 0.8032 V
+     - 1.5476 V
+     - 388.3 mV
+     - 21
+     - 180.7 mV
    * - ff_hot
-     - {{pattern_trim.one_v ff_hot}} V
-     - {{pattern_trim.zero_v ff_hot}} V
-     - {{pattern_trim.vref0_v ff_hot}} V
-     - {{pattern_trim.vref31_v ff_hot}} V
-     - {{pattern_trim.window_mv ff_hot}} mV
-     - {{pattern_trim.code ff_hot}}
-     - {{pattern_trim.rule_margin_mv ff_hot}} mV
+     - 1.3211 V
+     - 1.9929 V
+     - 0.9823 V
+     - 1.8917 V
+     - 570.5 mV
+     - 21
+     - 274.1 mV
    * - sf_hot
-     - {{pattern_trim.one_v sf_hot}} V
-     - {{pattern_trim.zero_v sf_hot}} V
-     - {{pattern_trim.vref0_v sf_hot}} V
-     - {{pattern_trim.vref31_v sf_hot}} V
-     - {{pattern_trim.window_mv sf_hot}} mV
-     - {{pattern_trim.code sf_hot}}
-     - {{pattern_trim.rule_margin_mv sf_hot}} mV
+     - 1.2229 V
+     - 1.9532 V
+     - 0.9824 V
+     - 1.8917 V
+     - 668.8 mV
+     - 20
+     - 342.7 mV
    * - fs_hot
-     - {{pattern_trim.one_v fs_hot}} V
-     - {{pattern_trim.zero_v fs_hot}} V
-     - {{pattern_trim.vref0_v fs_hot}} V
-     - {{pattern_trim.vref31_v fs_hot}} V
-     - {{pattern_trim.window_mv fs_hot}} mV
-     - {{pattern_trim.code fs_hot}}
-     - {{pattern_trim.rule_margin_mv fs_hot}} mV
+     - 1.2174 V
+     - 1.6262 V
+     - 0.8033 V
+     - 1.5477 V
+     - 330.3 mV
+     - 24
+     - 161.0 mV
 
 .. figure:: plots/levels.png
 
    Held one, held zero and the code-0 and code-31 taps at each corner, with the window between them and the tap
-   of the code that the rule programs. Extracted column, level runs of ``pattern_trim`` in {{RUN}}.
+   of the code that the rule programs. Extracted column, level runs of ``pattern_trim`` in the whole run of 1b4c64c.
 
 Model and trim controller
 -------------------------
 
 The real-number SystemVerilog model ``saurel_model`` has the macro's pins as logic and keeps its analog state
-in real variables: a storage-node voltage for each cell, RBL and REFL for each column, and VREF. Its parameters
-come from block runs of the ``model`` bench at the same corner. These are the cell's read current table, its
-written levels and hold curves, the capacitance of RBL and REFL measured by a current step into the extracted
-column, the read wordline's pulse and the strobe from the edges run, and the ladder's taps. The same bench reads
-a held one and a held zero on the extracted column and on the model, and the model's RBL at the strobe lies
-within {{model.rbl_error_pct max}}% of the difference between the two transistor levels at every corner
-(model_agreement, at most 10% by the specification).
+in real variables: a storage-node voltage for each cell, RBL and REFL for each column, VREF, and the read
+source's vrs with the two internal nodes of its follower. Every bitline's read current flows into vrs, so a one
+reads lower the fewer ones its word holds. The parameters come from block runs of the ``model`` bench at the
+same corner. These are the cell's read current table against the storage node, vrs and RBL, the read source's
+device tables and fitted capacitances, its written levels and hold curves, the capacitance of RBL and REFL
+measured by a current step into the extracted column, the read wordline's pulse and the strobe from the edges
+run, and the ladder's taps. The same bench reads a held one and a held zero on the extracted column and on the
+model, and the model's RBL at the strobe lies within 5.969% of the difference between the
+two transistor levels at every corner (model_agreement, at most 10% by the specification). In a word with a
+single one and in the checkerboard it lies within 6.082% of the checkerboard's window
+(model_agreement_mixed, the project's row).
 
 Records too long for CI use the model (``make model-hold`` and ``make model-trim``, the records "Window and
 margin against hold time" and "Production trim of a thousand parts"). At ff_hot and the code that the rule
-gives after 5 us ({{model_hold.code ff_hot}}), the margin goes from {{model_hold.margin_mv ff_hot 1us}} mV after
-1 us of hold to {{model_hold.margin_mv ff_hot 100us}} mV after 100 us, and {{model_hold.errors ff_hot 100us}}
+gives after 5 us (21), the margin goes from 309.6 mV after
+1 us of hold to 277.0 mV after 100 us, and 0
 bits are read wrong after 100 us. The production trim of a thousand parts with typical devices, each cell's
 read current and storage node and each latch's offset drawn from the spreads of the margin and offset benches,
 passes {{model_trim.passed tt}} parts at codes {{model_trim.code_min tt}} to {{model_trim.code_max tt}}, with a
@@ -691,12 +695,12 @@ issues one command at a time and changes the temperature between the two searche
 5 us holds in clock cycles (HOLD_CYCLES, 250 at 50 MHz) and waits at least SETTLE_CYCLES (25, which is 500 ns)
 after a code change. Its self-checking bench runs it around the model with the typical parameter file and
 reads six parts (a nominal part, a cell stuck low, a cell stuck high, a window one code wide at each end and
-crossed codes) with {{controller_bench.failures tt}} failures, and its reset test in Icarus finds
-{{controller_reset.unknown_outputs tt}} unknown outputs. Through the kit's OpenROAD flow on sky130_fd_sc_hd at
-50 MHz with a 5% derate it routes with {{controller_flow.route_violations tt}} violations, with
-{{controller_flow.setup_slack_ns tt}} ns of setup slack and {{controller_flow.hold_slack_ns tt}} ns of hold
+crossed codes) with 0 failures, and its reset test in Icarus finds
+0 unknown outputs. Through the kit's OpenROAD flow on sky130_fd_sc_hd at
+50 MHz with a 5% derate it routes with 0 violations, with
+0.19 ns of setup slack and 0.202 ns of hold
 slack at the worse of the slow and fast libraries (``controller_bench``, ``controller_reset`` and
-``controller_flow`` in {{RUN}}).
+``controller_flow`` in the whole run of 1b4c64c).
 
 .. list-table::
    :header-rows: 1

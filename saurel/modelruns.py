@@ -593,20 +593,6 @@ def vrs_load(path=LOADS):
     return found[0] / (pattern.COLUMNS - 1), found[0]
 
 
-def absent_loads(absent, path=LOADS):
-    """The load file's capacitors scaled to `absent` columns. The top wire is Cck less Cwenb, because wenb carries
-    the write drivers alone."""
-    found = column_loads(path)
-    share = absent / (pattern.COLUMNS - 1)
-    total = {net: value for _, net, _, value in found}
-    wire = total["ck"] - total["wenb"]
-    lines = []
-    for name, net, other, value in found:
-        fixed = wire if net in TOP_WIRED else 0.0
-        lines.append(f"{name} {net} {other} {(fixed + (value - fixed) * share) * 1e15:.4g}f")
-    return lines
-
-
 def top_wire(path=LOADS):
     """The load file's wire of the macro top, Cck less Cwenb, on each net that carries it."""
     total = {net: value for _, net, _, value in column_loads(path)}

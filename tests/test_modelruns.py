@@ -1210,19 +1210,11 @@ def test_copies_must_stand_for_the_absent_columns():
 
 
 def test_column_loads_are_the_decks():
-    lines = modelruns.LOADS.read_text().splitlines()
-    assert modelruns.absent_loads(15) == [line for line in lines if line.startswith("C")]
+    found = modelruns.column_loads()
+    assert len(found) == 2 * modelruns.ROWS + 9
+    assert ("Cvrs", "vrs", "vss", pytest.approx(197e-15)) in found
     for deck in ("access", "coupling", "wbl_toggle"):
         assert ".include column_loads.spice" in (modelruns.LOADS.parent / f"{deck}.sp").read_text().splitlines()
-
-
-def test_column_loads_scale_but_the_top_wire():
-    loads = {line.split()[0]: modelruns.farads(line.split()[3]) for line in modelruns.absent_loads(14)}
-    assert loads["Crwl3"] == pytest.approx(14 / 15 * 32e-15, rel=1e-3)
-    assert loads["Cwenb"] == pytest.approx(14 / 15 * 11e-15, rel=1e-3)
-    assert loads["Cck"] == pytest.approx(10e-15 + 14 / 15 * 11e-15, rel=1e-3)
-    assert loads["Cvrs"] == pytest.approx(14 / 15 * 197e-15, rel=1e-3)
-    assert len(loads) == 2 * modelruns.ROWS + 9
 
 
 def test_top_wire_of_the_load_file(tmp_path):

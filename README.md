@@ -28,71 +28,72 @@ The supply range is 1.62 to 1.98 V and the temperature range 0 to 70 C.
 
 ## Results
 
-Every figure below comes from {{RUN}}, one whole `.ci/run` in a clean clone pinned to two cores (`taskset -c 0,1`) with an empty HOME, unless a line names another run. The column is drawn, so every bench that includes it simulates its Magic extraction (capacitance only), while the ladder, the read source, the row and write-bitline drivers, the timing and the latch alone of the offset rows are schematics. The Netlist column says which. `signoff sim signoff/saurel.toml BENCH --corner CORNER` repeats a bench at one corner. `signoff/pending` is empty, so a missed row or an uncaught planted fault fails the run. The run ended with {{RUN.verdict}} for the macro and {{RUN.verdict_column}} for the column's own configuration.
+Every figure below comes from the whole sign-off run of commit 1b4c64c, `signoff run` of `signoff/saurel.toml` on six cores of this machine and of `signoff/saurel_column.toml`, unless a line names another run. A clean-clone `.ci/run` of the same commit gives the CI time ("CI time"). The column is drawn, so every bench that includes it simulates its Magic extraction (capacitance only), while the ladder, the read source, the row and write-bitline drivers, the timing and the latch alone of the offset rows are schematics. The Netlist column says which. `signoff sim signoff/saurel.toml BENCH --corner CORNER` repeats a bench at one corner. `signoff/pending` is empty, so a missed row or an uncaught planted fault fails the run. The run ended with SIGNOFF PASS for the macro, its three planted faults caught, and SIGNOFF PASS for the column's own configuration.
 
 | Row | Limit | Figure | Corners | Netlist | Bench |
 |---|---|---|---|---|---|
-| pattern_typical | 0 bits | {{pattern.errors tt}} errors, {{pattern.bits_read tt}} bits read | tt | extracted column | `pattern` |
-| pattern_trimmed | 0 bits | {{pattern_trim.errors max}} errors at the worst corner, {{pattern_trim.bits_read tt}} bits read at each | all five | extracted column | `pattern_trim` |
-| retention_5us | 0 bits | {{retention.errors ff_hot}} errors, margin {{retention.margin_mv ff_hot}} mV | ff_hot | extracted column | `retention` |
-| retention_20us (stretch) | 0 bits | {{retention.errors_20us ff_hot}} errors | ff_hot | extracted column | `retention` |
-| read_access | 6 ns | {{access.access_ns ss_cold temp=0}} ns (0 C), {{access.access_ns ss_cold temp=70}} ns (70 C) | ss_cold | extracted column | `access` |
+| pattern_typical | 0 bits | 0 errors, 768 bits read | tt | extracted column | `pattern` |
+| pattern_trimmed | 0 bits | 0 errors at the worst corner, 512 bits read at each | all five | extracted column | `pattern_trim` |
+| retention_5us | 0 bits | 0 errors, margin 268.7 mV | ff_hot | extracted column | `retention` |
+| retention_20us (stretch) | 0 bits | 0 errors | ff_hot | extracted column | `retention` |
+| read_access | 6 ns | 3.128 ns (0 C), 3.169 ns (70 C) | ss_cold | extracted column | `access` |
 | read_access_fast (stretch) | 4 ns | as read_access | ss_cold | extracted column | `access` |
-| sa_offset | 30 mV, 3 sigma | {{offset.offset_mv tt mean-3sigma}} to {{offset.offset_mv tt mean+3sigma}} mV, mean and 3 sigma over 30 samples | tt | schematic latch | `offset` |
-| read_margin | 50 mV, 20 samples | {{margin.margin_mv ff_hot min}} mV (worst sample) | ff_hot | extracted column | `margin` |
-| ladder_current | 40 uA | {{ladder.current_ua max}} uA | all five | schematic | `ladder` |
-| ladder_bottom | 50% | {{ladder.bottom_pct max}}% | all five | schematic | `ladder` |
-| ladder_top | 95% | {{ladder.top_pct min}}% | all five | schematic | `ladder` |
-| power | 0.6 mW | {{power.power_mw tt}} mW | tt | extracted column | `power` |
-| model_agreement | 10% | {{model.rbl_error_pct max}}% at the worst corner | all five | extracted column against the model | `model` |
-| controller_bench | 0 failures | {{controller_bench.failures tt}} failures in six parts | tt | controller around the model's typical file | `controller_bench` |
-| controller_reset | 0 unknown outputs | {{controller_reset.unknown_outputs tt}} | tt | controller | `controller_reset` |
-| controller_setup_slack | 0 ns | {{controller_flow.setup_slack_ns tt}} ns (the worse library) | tt | routed controller | `controller_flow` |
-| controller_hold_slack | 0 ns | {{controller_flow.hold_slack_ns tt}} ns (the worse library) | tt | routed controller | `controller_flow` |
-| controller_route_violations | 0 | {{controller_flow.route_violations tt}} | tt | routed controller | `controller_flow` |
+| sa_offset | 30 mV, 3 sigma | -21.76 to 24.20 mV, mean and 3 sigma over 30 samples | tt | schematic latch | `offset` |
+| read_margin | 50 mV, 20 samples | 104.1 mV (worst sample) | ff_hot | extracted column | `margin` |
+| ladder_current | 40 uA | 29.17 uA | all five | schematic | `ladder` |
+| ladder_bottom | 50% | 49.63% | all five | schematic | `ladder` |
+| ladder_top | 95% | 95.56% | all five | schematic | `ladder` |
+| power | 0.6 mW | 0.4913 mW | tt | extracted column | `power` |
+| model_agreement | 10% | 5.969% at the worst corner | all five | extracted column against the model | `model` |
+| controller_bench | 0 failures | 0 failures in six parts | tt | controller around the model's typical file | `controller_bench` |
+| controller_reset | 0 unknown outputs | 0 | tt | controller | `controller_reset` |
+| controller_setup_slack | 0 ns | 0.19 ns (the worse library) | tt | routed controller | `controller_flow` |
+| controller_hold_slack | 0 ns | 0.202 ns (the worse library) | tt | routed controller | `controller_flow` |
+| controller_route_violations | 0 | 0 | tt | routed controller | `controller_flow` |
 
-The model's agreement at each corner is in the note "Model's read with the wordline closed before the strobe". The controller's flow took {{controller_flow.flow_seconds tt}} s of the run on one thread.
+The model's agreement at each corner is in the note "Model's read with the wordline closed before the strobe". The controller's flow took 219 s of the run on one thread.
 
-The model's records, too long for CI, are "Window and margin against hold time" (`make model-hold`) and "Production trim of a thousand parts" (`make model-trim`). At ff_hot and the code that the rule gives after 5 us, the margin goes from {{model_hold.margin_mv ff_hot 1us}} mV after 1 us of hold to {{model_hold.margin_mv ff_hot 100us}} mV after 100 us, and {{model_hold.errors ff_hot 100us}} bits are read wrong after 100 us. The production trim of a thousand parts with cell and latch mismatch passes {{model_trim.passed tt}} parts at codes {{model_trim.code_min tt}} to {{model_trim.code_max tt}}, with a worst margin of {{model_trim.rule_margin_min_mv tt}} mV at the search conditions.
+The model's records, too long for CI, are "Window and margin against hold time" (`make model-hold`) and "Production trim of a thousand parts" (`make model-trim`). At ff_hot and the code that the rule gives after 5 us, the margin goes from 309.6 mV after 1 us of hold to 277.0 mV after 100 us, and 0 bits are read wrong after 100 us. The production trim of a thousand parts with cell and latch mismatch passes {{model_trim.passed tt}} parts at codes {{model_trim.code_min tt}} to {{model_trim.code_max tt}}, with a worst margin of {{model_trim.rule_margin_min_mv tt}} mV at the search conditions.
 
-The pattern checks Q 3 ns after the falling clock edge, and the read's timing is under "Operation". The power row reads the supply current alone. Its split by block comes from `make power-split` on the schematic, where the wiring of the drawn column is missing: {{power_split.ladder_mw tt}} mW for the ladder, {{power_split.rbl_mw tt}} mW for the read bitlines, {{power_split.wbl_mw tt}} mW for the write bitlines, {{power_split.sense_mw tt}} mW for the sense amplifiers and {{power_split.periphery_mw tt}} mW for the rest, the read source included, {{power_split.power_mw tt}} mW in all.
+The pattern checks Q 3 ns after the falling clock edge, and the read's timing is under "Operation". The power row reads the supply current alone. Its split by block comes from `make power-split` on the schematic of 1b4c64c, where the wiring of the drawn column is missing: 0.042 mW for the ladder, 0.027 mW for the read bitlines, 0.019 mW for the write bitlines, 0.135 mW for the sense amplifiers and 0.121 mW for the rest, the read source included, 0.345 mW in all.
 
 The project's own rows, at every corner unless named (the wbl_toggle rows run at ss_cold and sf_hot, and the conditions rows at ss_cold, sf_hot and fs_hot):
 
 | Row | Limit | Worst figure | Netlist | Bench |
 |---|---|---|---|---|
-| pattern_rows, a word of its own in every row | 0 bits | {{pattern.row_errors tt}} errors (tt) | extracted column | `pattern` |
-| level_window | 160 mV | {{pattern_trim.window_mv min}} mV | extracted column | `pattern_trim` |
-| level_one, code-31 tap less the highest one | 160 mV | {{pattern_trim.one_below_top_mv min}} mV | extracted column | `pattern_trim` |
-| level_zero, lowest zero less the code-0 tap | 160 mV | {{pattern_trim.zero_above_bottom_mv min}} mV | extracted column | `pattern_trim` |
-| level_zero_drift, RWL down to SAE | 5 mV | {{pattern_trim.zero_drift_mv max}} mV | extracted column | `pattern_trim` |
-| static_trim_errors, one code over supply and temperature | 0 bits | {{conditions.errors max}} errors | extracted column | `conditions` |
-| static_trim_margin | 50 mV | {{conditions.margin_mv min}} mV | extracted column | `conditions` |
-| ladder_settle, a quarter step | 500 ns | {{ladder.settle_ns max}} ns | schematic | `ladder` |
-| trip_error, the rule against the latch in place | 1 code | {{trip.trip_error_codes max}} code | extracted column | `trip` |
-| vref_release | 0.1 step | {{trip.vref_release_steps max}} step | extracted column | `trip` |
-| vref_reconnect | 0.1 step | {{trip.vref_kick_steps max}} step | extracted column | `trip` |
-| window_lead | 0.45 ns | {{trip.late3_lead_ns min}} ns | extracted column | `trip` |
-| sa_offset_refl_low, inputs at 0.585 of the supply | 30 mV, 3 sigma | {{offset.offset_mv tt cmshare=0.5852 mean-3sigma}} to {{offset.offset_mv tt cmshare=0.5852 mean+3sigma}} mV, mean and 3 sigma over 30 samples (tt) | schematic latch | `offset` |
-| sa_offset_refl_high, inputs at 0.748 of the supply | 30 mV, 3 sigma | {{offset.offset_mv tt cmshare=0.7481 mean-3sigma}} to {{offset.offset_mv tt cmshare=0.7481 mean+3sigma}} mV, mean and 3 sigma over 30 samples (tt) | schematic latch | `offset` |
-| wbl_toggle_shift, REFL less RBL with WBL toggling against WBL still | 0.333 step | {{wbl_toggle.wbl_shift_steps max}} step | extracted column | `wbl_toggle` |
-| wbl_toggle_errors, reads with WBL toggling | 0 bits | {{wbl_toggle.wbl_errors max}} errors | extracted column | `wbl_toggle` |
-| readsource_peaking, the follower's closed-loop peaking with no read current | 1 dB | {{readsource.peaking_db max}} dB | schematic | `readsource` |
-| refl_coupling, REFL's change while RBL discharges with a one | 0.333 step | {{coupling.refl_step_steps max}} step | extracted column alone | `coupling` of `signoff/saurel_column.toml` |
+| pattern_rows, a word of its own in every row | 0 bits | 0 errors (tt) | extracted column | `pattern` |
+| level_window | 160 mV | 330.3 mV | extracted column | `pattern_trim` |
+| level_one, code-31 tap less the highest one | 160 mV | 330.3 mV | extracted column | `pattern_trim` |
+| level_zero, lowest zero less the code-0 tap | 160 mV | 710.1 mV | extracted column | `pattern_trim` |
+| level_zero_drift, RWL down to SAE | 5 mV | 1.054 mV | extracted column | `pattern_trim` |
+| static_trim_errors, one code over supply and temperature | 0 bits | 0 errors | extracted column | `conditions` |
+| static_trim_margin | 50 mV | 166.9 mV | extracted column | `conditions` |
+| ladder_settle, a quarter step | 500 ns | 422.2 ns | schematic | `ladder` |
+| trip_error, the rule against the latch in place | 1 code | 1 code | extracted column | `trip` |
+| vref_release | 0.1 step | 0.0078 step | extracted column | `trip` |
+| vref_reconnect | 0.1 step | 0.091 step | extracted column | `trip` |
+| window_lead | 0.45 ns | 1.479 ns | extracted column | `trip` |
+| sa_offset_refl_low, inputs at 0.585 of the supply | 30 mV, 3 sigma | -17.93 to 19.16 mV, mean and 3 sigma over 30 samples (tt) | schematic latch | `offset` |
+| sa_offset_refl_high, inputs at 0.748 of the supply | 30 mV, 3 sigma | -20.28 to 22.63 mV, mean and 3 sigma over 30 samples (tt) | schematic latch | `offset` |
+| wbl_toggle_shift, REFL less RBL with WBL toggling against WBL still | 0.333 step | 0.1213 step | extracted column | `wbl_toggle` |
+| wbl_toggle_errors, reads with WBL toggling | 0 bits | 0 errors | extracted column | `wbl_toggle` |
+| readsource_peaking, the follower's closed-loop peaking with no read current | 1 dB | 0.238 dB | schematic | `readsource` |
+| model_agreement_mixed, a one and a zero in a word with a single one and in the checkerboard | 10% | 6.082% at the worst corner | extracted column against the model | `model` |
+| refl_coupling, REFL's change while RBL discharges with a one | 0.333 step | 0.141 step | extracted column alone | `coupling` of `signoff/saurel_column.toml` |
 
 The trim rule's level runs, 5 us of hold with D at the complement, read at the untrimmed code 20, RBL just before SAE, in the same run (`pattern_trim`):
 
 | Corner | Held one (V) | Held zero (V) | VREF0 (V) | VREF31 (V) | Window (mV) | Code | Rule margin (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | {{pattern_trim.one_v tt}} | {{pattern_trim.zero_v tt}} | {{pattern_trim.vref0_v tt}} | {{pattern_trim.vref31_v tt}} | {{pattern_trim.window_mv tt}} | {{pattern_trim.code tt}} | {{pattern_trim.rule_margin_mv tt}} |
-| ss_cold | {{pattern_trim.one_v ss_cold}} | {{pattern_trim.zero_v ss_cold}} | {{pattern_trim.vref0_v ss_cold}} | {{pattern_trim.vref31_v ss_cold}} | {{pattern_trim.window_mv ss_cold}} | {{pattern_trim.code ss_cold}} | {{pattern_trim.rule_margin_mv ss_cold}} |
-| ff_hot | {{pattern_trim.one_v ff_hot}} | {{pattern_trim.zero_v ff_hot}} | {{pattern_trim.vref0_v ff_hot}} | {{pattern_trim.vref31_v ff_hot}} | {{pattern_trim.window_mv ff_hot}} | {{pattern_trim.code ff_hot}} | {{pattern_trim.rule_margin_mv ff_hot}} |
-| sf_hot | {{pattern_trim.one_v sf_hot}} | {{pattern_trim.zero_v sf_hot}} | {{pattern_trim.vref0_v sf_hot}} | {{pattern_trim.vref31_v sf_hot}} | {{pattern_trim.window_mv sf_hot}} | {{pattern_trim.code sf_hot}} | {{pattern_trim.rule_margin_mv sf_hot}} |
-| fs_hot | {{pattern_trim.one_v fs_hot}} | {{pattern_trim.zero_v fs_hot}} | {{pattern_trim.vref0_v fs_hot}} | {{pattern_trim.vref31_v fs_hot}} | {{pattern_trim.window_mv fs_hot}} | {{pattern_trim.code fs_hot}} | {{pattern_trim.rule_margin_mv fs_hot}} |
+| tt | 1.2643 | 1.7891 | 0.8928 | 1.7196 | 455.3 | 22 | 213.1 |
+| ss_cold | 1.1250 | 1.5133 | 0.8032 | 1.5476 | 388.3 | 21 | 180.7 |
+| ff_hot | 1.3211 | 1.9929 | 0.9823 | 1.8917 | 570.5 | 21 | 274.1 |
+| sf_hot | 1.2229 | 1.9532 | 0.9824 | 1.8917 | 668.8 | 20 | 342.7 |
+| fs_hot | 1.2174 | 1.6262 | 0.8033 | 1.5477 | 330.3 | 24 | 161.0 |
 
 The level runs hold and read rows 0 and 15 only, so in each corner and sample the trim rule sees 32 of the 256 cells. The margin bench reads rows 1 and 14 at the trimmed code, so read_margin sees 32 more. The other 192 cells of a sample are neither trimmed on nor read after a hold.
 
-The production trim (`conditions`) programs code {{conditions.code ss_cold}} at ss, {{conditions.code sf_hot}} at sf and {{conditions.code fs_hot}} at fs, then reads held ones and zeros with that code at 1.62 and 1.98 V, 0 and 70 C, with {{conditions.errors max}} bits wrong and a worst margin of {{conditions.margin_mv min}} mV. One code serves the whole range because a held zero's storage device, with its source on the read source, is nearly off, so its RBL stays near the precharge, which is a share of the supply like the ladder's taps.
+The production trim (`conditions`) programs code 22 at ss, 18 at sf and 24 at fs, then reads held ones and zeros with that code at 1.62 and 1.98 V, 0 and 70 C, with 0 bits wrong and a worst margin of 166.9 mV. One code serves the whole range because a held zero's storage device, with its source on the read source, is nearly off, so its RBL stays near the precharge, which is a share of the supply like the ladder's taps.
 
 ## Use
 
@@ -109,7 +110,7 @@ The project needs `signoff`, its sign-off tool, on the path, with ngspice 45 and
 
 ## CI time
 
-The standard machine has two cores and CI is cut off at 120 minutes, and the bar for `.ci/run` on a clean clone pinned to two cores is 100 minutes. {{RUN}}, pinned with `taskset -c 0,1` and with an empty HOME, took {{RUN.wall_s}} s with the model bench at five corners, the controller's bench, reset test and flow, and the four planted faults. The benches used the CPU seconds below, ngspice's own total time in each run's log, summed over the bench's runs (one thread a run). The macro runs give their analysis time, and the decks (`trip`, `access`, `offset`, `wbl_toggle`, `power`, `ladder`, `readsource`, `pattern`) give their elapsed time, because `rusage totalcputime` prints the elapsed time in this ngspice build. The logic benches give their wall time.
+The standard machine has two cores and CI is cut off at 120 minutes. Machines of that kind run the same benches up to 1.4 times slower than this one, so `.ci/run` on a clean clone pinned to two cores must finish within 70 minutes here. {{RUN}}, pinned with `taskset -c 0,1` and with an empty HOME, took {{RUN.wall_s}} s with the model bench at five corners, the controller's bench, reset test and flow, and the four planted faults. The benches used the CPU seconds below, ngspice's own total time in each run's log, summed over the bench's runs (one thread a run). The macro runs give their analysis time, and the decks (`trip`, `access`, `offset`, `wbl_toggle`, `power`, `ladder`, `readsource`, `pattern`) give their elapsed time, because `rusage totalcputime` prints the elapsed time in this ngspice build. The logic benches give their wall time.
 
 | Bench | Runs | CPU s |
 |---|---|---|
@@ -125,10 +126,10 @@ The standard machine has two cores and CI is cut off at 120 minutes, and the bar
 | `access` | 2 | {{RUN.cpu_s access}} |
 | `ladder` | 5 | {{RUN.cpu_s ladder}} |
 | `readsource` | 5 | {{RUN.cpu_s readsource}} |
-| `model` | 5 corners, 6 block runs each | {{model.cpu_s tt}}, {{model.cpu_s ss_cold}}, {{model.cpu_s ff_hot}}, {{model.cpu_s sf_hot}} and {{model.cpu_s fs_hot}} |
+| `model` | 5 corners, 9 block runs, the reference and 2 mixed words each | 159.9, 158.1, 171.1, 170.5 and 155.1 |
 | all ngspice | | {{RUN.cpu_s ngspice}} |
 | `controller_bench` | Icarus, wall | {{RUN.wall_s controller_bench}} |
-| `controller_flow` | OpenROAD on one thread, wall | {{controller_flow.flow_seconds tt}} |
+| `controller_flow` | OpenROAD on one thread, wall | 219 |
 
 No row, corner, sample or read is dropped to save time. The corners' patterns in `pattern_trim` end after the inverse has been read, because the row words, read last, find a stuck address bit, and the decoders are logic, so they are read once at typical by `pattern` (row pattern_rows). The hot run of the production trim in `conditions` holds and reads only the ones, because the rule takes no zero from it, while the cold run keeps its ones, because a zero written straight over a fresh one reads lower (note "One trim condition does not hold over supply and temperature"). Each margin sample is read at its trimmed code inside the transient that found the code. The whole-macro runs carry `.options klu`, bypass the evaluation of quiet devices, keep a 100 ps step only around each read, from 0.2 ns after its rising edge (1 ns in the pattern runs) to 5.5 ns after it, and step up to 1 us through the holds of the level runs and margin samples (note "Whole-macro transients ten times too slow").
 
@@ -140,8 +141,8 @@ No row, corner, sample or read is dropped to save time. The corners' patterns in
 | WA[3:0], WE | input | Write row and enable, captured while CLK is high and held from its falling edge |
 | D[15:0] | input | Write data, captured with WA at every falling edge, also with WE low, and driven onto WBL in the write window |
 | RA[3:0], RE | input | Read row and enable, captured while CLK is low and held from its rising edge |
-| Q[15:0] | output | Read data, valid {{new.q_valid_s max}} after the rising edge at the latest, and held until the next cycle's strobe, at least {{new.q_hold_s min}} after the same edge |
-| TRIM[4:0] | input | Static reference code, 0 lowest. The benches read at code 20 before trim, and the trim rule gives {{pattern_trim.code tt}} at typical on the extracted column |
+| Q[15:0] | output | Read data, valid 4.417 ns after the rising edge at the latest (ss_cold), and held until the next cycle's strobe, at least 22.05 ns after the same edge (ff_hot) |
+| TRIM[4:0] | input | Static reference code, 0 lowest. The benches read at code 20 before trim, and the trim rule gives 22 at typical on the extracted column |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
 At the rising edge of CLK the read bitlines (RBL) and the reference lines (REFL) are released and the selected read wordline (RWL) rises. The storage devices' sources sit on the read source vrs, which a follower from ladder tap 18 holds a threshold below 0.763 of the supply. A stored one turns its storage device on and discharges RBL well below REFL, while a stored zero, which the pfet write device leaves near its threshold, keeps its storage device nearly off, and RBL stays near the precharge. The timing block closes the read decoder's window 7 delay stages after the rising edge, so RWL falls and RBL is frozen, and SAE fires each column's StrongARM latch against its own REFL 4 stages later, 11 stages after the edge. The output latch then drives Q. The delay stages slow with the cells at low supply and at the slow corner, and neither the strobe nor the access depends on the clock's high time.
@@ -175,7 +176,7 @@ The figures are those of the document "Column layout", section "Figures" (sums o
 |---|---|
 | `cells/` | One SPICE subcircuit a block. `saurel_macro.spice` is typed out by `cells/make_macro.py` |
 | `layout/` | The column's Magic script and the script that plots it |
-| `benches/` | ngspice decks. `pattern.sp` is typed out by `saurel/pattern.py`. `column_loads.spice` holds the loads of the fifteen columns that the one-column decks and the model's block runs leave out. `schematic/` holds the power split, which reads devices inside the column |
+| `benches/` | ngspice decks. `pattern.sp` is typed out by `saurel/pattern.py`. `column_loads.spice` holds the loads of the fifteen columns that the one-column decks leave out. The model's block runs take only the macro top's wire and the load on vrs from it, and copy the currents of the columns that they simulate into every other shared net. `schematic/` holds the power split, which reads devices inside the column |
 | `saurel/` | Measurement code, the trim rule, corner models and the command benches |
 | `model/` | The real-number SystemVerilog model and its typical parameter file, written by `python3 -m saurel.modelruns params` |
 | `rtl/` | The trim controller, synthesisable SystemVerilog. Its bench and reset test are in `benches/` |

@@ -51,31 +51,31 @@ The line's capacitor is `c_rbl` less one cell's share, which a probe line with a
 
 ## Results
 
-`taskset -c 4,5 signoff sim signoff/saurel.toml model --corner CORNER --out build/sim-model-CORNER`, one corner a run, on the tree of d188884. The column is the extraction of the drawn column (`build/extracted/saurel_column.spice`, made by `make layout` and `signoff extract signoff/saurel_column.toml saurel_column`), and the other blocks are schematics. The CPU time is the ngspice time of the bench's seven runs. Two corners ran side by side on cores 4 and 5 while other jobs loaded the machine, so the CPU seconds compare only roughly (86 s at tt in a trial run on a quieter machine).
+The whole run of 1b4c64c (`signoff run signoff/saurel.toml -j 6`, on six cores of this machine). The column is the extraction of the drawn column (`build/extracted/saurel_column.spice`, made by `make layout` and `signoff extract signoff/saurel_column.toml saurel_column`), and the other blocks are schematics. The CPU time is the ngspice time of the bench's block runs, with six runs of other benches beside them.
 
-| Corner | Column one / zero (V) | Model one / zero (V) | Window (mV) | rbl_error_pct | RWL high (ns) | Bench CPU (s) |
-|---|---|---|---|---|---|---|
-| tt | 1.2022 / 1.7898 | 1.2088 / 1.7902 | 587.6 | 1.13 | 1.088 | 135 |
-| ss_cold | 1.0746 / 1.5151 | 1.0874 / 1.5193 | 440.4 | 2.89 | 1.598 | 140 |
-| ff_hot | 1.2634 / 1.9947 | 1.2561 / 1.9889 | 731.3 | 1.00 | 0.850 | 147 |
-| sf_hot | 1.1808 / 1.9544 | 1.1723 / 1.9495 | 773.6 | 1.11 | 0.992 | 139 |
-| fs_hot | 1.1798 / 1.6246 | 1.1932 / 1.6236 | 444.8 | 3.02 | 1.360 | 151 |
+| Corner | Column one / zero (V) | Model one / zero (V) | Window (mV) | rbl_error_pct | Column single / checkerboard one (V) | Model single / checkerboard one (V) | Checkerboard window (mV) | mixed_error_pct | RWL high (ns) | source_fit_mv | Bench CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.2443 / 1.7905 | 1.2309 / 1.7929 | 546.2 | 2.45 | 1.0431 / 1.1583 | 1.0269 / 1.1230 | 640.1 | 5.52 | 1.099 | 18.6 | 160 |
+| ss_cold | 1.1063 / 1.5143 | 1.1306 / 1.5253 | 408.1 | 5.97 | 0.9623 / 1.0227 | 0.9750 / 1.0468 | 507.1 | 6.08 | 1.582 | 34.4 | 158 |
+| ff_hot | 1.3214 / 1.9949 | 1.3071 / 1.9929 | 673.6 | 2.12 | 1.0582 / 1.2031 | 1.0436 / 1.1916 | 797.1 | 1.83 | 0.843 | 13.3 | 171 |
+| sf_hot | 1.2153 / 1.9561 | 1.1801 / 1.9524 | 740.8 | 4.75 | 0.9046 / 1.0723 | 0.8934 / 1.0564 | 899.8 | 2.30 | 1.018 | 14.8 | 171 |
+| fs_hot | 1.2128 / 1.6256 | 1.2178 / 1.6251 | 412.8 | 1.21 | 1.0901 / 1.1566 | 1.0710 / 1.1466 | 471.6 | 4.05 | 1.347 | 25.5 | 155 |
 
-The worst corner is fs_hot, where the one reads 13.4 mV high. The one reads 13 mV high where the nfets are slow (ss_cold, fs_hot), 7 mV high at tt and 7 to 9 mV low where they are fast (ff_hot, sf_hot), and the zero lies within 6 mV everywhere. Two small effects of the column are not modelled. SAE's rising edge lifts RBL by 2 to 3 mV before the strobe at tt. The column runs' time step moves the wordline's fall, which a trial edge run at tt with a tenfold finer step placed 9 to 17 ps earlier, and RBL at the strobe by up to 7 mV.
+The worst corner of the uniform words is ss_cold, where the one reads 24.4 mV high, and of the mixed words also ss_cold, where the checkerboard's zero reads 30.8 mV high. Where the nfets are fast or typical (tt, ff_hot, sf_hot) the model's ones lie 11 to 35 mV low, most in the checkerboard at tt and in the word of ones at sf_hot. The model's read starts under a wordline already at its top, at the time that the discharge run's word of ones gives, and in a mixed word `vrs` holds back less of the cells' early current than in a word of ones. The zeros lie within 31 mV everywhere. SAE's rising edge lifts RBL by 2 to 3 mV before the strobe at tt, which the model does not follow.
 
 ## Planted fault
 
-`tests/faults/bitcell_storage_narrow.patch` makes the schematic cell's storage nfet 0.42 um wide while the drawn column keeps 0.55 um. The read and discharge runs use the schematic cell, so the model's cell draws less current than the column's. Run on a scratch worktree of d188884 with the patch applied (`signoff sim signoff/saurel.toml model --corner CORNER --out build/sim-fault-CORNER`):
+`tests/faults/bitcell_storage_narrow.patch` makes the schematic cell's storage nfet 0.42 um wide while the drawn column keeps 0.55 um. The read and discharge runs use the schematic cell, so the model's cell draws less current than the column's. Run on a scratch worktree of 76e878b with the patch applied (`signoff sim signoff/saurel.toml model --corner CORNER --out build/sim-fault-CORNER`), whose block runs and model are those of the final tree:
 
-| Corner | Model one / zero (V) | One error (mV) | rbl_error_pct |
-|---|---|---|---|
-| tt | 1.2733 / 1.7950 | 71.2 | 12.11 |
-| ss_cold | 1.1447 / 1.5445 | 70.0 | 15.90 |
-| ff_hot | 1.3373 / 1.9902 | 73.9 | 10.10 |
-| sf_hot | 1.2676 / 1.9531 | 86.8 | 11.22 |
-| fs_hot | 1.2459 / 1.6293 | 66.0 | 14.85 |
+| Corner | Model one / zero (V) | One error (mV) | rbl_error_pct | mixed_error_pct |
+|---|---|---|---|---|
+| tt | 1.2936 / 1.7976 | 49.3 | 9.03 | 15.31 |
+| ss_cold | 1.1839 / 1.5499 | 77.7 | 19.03 | 20.39 |
+| ff_hot | 1.3839 / 1.9941 | 62.5 | 9.27 | 14.85 |
+| sf_hot | 1.2747 / 1.9558 | 59.4 | 8.02 | 14.60 |
+| fs_hot | 1.2676 / 1.6308 | 54.8 | 13.28 | 14.32 |
 
-The column's own levels are those of the table above, and the row misses its 10% limit at every corner. The margin is thin where the window is widest, at ff_hot (0.10 points) and sf_hot (1.22 points), because there the model's own error on the one (-7.3 and -8.6 mV) runs against the fault's.
+model_agreement misses its 10% limit at ss_cold and fs_hot, where the window is narrowest, so the fault is caught by the row that the configuration names. model_agreement_mixed misses at every corner.
 
 ## History
 

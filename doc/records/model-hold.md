@@ -18,23 +18,23 @@ python3 -m saurel.records hold build/records/params_ff_hot_100us.txt build/recor
 python3 doc/plots/records.py hold build/records/model_hold.txt doc/plots/model_hold.png
 ```
 
-The figures below come from the tree of 35fbf27, whose model follows the read wordline closing before the strobe (`doc/notes/model-agreement.md`). The block runs took 101.2 s of ngspice CPU time, and the two model runs 3.9 s of wall time under Icarus. No random draw is made.
+The figures below come from the tree of 1b4c64c, whose model steps the read source with the bitlines (note "Model's read with the wordline closed before the strobe"). The block runs took 139.0 s of ngspice CPU time, and the two model runs 64.3 s of wall time under Icarus. No random draw is made.
 
 ## Results
 
-The window is the lowest zero less the highest one at the strobe, each bounded by the end taps (VREF0 0.9827 V and VREF31 1.8920 V), as level_window defines it. The margin is the worst distance from RBL to the column's own REFL at the strobe of the trimmed run, in the sense that reads right. The held zero lies above VREF31 after every hold, so the highest zero-code is 31. The held one lies above VREF0, and at 5 us it reads right from code 10 up, so the rule gives code 20.
+The window is the lowest zero less the highest one at the strobe, each bounded by the end taps (VREF0 0.9827 V and VREF31 1.8920 V), as level_window defines it. The margin is the worst distance from RBL to the column's own REFL at the strobe of the trimmed run, in the sense that reads right. The held zero lies above VREF31 after every hold, so the highest zero-code is 31. The held one lies above VREF0, and at 5 us it reads right from code 12 up, so the rule gives code 21.
 
-| Hold (us) | Held one (V) | Held zero (V) | Window (mV) | Margin at code 20 (mV) | Bits wrong |
+| Hold (us) | Held one (V) | Held zero (V) | Window (mV) | Margin at code 21 (mV) | Bits wrong |
 |---|---|---|---|---|---|
-| 1 | 1.2458 | 1.9894 | 646.2 | 324.8 | 0 of 64 |
-| 2 | 1.2499 | 1.9893 | 642.1 | 320.7 | 0 of 64 |
-| 5 | 1.2561 | 1.9889 | 635.9 | 314.5 | 0 of 64 |
-| 10 | 1.2614 | 1.9883 | 630.6 | 309.2 | 0 of 64 |
-| 20 | 1.2670 | 1.9871 | 625.0 | 303.6 | 0 of 64 |
-| 50 | 1.2753 | 1.9834 | 616.6 | 295.2 | 0 of 64 |
-| 100 | 1.2820 | 1.9768 | 610.0 | 288.5 | 0 of 64 |
+| 1 | 1.2983 | 1.9933 | 593.7 | 309.6 | 0 of 64 |
+| 2 | 1.3017 | 1.9932 | 590.3 | 306.1 | 0 of 64 |
+| 5 | 1.3071 | 1.9929 | 584.9 | 300.7 | 0 of 64 |
+| 10 | 1.3119 | 1.9923 | 580.1 | 295.9 | 0 of 64 |
+| 20 | 1.3170 | 1.9911 | 575.0 | 290.8 | 0 of 64 |
+| 50 | 1.3247 | 1.9878 | 567.3 | 283.2 | 0 of 64 |
+| 100 | 1.3308 | 1.9816 | 561.2 | 277.0 | 0 of 64 |
 
-Every read of the trimmed run is right, and the margin loses 36.3 mV from 1 to 100 us, all of it on the one's side. The one's storage node falls from 2.263 V at 1 us to 2.209 V at 5 us and 2.095 V at 100 us, and RBL of the one rises by 36.2 mV with it. The zero's node rises from 1.115 V to 1.153 V with the write bitline held at the complement, and its RBL falls by 12.6 mV, but it stays above VREF31 and costs neither the window nor the margin.
+Every read of the trimmed run is right, and the margin loses 32.6 mV from 1 to 100 us, all of it on the one's side. The one's storage node falls from 2.259 V at 1 us to 2.208 V at 5 us and 2.095 V at 100 us, and RBL of the one rises by 32.5 mV with it. The zero's node rises from 1.117 V to 1.155 V with the write bitline held at the complement, and its RBL falls by 11.7 mV, but it stays above VREF31 and costs neither the window nor the margin.
 
 ![window and margin against hold time](../plots/model_hold.png)
 

@@ -189,16 +189,11 @@ Review of the layout, model and controller plan
      - The first whole run took 16,077 CPU seconds, about 134 minutes on the standard two cores, past
        the 120 minute cut-off of CI.
      - serious
-     - Fine steps only around each read's strobe and latched output, steps of up to 1 us in the holds of
-       the level runs and margin samples, runs that end after the last strobe, the zeros written in the
-       cycles that read the held ones, and each margin sample read at its trimmed code inside the
-       transient that found the code. No row, corner, sample or read was dropped. The run of 70b63be took
-       91.9 minutes, but the faster latch and the ``wbl_toggle`` bench added 1,479 CPU s, and the run of
-       633fcad took 105.6 minutes. The corners' patterns then ended after the inverse (the row words are
-       read at typical), the production trim's hot run held only its ones, and the pattern runs and the
-       margin samples bypassed quiet devices, while the level runs kept the full evaluation. The run of
-       d4fa8fb took 83.6 minutes, and that of 978be5c, with the model, the controller's benches and flow
-       and four planted faults, 89.0 minutes.
+     - Fine steps only around each read, steps of up to 1 us through the holds, bypass of quiet devices,
+       runs that end after the last strobe, patterns at the corners that end after the inverse, and each
+       margin sample read at its trimmed code inside the transient that found the code. No row, corner,
+       sample or read was dropped. The pinned run of 1b4c64c still took 114.5 minutes against the 70
+       that this machine allows, and stands on ``signoff/pending``.
      - The wall time of ``.ci/run`` pinned to two cores and each bench's CPU seconds (README, "CI time").
    * - C2
      - The offset bench holds the latch at 0.8 of the supply, while a trimmed REFL sits at 0.585 to 0.748

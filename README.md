@@ -110,26 +110,28 @@ The project needs `signoff`, its sign-off tool, on the path, with ngspice 45 and
 
 ## CI time
 
-The standard machine has two cores and CI is cut off at 120 minutes. Machines of that kind run the same benches up to 1.4 times slower than this one, so `.ci/run` on a clean clone pinned to two cores must finish within 70 minutes here. {{RUN}}, pinned with `taskset -c 0,1` and with an empty HOME, took {{RUN.wall_s}} s with the model bench at five corners, the controller's bench, reset test and flow, and the four planted faults. The benches used the CPU seconds below, ngspice's own total time in each run's log, summed over the bench's runs (one thread a run). The macro runs give their analysis time, and the decks (`trip`, `access`, `offset`, `wbl_toggle`, `power`, `ladder`, `readsource`, `pattern`) give their elapsed time, because `rusage totalcputime` prints the elapsed time in this ngspice build. The logic benches give their wall time.
+The standard machine has two cores and CI is cut off at 120 minutes. Machines of that kind run the same benches up to 1.4 times slower than this one, so `.ci/run` on a clean clone pinned to two cores must finish within 70 minutes here. A clean-clone `.ci/run` of 1b4c64c, pinned with `taskset -c 0,1` and with an empty HOME, took 6,871 s (114.5 minutes) and ended with exit 0 and SIGNOFF PASS for both configurations, with the model bench at five corners, the controller's bench, reset test and flow, and the four planted faults. The benches used the CPU seconds below, ngspice's own total time in each run's log, summed over the bench's runs (one thread a run). The macro runs give their analysis time, and the decks (`trip`, `access`, `offset`, `wbl_toggle`, `power`, `ladder`, `readsource`, `pattern`) give their elapsed time, because `rusage totalcputime` prints the elapsed time in this ngspice build. The logic benches give their wall time.
 
 | Bench | Runs | CPU s |
 |---|---|---|
-| `margin` | 20 samples | {{RUN.cpu_s margin}} |
-| `pattern_trim` | 5 level runs, 5 patterns | {{RUN.cpu_s pattern_trim}} |
-| `conditions` | 18 hold-and-read runs | {{RUN.cpu_s conditions}} |
-| `pattern` | 1 | {{RUN.cpu_s pattern}} |
-| `trip` | 5 | {{RUN.cpu_s trip}} |
-| `retention` | 2 | {{RUN.cpu_s retention}} |
-| `offset` | 90 samples | {{RUN.cpu_s offset}} |
-| `wbl_toggle` | 2 | {{RUN.cpu_s wbl_toggle}} |
-| `power` | 1 | {{RUN.cpu_s power}} |
-| `access` | 2 | {{RUN.cpu_s access}} |
-| `ladder` | 5 | {{RUN.cpu_s ladder}} |
-| `readsource` | 5 | {{RUN.cpu_s readsource}} |
-| `model` | 5 corners, 9 block runs, the reference and 2 mixed words each | 159.9, 158.1, 171.1, 170.5 and 155.1 |
-| all ngspice | | {{RUN.cpu_s ngspice}} |
-| `controller_bench` | Icarus, wall | {{RUN.wall_s controller_bench}} |
-| `controller_flow` | OpenROAD on one thread, wall | 219 |
+| `margin` | 20 samples | 2,797 |
+| `pattern_trim` | 5 level runs, 5 patterns | 2,787 |
+| `conditions` | 18 hold-and-read runs | 1,351 |
+| `pattern` | 1 | 647 |
+| `trip` | 5 | 806 |
+| `retention` | 2 | 203 |
+| `offset` | 90 samples | 205 |
+| `wbl_toggle` | 2 | 270 |
+| `power` | 1 | 69 |
+| `access` | 2 | 53 |
+| `ladder` | 5 | 57 |
+| `readsource` | 5 | 56 |
+| `model` | 5 corners, 9 block runs, the reference and 2 mixed words each | 158.7, 154.6, 192.9, 183.4 and 151.5 |
+| all ngspice | | 10,142 |
+| `controller_bench` | Icarus, wall | 182 |
+| `controller_flow` | OpenROAD on one thread, wall | 230 |
+
+The run is 44.5 minutes over the bar, so it stands on `signoff/pending` as `ci:pinned_run_minutes`. The model bench and its planted fault took 841 and 912 s of ngspice time. The cuts below, measured in the note "Whole-macro transients ten times too slow", have not brought the run within 70 minutes.
 
 No row, corner, sample or read is dropped to save time. The corners' patterns in `pattern_trim` end after the inverse has been read, because the row words, read last, find a stuck address bit, and the decoders are logic, so they are read once at typical by `pattern` (row pattern_rows). The hot run of the production trim in `conditions` holds and reads only the ones, because the rule takes no zero from it, while the cold run keeps its ones, because a zero written straight over a fresh one reads lower (note "One trim condition does not hold over supply and temperature"). Each margin sample is read at its trimmed code inside the transient that found the code. The whole-macro runs carry `.options klu`, bypass the evaluation of quiet devices, keep a 100 ps step only around each read, from 0.2 ns after its rising edge (1 ns in the pattern runs) to 5.5 ns after it, and step up to 1 us through the holds of the level runs and margin samples (note "Whole-macro transients ten times too slow").
 

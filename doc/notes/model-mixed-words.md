@@ -1,6 +1,6 @@
 # Model's one in a word of mixed levels
 
-Every storage device's source sits on `vrs`, which the read source holds about a threshold below ladder tap 18. A column that reads a one draws some 15 to 25 uA into `vrs` during the read, and the follower's sink cannot take it at once, so `vrs` rises while the bitlines discharge. The more ones a word holds, the higher `vrs` rises and the less current each one draws. On the extracted macro at tt, a held one reads 1.244 V at the strobe in 0xFFFF and 1.040 V in 0x0001, where `vrs` peaks 102 and 17 mV above rest.
+Every storage device's source sits on `vrs`, which the read source holds about a threshold below ladder tap 18. A column that reads a one discharges its bitline into `vrs`, and the follower's sink cannot take that current at once, so `vrs` rises while the bitlines discharge. The more ones a word holds, the higher `vrs` rises and the less current each one draws. On the extracted macro at tt, a held one reads 1.244 V at the strobe in 0xFFFF and 1.040 V in 0x0001, where `vrs` peaks 102 and 17 mV above rest.
 
 The model had no `vrs`. Its read table and discharge lines were taken with all 16 columns at the same level, so a one in any other word read as it does in 0xFFFF. The model bench compared only uniform words, and the fault showed first in a whole-macro run at tt: the single one 26.8% of the checkerboard's window away from the model.
 

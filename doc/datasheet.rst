@@ -678,9 +678,10 @@ gives after 5 us (21), the margin goes from 309.6 mV after
 1 us of hold to 277.0 mV after 100 us, and 0
 bits are read wrong after 100 us. The production trim of a thousand parts with typical devices, each cell's
 read current and storage node and each latch's offset drawn from the spreads of the margin and offset benches,
-passes {{model_trim.passed tt}} parts at codes {{model_trim.code_min tt}} to {{model_trim.code_max tt}}, with a
-worst margin of {{model_trim.rule_margin_min_mv tt}} mV and a median of {{model_trim.rule_margin_median_mv tt}}
-mV at the search conditions.
+passes 993 parts at codes 24 to 28, with a
+worst margin of 0.9 mV and a median of 53.3
+mV at the search conditions. The fitted spread leaves the ones 43% more spread than in the margin samples (record
+"Production trim of a thousand parts", section "Mismatch"), so these figures bound the trim's yield from below.
 
 .. figure:: plots/model_hold.png
 

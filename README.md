@@ -28,7 +28,7 @@ The supply range is 1.62 to 1.98 V and the temperature range 0 to 70 C.
 
 ## Results
 
-Every figure below comes from the whole sign-off run of commit 1b4c64c, `signoff run` of `signoff/saurel.toml` on six cores of this machine and of `signoff/saurel_column.toml`, unless a line names another run. A clean-clone `.ci/run` of the same commit gives the CI time ("CI time"). The column is drawn, so every bench that includes it simulates its Magic extraction (capacitance only), while the ladder, the read source, the row and write-bitline drivers, the timing and the latch alone of the offset rows are schematics. The Netlist column says which. `signoff sim signoff/saurel.toml BENCH --corner CORNER` repeats a bench at one corner. `signoff/pending` is empty, so a missed row or an uncaught planted fault fails the run. The run ended with SIGNOFF PASS for the macro, its three planted faults caught, and SIGNOFF PASS for the column's own configuration.
+Every figure below comes from the whole sign-off run of commit 1b4c64c, `signoff run` of `signoff/saurel.toml` on six cores of this machine and of `signoff/saurel_column.toml`, unless a line names another run. A clean-clone `.ci/run` of the same commit gives the CI time ("CI time"). The column is drawn, so every bench that includes it simulates its Magic extraction (capacitance only), while the ladder, the read source, the row and write-bitline drivers, the timing and the latch alone of the offset rows are schematics. The Netlist column says which. `signoff sim signoff/saurel.toml BENCH --corner CORNER` repeats a bench at one corner. `signoff/pending` holds no row of either configuration, only the CI time ("CI time"), so a missed row or an uncaught planted fault fails the run. The run ended with SIGNOFF PASS for the macro, its three planted faults caught, and SIGNOFF PASS for the column's own configuration.
 
 | Row | Limit | Figure | Corners | Netlist | Bench |
 |---|---|---|---|---|---|
@@ -53,7 +53,7 @@ Every figure below comes from the whole sign-off run of commit 1b4c64c, `signoff
 
 The model's agreement at each corner is in the note "Model's read with the wordline closed before the strobe". The controller's flow took 219 s of the run on one thread.
 
-The model's records, too long for CI, are "Window and margin against hold time" (`make model-hold`) and "Production trim of a thousand parts" (`make model-trim`). At ff_hot and the code that the rule gives after 5 us, the margin goes from 309.6 mV after 1 us of hold to 277.0 mV after 100 us, and 0 bits are read wrong after 100 us. The production trim of a thousand parts with cell and latch mismatch passes {{model_trim.passed tt}} parts at codes {{model_trim.code_min tt}} to {{model_trim.code_max tt}}, with a worst margin of {{model_trim.rule_margin_min_mv tt}} mV at the search conditions.
+The model's records, too long for CI, are "Window and margin against hold time" (`make model-hold`) and "Production trim of a thousand parts" (`make model-trim`). At ff_hot and the code that the rule gives after 5 us, the margin goes from 309.6 mV after 1 us of hold to 277.0 mV after 100 us, and 0 bits are read wrong after 100 us. The production trim of a thousand parts with cell and latch mismatch passes 993 parts at codes 24 to 28, with a worst margin of 0.9 mV at the search conditions. The cells' spread in that record is fitted with every cell stepped alike, which leaves the ones 43% more spread than in the margin samples, so its yield and margins are on the pessimistic side.
 
 The pattern checks Q 3 ns after the falling clock edge, and the read's timing is under "Operation". The power row reads the supply current alone. Its split by block comes from `make power-split` on the schematic of 1b4c64c, where the wiring of the drawn column is missing: 0.042 mW for the ladder, 0.027 mW for the read bitlines, 0.019 mW for the write bitlines, 0.135 mW for the sense amplifiers and 0.121 mW for the rest, the read source included, 0.345 mW in all.
 

@@ -42,4 +42,4 @@ Every read of the trimmed run is right, and the margin loses 32.6 mV from 1 to 1
 
 The cells are nominal, so the figures carry no mismatch. The hold curves come from one transistor run with the clock stopped and D at the complement. Row and column activity during the hold, which the pattern runs do include, is not part of the model's leakage.
 
-The model follows the column runs of its block runs, in which the 15 absent columns draw on the read source as column 0 does. The level runs of the margin bench's 20 samples at ff_hot on the extracted macro (`doc/records/model-trim.md`) keep the same wordline timing: RWL's half-swing rise came 0.571 to 0.602 ns after the clock's edge against 0.580 ns in the block runs, and the strobe 1.076 to 1.146 ns after that rise against 1.117 ns. Their held ones, with mismatch, averaged 1.321 V, 65 mV above the nominal model's 1.256 V at 5 us, while the model's own ones with the fitted spread average 1.256 V. The margins above are therefore those of a nominal column, and the whole macro's mean one lies that much closer to the code.
+The model follows the column runs of its block runs, in which the columns left out copy the currents of the simulated ones into every shared net. The level runs of the margin bench's 20 samples at ff_hot on the extracted macro, in the whole run of 1b4c64c (`doc/records/model-trim.md`), give held ones that average 1.320 V with mismatch, 13 mV above the nominal model's 1.307 V at 5 us. The margins above are those of a nominal column.

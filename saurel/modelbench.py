@@ -20,16 +20,20 @@ def model_levels(reads):
     return {"model_one_v": found["one"], "model_zero_v": found["zero"]}
 
 
+def checked_window(values, zero, one, name):
+    """The column's zero less its one, once every level is a finite number and the zero lies above the one."""
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise measure.MeasureError(f"a level is not a finite number: {values}")
+    if zero <= one:
+        raise measure.MeasureError(f"the column's {name} zero ({zero:.4g} V) is not above its {name} one ({one:.4g} V)")
+    return zero - one
+
+
 def agreement(column, model):
     """The model's larger RBL error at the strobe, over the transistor column's window between its held one and
     zero, in percent."""
     values = [column["column_one_v"], column["column_zero_v"], model["model_one_v"], model["model_zero_v"]]
-    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
-        raise measure.MeasureError(f"a level is not a finite number: {values}")
-    window = column["column_zero_v"] - column["column_one_v"]
-    if window <= 0:
-        raise measure.MeasureError(f"the column's held zero ({column['column_zero_v']:.4g} V) is not above its "
-                                   f"held one ({column['column_one_v']:.4g} V)")
+    window = checked_window(values, column["column_zero_v"], column["column_one_v"], "held")
     one = model["model_one_v"] - column["column_one_v"]
     zero = model["model_zero_v"] - column["column_zero_v"]
     return {"window_mv": window * 1e3, "one_error_mv": one * 1e3, "zero_error_mv": zero * 1e3,
@@ -54,12 +58,7 @@ def mixed_agreement(column, model):
     transistor column's window in the checkerboard, its zero less its one, in percent."""
     names = [f"{group}_{level}" for group in modelruns.MIXED for level in ("one", "zero")]
     values = [column[f"column_{name}_v"] for name in names] + [model[f"model_{name}_v"] for name in names]
-    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
-        raise measure.MeasureError(f"a level is not a finite number: {values}")
-    window = column["column_checker_zero_v"] - column["column_checker_one_v"]
-    if window <= 0:
-        raise measure.MeasureError(f"the column's checkerboard zero ({column['column_checker_zero_v']:.4g} V) is "
-                                   f"not above its one ({column['column_checker_one_v']:.4g} V)")
+    window = checked_window(values, column["column_checker_zero_v"], column["column_checker_one_v"], "checkerboard")
     errors = {name: model[f"model_{name}_v"] - column[f"column_{name}_v"] for name in names}
     return {"mixed_window_mv": window * 1e3, **{f"{name}_error_mv": error * 1e3 for name, error in errors.items()},
             "mixed_error_pct": max(abs(error) for error in errors.values()) / window * 100}

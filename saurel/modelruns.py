@@ -620,7 +620,8 @@ def column_deck(cycles, stop, save, columns=1, code=pattern.NOMINAL_CODE, extra=
     """`columns` columns with their write drivers, timing, row drivers, ladder and read source. The columns that
     the deck leaves out draw on the read source through `copies`, (columns, count): count more copies of the
     current that those columns together draw from vrs. Without it, column 0 stands for every column left out.
-    One copying source a deck: two of them held the hold's steps at some 3 ns, against 100 ns with one."""
+    One group of copied columns a deck: two groups, each copied into vrs, held the hold's steps at some 3 ns, against
+    100 ns with one."""
     absent = pattern.COLUMNS - columns
     copied, count = copies or ((0,), absent)
     if count * len(copied) != absent or not set(copied) <= set(range(columns)):

@@ -76,7 +76,6 @@ module saurel_model #(
 
   // interpolation
 
-  // fractional index of x on an ascending grid, clamped to the grid's ends
   // grids of evenly spaced levels, which every generated file has, are placed without a search, as icarus
   // copies an array passed to a function at every call
   localparam int SN = 0, RBL = 1, VRS = 2, SOURCE_VRS = 3, SOURCE_GATE = 4;
@@ -111,6 +110,7 @@ module saurel_model #(
           || (grid[i] - grid[i - 1] - grid_step[which]) < -1e-9 * grid_step[which]) grid_even[which] = 0;
   endtask
 
+  // fractional index of x on an ascending grid, clamped to the grid's ends
   function automatic real position(input real x, input real grid[]);
     int i;
     int last;

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy
 
+from . import measure
+
 ROWS = COLUMNS = 16
 PERIOD = 20e-9
 HIGH = 4e-9
@@ -232,22 +234,11 @@ def output_timing(raw, cycles, vdd):
             settle = (0.8 if rising else 0.2) * vdd
             leave = (0.2 if rising else 0.8) * vdd
             edge = "rise" if rising else "fall"
-            valid.append(crossing(time, wave, settle, edge, starts[after]) - starts[after])
-            held.append(crossing(time, wave, leave, edge, starts[after]) - starts[index])
+            valid.append(measure.crossing(time, wave, settle, edge, starts[after]) - starts[after])
+            held.append(measure.crossing(time, wave, leave, edge, starts[after]) - starts[index])
     if not valid:
         raise ValueError("no read turns Q over")
     return max(valid), min(held)
-
-
-def crossing(time, wave, level, edge, after):
-    """The first crossing of `level` on `edge` after `after`, interpolated."""
-    time, wave = numpy.asarray(time), numpy.asarray(wave)
-    inside = numpy.flatnonzero(time > after)
-    for spot in inside[1:]:
-        before, now = wave[spot - 1], wave[spot]
-        if (before < level <= now) if edge == "rise" else (before > level >= now):
-            return float(time[spot - 1] + (level - before) / (now - before) * (time[spot] - time[spot - 1]))
-    raise ValueError(f"no {edge} through {level:.4g} V after {after:.4g} s")
 
 
 def main(argv):

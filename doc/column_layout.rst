@@ -7,7 +7,9 @@ The column ``saurel_column`` is drawn by ``layout/saurel_column.tcl`` in Magic, 
 capacitor. The transistors are generated with ``guard 0`` and without the generator's mcon and metal1
 (``viasrc 0 viadrn 0 viagate 0``), and the script draws the taps, the wells and all wiring from li up.
 ``signoff/saurel_column.toml`` holds the column to DRC (the kit's KLayout deck and Magic's full rules), LVS
-against ``cells/saurel_column.spice``, extraction and the reference line's coupling row.
+against ``cells/saurel_column.spice``, extraction and the reference line's coupling row. That KLayout deck has
+no check of difftap.11 (a P+ tap at least 0.13 um from an n-well), so ``layout/extra_rules.drc`` checks it,
+and ``tests/test_layout_rules.py`` runs it on the drawn column.
 ``layout/plot_column.py`` draws ``doc/column_layout.png`` from the GDS.
 
 .. image:: column_layout.png
@@ -40,6 +42,9 @@ to REFL in the precharge rows. Other metal3 keeps 1.2 um from the bottom plate a
 
 Below the array are the precharge pfet row (REFL's sampling pfet, RBL's dummy pfet and the precharge pfet)
 and the nfet row (REFL's sampling nfet and RBL's dummy), with the lines preb, pre and vref across the width.
+The precharge pfet (1/0.15) sits 0.13 um below the row's centre line. The n-well that the generator draws
+around it encloses the gate's end 0.18 um past the diffusion, and there it ends 0.13 um from the array's
+bottom substrate tap. Its gate contact meets preb through a metal1 stub.
 REFL's devices are left of the shield on the axis (x = 3.25 um) and RBL's right of it, and a vss strip in
 li and metal1 lies between the two lines' drains. RBL's track comes down from the array over the read drains
 and meets its track through the pair on the precharge pfets' metal1 strap.

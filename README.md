@@ -157,7 +157,7 @@ Production trim is done at 1.62 V. The ones are written, held 5 us with D at the
 
 ## Column layout
 
-The column, 16 gain cells with their precharge, REFL and latch, is drawn by `layout/saurel_column.tcl` from the kit's device generators (document "Column layout"). Every bench that includes the column simulates its Magic extraction, capacitance only, through the layout key of `signoff/saurel.toml`, and `signoff/saurel_column.toml` holds the column alone to DRC, LVS and its coupling row.
+The column, 16 gain cells with their precharge, REFL and latch, is drawn by `layout/saurel_column.tcl` from the kit's device generators (document "Column layout"). Every bench that includes the column simulates its Magic extraction, capacitance only, through the layout key of `signoff/saurel.toml`, and `signoff/saurel_column.toml` holds the column alone to DRC, LVS and its coupling row. The kit's KLayout deck that signoff's DRC runs has no check of difftap.11 (a P+ tap at least 0.13 um from an n-well). `layout/extra_rules.drc` checks that rule, and pytest runs it on the drawn column and on the planted fault `tests/faults/precharge_pfet_on_row.patch` (`tests/test_layout_rules.py`).
 
 | Figure | Value |
 |---|---|
@@ -177,7 +177,7 @@ The figures are those of the document "Column layout", section "Figures" (sums o
 | Path | Contents |
 |---|---|
 | `cells/` | One SPICE subcircuit a block. `saurel_macro.spice` is typed out by `cells/make_macro.py` |
-| `layout/` | The column's Magic script and the script that plots it |
+| `layout/` | The column's Magic script, the script that plots it and the KLayout rules that signoff's DRC deck leaves out |
 | `benches/` | ngspice decks. `pattern.sp` is typed out by `saurel/pattern.py`. `column_loads.spice` holds the loads of the fifteen columns that the one-column decks leave out. The model's block runs take only the macro top's wire and the load on vrs from it, and copy the currents of the columns that they simulate into every other shared net. `schematic/` holds the power split, which reads devices inside the column |
 | `saurel/` | Measurement code, the trim rule, corner models and the command benches |
 | `model/` | The real-number SystemVerilog model and its typical parameter file, written by `python3 -m saurel.modelruns params` |

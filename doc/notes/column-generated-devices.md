@@ -24,3 +24,7 @@ The precharge pfet's own n-well reaches below the drawn well to its gate contact
 ## Planted fault
 
 The planted fault `column_shield_half` started the vss shield's metal2 track at the array's bottom edge. Since the read word line was cut by a window 9 stages after the clock's rising edge (commit 5322141), RBL discharges for a shorter time within the row's window, and the fault gave 0.290 code steps on the painted column and 0.309 on the generated one at ss_cold, under the 0.333 that the row allows. The fault was not caught. It now also leaves out the li strip between the two lines' drains in the precharge rows, which raises the extracted RBL-to-REFL coupling from 0.687 fF to 0.791 fF, and the row gives 0.356 code steps at ss_cold. The margin over the limit is small, so a later change that lowers the column's coupling may need the fault looked at again.
+
+## Precharge pfet's well at the array's bottom tap
+
+The generator's n-well around the precharge pfet (1/0.15, gate contacted below) encloses the poly's end, 0.31 um past the top of the diffusion. On the row's centre line that well reached up to y = -0.17 um, the lower edge of the array's bottom substrate tap, and the P+ tap touched it (difftap.11 asks for 0.13 um). Signoff's DRC deck has no such check. The kit's other KLayout deck marks it with its front-end rules switched on. The pfet now sits 0.13 um below the row, so its well ends 0.13 um from the tap, and its gate contact meets preb through a metal1 stub. Its drain and source keep their contacts on the row's metal1 strap. The extraction holds the same devices, and preb to RBL gains 0.007 fF (0.268 to 0.275 fF). `layout/extra_rules.drc` checks the rule on every build.

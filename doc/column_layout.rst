@@ -197,7 +197,7 @@ Figures
    * - Wiring on RBL, REFL and WBL, extracted
      - 11.55, 6.99 and 5.82 fF
    * - RBL-to-REFL coupling, extracted
-     - 0.223 fF
+     - 0.222 fF
    * - RBL's wiring and junction load, tt
      - 11.55 + 11.23 = 22.78 fF
    * - REFL's wiring and capacitor (2.65 by 2.65 um), tt
@@ -207,13 +207,14 @@ Figures
    * - Coupling of RBL and REFL to tail, dr and df
      - 0.17, 0.22, 0.11 fF and 0.25, 0.16, 0.27 fF
    * - REFL's change while RBL discharges, tt, ss_cold, ff_hot
-     - 0.074, 0.104, 0.047 code steps (limit 0.333)
+     - 0.126, 0.141, 0.118 code steps (limit 0.333)
    * - The same with the planted fault ``column_shield_half``
-     - 0.255, 0.356, 0.163 code steps (caught)
+     - 0.427, 0.479, 0.405 code steps (caught)
 
-The figures are those of ``signoff run signoff/saurel_column.toml`` on commit 6b3b448 and of its extraction.
+The figures are those of ``signoff run signoff/saurel_column.toml`` on commit 5f7339d and of its extraction.
 Wiring is the sum of the extracted capacitors on a net. The area is the LVS check's figure. The junction
-load is the capacitance of RBL in the extracted netlist without its wire capacitors (16.33 fF in an ngspice
+load was taken on the extraction of 6b3b448, whose devices and junction areas the present extraction repeats.
+It is the capacitance of RBL in the extracted netlist without its wire capacitors (16.33 fF in an ngspice
 AC run at tt with RBL and REFL at 1.2 V, and the word lines, the precharge and sae off), less the 5.10 fF that
 REFL has besides its capacitor, which is the input pair's gate load common to both lines. RBL's total of
 27.88 fF and REFL's of 27.77 fF at tt keep the latch's kick common mode.

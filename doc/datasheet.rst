@@ -759,7 +759,7 @@ are not given.
    * - Wiring on RBL and REFL
      - 11.55 and 6.99 fF
    * - RBL-to-REFL coupling
-     - 0.223 fF
+     - 0.222 fF
 
 .. figure:: column_layout.png
    :height: 600

@@ -159,7 +159,7 @@ Second review of the plan
        ladder taps.
      - serious
      - REFL no longer runs along the array. Where it meets RBL beside the latch a VSS track lies between
-       them, which leaves 0.223 fF of coupling (extracted). The ``margin`` and ``retention`` benches measure
+       them, which leaves 0.222 fF of coupling (extracted). The ``margin`` and ``retention`` benches measure
        margin as REFL less RBL at the latch just before SAE rises, so any coupling shows.
      - ``margin`` and ``conditions`` on the extracted column, and the column's own row ``refl_coupling``
        with the layout fault ``column_shield_half`` (L4).
@@ -233,7 +233,7 @@ Review of the layout, model and controller plan
    * - L4
      - 0.3 fF of RBL-to-REFL coupling moves REFL by over a third of a code step at ff_hot.
      - serious
-     - The drawn column has 0.223 fF, all of it beside the latch, where REFL meets RBL with a VSS track
+     - The drawn column has 0.222 fF, all of it beside the latch, where REFL meets RBL with a VSS track
        between them (``doc/notes/pair-refl-coupling.md``).
      - The column's row ``refl_coupling`` at tt, ss_cold and ff_hot, and the layout fault
        ``column_shield_half``, which cuts the VSS track short and is caught.

@@ -166,7 +166,7 @@ The column, 16 gain cells with their precharge, REFL and latch, is drawn by `lay
 | Cell, the array pitch | 6.5 x 1.655 um (10.76 um2) |
 | Area per bit | 23.31 um2 |
 | Wiring on RBL and REFL | 11.55 and 6.99 fF |
-| RBL-to-REFL coupling | 0.223 fF |
+| RBL-to-REFL coupling | 0.222 fF |
 
 The figures are those of the document "Column layout", section "Figures" (sums of the extracted capacitors on each net). RBL carries no capacitor, and REFL's 2.65 by 2.65 um MIM capacitor lumps the load that RBL takes from the array.
 

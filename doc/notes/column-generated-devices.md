@@ -23,7 +23,7 @@ The precharge pfet's own n-well reaches below the drawn well to its gate contact
 
 ## Planted fault
 
-The planted fault `column_shield_half` started the vss shield's metal2 track at the array's bottom edge. Since the read word line was cut by a window 9 stages after the clock's rising edge (commit 5322141), RBL discharges for a shorter time within the row's window, and the fault gave 0.290 code steps on the painted column and 0.309 on the generated one at ss_cold, under the 0.333 that the row allows. The fault was not caught. It now also leaves out the li strip between the two lines' drains in the precharge rows, which raises the extracted RBL-to-REFL coupling from 0.687 fF to 0.791 fF, and the row gives 0.356 code steps at ss_cold. The margin over the limit is small, so a later change that lowers the column's coupling may need the fault looked at again.
+The planted fault `column_shield_half` started the vss shield's metal2 track at the array's bottom edge. Since the read word line was cut by a window 9 stages after the clock's rising edge (commit 5322141), RBL discharges for a shorter time within the row's window, and the fault gave 0.290 code steps on the painted column and 0.309 on the generated one at ss_cold, under the 0.333 that the row allows. The fault was not caught. It now also leaves out the li strip between the two lines' drains in the precharge rows, which raises the extracted RBL-to-REFL coupling from 0.687 fF to 0.791 fF, and the row gave 0.356 code steps at ss_cold. On the column's sign-off run of 5f7339d it gives 0.479 code steps at ss_cold, against the 0.333 that the row allows.
 
 ## Precharge pfet's well at the array's bottom tap
 

@@ -192,8 +192,9 @@ Review of the layout, model and controller plan
      - Fine steps only around each read, steps of up to 1 us through the holds, bypass of quiet devices,
        runs that end after the last strobe, patterns at the corners that end after the inverse, and each
        margin sample read at its trimmed code inside the transient that found the code. No row, corner,
-       sample or read was dropped. The pinned run of 1b4c64c still took 114.5 minutes against the 70
-       that this machine allows, and stands on ``signoff/pending``.
+       sample or read was dropped. The pinned run of b5ec268 still took 150.7 minutes against the 70
+       that this machine allows (114.5 minutes for the same decks at 1b4c64c), and stands on
+       ``signoff/pending``.
      - The wall time of ``.ci/run`` pinned to two cores and each bench's CPU seconds (README, "CI time").
    * - C2
      - The offset bench holds the latch at 0.8 of the supply, while a trimmed REFL sits at 0.585 to 0.748

@@ -110,28 +110,28 @@ The project needs `signoff`, its sign-off tool, on the path, with ngspice 45 and
 
 ## CI time
 
-The standard machine has two cores and CI is cut off at 120 minutes. Machines of that kind run the same benches up to 1.4 times slower than this one, so `.ci/run` on a clean clone pinned to two cores must finish within 70 minutes here. A clean-clone `.ci/run` of 1b4c64c, pinned with `taskset -c 0,1` and with an empty HOME, took 6,871 s (114.5 minutes) and ended with exit 0 and SIGNOFF PASS for both configurations, with the model bench at five corners, the controller's bench, reset test and flow, and the four planted faults. The benches used the CPU seconds below, ngspice's own total time in each run's log, summed over the bench's runs (one thread a run). The macro runs give their analysis time, and the decks (`trip`, `access`, `offset`, `wbl_toggle`, `power`, `ladder`, `readsource`, `pattern`) give their elapsed time, because `rusage totalcputime` prints the elapsed time in this ngspice build. The logic benches give their wall time.
+The standard machine has two cores and CI is cut off at 120 minutes. Machines of that kind run the same benches up to 1.4 times slower than this one, so `.ci/run` on a clean clone pinned to two cores must finish within 70 minutes here. A clean-clone `.ci/run` of b5ec268, pinned with `taskset -c 0,1` and with an empty HOME, took 9,039 s (150.7 minutes) and ended with exit 0 and SIGNOFF PASS for both configurations, with the model bench at five corners, the controller's bench, reset test and flow, and the four planted faults. The spec check took 7,092 s of it and the faults 1,783 s. The benches used the CPU seconds below, ngspice's own total time in each run's log, summed over the bench's runs (one thread a run). The macro runs give their analysis time, and the decks (`trip`, `access`, `offset`, `wbl_toggle`, `power`, `ladder`, `readsource`, `pattern`) give their elapsed time, because `rusage totalcputime` prints the elapsed time in this ngspice build. The logic benches give their wall time. The pinned run of 1b4c64c, with the same decks, took 6,871 s (114.5 minutes), and each bench here took 1.07 (`conditions`) to 1.49 (`access`) times its CPU time in that run.
 
 | Bench | Runs | CPU s |
 |---|---|---|
-| `margin` | 20 samples | 2,797 |
-| `pattern_trim` | 5 level runs, 5 patterns | 2,787 |
-| `conditions` | 18 hold-and-read runs | 1,351 |
-| `pattern` | 1 | 647 |
-| `trip` | 5 | 806 |
-| `retention` | 2 | 203 |
-| `offset` | 90 samples | 205 |
-| `wbl_toggle` | 2 | 270 |
-| `power` | 1 | 69 |
-| `access` | 2 | 53 |
-| `ladder` | 5 | 57 |
-| `readsource` | 5 | 56 |
-| `model` | 5 corners, 9 block runs, the reference and 2 mixed words each | 158.7, 154.6, 192.9, 183.4 and 151.5 |
-| all ngspice | | 10,142 |
-| `controller_bench` | Icarus, wall | 182 |
-| `controller_flow` | OpenROAD on one thread, wall | 230 |
+| `margin` | 20 samples | 3,653 |
+| `pattern_trim` | 5 level runs, 5 patterns | 3,426 |
+| `conditions` | 18 hold-and-read runs | 1,442 |
+| `pattern` | 1 | 817 |
+| `trip` | 5 | 1,019 |
+| `retention` | 2 | 254 |
+| `offset` | 90 samples | 300 |
+| `wbl_toggle` | 2 | 393 |
+| `power` | 1 | 86 |
+| `access` | 2 | 79 |
+| `ladder` | 5 | 84 |
+| `readsource` | 5 | 78 |
+| `model` | 5 corners, 9 block runs, the reference and 2 mixed words each | 185.8, 182.5, 246.1, 241.1 and 186.0 |
+| all ngspice | | 12,672 |
+| `controller_bench` | Icarus, wall | 230 |
+| `controller_flow` | OpenROAD on one thread, wall | 309 |
 
-The run is 44.5 minutes over the bar, so it stands on `signoff/pending` as `ci:pinned_run_minutes`. The model bench and its planted fault took 841 and 912 s of ngspice time. The cuts below, measured in the note "Whole-macro transients ten times too slow", have not brought the run within 70 minutes.
+The run is 80.7 minutes over the bar and past the 120-minute cut-off, so it stands on `signoff/pending` as `ci:pinned_run_minutes`. The model bench and its planted fault took 1,042 and 1,230 s of ngspice time. The cuts below, measured in the note "Whole-macro transients ten times too slow", have not brought the run within 70 minutes.
 
 No row, corner, sample or read is dropped to save time. The corners' patterns in `pattern_trim` end after the inverse has been read, because the row words, read last, find a stuck address bit, and the decoders are logic, so they are read once at typical by `pattern` (row pattern_rows). The hot run of the production trim in `conditions` holds and reads only the ones, because the rule takes no zero from it, while the cold run keeps its ones, because a zero written straight over a fresh one reads lower (note "One trim condition does not hold over supply and temperature"). Each margin sample is read at its trimmed code inside the transient that found the code. The whole-macro runs carry `.options klu`, bypass the evaluation of quiet devices, keep a 100 ps step only around each read, from 0.2 ns after its rising edge (1 ns in the pattern runs) to 5.5 ns after it, and step up to 1 us through the holds of the level runs and margin samples (note "Whole-macro transients ten times too slow").
 

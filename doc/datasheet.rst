@@ -10,7 +10,7 @@ in production so that the reference lies between a held one and a held zero afte
 Every figure in this document names its source and the run that made it. The source is the extracted column
 (the Magic extraction of the drawn column, capacitance only, with the rest of the macro as schematics), the
 schematic, or the real-number model. Unless a figure names another run, it comes from the whole sign-off run
-of commit 1b4c64c (README, "Results").
+of commit b5ec268 (README, "Results").
 
 Design
 ------
@@ -21,8 +21,8 @@ low, an nfet_01v8 storage device (0.55/0.5 um) whose gate is the storage node, a
 the threshold of the write pfet. The sources of all 256 storage devices sit on vrs, which the read source, a
 flipped voltage follower from ladder tap 18 (0.763 of the supply), holds a threshold below that tap. The
 storage device of a held zero is therefore nearly off, while that of a held one conducts. After 5 us of hold
-the lowest storage node of a one is 1.8293 V and the highest of a zero
-1.1756 V over the five corners (extracted column, level runs of ``pattern_trim``).
+the lowest storage node of a one is 1.8291 V and the highest of a zero
+1.1742 V over the five corners (extracted column, level runs of ``pattern_trim``).
 
 A column holds 16 cells on one read bitline (RBL) and one write bitline (WBL), the RBL precharge pfet, a
 reference line (REFL), a StrongARM latch and an output latch. REFL runs only beside the latch, and a MIM
@@ -165,7 +165,7 @@ Pins
        write window.
    * - Q[15:0]
      - output
-     - Read data, valid 4.417 ns after the rising edge at the latest and held until the strobe
+     - Read data, valid 4.413 ns after the rising edge at the latest and held until the strobe
        of the next cycle (see "Timing of a cycle").
    * - TRIM[4:0]
      - input
@@ -194,7 +194,7 @@ Q changes before the falling edge at tt and just after it at ss_cold, so Q must 
 edge of the cycle that reads. It becomes valid and stays valid as below, counted from the rising edge of that
 cycle, until the strobe of the next cycle, which fires whether or not RE is set.
 
-.. list-table:: Q window from the rising edge of the cycle that reads, extracted column, the whole run of 1b4c64c
+.. list-table:: Q window from the rising edge of the cycle that reads, extracted column, the whole run of b5ec268
    :header-rows: 1
 
    * - Corner
@@ -204,7 +204,7 @@ cycle, until the strobe of the next cycle, which fires whether or not RE is set.
      - 2.966
      - 22.70
    * - ss_cold
-     - 4.417
+     - 4.413
      - 24.05
    * - ff_hot
      - 2.278
@@ -213,8 +213,8 @@ cycle, until the strobe of the next cycle, which fires whether or not RE is set.
      - 2.648
      - 22.43
    * - fs_hot
-     - 3.625
-     - 23.31
+     - 3.632
+     - 23.32
 
 The write window opens 22 stages after the falling edge. RBL is precharged, REFL is reconnected to VREF, WBL
 takes the data captured at the falling edge and the selected write wordline stays open until the next rising
@@ -222,7 +222,7 @@ edge. WBL therefore never moves while RBL floats. A row can be read and written 
 pattern does when it reads a row and overwrites it with the inverse. The window is also gated by a tap of the
 delay line 12 stages after the rising edge, which is still high at the falling edge, so that the window stays
 shut after the falling edge until the 22-stage tap has risen. That gate has at least
-1.479 ns to spare with a 4.0 ns high time (window_lead, extracted column, trip runs), and a
+1.477 ns to spare with a 4.0 ns high time (window_lead, extracted column, trip runs), and a
 3.75 ns high time takes 0.25 ns of it.
 
 The figures of a read below come from the access runs on the extracted column at ss_cold (1.62 V) with a
@@ -230,7 +230,7 @@ The figures of a read below come from the access runs on the extracted column at
 22. RWL, SAE and Q are timed at half the supply. The first and third lines are the larger of the two reads' figures, and the second and fourth are
 those of the slower read.
 
-.. list-table:: Read timing, extracted column, access runs of the whole run of 1b4c64c
+.. list-table:: Read timing, extracted column, access runs of the whole run of b5ec268
    :header-rows: 1
 
    * - Interval
@@ -274,7 +274,7 @@ The model bench measures the same edges on the extracted column at every corner 
    Reads of row 0 after 5 us of hold with D at the complement, a held one and a held zero, column 0, at
    ss_cold, at the untrimmed code 20, with the tap of the code that the rule gives there
    (21) dashed. The clock drawn is the one's read. Extracted column, level run of
-   ``pattern_trim`` at ss_cold in the whole run of 1b4c64c.
+   ``pattern_trim`` at ss_cold in the whole run of b5ec268.
 
 Electrical characteristics
 --------------------------
@@ -283,7 +283,7 @@ Typ is the figure at tt. Min and max are the extremes over the corners or sample
 every row holds at every one of them. The limits marked "spec." are the specification's, and the others are the
 project's own.
 
-.. list-table:: Specification's rows, extracted column, the whole run of 1b4c64c
+.. list-table:: Specification's rows, extracted column, the whole run of b5ec268
    :header-rows: 1
    :widths: 18 30 13 13 13 13
 
@@ -307,7 +307,7 @@ project's own.
      - 0 bits (spec.)
    * - retention_5us
      - Ones and zeros after 5 us of hold, after trim, ff_hot
-     - 0 errors, margin 268.7 mV
+     - 0 errors, margin 268.4 mV
      -
      -
      - 0 bits (spec.)
@@ -331,18 +331,18 @@ project's own.
      - at most 4 ns (spec.)
    * - read_margin
      - REFL less RBL at the latch after 5 us of hold, after trim, ff_hot, 20 mismatch samples
-     - 104.1 mV
+     - 108.1 mV
      -
-     - 247.4 mV
+     - 259.4 mV
      - at least 50 mV (spec.)
    * - power
      - One full-row write and one read every 20 ns, tt
      -
-     - 0.4913 mW
+     - 0.4915 mW
      -
      - at most 0.6 mW (spec.)
 
-.. list-table:: Specification's rows, schematic, the whole run of 1b4c64c
+.. list-table:: Specification's rows, schematic, the whole run of b5ec268
    :header-rows: 1
    :widths: 18 30 13 13 13 13
 
@@ -377,7 +377,7 @@ project's own.
      -
      - at least 95% (spec.)
 
-.. list-table:: Project's rows, extracted column, the whole run of 1b4c64c
+.. list-table:: Project's rows, extracted column, the whole run of b5ec268
    :header-rows: 1
    :widths: 18 30 13 13 13 13
 
@@ -395,26 +395,26 @@ project's own.
      - 0 bits
    * - level_window
      - min(V0, VREF31) less max(V1, VREF0) after 5 us of hold, just before SAE
-     - 330.3 mV
+     - 327.6 mV
      - 455.3 mV
-     - 668.8 mV
+     - 668.4 mV
      - at least 160 mV
    * - level_one
      - Code-31 tap less the highest held one
-     - 330.3 mV
+     - 327.6 mV
      - 455.3 mV
-     - 668.8 mV
+     - 668.4 mV
      - at least 160 mV
    * - level_zero
      - Lowest held zero less the code-0 tap
-     - 710.1 mV
-     - 896.3 mV
-     - 1010.7 mV
+     - 711.8 mV
+     - 896.8 mV
+     - 1011.0 mV
      - at least 160 mV
    * - level_zero_drift
      - A held zero's RBL change from RWL falling to a tenth of the supply to SAE rising
-     - 0.5516 mV
-     - 0.7944 mV
+     - 0.5537 mV
+     - 0.8045 mV
      - 1.054 mV
      - at most 5 mV
    * - static_trim_errors
@@ -425,7 +425,7 @@ project's own.
      - 0 bits
    * - static_trim_margin
      - REFL less RBL at the latch for the same reads
-     - 166.9 mV
+     - 166.8 mV
      -
      -
      - at least 50 mV
@@ -438,18 +438,18 @@ project's own.
    * - vref_release
      - VREF less its tap when the lines are released for the read
      - 0.0035 step
-     - 0.0038 step
+     - 0.0037 step
      - 0.0078 step
      - at most 0.1 step
    * - vref_reconnect
      - Largest VREF excursion when the 16 reference lines reconnect
-     - 0.063 step
+     - 0.062 step
      - 0.077 step
      - 0.091 step
      - at most 0.1 step
    * - window_lead
      - Delay-line tap late2 falling less late3 rising, 4.0 ns high time
-     - 1.479 ns
+     - 1.477 ns
      - 2.355 ns
      - 2.77 ns
      - at least 0.45 ns
@@ -472,7 +472,7 @@ project's own.
      - 0.141 step
      - at most 0.333 step
 
-.. list-table:: Project's rows, schematic, the whole run of 1b4c64c
+.. list-table:: Project's rows, schematic, the whole run of b5ec268
    :header-rows: 1
    :widths: 18 30 13 13 13 13
 
@@ -545,7 +545,7 @@ then reads held ones (3.75 ns high time) and held zeros (4.25 ns) with the progr
 1.62 and 1.98 V, 0 and 70 C. The margins are REFL less RBL at the latch just before SAE, in the reading's
 sense.
 
-.. list-table:: Production trim, extracted column, conditions runs of the whole run of 1b4c64c
+.. list-table:: Production trim, extracted column, conditions runs of the whole run of b5ec268
    :header-rows: 1
 
    * - Process
@@ -561,28 +561,28 @@ sense.
      - 22
      - 15
      - 29
-     - 179.6 mV
-     - 178.1 mV
-     - 260.4 mV
-     - 236.3 mV
+     - 180.5 mV
+     - 180.3 mV
+     - 260.0 mV
+     - 235.9 mV
      - 0
    * - sf
      - 18
-     - 10
+     - 11
      - 26
-     - 198.0 mV
-     - 183.5 mV
-     - 248.8 mV
-     - 287.0 mV
+     - 198.6 mV
+     - 183.1 mV
+     - 248.5 mV
+     - 286.5 mV
      - 0
    * - fs
      - 24
      - 18
      - 31
-     - 184.5 mV
-     - 166.9 mV
-     - 265.6 mV
-     - 235.8 mV
+     - 184.2 mV
+     - 166.8 mV
+     - 265.2 mV
+     - 237.1 mV
      - 0
 
 One code serves the whole supply and temperature range because the storage device of a held zero, with its
@@ -599,7 +599,7 @@ that the rule gives. The held one is the highest RBL of a one and the held zero 
 just before SAE, against the same run's taps. The rule margin is the smaller distance from the programmed tap to
 the two levels.
 
-.. list-table:: Level runs, extracted column, pattern_trim of the whole run of 1b4c64c
+.. list-table:: Level runs, extracted column, pattern_trim of the whole run of b5ec268
    :header-rows: 1
 
    * - Corner
@@ -612,49 +612,49 @@ the two levels.
      - Rule margin
    * - tt
      - 1.2643 V
-     - 1.7891 V
-     - 0.8928 V
+     - 1.7896 V
+     - 0.8927 V
      - 1.7196 V
      - 455.3 mV
      - 22
      - 213.1 mV
    * - ss_cold
-     - 1.1250 V
-     - 1.5133 V
-     - 0.8032 V
-     - 1.5476 V
-     - 388.3 mV
-     - 21
-     - 180.7 mV
-   * - ff_hot
-     - 1.3211 V
-     - 1.9929 V
-     - 0.9823 V
-     - 1.8917 V
-     - 570.5 mV
-     - 21
-     - 274.1 mV
-   * - sf_hot
-     - 1.2229 V
-     - 1.9532 V
-     - 0.9824 V
-     - 1.8917 V
-     - 668.8 mV
-     - 20
-     - 342.7 mV
-   * - fs_hot
-     - 1.2174 V
-     - 1.6262 V
+     - 1.1152 V
+     - 1.5151 V
      - 0.8033 V
      - 1.5477 V
-     - 330.3 mV
+     - 399.9 mV
+     - 21
+     - 190.5 mV
+   * - ff_hot
+     - 1.3222 V
+     - 1.9932 V
+     - 0.9823 V
+     - 1.8917 V
+     - 569.5 mV
+     - 21
+     - 273.0 mV
+   * - sf_hot
+     - 1.2233 V
+     - 1.9537 V
+     - 0.9822 V
+     - 1.8917 V
+     - 668.4 mV
+     - 20
+     - 342.3 mV
+   * - fs_hot
+     - 1.2201 V
+     - 1.6263 V
+     - 0.8033 V
+     - 1.5477 V
+     - 327.6 mV
      - 24
-     - 161.0 mV
+     - 158.3 mV
 
 .. figure:: plots/levels.png
 
    Held one, held zero and the code-0 and code-31 taps at each corner, with the window between them and the tap
-   of the code that the rule programs. Extracted column, level runs of ``pattern_trim`` in the whole run of 1b4c64c.
+   of the code that the rule programs. Extracted column, level runs of ``pattern_trim`` in the whole run of b5ec268.
 
 Model and trim controller
 -------------------------
@@ -667,9 +667,9 @@ same corner. These are the cell's read current table against the storage node, v
 device tables and fitted capacitances, its written levels and hold curves, the capacitance of RBL and REFL
 measured by a current step into the extracted column, the read wordline's pulse and the strobe from the edges
 run, and the ladder's taps. The same bench reads a held one and a held zero on the extracted column and on the
-model, and the model's RBL at the strobe lies within 5.969% of the difference between the
+model, and the model's RBL at the strobe lies within 5.895% of the difference between the
 two transistor levels at every corner (model_agreement, at most 10% by the specification). In a word with a
-single one and in the checkerboard it lies within 6.082% of the checkerboard's window
+single one and in the checkerboard it lies within 5.848% of the checkerboard's window
 (model_agreement_mixed, the project's row).
 
 Records too long for CI use the model (``make model-hold`` and ``make model-trim``, the records "Window and
@@ -680,7 +680,7 @@ bits are read wrong after 100 us. The production trim of a thousand parts with t
 read current and storage node and each latch's offset drawn from the spreads of the margin and offset benches,
 passes 993 parts at codes 24 to 28, with a
 worst margin of 0.9 mV and a median of 53.3
-mV at the search conditions. The fitted spread leaves the ones 43% more spread than in the margin samples (record
+mV at the search conditions. The fitted spread leaves the ones 43% more spread than in the margin samples of 1b4c64c that it was fitted to (record
 "Production trim of a thousand parts", section "Mismatch"), so these figures bound the trim's yield from below.
 
 .. figure:: plots/model_hold.png
@@ -701,7 +701,7 @@ crossed codes) with 0 failures, and its reset test in Icarus finds
 50 MHz with a 5% derate it routes with 0 violations, with
 0.19 ns of setup slack and 0.202 ns of hold
 slack at the worse of the slow and fast libraries (``controller_bench``, ``controller_reset`` and
-``controller_flow`` in the whole run of 1b4c64c).
+``controller_flow`` in the whole run of b5ec268).
 
 .. list-table::
    :header-rows: 1

@@ -65,8 +65,8 @@ Architecture review
      - serious
      - The limits put sf at 1.98 V and 70 C and fs at 1.62 V and 70 C.
      - Level run of ``pattern_trim``, which prints the highest written zero at each corner
-       (1.1756 V at sf_hot, 1.1179 V at ff_hot
-       and 1.0063 V at fs_hot, extracted column).
+       (1.1742 V at sf_hot, 1.1179 V at ff_hot
+       and 1.0062 V at fs_hot, extracted column).
    * - S6
      - A binary search cannot report a row with no valid code and programs code 31 on a failed part.
      - serious
@@ -111,7 +111,7 @@ Architecture review
      - The kick stays on REFL (S1). The ladder has 2 pF of MIM decoupling, and its Thevenin resistance is
        17.64 to 31.59 kOhm. The lines reconnect 22 delay stages after the falling edge, once the latch reset
        (drains and tail) has returned the charge that the strobe drew. The largest dip when they reconnect is
-       0.091 of a step on the extracted column (whole run of 1b4c64c, note "VREF dip when the
+       0.091 of a step on the extracted column (whole run of b5ec268, note "VREF dip when the
        reference lines reconnect"). VREF is back within a tenth of a step when the lines are released for the read.
      - ``ladder`` with the project's row ``ladder_settle`` (a quarter step within 500 ns), and ``trip``
        with the rows ``vref_reconnect`` and ``vref_release``.

@@ -28,32 +28,32 @@ The supply range is 1.62 to 1.98 V and the temperature range 0 to 70 C.
 
 ## Results
 
-Every figure below comes from the whole sign-off run of commit 1b4c64c, `signoff run` of `signoff/saurel.toml` on six cores of this machine and of `signoff/saurel_column.toml`, unless a line names another run. A clean-clone `.ci/run` of the same commit gives the CI time ("CI time"). The column is drawn, so every bench that includes it simulates its Magic extraction (capacitance only), while the ladder, the read source, the row and write-bitline drivers, the timing and the latch alone of the offset rows are schematics. The Netlist column says which. `signoff sim signoff/saurel.toml BENCH --corner CORNER` repeats a bench at one corner. `signoff/pending` holds no row of either configuration, only the CI time ("CI time"), so a missed row or an uncaught planted fault fails the run. The run ended with SIGNOFF PASS for the macro, its three planted faults caught, and SIGNOFF PASS for the column's own configuration.
+Every figure below comes from the whole sign-off run of commit b5ec268, unless a line names another run. That is the clean-clone `.ci/run` pinned to two cores of this machine, whose `make test` runs `signoff run` of `signoff/saurel.toml` and of `signoff/saurel_column.toml`, and it also gives the CI time ("CI time"). The column is drawn, so every bench that includes it simulates its Magic extraction (capacitance only), while the ladder, the read source, the row and write-bitline drivers, the timing and the latch alone of the offset rows are schematics. The Netlist column says which. `signoff sim signoff/saurel.toml BENCH --corner CORNER` repeats a bench at one corner. `signoff/pending` holds no row of either configuration, only the CI time ("CI time"), so a missed row or an uncaught planted fault fails the run. The run ended with SIGNOFF PASS for the macro, its three planted faults caught, and SIGNOFF PASS for the column's own configuration.
 
 | Row | Limit | Figure | Corners | Netlist | Bench |
 |---|---|---|---|---|---|
 | pattern_typical | 0 bits | 0 errors, 768 bits read | tt | extracted column | `pattern` |
 | pattern_trimmed | 0 bits | 0 errors at the worst corner, 512 bits read at each | all five | extracted column | `pattern_trim` |
-| retention_5us | 0 bits | 0 errors, margin 268.7 mV | ff_hot | extracted column | `retention` |
+| retention_5us | 0 bits | 0 errors, margin 268.4 mV | ff_hot | extracted column | `retention` |
 | retention_20us (stretch) | 0 bits | 0 errors | ff_hot | extracted column | `retention` |
 | read_access | 6 ns | 3.128 ns (0 C), 3.169 ns (70 C) | ss_cold | extracted column | `access` |
 | read_access_fast (stretch) | 4 ns | as read_access | ss_cold | extracted column | `access` |
 | sa_offset | 30 mV, 3 sigma | -21.76 to 24.20 mV, mean and 3 sigma over 30 samples | tt | schematic latch | `offset` |
-| read_margin | 50 mV, 20 samples | 104.1 mV (worst sample) | ff_hot | extracted column | `margin` |
+| read_margin | 50 mV, 20 samples | 108.1 mV (worst sample) | ff_hot | extracted column | `margin` |
 | ladder_current | 40 uA | 29.17 uA | all five | schematic | `ladder` |
 | ladder_bottom | 50% | 49.63% | all five | schematic | `ladder` |
 | ladder_top | 95% | 95.56% | all five | schematic | `ladder` |
-| power | 0.6 mW | 0.4913 mW | tt | extracted column | `power` |
-| model_agreement | 10% | 5.969% at the worst corner | all five | extracted column against the model | `model` |
+| power | 0.6 mW | 0.4915 mW | tt | extracted column | `power` |
+| model_agreement | 10% | 5.895% at the worst corner | all five | extracted column against the model | `model` |
 | controller_bench | 0 failures | 0 failures in six parts | tt | controller around the model's typical file | `controller_bench` |
 | controller_reset | 0 unknown outputs | 0 | tt | controller | `controller_reset` |
 | controller_setup_slack | 0 ns | 0.19 ns (the worse library) | tt | routed controller | `controller_flow` |
 | controller_hold_slack | 0 ns | 0.202 ns (the worse library) | tt | routed controller | `controller_flow` |
 | controller_route_violations | 0 | 0 | tt | routed controller | `controller_flow` |
 
-The model's agreement at each corner is in the note "Model's read with the wordline closed before the strobe". The controller's flow took 219 s of the run on one thread.
+The model's agreement at each corner is in the note "Model's read with the wordline closed before the strobe". The controller's flow took 309 s of the run on one thread.
 
-The model's records, too long for CI, are "Window and margin against hold time" (`make model-hold`) and "Production trim of a thousand parts" (`make model-trim`). At ff_hot and the code that the rule gives after 5 us, the margin goes from 309.6 mV after 1 us of hold to 277.0 mV after 100 us, and 0 bits are read wrong after 100 us. The production trim of a thousand parts with cell and latch mismatch passes 993 parts at codes 24 to 28, with a worst margin of 0.9 mV at the search conditions. The cells' spread in that record is fitted with every cell stepped alike, which leaves the ones 43% more spread than in the margin samples, so its yield and margins are on the pessimistic side.
+The model's records, too long for CI, are "Window and margin against hold time" (`make model-hold`) and "Production trim of a thousand parts" (`make model-trim`). At ff_hot and the code that the rule gives after 5 us, the margin goes from 309.6 mV after 1 us of hold to 277.0 mV after 100 us, and 0 bits are read wrong after 100 us. The production trim of a thousand parts with cell and latch mismatch passes 993 parts at codes 24 to 28, with a worst margin of 0.9 mV at the search conditions. The cells' spread in that record is fitted with every cell stepped alike, which leaves the ones 43% more spread than in the margin samples of 1b4c64c that it was fitted to, so its yield and margins are on the pessimistic side.
 
 The pattern checks Q 3 ns after the falling clock edge, and the read's timing is under "Operation". The power row reads the supply current alone. Its split by block comes from `make power-split` on the schematic of 1b4c64c, where the wiring of the drawn column is missing: 0.042 mW for the ladder, 0.027 mW for the read bitlines, 0.019 mW for the write bitlines, 0.135 mW for the sense amplifiers and 0.121 mW for the rest, the read source included, 0.345 mW in all.
 
@@ -62,38 +62,38 @@ The project's own rows, at every corner unless named (the wbl_toggle rows run at
 | Row | Limit | Worst figure | Netlist | Bench |
 |---|---|---|---|---|
 | pattern_rows, a word of its own in every row | 0 bits | 0 errors (tt) | extracted column | `pattern` |
-| level_window | 160 mV | 330.3 mV | extracted column | `pattern_trim` |
-| level_one, code-31 tap less the highest one | 160 mV | 330.3 mV | extracted column | `pattern_trim` |
-| level_zero, lowest zero less the code-0 tap | 160 mV | 710.1 mV | extracted column | `pattern_trim` |
+| level_window | 160 mV | 327.6 mV | extracted column | `pattern_trim` |
+| level_one, code-31 tap less the highest one | 160 mV | 327.6 mV | extracted column | `pattern_trim` |
+| level_zero, lowest zero less the code-0 tap | 160 mV | 711.8 mV | extracted column | `pattern_trim` |
 | level_zero_drift, RWL down to SAE | 5 mV | 1.054 mV | extracted column | `pattern_trim` |
 | static_trim_errors, one code over supply and temperature | 0 bits | 0 errors | extracted column | `conditions` |
-| static_trim_margin | 50 mV | 166.9 mV | extracted column | `conditions` |
+| static_trim_margin | 50 mV | 166.8 mV | extracted column | `conditions` |
 | ladder_settle, a quarter step | 500 ns | 422.2 ns | schematic | `ladder` |
 | trip_error, the rule against the latch in place | 1 code | 1 code | extracted column | `trip` |
 | vref_release | 0.1 step | 0.0078 step | extracted column | `trip` |
 | vref_reconnect | 0.1 step | 0.091 step | extracted column | `trip` |
-| window_lead | 0.45 ns | 1.479 ns | extracted column | `trip` |
+| window_lead | 0.45 ns | 1.477 ns | extracted column | `trip` |
 | sa_offset_refl_low, inputs at 0.585 of the supply | 30 mV, 3 sigma | -17.93 to 19.16 mV, mean and 3 sigma over 30 samples (tt) | schematic latch | `offset` |
 | sa_offset_refl_high, inputs at 0.748 of the supply | 30 mV, 3 sigma | -20.28 to 22.63 mV, mean and 3 sigma over 30 samples (tt) | schematic latch | `offset` |
 | wbl_toggle_shift, REFL less RBL with WBL toggling against WBL still | 0.333 step | 0.1213 step | extracted column | `wbl_toggle` |
 | wbl_toggle_errors, reads with WBL toggling | 0 bits | 0 errors | extracted column | `wbl_toggle` |
 | readsource_peaking, the follower's closed-loop peaking with no read current | 1 dB | 0.238 dB | schematic | `readsource` |
-| model_agreement_mixed, a one and a zero in a word with a single one and in the checkerboard | 10% | 6.082% at the worst corner | extracted column against the model | `model` |
+| model_agreement_mixed, a one and a zero in a word with a single one and in the checkerboard | 10% | 5.848% at the worst corner | extracted column against the model | `model` |
 | refl_coupling, REFL's change while RBL discharges with a one | 0.333 step | 0.141 step | extracted column alone | `coupling` of `signoff/saurel_column.toml` |
 
 The trim rule's level runs, 5 us of hold with D at the complement, read at the untrimmed code 20, RBL just before SAE, in the same run (`pattern_trim`):
 
 | Corner | Held one (V) | Held zero (V) | VREF0 (V) | VREF31 (V) | Window (mV) | Code | Rule margin (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.2643 | 1.7891 | 0.8928 | 1.7196 | 455.3 | 22 | 213.1 |
-| ss_cold | 1.1250 | 1.5133 | 0.8032 | 1.5476 | 388.3 | 21 | 180.7 |
-| ff_hot | 1.3211 | 1.9929 | 0.9823 | 1.8917 | 570.5 | 21 | 274.1 |
-| sf_hot | 1.2229 | 1.9532 | 0.9824 | 1.8917 | 668.8 | 20 | 342.7 |
-| fs_hot | 1.2174 | 1.6262 | 0.8033 | 1.5477 | 330.3 | 24 | 161.0 |
+| tt | 1.2643 | 1.7896 | 0.8927 | 1.7196 | 455.3 | 22 | 213.1 |
+| ss_cold | 1.1152 | 1.5151 | 0.8033 | 1.5477 | 399.9 | 21 | 190.5 |
+| ff_hot | 1.3222 | 1.9932 | 0.9823 | 1.8917 | 569.5 | 21 | 273.0 |
+| sf_hot | 1.2233 | 1.9537 | 0.9822 | 1.8917 | 668.4 | 20 | 342.3 |
+| fs_hot | 1.2201 | 1.6263 | 0.8033 | 1.5477 | 327.6 | 24 | 158.3 |
 
 The level runs hold and read rows 0 and 15 only, so in each corner and sample the trim rule sees 32 of the 256 cells. The margin bench reads rows 1 and 14 at the trimmed code, so read_margin sees 32 more. The other 192 cells of a sample are neither trimmed on nor read after a hold.
 
-The production trim (`conditions`) programs code 22 at ss, 18 at sf and 24 at fs, then reads held ones and zeros with that code at 1.62 and 1.98 V, 0 and 70 C, with 0 bits wrong and a worst margin of 166.9 mV. One code serves the whole range because a held zero's storage device, with its source on the read source, is nearly off, so its RBL stays near the precharge, which is a share of the supply like the ladder's taps.
+The production trim (`conditions`) programs code 22 at ss, 18 at sf and 24 at fs, then reads held ones and zeros with that code at 1.62 and 1.98 V, 0 and 70 C, with 0 bits wrong and a worst margin of 166.8 mV. One code serves the whole range because a held zero's storage device, with its source on the read source, is nearly off, so its RBL stays near the precharge, which is a share of the supply like the ladder's taps.
 
 ## Use
 
@@ -143,7 +143,7 @@ No row, corner, sample or read is dropped to save time. The corners' patterns in
 | WA[3:0], WE | input | Write row and enable, captured while CLK is high and held from its falling edge |
 | D[15:0] | input | Write data, captured with WA at every falling edge, also with WE low, and driven onto WBL in the write window |
 | RA[3:0], RE | input | Read row and enable, captured while CLK is low and held from its rising edge |
-| Q[15:0] | output | Read data, valid 4.417 ns after the rising edge at the latest (ss_cold), and held until the next cycle's strobe, at least 22.05 ns after the same edge (ff_hot) |
+| Q[15:0] | output | Read data, valid 4.413 ns after the rising edge at the latest (ss_cold), and held until the next cycle's strobe, at least 22.05 ns after the same edge (ff_hot) |
 | TRIM[4:0] | input | Static reference code, 0 lowest. The benches read at code 20 before trim, and the trim rule gives 22 at typical on the extracted column |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 

@@ -51,17 +51,17 @@ The line's capacitor is `c_rbl` less one cell's share, which a probe line with a
 
 ## Results
 
-The whole run of 1b4c64c (`signoff run signoff/saurel.toml -j 6`, on six cores of this machine). The column is the extraction of the drawn column (`build/extracted/saurel_column.spice`, made by `make layout` and `signoff extract signoff/saurel_column.toml saurel_column`), and the other blocks are schematics. The CPU time is the ngspice time of the bench's block runs, with six runs of other benches beside them.
+The whole run in the clean-clone `.ci/run` of b5ec268, pinned to two cores of this machine. The column is the extraction of the drawn column (`build/extracted/saurel_column.spice`, made by `make layout` and `signoff extract signoff/saurel_column.toml saurel_column`), and the other blocks are schematics. The CPU time is the ngspice time of the bench's block runs, with one run of another bench beside them.
 
 | Corner | Column one / zero (V) | Model one / zero (V) | Window (mV) | rbl_error_pct | Column single / checkerboard one (V) | Model single / checkerboard one (V) | Checkerboard window (mV) | mixed_error_pct | RWL high (ns) | source_fit_mv | Bench CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.2443 / 1.7905 | 1.2309 / 1.7929 | 546.2 | 2.45 | 1.0431 / 1.1583 | 1.0269 / 1.1230 | 640.1 | 5.52 | 1.099 | 18.6 | 160 |
-| ss_cold | 1.1063 / 1.5143 | 1.1306 / 1.5253 | 408.1 | 5.97 | 0.9623 / 1.0227 | 0.9750 / 1.0468 | 507.1 | 6.08 | 1.582 | 34.4 | 158 |
-| ff_hot | 1.3214 / 1.9949 | 1.3071 / 1.9929 | 673.6 | 2.12 | 1.0582 / 1.2031 | 1.0436 / 1.1916 | 797.1 | 1.83 | 0.843 | 13.3 | 171 |
-| sf_hot | 1.2153 / 1.9561 | 1.1801 / 1.9524 | 740.8 | 4.75 | 0.9046 / 1.0723 | 0.8934 / 1.0564 | 899.8 | 2.30 | 1.018 | 14.8 | 171 |
-| fs_hot | 1.2128 / 1.6256 | 1.2178 / 1.6251 | 412.8 | 1.21 | 1.0901 / 1.1566 | 1.0710 / 1.1466 | 471.6 | 4.05 | 1.347 | 25.5 | 155 |
+| tt | 1.2446 / 1.7908 | 1.2312 / 1.7931 | 546.2 | 2.45 | 1.0384 / 1.1587 | 1.0272 / 1.1233 | 640.2 | 5.53 | 1.099 | 18.6 | 186 |
+| ss_cold | 1.1068 / 1.5143 | 1.1308 / 1.5254 | 407.5 | 5.89 | 0.9619 / 1.0229 | 0.9751 / 1.0468 | 508.2 | 5.85 | 1.582 | 34.4 | 183 |
+| ff_hot | 1.3217 / 1.9953 | 1.3074 / 1.9931 | 673.6 | 2.13 | 1.0585 / 1.2034 | 1.0438 / 1.1918 | 797.1 | 1.85 | 0.843 | 13.3 | 246 |
+| sf_hot | 1.2157 / 1.9565 | 1.1804 / 1.9527 | 740.8 | 4.76 | 0.9048 / 1.0720 | 0.8935 / 1.0567 | 900.4 | 2.28 | 1.018 | 14.8 | 241 |
+| fs_hot | 1.2131 / 1.6259 | 1.2187 / 1.6252 | 412.8 | 1.35 | 1.0904 / 1.1569 | 1.0716 / 1.1474 | 471.7 | 3.98 | 1.347 | 25.5 | 186 |
 
-The worst corner of the uniform words is ss_cold, where the one reads 24.4 mV high, and of the mixed words also ss_cold, where the checkerboard's zero reads 30.8 mV high. Where the nfets are fast or typical (tt, ff_hot, sf_hot) the model's ones lie 11 to 35 mV low, most in the checkerboard at tt and in the word of ones at sf_hot. The model's read starts under a wordline already at its top, at the time that the discharge run's word of ones gives, and in a mixed word `vrs` holds back less of the cells' early current than in a word of ones. The zeros lie within 31 mV everywhere. SAE's rising edge lifts RBL by 2 to 3 mV before the strobe at tt, which the model does not follow.
+The worst corner of the uniform words is ss_cold, where the one reads 24.0 mV high, and of the mixed words also ss_cold, where the checkerboard's zero reads 29.7 mV high. Where the nfets are fast or typical (tt, ff_hot, sf_hot) the model's ones lie 11 to 35 mV low, most in the checkerboard at tt and in the word of ones at sf_hot. The model's read starts under a wordline already at its top, at the time that the discharge run's word of ones gives, and in a mixed word `vrs` holds back less of the cells' early current than in a word of ones. The zeros lie within 31 mV everywhere. SAE's rising edge lifts RBL by 2 to 3 mV before the strobe at tt, which the model does not follow.
 
 ## Planted fault
 

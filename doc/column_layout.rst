@@ -44,7 +44,7 @@ Below the array are the precharge pfet row (REFL's sampling pfet, RBL's dummy pf
 and the nfet row (REFL's sampling nfet and RBL's dummy), with the lines preb, pre and vref across the width.
 The precharge pfet (1/0.15) sits 0.13 um below the row's centre line. The n-well that the generator draws
 around it encloses the gate's end 0.18 um past the diffusion, and there it ends 0.13 um from the array's
-bottom substrate tap. Its gate contact meets preb through a metal1 stub.
+bottom substrate tap. Its gate contact's metal1 pad laps onto the preb track.
 REFL's devices are left of the shield on the axis (x = 3.25 um) and RBL's right of it, and a vss strip in
 li and metal1 lies between the two lines' drains. RBL's track comes down from the array over the read drains
 and meets its track through the pair on the precharge pfets' metal1 strap.

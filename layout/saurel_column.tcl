@@ -222,9 +222,9 @@ set dsp [fet xdsp pfet 0.42 0.15 1 3.91 $y_pp 0 topc 0 botc 1]
 # the precharge pfet's own well reaches below the drawn well, so it sits clear of the
 # dummy nfet's column. That well also encloses the gate's end 0.18 past the 1 um
 # diffusion, so the device sits 0.13 below the row: its well then ends 0.13 from the
-# array's bottom substrate tap (difftap.11), and its gate contact meets preb in metal1
-set y_prepf [expr {$y_pp-0.13}]
-set pre [fet xpre pfet 1 0.15 1 5.16 $y_prepf 0 topc 0 botc 1]
+# array's bottom substrate tap (difftap.11), and its gate contact's metal1 laps onto preb
+set y_precharge [expr {$y_pp-0.13}]
+set pre [fet xpre pfet 1 0.15 1 5.16 $y_precharge 0 topc 0 botc 1]
 set sn [fet xsn nfet 0.42 0.15 1 2.59 $y_pn 0 topc 0 botc 1]
 set dsn [fet xdsn nfet 0.42 0.15 1 3.91 $y_pn 0 topc 0 botc 1]
 
@@ -233,8 +233,7 @@ foreach d [list $sp $dsp] {
     rect locali [expr {$x-0.085}] [expr {$y_preb-0.085}] [expr {$x+0.085}] [expr {$y_pp-0.53}]
     mcon $x $y_preb
 }
-mcon [lindex $pre 1] [expr {$y_preb-0.13}]
-rect metal1 [expr {[lindex $pre 1]-0.145}] [expr {$y_preb-0.245}] [expr {[lindex $pre 1]+0.145}] $y_preb
+mcon [lindex $pre 1] [expr {$y_preb+$y_precharge-$y_pp}]
 foreach d [list $sn $dsn] { mcon [lindex $d 1] $y_pre }
 foreach {net y} [list preb $y_preb pre $y_pre vref $y_vref] {
     rect metal1 0 [expr {$y-0.13}] $width [expr {$y+0.13}]

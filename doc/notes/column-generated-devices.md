@@ -27,6 +27,6 @@ The planted fault `column_shield_half` started the vss shield's metal2 track at 
 
 ## Precharge pfet's well at the array's bottom tap
 
-The generator's n-well around the precharge pfet (1/0.15, gate contacted below) encloses the poly's end, 0.31 um past the top of the diffusion. On the row's centre line that well reached up to y = -0.17 um, the lower edge of the array's bottom substrate tap, and the P+ tap touched it (difftap.11 asks for 0.13 um). Signoff's DRC deck has no such check. The kit's other KLayout deck marks it with its front-end rules switched on. The pfet now sits 0.13 um below the row, so its well ends 0.13 um from the tap, and its gate contact meets preb through a metal1 stub. Its drain and source keep their contacts on the row's metal1 strap. The extraction holds the same devices, and preb to RBL gains 0.007 fF (0.268 to 0.275 fF). `layout/extra_rules.drc` checks the rule on every build.
+The generator's n-well around the precharge pfet (1/0.15, gate contacted below) encloses the poly's end, 0.31 um past the top of the diffusion. On the row's centre line that well reached up to y = -0.17 um, the lower edge of the array's bottom substrate tap, and the P+ tap touched it (difftap.11 asks for 0.13 um). Signoff's DRC deck has no such check. The kit's other KLayout deck marks it with its front-end rules switched on. The pfet now sits 0.13 um below the row, so its well ends 0.13 um from the tap, and its gate contact's metal1 pad laps onto the preb track. Its drain and source keep their contacts on the row's metal1 strap. The extraction holds the same devices, and preb to RBL gains 0.007 fF (0.268 to 0.275 fF). `layout/extra_rules.drc` checks the rule on every build.
 
 Magic lists the devices of the redrawn column in another order. With the same devices and 0.007 fF more between preb and RBL, the margin bench's 20 samples at ff_hot came out different (worst 104.1 mV on 70f964b, 108.1 mV on b5ec268; single samples moved by up to 130 mV), and the level run at ss_cold read its held one 9.8 mV lower (1.1250 against 1.1152 V), while the other corners' levels moved by 3 mV or less. Both runs were whole sign-off runs on the same decks.
